@@ -1,0 +1,165 @@
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+KINDS = ("thmn", "dreg", "mutex")
+VARIANTS = ("static", "smtncl", "smtncl1")
+RESETS = ("none", "null")
+INPUT_NAMES = ("A", "B", "C", "D")
+MAX_INPUTS = 4
+
+FIELDS = {
+    "name": str,
+    "kind": str,
+    "m": int,
+    "n": int,
+    "weights": list,
+    "variant": str,
+    "reset": str,
+    "inverted": bool,
+    "drive": int,
+}
+
+
+class EntryError(ValueError):
+    def __init__(self, entry, field_name, message):
+        self.entry = entry
+        self.field = field_name
+        super().__init__(f"cells.toml: entry '{entry}', field '{field_name}': {message}")
+
+
+@dataclass(frozen=True)
+class Entry:
+    name: str
+    kind: str
+    m: int
+    n: int
+    weights: tuple
+    variant: str
+    reset: str
+    inverted: bool
+    drive: int
+
+    @property
+    def inputs(self):
+        return INPUT_NAMES[: self.n]
+
+    @property
+    def output(self):
+        return "Y" if self.inverted else "X"
+
+    @property
+    def has_reset(self):
+        return self.reset == "null"
+
+    @property
+    def has_sleep(self):
+        return self.variant in ("smtncl", "smtncl1")
+
+    @property
+    def pins(self):
+        pins = list(self.inputs)
+        if self.has_reset:
+            pins.append("RESET_B")
+        if self.has_sleep:
+            pins.append("SLEEP")
+        return pins
+
+    @property
+    def ports(self):
+        return [self.output] + self.pins + ["VDD", "VSS"]
+
+
+def check_entry(raw, position):
+    label = raw.get("name") if isinstance(raw.get("name"), str) else f"#{position + 1}"
+    for key, kind in FIELDS.items():
+        if key not in raw:
+            raise EntryError(label, key, "missing")
+        value = raw[key]
+        if kind is int and (isinstance(value, bool) or not isinstance(value, int)):
+            raise EntryError(label, key, f"must be an integer, not {value!r}")
+        if not isinstance(value, kind):
+            raise EntryError(label, key, f"must be {kind.__name__}, not {value!r}")
+    unknown = sorted(set(raw) - set(FIELDS))
+    if unknown:
+        raise EntryError(label, unknown[0], "unknown field")
+
+    if raw["kind"] not in KINDS:
+        raise EntryError(label, "kind", f"unknown kind '{raw['kind']}' (known: {', '.join(KINDS)})")
+    if raw["variant"] not in VARIANTS:
+        raise EntryError(label, "variant", f"unknown variant '{raw['variant']}' (known: {', '.join(VARIANTS)})")
+    if raw["reset"] not in RESETS:
+        raise EntryError(label, "reset", f"unknown reset '{raw['reset']}' (known: {', '.join(RESETS)})")
+    n, m, weights = raw["n"], raw["m"], raw["weights"]
+    if n < 1 or n > MAX_INPUTS:
+        raise EntryError(label, "n", f"{n} inputs, the limit is 1 to {MAX_INPUTS}")
+    if m < 1:
+        raise EntryError(label, "m", f"threshold {m} is below 1")
+    if m > n:
+        raise EntryError(label, "m", f"threshold {m} is above the {n} inputs")
+    if len(weights) != n:
+        raise EntryError(label, "weights", f"{len(weights)} weights for {n} inputs")
+    for weight in weights:
+        if isinstance(weight, bool) or not isinstance(weight, int):
+            raise EntryError(label, "weights", f"weight {weight!r} is not an integer")
+        if weight < 1:
+            raise EntryError(label, "weights", f"weight {weight} is below 1")
+    if raw["drive"] < 1:
+        raise EntryError(label, "drive", f"drive {raw['drive']} is below 1")
+    return Entry(
+        name=raw["name"],
+        kind=raw["kind"],
+        m=m,
+        n=n,
+        weights=tuple(weights),
+        variant=raw["variant"],
+        reset=raw["reset"],
+        inverted=raw["inverted"],
+        drive=raw["drive"],
+    )
+
+
+def parse(text, source="cells.toml"):
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise EntryError(source, "(file)", f"not valid TOML: {error}") from None
+    cells = data.get("cell")
+    if not isinstance(cells, list) or not cells:
+        raise EntryError(source, "cell", "no [[cell]] entries")
+    extra = sorted(set(data) - {"cell"})
+    if extra:
+        raise EntryError(source, extra[0], "unknown top-level table")
+    return cells
+
+
+def load(path="cells.toml"):
+    """Every valid entry, and an EntryError for each bad one."""
+    raws = parse(Path(path).read_text(), str(path))
+    entries, errors, seen = [], [], set()
+    for position, raw in enumerate(raws):
+        if not isinstance(raw, dict):
+            errors.append(EntryError(f"#{position + 1}", "(entry)", "not a table"))
+            continue
+        try:
+            entry = check_entry(raw, position)
+        except EntryError as error:
+            errors.append(error)
+            continue
+        if entry.name in seen:
+            errors.append(EntryError(entry.name, "name", "appears twice"))
+            continue
+        seen.add(entry.name)
+        entries.append(entry)
+    return entries, errors
+
+
+def load_one(name, path="cells.toml"):
+    entries, errors = load(path)
+    for error in errors:
+        if error.entry == name:
+            raise error
+    for entry in entries:
+        if entry.name == name:
+            return entry
+    raise EntryError(name, "name", f"no such entry in {path}")

@@ -1,0 +1,363 @@
+"""Device order along the two diffusion rows, and the x of every gate column.
+
+Positions are in grid units of 0.085 um, the half pitch that makes a contacted
+gate pitch (0.51 um) and an uncontacted one (0.34 um) whole numbers.
+"""
+
+import itertools
+from dataclasses import dataclass
+
+from .. import networks
+from ..networks import Circuit, Device
+
+UNIT = 0.085
+UNIT_NM = 85
+EDGE_NM = 515
+CONTACTED = 6
+UNCONTACTED = 4
+STEPPED = 5
+BREAK = 12
+FIRST_GATE = 7
+RAILS = {"n": "VSS", "p": "VDD"}
+
+
+class PlaceError(RuntimeError):
+    pass
+
+
+@dataclass
+class Row:
+    """A row as segments; each segment alternates node, device, node, ..."""
+
+    polarity: str
+    segments: list
+    cost: int
+
+    def gates(self):
+        for segment in self.segments:
+            for position in range(1, len(segment), 2):
+                yield segment[position]
+
+
+@dataclass
+class Placement:
+    circuit: Circuit
+    rows: dict
+    gate_x: dict          # device name -> x in units
+    contacted: dict       # (device name left or None, device name right or None, polarity) -> bool
+    width_units: int
+
+
+def realise(entry, nets_by_stage, polarity):
+    """Every flattening of one polarity's trees, as lists of device tuples."""
+    rail = RAILS[polarity]
+    per_stage = []
+    for output, pull_down, pull_up in nets_by_stage:
+        tree = pull_down if polarity == "n" else pull_up
+        per_stage.append([(output, variant) for variant in networks.orderings(tree)])
+    variants = []
+    for combination in itertools.product(*per_stage):
+        counter = itertools.count(1)
+
+        def namer(kind):
+            return f"{'nn' if kind == 'n' else 'pn'}{next(counter)}"
+
+        devices = []
+        for output, tree in combination:
+            devices.extend(networks.flatten(tree, output, rail, polarity, namer))
+        variants.append(devices)
+    return variants
+
+
+def net_degrees(devices):
+    degree = {}
+    for _, _, top, bottom, _ in devices:
+        degree[top] = degree.get(top, 0) + 1
+        degree[bottom] = degree.get(bottom, 0) + 1
+    return degree
+
+
+def free_nodes(devices, keep):
+    """Nodes that need no contact when their two devices sit side by side."""
+    degree = net_degrees(devices)
+    gates = {gate for _, gate, _, _, _ in devices}
+    return {node for node, count in degree.items() if count == 2 and node not in keep and node not in gates}
+
+
+def trails(devices, free, width, limit=6000, keep_best=60):
+    """Cheapest ways to cover every device of a row with diffusion strips."""
+    incident = {}
+    for index, (_, _, top, bottom, _) in enumerate(devices):
+        incident.setdefault(top, []).append(index)
+        incident.setdefault(bottom, []).append(index)
+    results = {}
+    expansions = 0
+    best = None
+
+    def gap(node, left, right):
+        if node not in free:
+            return CONTACTED
+        return STEPPED if width(devices[left]) != width(devices[right]) else UNCONTACTED
+
+    def other_end(edge, node):
+        _, _, top, bottom, _ = devices[edge]
+        return bottom if top == node else top
+
+    def record(sequence, cost):
+        nonlocal best
+        key = []
+        for segment in sequence:
+            key.append(tuple(devices[item][1] if position % 2 else (item not in free) for position, item in enumerate(segment)))
+        key = tuple(key)
+        if key not in results or results[key][0] > cost:
+            results[key] = (cost, [list(segment) for segment in sequence])
+        if best is None or cost < best:
+            best = cost
+
+    def search(sequence, used, cost):
+        nonlocal expansions
+        expansions += 1
+        if expansions > limit or (best is not None and cost > best + 2 * CONTACTED):
+            return
+        if len(used) == len(devices):
+            record(sequence, cost)
+            return
+        if sequence:
+            segment = sequence[-1]
+            node = segment[-1]
+            options = [edge for edge in incident[node] if edge not in used]
+            if options:
+                for edge in options:
+                    step = gap(node, segment[-2], edge)
+                    segment.extend([edge, other_end(edge, node)])
+                    used.add(edge)
+                    search(sequence, used, cost + step)
+                    used.discard(edge)
+                    del segment[-2:]
+                return
+        open_degree = {node: sum(edge not in used for edge in edges) for node, edges in incident.items()}
+        starts = [node for node, count in open_degree.items() if count % 2 == 1] or [node for node, count in open_degree.items() if count]
+        for node in sorted(starts):
+            for edge in incident[node]:
+                if edge in used:
+                    continue
+                sequence.append([node, edge, other_end(edge, node)])
+                used.add(edge)
+                search(sequence, used, cost + (BREAK if len(sequence) > 1 else 0))
+                used.discard(edge)
+                sequence.pop()
+
+    search([], set(), 0)
+    return sorted(results.values(), key=lambda item: item[0])[:keep_best]
+
+
+def device_width(entry, device):
+    polarity, _, _, _, role = device
+    return networks.width_of(entry, polarity, role)
+
+
+def align(entry, n_devices, n_segments, p_devices, p_segments, free_n, free_p):
+    """Columns for both rows; a gate pair with the same signal shares one poly column."""
+
+    def steps(devices, segments, free):
+        items = []
+        for segment in segments:
+            for position in range(1, len(segment), 2):
+                device = segment[position]
+                if position == 1:
+                    gap = None if not items else BREAK
+                else:
+                    node = segment[position - 1]
+                    left = devices[segment[position - 2]]
+                    right = devices[device]
+                    if node in free:
+                        gap = STEPPED if device_width(entry, left) != device_width(entry, right) else UNCONTACTED
+                    else:
+                        gap = CONTACTED
+                items.append((device, devices[device][1], gap))
+        return items
+
+    n_items = steps(n_devices, n_segments, free_n)
+    p_items = steps(p_devices, p_segments, free_p)
+    rows, cols = len(n_items), len(p_items)
+    start = (FIRST_GATE - BREAK, FIRST_GATE - BREAK)
+    table = {(0, 0): (0, start, [])}
+
+    def place(state, take_n, take_p):
+        _, (last_n, last_p), columns = state
+        candidates = []
+        if take_n is not None:
+            gap = take_n[2] if take_n[2] is not None else BREAK
+            candidates.append(last_n + gap if columns else FIRST_GATE)
+        if take_p is not None:
+            gap = take_p[2] if take_p[2] is not None else BREAK
+            candidates.append(last_p + gap if columns else FIRST_GATE)
+        x = max(max(candidates), FIRST_GATE)
+        if columns:
+            x = max(x, columns[-1][0] + 1)
+        return x
+
+    for i in range(rows + 1):
+        for j in range(cols + 1):
+            state = table.get((i, j))
+            if state is None:
+                continue
+            moves = []
+            if i < rows and j < cols and n_items[i][1] == p_items[j][1]:
+                moves.append((i + 1, j + 1, n_items[i], p_items[j]))
+            if i < rows:
+                moves.append((i + 1, j, n_items[i], None))
+            if j < cols:
+                moves.append((i, j + 1, None, p_items[j]))
+            for next_i, next_j, take_n, take_p in moves:
+                x = place(state, take_n, take_p)
+                last_n = x if take_n else state[1][0]
+                last_p = x if take_p else state[1][1]
+                columns = state[2] + [(x, take_n[0] if take_n else None, take_p[0] if take_p else None)]
+                score = (max(last_n, last_p), len(columns))
+                old = table.get((next_i, next_j))
+                if old is None or score < (max(old[1]), len(old[2])):
+                    table[(next_i, next_j)] = (score, (last_n, last_p), columns)
+    final = table[(rows, cols)]
+    return final[2], max(final[1])
+
+
+def to_circuit(entry, n_devices, p_devices):
+    devices = []
+    counters = {"n": itertools.count(), "p": itertools.count()}
+    names = {}
+    for polarity, listing in (("n", n_devices), ("p", p_devices)):
+        for index, (kind, gate, top, bottom, role) in enumerate(listing):
+            name = f"M{polarity.upper()}{next(counters[polarity])}"
+            names[(polarity, index)] = name
+            devices.append(
+                Device(
+                    name=name,
+                    polarity=kind,
+                    gate=gate,
+                    drain=top,
+                    source=bottom,
+                    width=networks.width_of(entry, kind, role),
+                    length=networks.LENGTH,
+                    role=role,
+                )
+            )
+    return Circuit(entry.name, entry.ports, devices), names
+
+
+def signature(devices, segments):
+    return tuple(tuple(devices[segment[position]][1] for position in range(1, len(segment), 2)) for segment in segments)
+
+
+def gaps(entry, devices, segments, free):
+    """Gap before each gate, in grid units, with BREAK between segments."""
+    found = []
+    for segment in segments:
+        for position in range(1, len(segment), 2):
+            if position == 1:
+                found.append(BREAK if found else 0)
+                continue
+            node = segment[position - 1]
+            if node not in free:
+                found.append(CONTACTED)
+            elif device_width(entry, devices[segment[position - 2]]) != device_width(entry, devices[segment[position]]):
+                found.append(STEPPED)
+            else:
+                found.append(UNCONTACTED)
+    return found
+
+
+def spans(columns, n_option, p_option):
+    """x range of every signal net over its contacts and gates, in grid units."""
+    gate_x = {}
+    for x, n_index, p_index in columns:
+        if n_index is not None:
+            gate_x[("n", n_index)] = x
+        if p_index is not None:
+            gate_x[("p", p_index)] = x
+    reach = {}
+
+    def note(net, x):
+        if net in RAILS.values():
+            return
+        low, high = reach.get(net, (x, x))
+        reach[net] = (min(low, x), max(high, x))
+
+    for polarity, option in (("n", n_option), ("p", p_option)):
+        devices, segments, free = option[1], option[2], option[3]
+        for segment in segments:
+            xs = [gate_x[(polarity, segment[position])] for position in range(1, len(segment), 2)]
+            for index, x in enumerate(xs):
+                note(devices[segment[2 * index + 1]][1], x)
+            note(segment[0], xs[0] - 3)
+            note(segment[-1], xs[-1] + 3)
+            for index in range(len(xs) - 1):
+                node = segment[2 * index + 2]
+                if node not in free:
+                    note(node, (xs[index] + xs[index + 1]) // 2)
+    return reach
+
+
+def density(columns, n_option, p_option):
+    reach = spans(columns, n_option, p_option)
+    if not reach:
+        return 0
+    cuts = sorted({low for low, _ in reach.values()} | {high for _, high in reach.values()})
+    return max(sum(1 for low, high in reach.values() if low <= cut < high) for cut in cuts)
+
+
+def candidates(entry, site_nm, limit_pairs=200):
+    """Placements, narrowest first, then with the fewest nets over any point."""
+    built = networks.build(entry)
+    keep = {entry.output, "N", "VDD", "VSS"} | set(entry.pins)
+    options = {}
+    for polarity in ("n", "p"):
+        found = []
+        for devices in realise(entry, built.stages, polarity):
+            free = free_nodes(devices, keep)
+            for cost, segments in trails(devices, free, lambda device: device_width(entry, device)):
+                found.append((cost, devices, segments, free))
+        if not found:
+            raise PlaceError(f"{entry.name}: no diffusion order for the {polarity} row")
+        found.sort(key=lambda item: item[0])
+        options[polarity] = found
+    scored = []
+
+    # rows with one gate order share every poly column
+    by_order = {}
+    for option in options["p"]:
+        by_order.setdefault(signature(option[1], option[2]), []).append(option)
+    for n_option in options["n"]:
+        order = signature(n_option[1], n_option[2])
+        for p_option in by_order.get(order, [])[:4]:
+            n_gaps = gaps(entry, n_option[1], n_option[2], n_option[3])
+            p_gaps = gaps(entry, p_option[1], p_option[2], p_option[3])
+            x, columns, n_index, p_index = FIRST_GATE, [], 0, 0
+            n_gates = [segment[position] for segment in n_option[2] for position in range(1, len(segment), 2)]
+            p_gates = [segment[position] for segment in p_option[2] for position in range(1, len(segment), 2)]
+            for index, (gap_n, gap_p) in enumerate(zip(n_gaps, p_gaps)):
+                if index:
+                    x += max(gap_n, gap_p)
+                columns.append((x, n_gates[index], p_gates[index]))
+            scored.append((x, len(columns), n_option, p_option, columns))
+
+    # otherwise the cheapest rows, aligned
+    for n_option, p_option in itertools.product(options["n"][:30], options["p"][:30]):
+        columns, last = align(entry, n_option[1], n_option[2], p_option[1], p_option[2], n_option[3], p_option[3])
+        scored.append((last, len(columns), n_option, p_option, columns))
+    def rank(item):
+        last, count, n_option, p_option, columns = item
+        sites = -(-(last * UNIT_NM + EDGE_NM) // site_nm)
+        return (sites, density(columns, n_option, p_option), last, count)
+
+    scored.sort(key=rank)
+    placements, seen = [], set()
+    for last, _, n_option, p_option, columns in scored:
+        key = tuple((x, n_option[1][n][1:4] if n is not None else None, p_option[1][p][1:4] if p is not None else None) for x, n, p in columns)
+        if key in seen:
+            continue
+        seen.add(key)
+        placements.append((last, n_option, p_option, columns))
+        if len(placements) >= limit_pairs:
+            break
+    return placements

@@ -1,0 +1,102 @@
+"""LEF abstract of a drawn cell."""
+
+import klayout.db as db
+
+from . import template as kit_template
+
+DIRECTIONS = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
+
+
+class LefError(RuntimeError):
+    pass
+
+
+def rectangles(region):
+    boxes = []
+    for polygon in region.merged().each():
+        for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            box = piece.bbox()
+            if piece.area() != box.area():
+                raise LefError(f"a shape at {box} is not Manhattan")
+            boxes.append(box)
+    return sorted(boxes, key=lambda box: (box.bottom, box.left, box.top, box.right))
+
+
+def micron(value):
+    return f"{value / 1000:.3f}".rstrip("0").rstrip(".")
+
+
+def rect_line(box):
+    return f"        RECT {micron(box.left)} {micron(box.bottom)} {micron(box.right)} {micron(box.top)} ;"
+
+
+def write(layout, entry, circuit):
+    """The abstract: pins from the labelled Metal1 of each port, everything else as OBS."""
+    template = kit_template.read()
+    top = layout.top_cell()
+    if top is None or top.name != entry.name:
+        raise LefError(f"{entry.name}: the layout's top cell is {top.name if top else 'missing'}")
+    layers = template.layers
+
+    def region(key):
+        index = layout.find_layer(*layers[key])
+        found = db.Region()
+        if index is not None:
+            found.insert(top.begin_shapes_rec(index))
+        return found.merged()
+
+    boundary = region("boundary").bbox()
+    metal1 = region("metal1")
+    metal2 = region("metal2")
+    labels = {}
+    text_index = layout.find_layer(*layers["metal1_text"])
+    if text_index is not None:
+        for shape in top.shapes(text_index).each():
+            if shape.is_text():
+                labels.setdefault(shape.text.string, []).append(shape.text.trans.disp)
+
+    gate_area = {}
+    for device in circuit.devices:
+        gate_area[device.gate] = gate_area.get(device.gate, 0.0) + device.width * device.length
+
+    lines = [
+        "VERSION 5.7 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        f"MACRO {entry.name}",
+        "  CLASS CORE ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {entry.name} 0 0 ;",
+        f"  SIZE {micron(boundary.width())} BY {micron(boundary.height())} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {template.site_name} ;",
+    ]
+    pins = db.Region()
+    for port in entry.ports:
+        points = labels.get(port)
+        if not points:
+            raise LefError(f"{entry.name}: port {port} has no label")
+        pieces = db.Region()
+        for polygon in metal1.each():
+            if any(polygon.inside(point) for point in points):
+                pieces.insert(polygon)
+        if pieces.is_empty():
+            raise LefError(f"{entry.name}: no Metal1 under the label of {port}")
+        pins += pieces
+        direction, use = DIRECTIONS.get(port, ("OUTPUT" if port == entry.output else "INPUT", "SIGNAL"))
+        lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if use != "SIGNAL":
+            lines.append("    SHAPE ABUTMENT ;")
+        elif direction == "INPUT":
+            lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {gate_area.get(port, 0.0):.4f} LAYER Metal1 ;"]
+        lines += ["    PORT", "      LAYER Metal1 ;"]
+        lines += [rect_line(box) for box in rectangles(pieces)]
+        lines += ["    END", f"  END {port}"]
+    lines += ["  OBS", "      LAYER Metal1 ;"]
+    lines += [rect_line(box) for box in rectangles(metal1 - pins)]
+    if not metal2.is_empty():
+        lines.append("      LAYER Metal2 ;")
+        lines += [rect_line(box) for box in rectangles(metal2)]
+    lines += ["  END", f"END {entry.name}", "", "END LIBRARY"]
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,222 @@
+"""Transistor networks of a cell, as series-parallel trees, and their flattening into devices."""
+
+import itertools
+from dataclasses import dataclass, field
+
+from .entries import Entry
+
+LENGTH = 0.13
+
+# drive-1 widths (um)
+WIDTHS = {
+    ("n", "inverter"): 0.74,
+    ("p", "inverter"): 1.12,
+    ("n", "set"): 0.64,
+    ("n", "reset_b"): 0.64,
+    ("p", "reset"): 0.84,
+    ("p", "reset_b"): 0.42,
+    ("n", "hold1"): 0.36,
+    ("n", "feedback"): 0.36,
+    ("p", "hold0"): 0.42,
+    ("p", "feedback"): 0.42,
+}
+
+
+class NetworkError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Leaf:
+    gate: str
+    role: str
+
+
+@dataclass(frozen=True)
+class Series:
+    children: tuple
+    fixed: bool = False
+
+
+@dataclass(frozen=True)
+class Parallel:
+    children: tuple
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    polarity: str
+    gate: str
+    drain: str
+    source: str
+    width: float
+    length: float
+    role: str
+
+    def nodes(self):
+        return (self.drain, self.source)
+
+
+@dataclass
+class Circuit:
+    name: str
+    ports: list
+    devices: list = field(default_factory=list)
+
+    def nets(self):
+        found = set()
+        for device in self.devices:
+            found.update((device.gate, device.drain, device.source))
+        return found
+
+
+def series(*children, fixed=False):
+    flat = []
+    for child in children:
+        if child is None:
+            continue
+        if isinstance(child, Series) and not child.fixed and not fixed:
+            flat.extend(child.children)
+        else:
+            flat.append(child)
+    if not flat:
+        return None
+    return flat[0] if len(flat) == 1 else Series(tuple(flat), fixed)
+
+
+def parallel(*children):
+    flat = []
+    for child in children:
+        if child is None:
+            continue
+        if isinstance(child, Parallel):
+            flat.extend(child.children)
+        else:
+            flat.append(child)
+    if not flat:
+        return None
+    return flat[0] if len(flat) == 1 else Parallel(tuple(flat))
+
+
+ALWAYS = "always"
+
+
+def threshold(m, inputs, role):
+    """Conducts when the weights of the conducting inputs add up to m or more."""
+    if m <= 0:
+        return ALWAYS
+    if sum(weight for _, weight in inputs) < m:
+        return None
+    (gate, weight), rest = inputs[0], inputs[1:]
+    with_first = threshold(m - weight, rest, role)
+    leaf = Leaf(gate, role)
+    taken = leaf if with_first is ALWAYS else (series(leaf, with_first) if with_first is not None else None)
+    without_first = threshold(m, rest, role)
+    if without_first is ALWAYS:
+        raise NetworkError("threshold network reduced to a short")
+    return parallel(taken, without_first)
+
+
+def dual(tree, role):
+    if isinstance(tree, Leaf):
+        return Leaf(tree.gate, role)
+    if isinstance(tree, Series):
+        return parallel(*(dual(child, role) for child in tree.children))
+    return series(*(dual(child, role) for child in tree.children))
+
+
+def count(tree):
+    if isinstance(tree, Leaf):
+        return 1
+    return sum(count(child) for child in tree.children)
+
+
+@dataclass
+class Networks:
+    """The N-side and P-side trees of each stage, between a rail and an output node."""
+
+    entry: Entry
+    stages: list  # (output node, input node, pull-down tree, pull-up tree)
+
+
+def static_networks(entry):
+    if entry.variant != "static":
+        raise NetworkError(f"{entry.name}: variant '{entry.variant}' has no generator yet")
+    if entry.kind != "thmn":
+        raise NetworkError(f"{entry.name}: kind '{entry.kind}' has no generator yet")
+    if entry.inverted:
+        raise NetworkError(f"{entry.name}: inverted outputs have no generator yet")
+    weighted = list(zip(entry.inputs, entry.weights))
+    set_tree = threshold(entry.m, weighted, "set")
+    if set_tree is None or set_tree is ALWAYS:
+        raise NetworkError(f"{entry.name}: threshold {entry.m} gives no set network")
+    hold0 = dual(set_tree, "hold0")
+    reset = series(*(Leaf(gate, "reset") for gate in entry.inputs))
+    hold1 = parallel(*(Leaf(gate, "hold1") for gate in entry.inputs))
+    output = entry.output
+    feedback_n = Leaf(output, "feedback")
+    feedback_p = Leaf(output, "feedback")
+    keep_low = parallel(set_tree, series(hold1, feedback_n))
+    pull_up = parallel(reset, series(hold0, feedback_p))
+    if entry.has_reset:
+        pull_down = series(keep_low, Leaf("RESET_B", "reset_b"), fixed=True)
+        pull_up = parallel(pull_up, Leaf("RESET_B", "reset_b"))
+    else:
+        pull_down = keep_low
+    stages = [
+        ("N", pull_down, pull_up),
+        (output, Leaf("N", "inverter"), Leaf("N", "inverter")),
+    ]
+    return Networks(entry, stages)
+
+
+def build(entry):
+    return static_networks(entry)
+
+
+def orderings(tree, limit=5000):
+    """Every tree reached by permuting the children of free series nodes."""
+    if isinstance(tree, Leaf):
+        return [tree]
+    options = [orderings(child, limit) for child in tree.children]
+    combined = []
+    for choice in itertools.product(*options):
+        if isinstance(tree, Parallel):
+            combined.append(Parallel(tuple(choice)))
+        elif tree.fixed:
+            combined.append(Series(tuple(choice), True))
+        else:
+            seen = set()
+            for order in itertools.permutations(choice):
+                if order not in seen:
+                    seen.add(order)
+                    combined.append(Series(tuple(order)))
+        if len(combined) >= limit:
+            break
+    return combined[:limit]
+
+
+def flatten(tree, top, bottom, polarity, namer):
+    """Devices of a tree between node top (output side) and node bottom (rail side)."""
+    if isinstance(tree, Leaf):
+        return [(polarity, tree.gate, top, bottom, tree.role)]
+    if isinstance(tree, Parallel):
+        devices = []
+        for child in tree.children:
+            devices.extend(flatten(child, top, bottom, polarity, namer))
+        return devices
+    devices = []
+    upper = top
+    for position, child in enumerate(tree.children):
+        lower = bottom if position == len(tree.children) - 1 else namer(polarity)
+        devices.extend(flatten(child, upper, lower, polarity, namer))
+        upper = lower
+    return devices
+
+
+def width_of(entry, polarity, role):
+    try:
+        return round(WIDTHS[(polarity, role)] * entry.drive, 3) if role == "inverter" else WIDTHS[(polarity, role)]
+    except KeyError:
+        raise NetworkError(f"no width for a {polarity}-device of role {role}") from None

@@ -1,0 +1,12 @@
+# kind dreg
+
+[[cell]]
+name = "ncl_test_1"
+kind = "dreg"
+m = 2
+n = 2
+weights = [1, 1]
+variant = "smtncl1"
+reset = "none"
+inverted = false
+drive = 1

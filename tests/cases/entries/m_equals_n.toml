@@ -1,0 +1,12 @@
+# threshold equal to the input count
+
+[[cell]]
+name = "ncl_test_1"
+kind = "thmn"
+m = 3
+n = 3
+weights = [1, 1, 1]
+variant = "static"
+reset = "none"
+inverted = false
+drive = 1

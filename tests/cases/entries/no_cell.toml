@@ -1,0 +1,12 @@
+# table name misspelled, so there is no [[cell]]
+
+[[cells]]
+name = "ncl_test_1"
+kind = "thmn"
+m = 2
+n = 3
+weights = [1, 1, 1]
+variant = "static"
+reset = "none"
+inverted = false
+drive = 1

@@ -1,0 +1,13 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO ncl_th23_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN ncl_th23_1 0 0 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+END ncl_th23_1
+
+END LIBRARY

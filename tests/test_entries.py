@@ -1,0 +1,154 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from ncl.entries import EntryError, check_entry, load, parse
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases" / "entries"
+
+REQUIRED = ("name", "kind", "m", "n", "weights", "variant", "reset", "inverted", "drive")
+
+BAD = [
+    ("m_above_n.toml", "ncl_test_2", "m"),
+    ("m_zero.toml", "ncl_test_2", "m"),
+    ("weight_zero.toml", "ncl_test_2", "weights"),
+    ("five_inputs.toml", "ncl_test_2", "n"),
+    ("no_inputs.toml", "ncl_test_2", "n"),
+    ("drive_zero.toml", "ncl_test_2", "drive"),
+    ("unknown_variant.toml", "ncl_test_2", "variant"),
+    ("unknown_kind.toml", "ncl_test_2", "kind"),
+    ("unknown_reset.toml", "ncl_test_2", "reset"),
+    ("m_string.toml", "ncl_test_2", "m"),
+    ("inverted_integer.toml", "ncl_test_2", "inverted"),
+    ("weights_short.toml", "ncl_test_2", "weights"),
+    ("duplicate_name.toml", "ncl_test_1", "name"),
+]
+
+GOOD = [
+    ("m_equals_n.toml", {"m": 3, "n": 3}),
+    ("m_one.toml", {"m": 1}),
+    ("weight_one.toml", {"weights": (2, 1, 1)}),
+    ("four_inputs.toml", {"n": 4, "inputs": ("A", "B", "C", "D")}),
+    ("one_input.toml", {"m": 1, "n": 1}),
+    ("variant_static.toml", {"variant": "static", "has_sleep": False}),
+    ("variant_smtncl.toml", {"variant": "smtncl", "has_sleep": True}),
+    ("variant_smtncl1.toml", {"variant": "smtncl1", "has_sleep": True}),
+    ("kind_thmn.toml", {"kind": "thmn"}),
+    ("kind_dreg.toml", {"kind": "dreg"}),
+    ("kind_mutex.toml", {"kind": "mutex"}),
+    ("reset_none.toml", {"reset": "none", "has_reset": False}),
+    ("reset_null.toml", {"reset": "null", "has_reset": True}),
+]
+
+
+def assert_names(error, entry, field):
+    assert error.entry == entry
+    assert error.field == field
+    assert f"'{entry}'" in str(error)
+    assert f"'{field}'" in str(error)
+
+
+def single_error(case):
+    entries, errors = load(CASES / case)
+    assert len(errors) == 1, [str(error) for error in errors]
+    return entries, errors[0]
+
+
+# bad entries
+
+@pytest.mark.parametrize("case, entry, field", BAD)
+def test_bad_entry(case, entry, field):
+    entries, error = single_error(case)
+    assert_names(error, entry, field)
+
+    # the good entry in the same file still loads
+    assert [good.name for good in entries] == ["ncl_test_1"]
+
+
+@pytest.mark.parametrize("field", REQUIRED)
+def test_missing_field(field):
+    entries, error = single_error(f"missing_{field}.toml")
+
+    # without a name the entry is labelled by its position
+    entry = "#2" if field == "name" else "ncl_test_2"
+    assert_names(error, entry, field)
+    assert "missing" in str(error)
+    assert [good.name for good in entries] == ["ncl_test_1"]
+
+
+@pytest.mark.parametrize("case, field, words", [
+    ("m_string.toml", "m", "integer"),
+    ("inverted_integer.toml", "inverted", "bool"),
+])
+def test_wrong_type_says_why(case, field, words):
+    raw = parse((CASES / case).read_text())[1]
+    with pytest.raises(EntryError) as caught:
+        check_entry(raw, 1)
+    assert_names(caught.value, "ncl_test_2", field)
+    assert words in str(caught.value)
+
+
+def test_garbled_file():
+    path = CASES / "garbled.toml"
+    with pytest.raises(EntryError) as caught:
+        load(path)
+    assert_names(caught.value, str(path), "(file)")
+
+    with pytest.raises(EntryError) as caught:
+        parse(path.read_text())
+    assert_names(caught.value, "cells.toml", "(file)")
+
+
+def test_no_cell_table():
+    path = CASES / "no_cell.toml"
+    with pytest.raises(EntryError) as caught:
+        load(path)
+    assert_names(caught.value, str(path), "cell")
+
+
+# good entries, each just inside a limit
+
+@pytest.mark.parametrize("case, expected", GOOD)
+def test_good_entry(case, expected):
+    entries, errors = load(CASES / case)
+    assert errors == []
+    assert [entry.name for entry in entries] == ["ncl_test_1"]
+    for attribute, value in expected.items():
+        assert getattr(entries[0], attribute) == value
+
+
+# generator command line
+
+def generate(*arguments):
+    return subprocess.run(
+        [sys.executable, "-m", "ncl.generate", *arguments],
+        cwd=ROOT, capture_output=True, text=True, timeout=120,
+    )
+
+
+@pytest.mark.parametrize("case", ["m_above_n.toml", "unknown_variant.toml", "duplicate_name.toml"])
+def test_cli_rejects_bad_file(case, tmp_path):
+    out = tmp_path / "out"
+    out.mkdir()
+    _, error = single_error(case)
+
+    result = generate("--cells", str(CASES / case), "--out", str(out))
+
+    assert result.returncode == 2, result.stderr
+    assert f"'{error.entry}'" in result.stderr
+    assert f"'{error.field}'" in result.stderr
+    assert str(error) in result.stderr
+    assert list(out.iterdir()) == []
+
+
+def test_cli_check_accepts_good_file(tmp_path):
+    out = tmp_path / "out"
+    out.mkdir()
+
+    result = generate("--cells", str(CASES / "reset_null.toml"), "--out", str(out), "--check")
+
+    assert result.returncode == 0, result.stderr
+    assert list(out.iterdir()) == []

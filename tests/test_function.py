@@ -1,0 +1,215 @@
+import itertools
+
+import pytest
+
+from ncl import function
+from ncl.entries import check_entry
+
+
+def make(name, m, weights, variant="static", reset="none", inverted=False, kind="thmn"):
+    raw = dict(name=name, kind=kind, m=m, n=len(weights), weights=list(weights), variant=variant,
+               reset=reset, inverted=inverted, drive=1)
+    return check_entry(raw, 0)
+
+
+ENTRIES = {
+    "th22r": make("ncl_th22r_1", 2, [1, 1], reset="null"),
+    "th23": make("ncl_th23_1", 2, [1, 1, 1]),
+    "th34w2": make("ncl_th34w2_1", 3, [2, 1, 1, 1]),
+    "th33": make("ncl_th33_1", 3, [1, 1, 1]),
+    "th44": make("ncl_th44_1", 4, [1, 1, 1, 1]),
+    "th24": make("ncl_th24_1", 2, [1, 1, 1, 1]),
+    "th23s": make("ncl_th23s_1", 2, [1, 1, 1], variant="smtncl"),
+    "th23s1": make("ncl_th23s1_1", 2, [1, 1, 1], variant="smtncl1"),
+}
+
+# data vectors (A first) that meet each threshold, written out by hand
+SET_VECTORS = {
+    "th22r": {"11"},
+    "th23": {"110", "101", "011", "111"},
+    "th34w2": {"1100", "1010", "1001", "1110", "1101", "1011", "0111", "1111"},
+    "th33": {"111"},
+    "th44": {"1111"},
+    "th24": {"".join(bits) for bits in itertools.product("01", repeat=4) if bits.count("1") >= 2},
+    "th23s": {"110", "101", "011", "111"},
+    "th23s1": {"110", "101", "011", "111"},
+}
+
+
+def reference(key, values, state):
+    entry = ENTRIES[key]
+    data = "".join(str(values[pin]) for pin in "ABCD"[: entry.n])
+    if values.get("RESET_B") == 0 or values.get("SLEEP") == 1:
+        return 0
+    if data in SET_VECTORS[key]:
+        return 1
+    if entry.variant == "smtncl":
+        return 0
+    if entry.variant == "static" and "1" not in data:
+        return 0
+    return state
+
+
+def vectors(entry):
+    for bits in itertools.product((0, 1), repeat=len(entry.pins)):
+        yield dict(zip(entry.pins, bits))
+
+
+def awake(entry, **data):
+    values = {pin: 0 for pin in entry.inputs}
+    values.update(data)
+    if entry.has_reset:
+        values["RESET_B"] = 1
+    if entry.has_sleep:
+        values["SLEEP"] = 0
+    return values
+
+
+def run(entry, steps, state):
+    seen = []
+    for values in steps:
+        state = function.next_state(entry, values, state)
+        seen.append(state)
+    return seen
+
+
+@pytest.mark.parametrize("key", ENTRIES)
+def test_next_state_matches_the_threshold_rule(key):
+    entry = ENTRIES[key]
+    for values in vectors(entry):
+        for state in (0, 1):
+            assert function.next_state(entry, values, state) == reference(key, values, state), (values, state)
+
+
+@pytest.mark.parametrize("key", ENTRIES)
+def test_asserts_exactly_at_threshold(key):
+    entry = ENTRIES[key]
+    weight = dict(zip(entry.inputs, entry.weights))
+    for order in itertools.permutations(entry.inputs):
+        raised, steps, expected = {}, [], []
+        for pin in order:
+            raised[pin] = 1
+            steps.append(awake(entry, **raised))
+            expected.append(int(sum(weight[name] for name in raised) >= entry.m))
+        assert run(entry, steps, 0) == expected, order
+
+
+@pytest.mark.parametrize("key", ["th22r", "th23", "th34w2", "th33", "th44", "th24"])
+def test_static_holds_through_partial_null(key):
+    entry = ENTRIES[key]
+    for order in itertools.permutations(entry.inputs):
+        lowered = {pin: 1 for pin in entry.inputs}
+        steps = []
+        for pin in order:
+            lowered[pin] = 0
+            steps.append(awake(entry, **lowered))
+        assert run(entry, steps, 1) == [1] * (entry.n - 1) + [0], order
+
+
+def test_smtncl1_holds_until_sleep():
+    entry = ENTRIES["th23s1"]
+    for order in itertools.permutations(entry.inputs):
+        lowered = {pin: 1 for pin in entry.inputs}
+        steps = []
+        for pin in order:
+            lowered[pin] = 0
+            steps.append(awake(entry, **lowered))
+        asleep = dict(steps[-1], SLEEP=1)
+        assert run(entry, steps + [asleep, steps[-1]], 1) == [1, 1, 1, 0, 0], order
+
+
+def test_smtncl_has_no_state_while_awake():
+    entry = ENTRIES["th23s"]
+    steps = [awake(entry, A=1, B=1, C=1), awake(entry, A=1), awake(entry, A=1, C=1), awake(entry)]
+    assert run(entry, steps, 0) == [1, 0, 1, 0]
+    for values in vectors(entry):
+        assert function.next_state(entry, values, 0) == function.next_state(entry, values, 1)
+
+
+@pytest.mark.parametrize("key", ["th23s", "th23s1"])
+def test_sleep_forces_null(key):
+    entry = ENTRIES[key]
+    for values in vectors(entry):
+        if values["SLEEP"]:
+            assert function.next_state(entry, values, 1) == 0, values
+
+
+def test_reset_forces_null():
+    plain = ENTRIES["th22r"]
+    inverted = make("ncl_th22ri_1", 2, [1, 1], reset="null", inverted=True)
+    for entry in (plain, inverted):
+        for values in vectors(entry):
+            if values["RESET_B"] == 0:
+                for state in (0, 1):
+                    assert function.next_state(entry, values, state) == 0
+    assert function.output(plain, 0) == 0
+    assert function.output(inverted, 0) == 1
+    assert function.output(inverted, 1) == 0
+
+
+def test_set_terms_of_the_weighted_gate():
+    assert function.set_terms(ENTRIES["th34w2"]) == [("A", "B"), ("A", "C"), ("A", "D"), ("B", "C", "D")]
+    assert function.gate_name(ENTRIES["th34w2"]) == "TH34w2"
+
+
+def table_next(rows, values, state, pins):
+    matches = []
+    for symbols, current, after in rows:
+        if all(symbol == "-" or symbol == "LH"[values[pin]] for symbol, pin in zip(symbols, pins)):
+            if current == "-" or current == "LH"[state]:
+                matches.append(after)
+    assert len(matches) == 1, (values, state, matches)
+    return {"L": 0, "H": 1, "N": state}[matches[0]]
+
+
+@pytest.mark.parametrize("key", ENTRIES)
+def test_statetable_agrees_with_next_state(key):
+    entry = ENTRIES[key]
+    rows = function.statetable(entry)
+    for symbols, current, after in rows:
+        assert len(symbols) == len(entry.pins)
+        assert set(symbols) <= {"L", "H", "-"} and current == "-" and after in "LHN"
+    for values in vectors(entry):
+        for state in (0, 1):
+            assert table_next(rows, values, state, entry.pins) == function.next_state(entry, values, state)
+
+
+def liberty_eval(expression, values):
+    text = expression.replace("!", " not ").replace("*", " and ").replace("+", " or ")
+    return int(eval(text, {}, dict(values)))
+
+
+def test_liberty_function_of_smtncl():
+    entry = ENTRIES["th23s"]
+    assert function.liberty_function(entry) == "!SLEEP*((A*B)+(A*C)+(B*C))"
+    for values in vectors(entry):
+        assert liberty_eval(function.liberty_function(entry), values) == function.next_state(entry, values, 0)
+    with pytest.raises(function.FunctionError, match="ncl_th23s1_1"):
+        function.liberty_function(ENTRIES["th23s1"])
+
+
+def test_state_function():
+    assert function.state_function(ENTRIES["th22r"]) == "IQ"
+    assert function.state_function(make("ncl_th22ri_1", 2, [1, 1], reset="null", inverted=True)) == "!IQ"
+
+
+@pytest.mark.parametrize("kind", ["dreg", "mutex"])
+def test_kinds_not_built_name_the_entry(kind):
+    entry = make(f"ncl_{kind}_1", 2, [1, 1], kind=kind)
+    for call in (lambda: function.next_state(entry, {"A": 0, "B": 0}, 0),
+                 lambda: function.output(entry, 0),
+                 lambda: function.statetable(entry)):
+        with pytest.raises(function.FunctionError, match=f"ncl_{kind}_1.*{kind}"):
+            call()
+
+
+def test_bad_inputs_fail():
+    entry = ENTRIES["th23"]
+    with pytest.raises(function.FunctionError, match="no value for C"):
+        function.next_state(entry, {"A": 1, "B": 1}, 0)
+    with pytest.raises(function.FunctionError, match="no pin SLEEP"):
+        function.next_state(entry, {"A": 1, "B": 1, "C": 0, "SLEEP": 0}, 0)
+    with pytest.raises(function.FunctionError, match="B = 2"):
+        function.next_state(entry, {"A": 1, "B": 2, "C": 0}, 0)
+    with pytest.raises(function.FunctionError, match="state"):
+        function.next_state(entry, {"A": 1, "B": 0, "C": 0}, None)
