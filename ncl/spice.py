@@ -1,0 +1,94 @@
+"""ngspice runs on the kit's models: corner headers, run folders and printed figures."""
+
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from .template import kit_root
+
+CORNERS = {
+    "typ_1p20V_25C": ("tt", 1.20, 25.0),
+    "slow_1p08V_125C": ("ss", 1.08, 125.0),
+    "fast_1p32V_m40C": ("ff", 1.32, -40.0),
+}
+MODEL_FILE = "cornerMOSlv.lib"
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:$|\s)")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def corner(name):
+    try:
+        process, vdd, temp = CORNERS[name]
+    except KeyError:
+        raise SpiceError(f"unknown corner {name}") from None
+    return Corner(name, process, vdd, temp)
+
+
+def header(corner_):
+    models = kit_root() / "libs.tech" / "ngspice" / "models"
+    lines = [f".lib {models / MODEL_FILE} mos_{corner_.process}", f".temp {corner_.temp:g}", f".param vdd={corner_.vdd:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit_lines():
+    osdi = sorted((kit_root() / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
+    if not osdi:
+        raise SpiceError("the kit has no compiled OSDI models")
+    return [f"osdi '{path}'" for path in osdi] + ["set num_threads=1", "set ngbehavior=hsa"]
+
+
+def run(deck, folder, name="run"):
+    """Run one deck in its own folder and return ngspice's standard output."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(spiceinit_lines()) + "\n")
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(
+        ["ngspice", "-b", path.name],
+        cwd=folder,
+        capture_output=True,
+        text=True,
+        env=environment,
+    )
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice failed on {path} (exit {result.returncode}); see {folder / (name + '.log')}")
+    for line in (result.stdout + result.stderr).splitlines():
+        if re.search(r"\berror\b", line, re.I) and "error(s)" not in line.lower():
+            raise SpiceError(f"ngspice reported an error on {path}: {line.strip()}")
+    return result.stdout
+
+
+def figures(text, expected):
+    """The named figures that a run printed; every expected name must be there once, as a finite number."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match[1].lower() in expected:
+            name = match[1].lower()
+            if name in found:
+                raise SpiceError(f"figure {name} printed twice")
+            value = float(match[2])
+            if not math.isfinite(value):
+                raise SpiceError(f"figure {name} is {match[2]}")
+            found[name] = value
+    missing = [name for name in expected if name not in found]
+    if missing:
+        raise SpiceError(f"figures missing from the run: {', '.join(missing)}")
+    return found
