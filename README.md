@@ -1,0 +1,58 @@
+# ncl_sg13g2
+
+NULL Convention Logic (NCL) threshold gates for the IHP SG13G2 process. The
+cells sit in the kit's 3.78 um rows beside sg13g2_stdcell, so asynchronous
+datapaths can be placed and routed with OpenROAD next to ordinary gates.
+
+Each cell is generated from its entry in `cells.toml`. The function path
+writes the behavioural Verilog and the Liberty state table from the entry
+alone. The implementation path builds the transistor networks, places them in
+two diffusion rows, routes them on a grid and writes the schematic, the layout
+and the LEF abstract. The row template is read from the kit's own cells
+(doc/template.rst).
+
+## Cells
+
+| cell | gate | structure | inputs | output | state |
+|---|---|---|---|---|---|
+| ncl_th22r_1 | TH22, reset to NULL | static | A B RESET_B | X | built |
+| ncl_th23_1 | TH23 | static | A B C | X | built |
+
+The other cells of the first release are listed in `signoff/pending` with the
+reason each is open.
+
+## Set-up
+
+The project needs the tools of this machine's image on PATH: `signoff`,
+KLayout, Magic, Netgen, ngspice, Icarus Verilog, Yosys, OpenSTA and
+OpenROAD-flow-scripts (`$FLOW_HOME`), with the kit in `$PDK_ROOT/ihp-sg13g2`.
+`signoff` is the project's sign-off: a run is signed off only when its last
+line is `SIGNOFF PASS`.
+
+Build the library:
+
+    make
+
+Run every test and the sign-off, as CI does:
+
+    make check
+
+`bash .ci/run` installs the Python packages into `.venv` first and then runs
+`make check`. It prints the wall and CPU time of each stage and the list of
+open items.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| ncl/ | generator: entries, networks, placement and routing, views |
+| ncl/blocks/ | generators of the routed blocks |
+| spice/, lef/, verilog/, lib/ | committed views, written by the generator |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| flow/ | OpenROAD-flow-scripts configurations of the blocks |
+| tests/ | pytest tests; inputs in tests/cases, planted faults in tests/faults |
+| doc/ | template, design review and datasheets |
+
+Built files (GDS, extracted netlists, routed blocks) go to `build/` and are
+never committed. `make update-views` copies freshly built views over the
+committed ones after a change that moves them.
