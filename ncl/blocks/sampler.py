@@ -220,7 +220,7 @@ proc sampler_place { groups gap_sites margin_sites } {
       set inst [$block findInst $name]
       $inst setOrient $orientation
       $inst setLocation $cursor($orientation) $y
-      $inst setPlacementStatus FIXED
+      $inst setPlacementStatus FIRM
       $inst setDoNotTouch 1
       incr cursor($orientation) [[$inst getMaster] getWidth]
     }
