@@ -6,41 +6,46 @@ SAMPLER_FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 PROJECT_HOME := $(abspath $(SAMPLER_FLOW)/../..)
 SAMPLER_BUILD := $(PROJECT_HOME)/build/blocks/sampler_core
 
-# cell list, LEFs and GDS of the configuration, written by ncl.blocks.sampler
+# cells, LEFs and GDS of signoff/ncl_core.toml, from ncl.blocks.sampler
 include $(SAMPLER_BUILD)/sampler_core.mk
 
 # results and logs
-# The flow assigns the result folders after reading this file, so they are
-# overridden here to keep every output out of the ORFS installation.
+# the flow assigns these folders after reading this file, so they are
+# overridden to keep every output out of the ORFS installation
 export WORK_HOME = $(SAMPLER_BUILD)
 override export RESULTS_DIR = $(SAMPLER_BUILD)
 override export LOG_DIR = $(SAMPLER_BUILD)/logs
 override export REPORTS_DIR = $(SAMPLER_BUILD)/reports
 override export OBJECTS_DIR = $(SAMPLER_BUILD)/objects
-export NUM_CORES ?= $(shell nproc)
+
+# simply expanded, because a deferred $(shell) in an exported variable runs
+# again for every shell the flow starts (about 2 s per make pass)
+export NUM_CORES := $(shell nproc)
 
 # netlist
-# The structural netlist is taken as the synthesis result, so Yosys never
-# sees it and every instance keeps its cell and name.
+# the structural netlist stands in for synthesis, so Yosys never sees it
+# and every instance keeps its cell and name
 export SYNTH_NETLIST_FILES = $(SAMPLER_BUILD)/sampler_core.v
 export VERILOG_FILES = $(SYNTH_NETLIST_FILES)
 export SDC_FILE = $(SAMPLER_FLOW)/constraint.sdc
 
 # library views
-# The platform builds LIB_FILES from its corner lists and ignores
-# ADDITIONAL_LIBS, so the Liberty is handed to the typical list as well.
+# the platform builds LIB_FILES from its corner lists and ignores
+# ADDITIONAL_LIBS, so the Liberty goes on the typical list as well
 export ADDITIONAL_LEFS = $(SAMPLER_LEFS)
 export ADDITIONAL_LIBS = $(PROJECT_HOME)/lib/ncl_sg13g2_typ_1p20V_25C.lib
 export ADDITIONAL_TYP_LIBS = $(ADDITIONAL_LIBS)
 export ADDITIONAL_GDS = $(SAMPLER_GDS)
 
-# floorplan and placement
-export CORE_UTILIZATION = 20
+# floorplan
+# the low utilisation gives the core the width that the platform's
+# TopMetal1 straps need (PDN-0185 at 20 %)
+export CORE_UTILIZATION = 4
 export CORE_ASPECT_RATIO = 1
 export POST_FLOORPLAN_TCL = $(SAMPLER_BUILD)/sampler_core.place.tcl
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 
-# no logic may stand between a cell and its block pin
+# no logic between a cell and its block pins
 export DONT_BUFFER_PORTS = 1
 export GPL_TIMING_DRIVEN = 0
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -221,7 +221,13 @@ proc sampler_place { groups gap_sites margin_sites } {
       $inst setOrient $orientation
       $inst setLocation $cursor($orientation) $y
       $inst setPlacementStatus FIRM
-      $inst setDoNotTouch 1
+      # on the nets, not the instance, which would lose its supply connections
+      foreach iterm [$inst getITerms] {
+        set net [$iterm getNet]
+        if { $net ne "NULL" && [$net getSigType] eq "SIGNAL" } {
+          $net setDoNotTouch 1
+        }
+      }
       incr cursor($orientation) [[$inst getMaster] getWidth]
     }
     incr cursor($orientation) $gap
