@@ -5,6 +5,8 @@ VIEWS := spice lef verilog lib
 
 .PHONY: all views extract block update-views signoff-core test check clean
 
+include flow/Makefile.block
+
 all: views extract
 
 views:
@@ -20,6 +22,8 @@ extract: views
 # copy freshly built views over the committed ones, after a change that moves them
 update-views: views
 	for view in $(VIEWS); do cp build/$$view/* $$view/; done
+
+block: sampler_core
 
 signoff-core: extract block
 	signoff run signoff/ncl_core.toml

@@ -7,7 +7,8 @@ from .entries import Entry
 
 LENGTH = 0.13
 
-# drive-1 widths (um)
+# widths (um); the output inverter has FINGERS fingers of this width per unit of drive
+FINGERS = 1
 WIDTHS = {
     ("n", "inverter"): 0.74,
     ("p", "inverter"): 1.12,
@@ -164,9 +165,10 @@ def static_networks(entry):
         pull_up = parallel(pull_up, Leaf("RESET_B", "reset_b"))
     else:
         pull_down = keep_low
+    fingers = [Leaf("N", "inverter") for _ in range(FINGERS * entry.drive)]
     stages = [
         ("N", pull_down, pull_up),
-        (output, Leaf("N", "inverter"), Leaf("N", "inverter")),
+        (output, parallel(*fingers), parallel(*fingers)),
     ]
     return Networks(entry, stages)
 
@@ -217,6 +219,6 @@ def flatten(tree, top, bottom, polarity, namer):
 
 def width_of(entry, polarity, role):
     try:
-        return round(WIDTHS[(polarity, role)] * entry.drive, 3) if role == "inverter" else WIDTHS[(polarity, role)]
+        return WIDTHS[(polarity, role)]
     except KeyError:
         raise NetworkError(f"no width for a {polarity}-device of role {role}") from None

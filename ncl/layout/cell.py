@@ -30,6 +30,9 @@ NMOS_TOP = 1255
 PMOS_BOTTOM = 2145
 NMOS_FIRST_CONTACT = 1105
 PMOS_FIRST_CONTACT = 2295
+# pSD.j and pSD.i: gates keep 0.30 um from the tap's and the PMOS region's pSD
+NMOS_LOWEST = 480
+PMOS_HIGHEST = 3300
 WIRE_ROWS = (6, 38)
 FULL_COLUMN_NETS = ("VSS", "VDD")
 
@@ -108,9 +111,10 @@ class Builder:
         self.terminals.setdefault(net, []).append((layer, rect))
 
     def span(self, polarity, height):
-        if polarity == "n":
-            return NMOS_TOP - height, NMOS_TOP
-        return PMOS_BOTTOM, PMOS_BOTTOM + height
+        low, high = (NMOS_TOP - height, NMOS_TOP) if polarity == "n" else (PMOS_BOTTOM, PMOS_BOTTOM + height)
+        if low < NMOS_LOWEST or high > PMOS_HIGHEST:
+            raise LayoutError(f"{self.entry.name}: a {height} nm {polarity}-device does not fit its row")
+        return low, high
 
     def contact_rows(self, polarity, height, net):
         low, high = self.span(polarity, height)
@@ -231,7 +235,7 @@ class Builder:
         self.frame()
         self.rows()
         self.gates()
-        pins = list(self.entry.pins)
+        pins = list(self.entry.pins) + [self.entry.output]
         problem = route.Problem(
             width=self.width,
             rows=WIRE_ROWS,
@@ -241,56 +245,8 @@ class Builder:
         )
         result = route.Router(problem).route()
         shapes = self.shapes + result.shapes
-        for name, layer in route.LAYERS.items():
-            shapes += route.fill_gaps(shapes, name, layer.space)
-        shapes += grow_small(self.entry.name, shapes, self.width)
-        for name, layer in route.LAYERS.items():
-            shapes += route.fill_gaps(shapes, name, layer.space)
         layout = CellLayout(self.entry.name, self.width, self.circuit, shapes, list(self.entry.ports), result.rounds)
         return layout
-
-
-def grow_small(name, shapes, width):
-    """Lengthen pieces below a layer's minimum area where the spacing to other nets allows."""
-    added = []
-    for layer_name, layer in route.LAYERS.items():
-        region = db.Region()
-        owner = {}
-        for shape in shapes:
-            if shape.layer == layer_name:
-                box = db.Box(shape.rect.left, shape.rect.bottom, shape.rect.right, shape.rect.top)
-                region.insert(box)
-                owner[(box.left, box.bottom, box.right, box.top)] = shape.net
-        others = [shape for shape in shapes if shape.layer == layer_name]
-        for polygon in region.merged().each():
-            if polygon.area() >= layer.min_area:
-                continue
-            box = polygon.bbox()
-            piece = Rect(box.left, box.bottom, box.right, box.top)
-            net = next((shape.net for shape in others if shape.rect.overlaps(piece) or shape.rect.touches(piece)), None)
-            grown = None
-            for direction in ("up", "down", "right", "left"):
-                across = piece.width() if direction in ("up", "down") else piece.height()
-                along = piece.height() if direction in ("up", "down") else piece.width()
-                extra = max(0, -(-layer.min_area // across) - along)
-                extra = -(-extra // 5) * 5
-                candidate = {
-                    "up": Rect(piece.left, piece.bottom, piece.right, piece.top + extra),
-                    "down": Rect(piece.left, piece.bottom - extra, piece.right, piece.top),
-                    "right": Rect(piece.left, piece.bottom, piece.right + extra, piece.top),
-                    "left": Rect(piece.left - extra, piece.bottom, piece.right, piece.top),
-                }[direction]
-                if candidate.left < layer.edge or candidate.right > width - layer.edge:
-                    continue
-                if candidate.bottom < WIRE_ROWS[0] * UNIT - layer.half or candidate.top > WIRE_ROWS[1] * UNIT + layer.half:
-                    continue
-                if all(shape.net == net or shape.rect.distance(candidate) >= layer.space for shape in others):
-                    grown = candidate
-                    break
-            if grown is None:
-                raise LayoutError(f"{name}: a {layer_name} piece at {box} is below {layer.min_area / 1e6} um2 and has no room to grow")
-            added.append(Shape(layer_name, net, grown))
-    return added
 
 
 def generate(entry, max_placements=8, max_extra_sites=6):

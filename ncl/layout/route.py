@@ -13,6 +13,7 @@ import itertools
 import random
 from dataclasses import dataclass, field
 
+import klayout.db
 import numpy
 
 from .geometry import Rect, Shape
@@ -29,6 +30,7 @@ class Layer:
     edge: int
     step: float
     min_area: int
+    across: float = 0.0   # cost of a step in x, where it differs from step
 
 
 @dataclass(frozen=True)
@@ -44,9 +46,10 @@ class Via:
 
 # kit rules (nm): Gat.a/b/e, M1.a/b/d, M2.a/b/d, Cnt.a/b/d, M1.c1, V1.a/b/c1, M2.c1
 LAYERS = {
-    "gatpoly": Layer("gatpoly", 65, 180, 90, 3.0, 90000),
+    "gatpoly": Layer("gatpoly", 65, 180, 90, 3.0, 90000, across=0.0),
     "metal1": Layer("metal1", 80, 180, 90, 1.0, 90000),
-    "metal2": Layer("metal2", 100, 210, 105, 2.0, 144000),
+    # Metal2 runs upright, as the block router's Metal2 does, and only as a jumper
+    "metal2": Layer("metal2", 100, 210, 105, 3.0, 144000, across=12.0),
 }
 VIAS = (
     Via("cont", "gatpoly", "metal1", 80, 180, (150, 130), 6.0),
@@ -56,7 +59,11 @@ POLY_TO_ACTIV = 70
 HISTORY_COST = 1.0
 BEND_COST = 2.0
 GROWTH = 1.3
-PIN_POINTS = 3
+STALL_ROUNDS = 20
+PIN_POINTS = 2
+# a pin bar holds a Via1 with its Metal1 enclosure, and no Metal2 may come near it
+PIN_HALF = 145
+KEEP_HALF = 100
 
 
 class RouteError(RuntimeError):
@@ -135,6 +142,13 @@ def effects(shape):
     for via in VIAS:
         if shape.layer == via.name:
             found.append((via.name + "_cut", via.half, via.space))
+    if shape.layer == "metal1":
+        found.append(("pinbar", PIN_HALF, LAYERS["metal1"].space))
+    if shape.layer == "metal2":
+        found.append(("pinbar_metal2", PIN_HALF, LAYERS["metal2"].space))
+    if shape.layer == "metal2_keep":
+        found.append(("metal2", LAYERS["metal2"].half, LAYERS["metal2"].space))
+        found.append(("via1", VIAS[1].pads[1], LAYERS["metal2"].space))
     return found
 
 
@@ -182,7 +196,8 @@ class Router:
         self.static = {}
         for layer in self.layers:
             self.static[layer.name] = self.grid.off_edge(layer.half, layer.edge)
-        for key in ("metal1", "via1", "cont"):
+        self.static["pinbar"] = self.grid.off_edge(PIN_HALF, LAYERS["metal1"].edge)
+        for key in ("metal1", "via1", "cont", "pinbar"):
             if key in self.static:
                 self.static[key][:, 0] = True
         for via in self.vias:
@@ -222,6 +237,7 @@ class Router:
             maps[layer.name] = self.static[layer.name] | self.fixed.others(net, layer.name)
         for via in self.vias:
             maps[via.name] = self.static[via.name] | self.fixed.others(net, via.name) | self.fixed.any(via.name + "_cut")
+        maps["pinbar"] = self.static["pinbar"] | self.fixed.others(net, "pinbar")
         return maps
 
     def soft(self, net):
@@ -231,6 +247,7 @@ class Router:
             maps[layer.name] = self.routed.others(net, layer.name)
         for via in self.vias:
             maps[via.name] = self.routed.others(net, via.name) | self.routed.others(net, via.name + "_cut")
+        maps["pinbar"] = self.routed.others(net, "pinbar") | self.routed.any("pinbar_metal2")
         return maps
 
     def route(self):
@@ -238,6 +255,7 @@ class Router:
         shuffler = random.Random(SEED)
         sharing = 0.5
         contested = set()
+        fewest, since = None, 0
         for round_number in range(1, self.problem.rounds + 1):
             if round_number > 1:
                 shuffler.shuffle(nets)
@@ -248,13 +266,31 @@ class Router:
             if not contested:
                 shapes = []
                 for net in sorted(self.wires):
-                    shapes.extend(self.wires[net])
-                return Result(shapes=shapes, rounds=round_number)
+                    shapes.extend(shape for shape in self.wires[net] if shape.layer in LAYERS or shape.layer in {via.name for via in VIAS})
+                added, spots = finish([shape for shape in self.problem.shapes if shape.net is not None] + shapes, self.problem.width, self.problem.rows)
+                contested = self.spots_to_points(spots)
+                if not contested:
+                    return Result(shapes=shapes + added, rounds=round_number)
+            if fewest is None or len(contested) < fewest:
+                fewest, since = len(contested), 0
+            else:
+                since += 1
+                if since >= STALL_ROUNDS:
+                    break
             for layer, a, b in contested:
                 if layer in self.history:
                     self.history[layer][a, b] += 1
             sharing = min(sharing * GROWTH, 1000.0)
-        raise RouteError(f"no route after {self.problem.rounds} rounds; {len(contested)} points still shared")
+        raise RouteError(f"no route after {round_number} rounds; {len(contested)} points still shared")
+
+    def spots_to_points(self, spots):
+        found = set()
+        for rect, layer in spots:
+            if layer not in self.history:
+                continue
+            for a, b in zip(*numpy.nonzero(self.grid.inside(rect.grow(PITCH)))):
+                found.add((layer, int(a), int(b)))
+        return found
 
     def rip(self, net):
         for shape in self.wires.pop(net, []):
@@ -269,6 +305,12 @@ class Router:
 
     def contested(self):
         found = set()
+        near_metal2 = self.routed.any("pinbar_metal2")
+        for net, paths in self.paths.items():
+            if net in self.problem.pins:
+                for layer, a, b in paths[-1]:
+                    if near_metal2[a, b]:
+                        found.add((layer, a, b))
         for net, paths in self.paths.items():
             soft = self.soft(net)
             for path in paths:
@@ -301,72 +343,128 @@ class Router:
                 if piece & tree:
                     tree.update(piece)
             remaining = [piece for piece in remaining if not piece & tree]
-        if net in self.problem.pins and not any(point[0] == "metal1" for point in tree):
-            path = self.search(tree, None, hard, soft, sharing)
+        bar = None
+        if net in self.problem.pins:
+            for path in paths:
+                for shape in self.shapes_of(net, path):
+                    if shape.layer == "metal2":
+                        found = self.grid.near(shape.rect, PIN_HALF, LAYERS["metal2"].space)
+                        if found is not None:
+                            (a0, a1, b0, b1), mask = found
+                            hard["pinbar"][a0:a1, b0:b1] |= mask
+            path, bar = self.pin_bar(tree, hard, soft, sharing)
             if path is None:
-                raise RouteError(f"net {net}: no room for a pin")
+                raise RouteError(f"net {net}: no room for a pin bar")
             paths.append(path)
             tree.update(path)
-        if net in self.problem.pins:
-            bar = self.pin_bar(tree, hard, soft)
-            if bar:
-                paths.append(bar)
         shapes = []
         for path in paths:
             shapes.extend(self.shapes_of(net, path))
+        if bar is not None:
+            shapes += self.bar_shapes(net, bar)
+            paths.append([("metal1", a, b) for a, b in bar])
         self.wires[net] = shapes
         self.paths[net] = paths
         for shape in shapes:
             self.routed.change(shape, 1)
 
-    def search(self, sources, targets, hard, soft, sharing):
-        """Cheapest path from the tree to a target; targets None means any new Metal1 point."""
+    def search(self, sources, targets, hard, soft, sharing, extra=None):
+        """Cheapest path from the tree to a target, paying extra[target] on arrival."""
+        extra = extra or {}
         limit_a, limit_b = self.grid.shape
-        frontier = []
+        plane = limit_a * limit_b
+        names = [layer.name for layer in self.layers]
+        index = {name: position for position, name in enumerate(names)}
+
+        def number(node):
+            return index[node[0]] * plane + node[1] * limit_b + node[2]
+
+        def node_of(value):
+            position, rest = divmod(value, plane)
+            return (names[position], rest // limit_b, rest % limit_b)
+
+        blocked, scale, added, step, across = [], [], [], [], []
+        for layer in self.layers:
+            blocked += hard[layer.name].ravel().tolist()
+            scale += (1.0 + sharing * soft[layer.name].ravel()).tolist()
+            added += (HISTORY_COST * self.history[layer.name].ravel()).tolist()
+            step.append(layer.step)
+            across.append(layer.across or layer.step)
+        vias = []
+        for via in self.vias:
+            if via.lower in index and via.upper in index:
+                vias.append((index[via.lower], index[via.upper], hard[via.name].ravel().tolist(), (via.cost * (1.0 + sharing * soft[via.name].ravel())).tolist()))
+
+        source_numbers = {number(node) for node in sources}
+        target_numbers = {number(node): extra.get(node, 0.0) for node in targets}
+        points = [(value % plane) // limit_b for value in target_numbers]
+        rows = [value % limit_b for value in target_numbers]
+        low_a, high_a, low_b, high_b = min(points), max(points), min(rows), max(rows)
+        least = min(step)
+
+        def estimate(a, b):
+            return least * ((low_a - a if a < low_a else a - high_a if a > high_a else 0) + (low_b - b if b < low_b else b - high_b if b > high_b else 0))
+
         best = {}
         parent = {}
+        closed = set()
         counter = itertools.count()
-        for node in sorted(sources):
-            best[node] = 0.0
-            parent[node] = None
-            heapq.heappush(frontier, (0.0, next(counter), node))
+        frontier = []
+        for value in sorted(source_numbers):
+            best[value] = 0.0
+            parent[value] = -1
+            rest = value % plane
+            heapq.heappush(frontier, (estimate(rest // limit_b, rest % limit_b), next(counter), False, value))
         while frontier:
-            cost, _, node = heapq.heappop(frontier)
-            if cost > best.get(node, float("inf")):
-                continue
-            layer, a, b = node
-            if node not in sources and (node in targets if targets is not None else layer == "metal1"):
+            _, _, arrived, value = heapq.heappop(frontier)
+            if arrived:
                 path = []
-                while node is not None:
-                    path.append(node)
-                    node = parent[node]
+                while value != -1:
+                    path.append(node_of(value))
+                    value = parent[value]
                 return path
+            if value in closed:
+                continue
+            closed.add(value)
+            cost = best[value]
+            if value in target_numbers:
+                heapq.heappush(frontier, (cost + target_numbers[value], next(counter), True, value))
+            position, rest = divmod(value, plane)
+            a, b = divmod(rest, limit_b)
+            previous = parent[value]
+            heading = value - previous if previous != -1 and previous // plane == position else 0
+            base = step[position]
+            sideways = across[position]
             moves = []
-            previous = parent.get(node)
-            heading = (a - previous[1], b - previous[2]) if previous is not None and previous[0] == layer else None
-            step = LAYERS[layer].step
-            for da, db in ((1, 0), (-1, 0), (0, 1), (0, -1)):
-                na, nb = a + da, b + db
-                if 0 <= na < limit_a and 0 <= nb < limit_b:
-                    bend = BEND_COST if heading is not None and heading != (da, db) else 0.0
-                    moves.append(((layer, na, nb), step + bend))
-            for via in self.vias:
-                if layer not in (via.lower, via.upper) or hard[via.name][a, b]:
+            if a + 1 < limit_a:
+                moves.append((value + limit_b, sideways, a + 1, b))
+            if a > 0:
+                moves.append((value - limit_b, sideways, a - 1, b))
+            if b + 1 < limit_b:
+                moves.append((value + 1, base, a, b + 1))
+            if b > 0:
+                moves.append((value - 1, base, a, b - 1))
+            for lower, upper, via_blocked, via_cost in vias:
+                if via_blocked[rest]:
                     continue
-                other = via.upper if layer == via.lower else via.lower
-                moves.append(((other, a, b), via.cost * (1.0 + sharing * soft[via.name][a, b])))
-            for target, move_cost in moves:
-                t_layer, ta, tb = target
-                known = target in sources or (targets is not None and target in targets)
-                if not known:
-                    if hard[t_layer][ta, tb]:
+                if position == lower:
+                    moves.append((upper * plane + rest, via_cost[rest], a, b))
+                elif position == upper:
+                    moves.append((lower * plane + rest, via_cost[rest], a, b))
+            for target, move_cost, ta, tb in moves:
+                if target in closed:
+                    continue
+                if target // plane == position and heading and target - value != heading:
+                    move_cost += BEND_COST
+                if target not in source_numbers and target not in target_numbers:
+                    if blocked[target]:
                         continue
-                    move_cost = (move_cost + HISTORY_COST * self.history[t_layer][ta, tb]) * (1.0 + sharing * soft[t_layer][ta, tb])
+                    move_cost = (move_cost + added[target]) * scale[target]
                 new_cost = cost + move_cost
                 if new_cost < best.get(target, float("inf")):
                     best[target] = new_cost
-                    parent[target] = node
-                    heapq.heappush(frontier, (new_cost, next(counter), target))
+                    parent[target] = value
+                    heapq.heappush(frontier, (new_cost + estimate(ta, tb), next(counter), False, target))
         return None
 
     def shapes_of(self, net, path):
@@ -396,36 +494,48 @@ class Router:
             shapes.append(Shape(layer, net, Rect(min(xs) - half, min(ys) - half, max(xs) + half, max(ys) + half)))
         return shapes
 
-    def pin_bar(self, tree, hard, soft):
-        """Metal1 points that lengthen the pin upright to PIN_POINTS, where there is room."""
-        best = []
-        for _, a, b in sorted(point for point in tree if point[0] == "metal1"):
-            for direction in (1, -1):
-                run = [(a, b)]
-                nb = b
-                while len(run) < PIN_POINTS:
-                    nb += direction
-                    if not 0 <= nb < self.grid.shape[1] or hard["metal1"][a, nb] or soft["metal1"][a, nb]:
-                        break
-                    run.append((a, nb))
-                if len(run) > len(best):
-                    best = run
-            if len(best) >= PIN_POINTS:
-                break
-        if len(best) < 2:
-            return []
-        return [("metal1", a, b) for a, b in best]
+    def bar_anchors(self, hard, soft):
+        """Lowest points of every upright run of PIN_POINTS where a pin bar fits, with its extra cost."""
+        free = ~hard["pinbar"]
+        limit = self.grid.shape[1] - PIN_POINTS + 1
+        anchors = {}
+        for a in range(self.grid.shape[0]):
+            for b in range(max(0, limit)):
+                if free[a, b : b + PIN_POINTS].all():
+                    shared = int(soft["pinbar"][a, b : b + PIN_POINTS].sum())
+                    history = float(self.history["metal1"][a, b : b + PIN_POINTS].sum())
+                    anchors[("metal1", a, b)] = shared, history
+        return anchors
+
+    def pin_bar(self, tree, hard, soft, sharing):
+        """A path from the net to the cheapest place for its pin bar, and the bar's points."""
+        anchors = self.bar_anchors(hard, soft)
+        extra = {node: (HISTORY_COST * history + 10.0) * (1.0 + sharing * shared) for node, (shared, history) in anchors.items()}
+        path = self.search(tree, set(anchors), hard, soft, sharing, extra)
+        if path is None:
+            return None, None
+        _, a, b = path[0]
+        return path, [(a, b + step) for step in range(PIN_POINTS)]
+
+    def bar_shapes(self, net, bar):
+        (a, b0), (_, b1) = bar[0], bar[-1]
+        x, y0 = self.grid.centre(a, b0)
+        _, y1 = self.grid.centre(a, b1)
+        return [
+            Shape("metal1", net, Rect(x - PIN_HALF, y0 - PIN_HALF, x + PIN_HALF, y1 + PIN_HALF)),
+            Shape("metal2_keep", f"{net}:keep", Rect(x - KEEP_HALF, y0 - PIN_HALF, x + KEEP_HALF, y1 + PIN_HALF)),
+        ]
 
 
-def fill_gaps(shapes, layer, space):
-    """Join shapes of one net that lie closer than the spacing rule, which would be a notch.
+def gap_fills(shapes, layer, space):
+    """Fills that join shapes of one net closer than the spacing rule, and the pairs that none can join.
 
-    A fill that would come closer than the rule to another net is refused, and
-    the caller then fails this layout.
+    A gap between two shapes of one net is a notch. A fill that would come
+    closer than the rule to another net is refused.
     """
     width = 2 * LAYERS[layer].half
     ours = [shape for shape in shapes if shape.layer == layer and shape.net is not None]
-    added = []
+    added, failed = [], []
 
     def legal(net, rect):
         return all(shape.net == net or shape.rect.distance(rect) >= space for shape in ours + added)
@@ -440,25 +550,109 @@ def fill_gaps(shapes, layer, space):
                 continue
             if dx and dy:
                 low, high = (first, second) if first.bottom < second.bottom else (second, first)
-                corner_x = low.right if low.right < high.left else low.left
-                far_x = high.left if low.right < high.left else high.right
+                rightward = low.right < high.left
+                corner_x = low.right if rightward else low.left
+                far_x = high.left if rightward else high.right
                 left, right = sorted((corner_x, far_x))
+                up_x = (far_x, far_x + width) if rightward else (far_x - width, far_x)
+                side_x = (corner_x - width, corner_x) if rightward else (corner_x, corner_x + width)
                 options = [
-                    (Rect(left - width, low.top - width, right + width, low.top), Rect(far_x - width if far_x == high.left else far_x, low.top - width, far_x + width if far_x == high.left else far_x + width, high.bottom + width)),
-                    (Rect(corner_x - width if corner_x == low.right else corner_x, low.top - width, corner_x + width if corner_x == low.left else corner_x, high.bottom + width), Rect(left - width, high.bottom, right + width, high.bottom + width)),
+                    (Rect(left - width, low.top - width, right + width, low.top), Rect(up_x[0], low.top - width, up_x[1], high.bottom + width)),
+                    (Rect(side_x[0], low.top - width, side_x[1], high.bottom + width), Rect(left - width, high.bottom, right + width, high.bottom + width)),
                 ]
             elif dx:
-                low, high = max(first.bottom, second.bottom), min(first.top, second.top)
+                low, high = widened(max(first.bottom, second.bottom), min(first.top, second.top), width)
                 left, right = min(first.right, second.right), max(first.left, second.left)
-                options = [(Rect(left, low, right, high),)] if high > low else []
+                options = [(Rect(left, low, right, high),)]
             else:
-                left, right = max(first.left, second.left), min(first.right, second.right)
+                left, right = widened(max(first.left, second.left), min(first.right, second.right), width)
                 low, high = min(first.top, second.top), max(first.bottom, second.bottom)
-                options = [(Rect(left, low, right, high),)] if right > left else []
+                options = [(Rect(left, low, right, high),)]
             for option in options:
                 if all(legal(net, rect) for rect in option):
                     added.extend(Shape(layer, net, rect) for rect in option)
                     break
             else:
-                raise RouteError(f"{layer} shapes of {net} at {first} and {second} are too close and cannot be joined")
-    return added
+                failed.append((first, second))
+    return added, failed
+
+
+def widened(low, high, width):
+    """The overlap of two shapes, grown about its middle to at least the layer's width."""
+    if high - low >= width:
+        return low, high
+    middle = (low + high) // 10 * 5
+    return middle - width // 2, middle + width - width // 2
+
+
+def grow_small(shapes, width, rows):
+    """Pieces that lengthen shapes below a layer's minimum area, and the pieces with no room."""
+    added, failed = [], []
+    for name, layer in LAYERS.items():
+        ours = [shape for shape in shapes if shape.layer == name]
+        for net in sorted({shape.net for shape in ours if shape.net is not None}):
+            region = klayout_region([shape.rect for shape in ours if shape.net == net])
+            for polygon in region.each():
+                if polygon.area() >= layer.min_area:
+                    continue
+                box = polygon.bbox()
+                piece = Rect(box.left, box.bottom, box.right, box.top)
+                grown = None
+                for direction in ("up", "down", "right", "left"):
+                    across = piece.width() if direction in ("up", "down") else piece.height()
+                    along = piece.height() if direction in ("up", "down") else piece.width()
+                    extra = max(0, -(-layer.min_area // across) - along)
+                    extra = -(-extra // 5) * 5
+                    candidate = {
+                        "up": Rect(piece.left, piece.bottom, piece.right, piece.top + extra),
+                        "down": Rect(piece.left, piece.bottom - extra, piece.right, piece.top),
+                        "right": Rect(piece.left, piece.bottom, piece.right + extra, piece.top),
+                        "left": Rect(piece.left - extra, piece.bottom, piece.right, piece.top),
+                    }[direction]
+                    if candidate.left < layer.edge or candidate.right > width - layer.edge:
+                        continue
+                    if candidate.bottom < rows[0] * PITCH - layer.half or candidate.top > rows[1] * PITCH + layer.half:
+                        continue
+                    if all(shape.net == net or shape.rect.distance(candidate) >= layer.space for shape in ours + added):
+                        grown = candidate
+                        break
+                if grown is None:
+                    failed.append((piece, name))
+                else:
+                    added.append(Shape(name, net, grown))
+    return added, failed
+
+
+def klayout_region(rects):
+    region = klayout.db.Region()
+    for rect in rects:
+        region.insert(klayout.db.Box(rect.left, rect.bottom, rect.right, rect.top))
+    return region.merged()
+
+
+def finish(shapes, width, rows):
+    """Fills of notches, growth to the minimum area, and fills again; with the spots that fail."""
+    added, spots = [], []
+    for _ in range(3):
+        new = []
+        for name, layer in LAYERS.items():
+            fills, failed = gap_fills(shapes + added, name, layer.space)
+            new += fills
+            spots += [(first.union_box(second), name) for first, second in failed]
+        added += new
+        if spots:
+            return added, spots
+        grown, small = grow_small(shapes + added, width, rows)
+        added += grown
+        spots += [(piece, name) for piece, name in small]
+        if spots:
+            return added, spots
+        if not new and not grown:
+            break
+    for via in VIAS:
+        cuts = [shape for shape in shapes if shape.layer == via.name]
+        for first, second in itertools.combinations(cuts, 2):
+            if first.net == second.net and first.rect != second.rect and first.rect.distance(second.rect) < via.space:
+                box = first.rect.union_box(second.rect)
+                spots += [(box, via.lower), (box, via.upper)]
+    return added, spots
