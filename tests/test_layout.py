@@ -1,0 +1,64 @@
+from types import SimpleNamespace
+
+import pytest
+
+from ncl.layout import cell, route
+from ncl.layout.geometry import Rect, Shape
+
+FAKE = SimpleNamespace(entry=SimpleNamespace(name="ncl_test_1"))
+
+
+def span(polarity, height):
+    return cell.Builder.span(FAKE, polarity, height)
+
+
+def test_widest_devices_fit_their_rows():
+    assert span("n", cell.NMOS_TOP - cell.NMOS_LOWEST) == (cell.NMOS_LOWEST, cell.NMOS_TOP)
+    assert span("p", cell.PMOS_HIGHEST - cell.PMOS_BOTTOM) == (cell.PMOS_BOTTOM, cell.PMOS_HIGHEST)
+
+
+@pytest.mark.parametrize("polarity,height", [("n", cell.NMOS_TOP - cell.NMOS_LOWEST + 5), ("p", cell.PMOS_HIGHEST - cell.PMOS_BOTTOM + 5)])
+def test_a_device_past_its_row_is_refused(polarity, height):
+    with pytest.raises(cell.LayoutError, match="does not fit its row"):
+        span(polarity, height)
+
+
+def metal(net, *box):
+    return Shape("metal1", net, Rect(*box))
+
+
+def test_notch_between_shapes_of_one_net_is_filled():
+    added, failed = route.gap_fills([metal("a", 0, 0, 160, 400), metal("a", 260, 0, 420, 400)], "metal1", 180)
+    assert failed == []
+    assert [shape.rect for shape in added] == [Rect(160, 0, 260, 400)]
+
+
+def test_fill_next_to_another_net_is_refused():
+    shapes = [metal("a", 0, 0, 160, 400), metal("a", 260, 0, 420, 400), metal("b", 200, 500, 360, 900)]
+    added, failed = route.gap_fills(shapes, "metal1", 180)
+    assert added == [] and len(failed) == 1
+
+
+def test_narrow_overlap_is_filled_to_the_full_width():
+    added, _ = route.gap_fills([metal("a", 0, 0, 160, 300), metal("a", 260, 250, 420, 600)], "metal1", 180)
+    (fill,) = [shape.rect for shape in added]
+    assert fill.height() == 160 and fill.bottom % 5 == 0
+
+
+def test_gap_at_the_rule_is_left_alone():
+    added, failed = route.gap_fills([metal("a", 0, 0, 160, 400), metal("a", 340, 0, 500, 400)], "metal1", 180)
+    assert added == [] and failed == []
+
+
+def test_small_piece_grows_to_the_minimum_area():
+    added, failed = route.grow_small([metal("a", 1000, 1000, 1160, 1260)], 4320, (6, 38))
+    assert failed == []
+    grown = added[0].rect
+    assert grown.width() * grown.height() >= route.LAYERS["metal1"].min_area
+
+
+def test_small_piece_with_no_room_is_reported():
+    boxed = [metal("a", 1000, 1000, 1160, 1260)]
+    boxed += [metal("b", 1000, 1440, 1160, 1800), metal("b", 1000, 460, 1160, 820), metal("b", 440, 1000, 840, 1260), metal("b", 1340, 1000, 1740, 1260)]
+    _, failed = route.grow_small(boxed, 4320, (6, 38))
+    assert failed == [(Rect(1000, 1000, 1160, 1260), "metal1")]
