@@ -98,3 +98,66 @@ Plan
      - Slowest side state per arc, and the output state in every leakage
        ``when``.
      - to come with the characteriser: signoff arcs
+
+Metal2 jumpers in cell wiring
+-----------------------------
+
+A first grid router on GatPoly and Metal1 alone could not route ncl_th22r_1
+even at 14 sites, because N and X, which have contacts in both diffusion rows,
+must cross the channel tracks of the input nets. The change lets a crossing use
+a short upright Metal2 jumper through Via1, declared as OBS in the cell's LEF,
+and places the rows against the channel. It was reviewed before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - With the PMOS row's bottom edge at 2.23 um, the 1.12 um output PMOS
+       ends at 3.35 um, 0.25 um inside the pSD edge at 3.60 um; the kit's deck
+       reports pSD.i (0.30 um) on a redrawn inverter and on ncl_th23_1.
+     - high
+     - The PMOS row starts at 2.145 um. The generator refuses a PMOS gate
+       above 3.30 um and an NMOS gate below 0.48 um (pSD.i, pSD.j).
+     - signoff drc on both cells; ``tests/test_layout.py`` with a device
+       just past each limit
+   * - M2
+     - The cell's own Metal2 ran over input pins, so no Via1 could land:
+       OpenROAD stopped with DRT-0073 on ncl_th22r_1/RESET_B, ncl_th23_1/A and
+       ncl_th23_1/B in sampler_core; a 48-instance probe failed on pins at the
+       0.06 um track offset only.
+     - high
+     - Every signal pin has a Metal1 bar 0.29 um wide, which holds a Via1 with
+       its enclosure, and no Metal2 of any net may come within 0.21 um of the
+       landing pad over it. Metal2 costs four times Metal1 upright and twelve
+       times sideways, so it stays a short upright jumper.
+     - signoff routed on sampler_core, which places every cell at all seven
+       Metal2 track offsets in both row orientations; ``tests/test_sampler.py``
+       checks the offsets in the flow's placement log
+   * - M3
+     - The ihp-sg13g2 platform builds its Liberty list from
+       ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS and
+       ignores ADDITIONAL_LIBS, so Yosys stops with the cell not part of the
+       design.
+     - low
+     - Every block configuration sets ADDITIONAL_TYP_LIBS as well.
+     - the sampler_core route in CI stage 1
+   * - M4
+     - Port labels were placed at the centre of an L-shaped piece's bounding
+       box, off the metal, in five of six ports of ncl_th23_1.
+     - medium
+     - Each label goes at the centre of the largest rectangle of its piece.
+     - signoff lvs and lef on both cells
+   * - M5
+     - ncl_th22r_1 failed to build in 55 of 56 tries on Metal1 pieces below
+       the kit's 0.09 um2.
+     - medium
+     - The router's finishing step joins close shapes of one net and grows
+       short pieces; a spot where neither fits is treated as a shared point,
+       so routing goes on until it fits.
+     - signoff drc on both cells; ``tests/test_layout.py``
