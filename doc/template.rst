@@ -50,10 +50,13 @@ nodes sit on the channel side of each row (y = 1.105 um and 2.295 um). Gate
 columns of the two rows that carry one signal share an x position, and the
 router joins them through the channel.
 
-Wiring uses GatPoly, Cont, Metal1 and, where two nets must cross, short Metal2
-jumpers through Via1. Every Metal2 shape is an OBS in the cell's LEF and keeps
-0.105 um, half the Metal2 spacing, from the cell's left and right sides. Pins
-are on Metal1. Cell widths are whole sites, and the Activ of a row ends at
+Wiring uses GatPoly, Cont, Metal1 and, where two nets must cross, short
+upright Metal2 jumpers through Via1. Every Metal2 shape is an OBS in the
+cell's LEF and keeps 0.105 um, half the Metal2 spacing, from the cell's left
+and right sides. Pins are on Metal1. Each signal pin has a bar 0.29 um wide and
+at least 0.375 um tall, which holds a Via1 with its enclosure, and no Metal2 of
+the cell comes within 0.21 um of a landing pad on it, so the block router can
+reach every pin from any Metal2 track offset. Cell widths are whole sites, and the Activ of a row ends at
 least 0.11 um inside the cell, which the pSD enclosure at the cell edge needs.
 
 .. list-table::

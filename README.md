@@ -37,8 +37,8 @@ Run every test and the sign-off, as CI does:
 
     make check
 
-`bash .ci/run` installs the Python packages into `.venv` first and then runs
-`make check`. It prints the wall and CPU time of each stage and the list of
+CI installs the Python packages into `.venv` first (.ci/run) and then runs
+`make check`, which prints the wall and CPU time of each stage and the list of
 open items.
 
 ## Layout
