@@ -1,0 +1,487 @@
+"""Timing, capacitance, energy and leakage of a cell, from its extracted netlist in ngspice."""
+
+import argparse
+import itertools
+import json
+import os
+import sys
+import time
+from collections import deque
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import entries, function, spice
+
+SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+SEARCH_POINT = (0.174, 0.039)
+SETUP_EDGE_NS = 0.05
+SETUP_GAP_NS = 2.0
+MAX_STEP_PS = 5
+LEAK_SETTLE_NS = 20.0
+WINDOW_RETRIES = 2
+OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+KIT_CELLS = {
+    "sg13g2_and2_1": (("A", "B"), "X", lambda vector: vector["A"] & vector["B"]),
+    "sg13g2_or2_1": (("A", "B"), "X", lambda vector: vector["A"] | vector["B"]),
+}
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Behaviour:
+    """What a cell does, from the function path: next stored state and the output it drives."""
+
+    name: str
+    inputs: tuple
+    output: str
+    ports: tuple
+    stateful: bool
+    rule: object
+    drive: object
+    start: dict
+
+    def next(self, vector, state):
+        return self.rule(vector, state)
+
+    def out(self, state):
+        return self.drive(state)
+
+
+def behaviour(name, cells_path="cells.toml"):
+    if name in KIT_CELLS:
+        inputs, output, logic = KIT_CELLS[name]
+        return Behaviour(name, inputs, output, (output,) + inputs + ("VDD", "VSS"), False,
+                         lambda vector, state: logic(vector), lambda state: state, {pin: 0 for pin in inputs})
+    entry = entries.load_one(name, cells_path)
+    start = {pin: 0 for pin in entry.pins}
+    if entry.has_reset:
+        start["RESET_B"] = 1
+    return Behaviour(
+        name,
+        tuple(entry.pins),
+        entry.output,
+        tuple(entry.ports),
+        function.is_stateful(entry),
+        lambda vector, state: function.next_state(entry, vector, state),
+        lambda state: function.output(entry, state),
+        start,
+    )
+
+
+def key(vector, state):
+    return tuple(sorted(vector.items())), state
+
+
+def settle(cell, vector, state):
+    """The state that a vector leaves, applied long enough."""
+    for _ in range(4):
+        after = cell.next(vector, state)
+        if after == state:
+            return state
+        state = after
+    raise CharacteriseError(f"{cell.name}: {vector} does not settle")
+
+
+def stable_states(cell):
+    found = []
+    for values in itertools.product((0, 1), repeat=len(cell.inputs)):
+        vector = dict(zip(cell.inputs, values))
+        for state in (0, 1):
+            if cell.next(vector, state) == state and (cell.stateful or state == cell.next(vector, 0)):
+                found.append((vector, state))
+    return found
+
+
+def start_state(cell):
+    return settle(cell, cell.start, 0)
+
+
+def path_to(cell, vector, state, target_vector, target_state):
+    """Input vectors, one input changing at a time, that lead from one stable state to another."""
+    begin = key(vector, state)
+    goal = key(target_vector, target_state)
+    queue = deque([(dict(vector), state)])
+    parent = {begin: None}
+    while queue:
+        current, current_state = queue.popleft()
+        if key(current, current_state) == goal:
+            steps = []
+            node = goal
+            while parent[node] is not None:
+                steps.append(dict(node[0]))
+                node = parent[node]
+            return list(reversed(steps))
+        for pin in cell.inputs:
+            changed = dict(current, **{pin: 1 - current[pin]})
+            after = settle(cell, changed, current_state)
+            node = key(changed, after)
+            if node not in parent:
+                parent[node] = key(current, current_state)
+                queue.append((changed, after))
+    raise CharacteriseError(f"{cell.name}: {target_vector} with state {target_state} cannot be reached")
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    input_edge: str
+    output_edge: str
+    side: tuple          # ((pin, value), ...) of the other inputs before the edge
+    state: int           # stored state before the edge
+
+    def before(self):
+        vector = dict(self.side)
+        vector[self.pin] = 0 if self.input_edge == "rise" else 1
+        return vector
+
+    def label(self):
+        return " ".join(f"{pin}={value}" for pin, value in sorted(self.before().items()))
+
+
+def arcs(cell):
+    """Every side state in which an edge on a pin switches the output, per pin and edge."""
+    found = {}
+    for vector, state in stable_states(cell):
+        for pin in cell.inputs:
+            edge = "rise" if vector[pin] == 0 else "fall"
+            after_vector = dict(vector, **{pin: 1 - vector[pin]})
+            after = settle(cell, after_vector, state)
+            before_out, after_out = cell.out(state), cell.out(after)
+            if before_out == after_out:
+                continue
+            side = tuple(sorted((name, value) for name, value in vector.items() if name != pin))
+            output_edge = "rise" if after_out > before_out else "fall"
+            found.setdefault((pin, edge), []).append(Arc(pin, edge, output_edge, side, state))
+    return found
+
+
+# decks
+
+def ramp(points, vdd):
+    return " ".join(f"{time:.6g} {level * vdd:.6g}" for time, level in points)
+
+
+class Sequence:
+    """Piecewise-linear input waveforms built edge by edge, and the windows to measure."""
+
+    def __init__(self, cell, vdd):
+        self.cell = cell
+        self.vdd = vdd
+        self.vector = dict(cell.start)
+        self.state = start_state(cell)
+        self.time = 1e-9
+        self.points = {pin: [(0.0, self.vector[pin])] for pin in cell.inputs}
+        self.marks = []
+
+    def move(self, pin, value, duration):
+        start = self.time
+        self.points[pin].append((start, self.vector[pin]))
+        self.points[pin].append((start + duration, value))
+        self.vector[pin] = value
+        self.state = settle(self.cell, self.vector, self.state)
+        return start
+
+    def reach(self, vector, state):
+        for step in path_to(self.cell, self.vector, self.state, vector, state):
+            (pin,) = [name for name in step if step[name] != self.vector[name]]
+            self.move(pin, step[pin], SETUP_EDGE_NS * 1e-9)
+            self.time += SETUP_GAP_NS * 1e-9
+
+    def edge(self, arc, slew_ns, window_ns):
+        self.reach(arc.before(), arc.state)
+        duration = slew_ns / 0.6 * 1e-9
+        start = self.move(arc.pin, 1 - arc.before()[arc.pin], duration)
+        self.marks.append((arc, start, start + duration, start + window_ns * 1e-9))
+        self.time = start + window_ns * 1e-9
+        return start
+
+    def sources(self):
+        lines = []
+        for pin in self.cell.inputs:
+            points = self.points[pin] + [(1.0, self.vector[pin])]
+            lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({ramp(points, self.vdd)})")
+        return lines
+
+    def alters(self):
+        lines = []
+        for pin in self.cell.inputs:
+            points = self.points[pin] + [(1.0, self.vector[pin])]
+            values = " ".join(f"{time:.6g} {level * self.vdd:.6g}" for time, level in points)
+            lines.append(f"alter @v{pin.lower()}[pwl] = [ {values} ]")
+        return lines
+
+
+def window_ns(slew_ns, load_pf, corner, scale):
+    base = slew_ns / 0.6 + 1.0 + 12.0 * load_pf
+    return base * (2.0 if corner.process == "ss" else 1.0) * scale
+
+
+def deck_head(cell, netlist, corner, title):
+    nodes = " ".join(port.lower() for port in cell.ports)
+    return [
+        f"* {title}",
+        spice.header(corner).rstrip(),
+        f'.include "{Path(netlist).resolve()}"',
+        f"xdut {nodes} {cell.name}",
+        f"vvdd vdd 0 {corner.vdd:g}",
+        "vvss vss 0 0",
+    ]
+
+
+@dataclass
+class Point:
+    slew_ns: float
+    load_pf: float
+    delay_ns: float = 0.0
+    transition_ns: float = 0.0
+    energy_pj: float = 0.0
+    pin_charge_pc: float = 0.0
+
+
+class Characteriser:
+    def __init__(self, cell, netlist, corner_name, work, jobs=1, slews=SLEWS_NS, loads=LOADS_PF):
+        self.cell = cell
+        self.netlist = Path(netlist)
+        if not self.netlist.is_file():
+            raise CharacteriseError(f"no extracted netlist {netlist}")
+        self.corner = spice.corner(corner_name)
+        self.work = Path(work)
+        self.jobs = jobs
+        self.slews = tuple(slews)
+        self.loads = tuple(loads)
+        self.runs = 0
+
+    def run(self, deck, name, expected):
+        output = spice.run(deck, self.work / name, name)
+        self.runs += 1
+        return spice.figures(output, expected)
+
+    def transient_deck(self, name, jobs):
+        """One deck that runs a transient per job; a job is (load, sequence, marks)."""
+        vdd = self.corner.vdd
+        first_sequence = jobs[0][1]
+        lines = deck_head(self.cell, self.netlist, self.corner, f"{name} at {self.corner.name}")
+        lines += first_sequence.sources()
+        out = self.cell.output.lower()
+        lines += [f"cload {out} 0 1f", f".option {OPTIONS} abstol={vdd * 1e-9:.3g}", ".control"]
+        expected = []
+        for index, (load_pf, sequence, marks) in enumerate(jobs):
+            if index:
+                lines += sequence.alters()
+            lines.append(f"alter cload = {load_pf * 1e-12:.6g}")
+            stop = sequence.time
+            lines.append(f"tran 1p {stop:.6g} 0 {MAX_STEP_PS}p")
+            for mark_index, (arc, start, end, window_end) in enumerate(marks):
+                tag = f"{index}_{mark_index}"
+                lines += self.measure_lines(tag, arc, start, end, window_end)
+                expected += [f"delay_{tag}", f"slew_{tag}", f"charge_{tag}", f"pin_{tag}"]
+            lines.append("destroy all")
+        lines += ["quit", ".endc", ".end"]
+        return "\n".join(lines) + "\n", expected
+
+    def measure_lines(self, tag, arc, start, end, stop):
+        vdd = self.corner.vdd
+        pin, out = arc.pin.lower(), self.cell.output.lower()
+        half, low, high = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
+        first, second = (low, high) if arc.output_edge == "rise" else (high, low)
+        after = f"td={start:.6g}"
+        return [
+            f"meas tran delay_{tag} trig v({pin}) val={half:.6g} {arc.input_edge}=1 {after} "
+            f"targ v({out}) val={half:.6g} {arc.output_edge}=1 {after}",
+            f"meas tran slew_{tag} trig v({out}) val={first:.6g} {arc.output_edge}=1 {after} "
+            f"targ v({out}) val={second:.6g} {arc.output_edge}=1 {after}",
+            f"meas tran charge_{tag} integ i(vvdd) from={start:.6g} to={stop:.6g}",
+            f"meas tran pin_{tag} integ i(v{pin}) from={start:.6g} to={end:.6g}",
+        ]
+
+    def sequence(self, chosen, slew_ns, load_pf, scale):
+        sequence = Sequence(self.cell, self.corner.vdd)
+        for arc in chosen:
+            sequence.edge(arc, slew_ns, window_ns(slew_ns, load_pf, self.corner, scale))
+        return sequence, sequence.marks
+
+    def simulate(self, name, chosen_per_job, points):
+        """Delay, transition, energy and pin charge of each arc at each point; windows widen on a failed measure."""
+        for attempt in range(WINDOW_RETRIES + 1):
+            scale = 2.0 ** attempt
+            jobs = []
+            for (slew_ns, load_pf), chosen in zip(points, chosen_per_job):
+                sequence, marks = self.sequence(chosen, slew_ns, load_pf, scale)
+                jobs.append((load_pf, sequence, marks))
+            deck, expected = self.transient_deck(name, jobs)
+            try:
+                figures = self.run(deck, name, expected)
+                break
+            except spice.SpiceError as error:
+                if attempt == WINDOW_RETRIES:
+                    raise CharacteriseError(f"{self.cell.name} {self.corner.name} {name}: {error}") from None
+        results = []
+        for index, (load_pf, sequence, marks) in enumerate(jobs):
+            row = []
+            for mark_index, (arc, start, end, stop) in enumerate(marks):
+                tag = f"{index}_{mark_index}"
+                delay = figures[f"delay_{tag}"]
+                transition = figures[f"slew_{tag}"]
+                if delay <= 0 or transition <= 0:
+                    raise CharacteriseError(f"{self.cell.name} {name}: delay {delay} or transition {transition} is not positive")
+                supplied = -figures[f"charge_{tag}"] * self.corner.vdd
+                load_energy = load_pf * 1e-12 * self.corner.vdd ** 2 if arc.output_edge == "rise" else 0.0
+                row.append(Point(points[index][0], load_pf, delay * 1e9, transition * 1e9,
+                                 (supplied - load_energy) * 1e12, figures[f"pin_{tag}"] * 1e12))
+            results.append(row)
+        return results
+
+    def slowest_sides(self, found):
+        """The side state of each pin and edge with the longest delay at one grid point."""
+        chosen = {}
+        jobs, labels = [], []
+        for (pin, edge), candidates in sorted(found.items()):
+            for arc in candidates:
+                jobs.append([arc])
+                labels.append((pin, edge, arc))
+        points = [SEARCH_POINT] * len(jobs)
+        results = self.pool(lambda job: self.simulate(f"side_{job[0]}", [jobs[job[0]]], [points[job[0]]]), [(index,) for index in range(len(jobs))])
+        search = {}
+        for (pin, edge, arc), result in zip(labels, results):
+            delay = result[0][0].delay_ns
+            search.setdefault((pin, edge), []).append((arc, delay))
+        for pin_edge, measured in search.items():
+            chosen[pin_edge] = max(measured, key=lambda item: (item[1], item[0].label()))[0]
+        return chosen, search
+
+    def pool(self, work, items):
+        with ThreadPoolExecutor(max_workers=max(1, self.jobs)) as executor:
+            return list(executor.map(work, items))
+
+    def tables(self, chosen):
+        """Both edges of each pin in one transient per grid point, one deck per pin."""
+        pins = sorted({pin for pin, _ in chosen})
+        points = [(slew, load) for slew in self.slews for load in self.loads]
+
+        def one(pin):
+            order = [chosen[(pin, edge)] for edge in ("rise", "fall") if (pin, edge) in chosen]
+            return pin, order, self.simulate(f"table_{pin}", [order] * len(points), points)
+
+        found = {}
+        for pin, order, results in self.pool(one, pins):
+            for position, arc in enumerate(order):
+                grid = [[None] * len(self.loads) for _ in self.slews]
+                for index, row in enumerate(results):
+                    grid[index // len(self.loads)][index % len(self.loads)] = row[position]
+                found[(pin, arc.input_edge)] = (arc, grid)
+        return found
+
+    def leakage(self):
+        """Supply current of every stable state, by operating point with the stored node set."""
+        states = stable_states(self.cell)
+        vdd = self.corner.vdd
+        results = []
+        for index, (vector, state) in enumerate(states):
+            lines = deck_head(self.cell, self.netlist, self.corner, f"leakage {index} at {self.corner.name}")
+            for pin in self.cell.inputs:
+                lines.append(f"v{pin.lower()} {pin.lower()} 0 {vector[pin] * vdd:g}")
+            out = self.cell.output.lower()
+            level = self.cell.out(state) * vdd
+            lines.append(f".nodeset v({out})={level:g}")
+            if self.cell.stateful:
+                lines.append(f".nodeset v(xdut.n)={vdd - state * vdd:g}")
+            lines += [f".option {OPTIONS} abstol=1e-15", ".control", "op",
+                      "let supply = -i(vvdd)", f"let level = v({out})", "print supply level", "quit", ".endc", ".end"]
+            name = f"leak_{index}"
+            figures = self.run("\n".join(lines) + "\n", name, ["supply", "level"])
+            output_level = figures["level"]
+            if abs(output_level - level) > 0.1 * vdd:
+                raise CharacteriseError(f"{self.cell.name}: state {vector} {state} settled at {output_level:.3f} V")
+            results.append({"inputs": vector, "state": state, "output": self.cell.out(state),
+                            "current_na": figures["supply"] * 1e9, "power_pw": figures["supply"] * vdd * 1e12})
+        return results
+
+    def characterise(self):
+        started = time.time()
+        clock = os.times()
+        found = arcs(self.cell)
+        if not found:
+            raise CharacteriseError(f"{self.cell.name}: no arc")
+        chosen, search = self.slowest_sides(found)
+        tables = self.tables(chosen)
+        leakage = self.leakage()
+        capacitance = {}
+        for (pin, edge), (arc, grid) in tables.items():
+            charges = [abs(point.pin_charge_pc) for row in grid for point in row]
+            entry = capacitance.setdefault(pin, {})
+            entry[edge] = sum(charges) / len(charges) / self.corner.vdd
+            entry.setdefault("range", []).extend([min(charges) / self.corner.vdd, max(charges) / self.corner.vdd])
+        result = {
+            "cell": self.cell.name,
+            "corner": self.corner.name,
+            "process": self.corner.process,
+            "vdd": self.corner.vdd,
+            "temperature": self.corner.temp,
+            "netlist": str(self.netlist),
+            "slews_ns": list(self.slews),
+            "loads_pf": list(self.loads),
+            "arcs": [],
+            "side_search": [],
+            "capacitance_pf": {},
+            "leakage": leakage,
+            "ngspice_runs": self.runs,
+            "cpu_seconds": round(sum(os.times()[2:4]) - sum(clock[2:4]), 1),
+            "wall_seconds": round(time.time() - started, 1),
+        }
+        for (pin, edge), measured in sorted(search.items()):
+            for arc, delay in measured:
+                result["side_search"].append({"pin": pin, "input_edge": edge, "from": arc.label(),
+                                              "state": arc.state, "delay_ns": delay, "chosen": arc is chosen[(pin, edge)]})
+        for (pin, edge), (arc, grid) in sorted(tables.items()):
+            result["arcs"].append({
+                "pin": pin,
+                "output": self.cell.output,
+                "input_edge": edge,
+                "output_edge": arc.output_edge,
+                "from": arc.label(),
+                "state": arc.state,
+                "delay_ns": [[point.delay_ns for point in row] for row in grid],
+                "transition_ns": [[point.transition_ns for point in row] for row in grid],
+                "energy_pj": [[point.energy_pj for point in row] for row in grid],
+            })
+        for pin, values in sorted(capacitance.items()):
+            low, high = min(values["range"]), max(values["range"])
+            result["capacitance_pf"][pin] = {
+                "rise": values.get("rise", 0.0),
+                "fall": values.get("fall", 0.0),
+                "range": [low, high],
+                "value": (low * high) ** 0.5,
+            }
+        return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ncl.characterise")
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--corner", required=True, choices=sorted(spice.CORNERS))
+    parser.add_argument("--netlist", required=True)
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--work", default="build/characterise")
+    parser.add_argument("--cells", default="cells.toml")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    args = parser.parse_args(argv)
+    try:
+        cell = behaviour(args.cell, args.cells)
+        result = Characteriser(cell, args.netlist, args.corner, Path(args.work) / args.cell / args.corner, args.jobs).characterise()
+    except (CharacteriseError, spice.SpiceError, entries.EntryError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(json.dumps(result, indent=1) + "\n")
+    print(f"{args.cell} {args.corner}: {len(result['arcs'])} arc tables, {result['ngspice_runs']} ngspice runs, "
+          f"{result['cpu_seconds']} s CPU, {result['wall_seconds']} s wall")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
