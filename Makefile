@@ -1,13 +1,15 @@
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 CORE_CELLS := ncl_th22r_1 ncl_th23_1
+KIT_CELLS := sg13g2_and2_1 sg13g2_or2_1
 VIEWS := spice lef verilog lib
 
-.PHONY: all views extract block update-views signoff-core test check clean
+.PHONY: all views extract characterise liberty datasheets block update-views signoff-core test check clean
 
 include flow/Makefile.block
 
-all: views extract
+all: views extract characterise liberty datasheets
 
 views:
 	$(PYTHON) -m ncl.generate --cells cells.toml --out build
@@ -17,15 +19,37 @@ views:
 	done
 
 extract: views
-	signoff extract signoff/ncl_core.toml $(CORE_CELLS)
+	signoff extract signoff/ncl_core.toml $(CORE_CELLS) $(KIT_CELLS)
+
+# one cell and corner at a time, each spreading its ngspice runs over JOBS workers
+characterise: extract
+	mkdir -p build/characterise
+	for cell in $(CORE_CELLS) $(KIT_CELLS); do \
+		for corner in $(CORNERS); do \
+			$(PYTHON) -m ncl.characterise --cell $$cell --corner $$corner --netlist build/extracted/$$cell.spice \
+				--out build/characterise/$$cell.$$corner.json --jobs $(JOBS) || exit 1; \
+		done; \
+	done
+
+# Liberty with the characterised tables, then Verilog with delays from the typical Liberty
+liberty: characterise
+	for corner in $(CORNERS); do \
+		$(PYTHON) -m ncl.liberty --cells cells.toml --lef build/lef --corner $$corner --characterised build/characterise \
+			--out build/lib/ncl_sg13g2_$$corner.lib || exit 1; \
+	done
+	$(PYTHON) -m ncl.verilog --cells cells.toml --out build/verilog --liberty build/lib/ncl_sg13g2_typ_1p20V_25C.lib
+
+datasheets: characterise
+	$(PYTHON) -m ncl.datasheet --characterised build/characterise --out build/doc/cells
 
 # copy freshly built views over the committed ones, after a change that moves them
-update-views: views
+update-views: views liberty datasheets
 	for view in $(VIEWS); do cp build/$$view/* $$view/; done
+	cp build/doc/cells/*.rst doc/cells/
 
 block: sampler_core
 
-signoff-core: extract block
+signoff-core: liberty block
 	signoff run signoff/ncl_core.toml
 
 test:

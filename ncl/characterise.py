@@ -390,15 +390,18 @@ class Characteriser:
             lines.append(f".nodeset v({out})={level:g}")
             if self.cell.stateful:
                 lines.append(f".nodeset v(xdut.n)={vdd - state * vdd:g}")
+            # gate current drawn through a high input is leakage too, so every source counts
+            total = " + ".join([f"-i(vvdd) * {vdd:g}"] + [f"-i(v{pin.lower()}) * {vdd:g}" for pin in self.cell.inputs if vector[pin]])
             lines += [f".option {OPTIONS} abstol=1e-15", ".control", "op",
-                      "let supply = -i(vvdd)", f"let level = v({out})", "print supply level", "quit", ".endc", ".end"]
+                      "let supply = -i(vvdd)", f"let total = {total}", f"let level = v({out})",
+                      "print supply total level", "quit", ".endc", ".end"]
             name = f"leak_{index}"
-            figures = self.run("\n".join(lines) + "\n", name, ["supply", "level"])
+            figures = self.run("\n".join(lines) + "\n", name, ["supply", "total", "level"])
             output_level = figures["level"]
             if abs(output_level - level) > 0.1 * vdd:
                 raise CharacteriseError(f"{self.cell.name}: state {vector} {state} settled at {output_level:.3f} V")
             results.append({"inputs": vector, "state": state, "output": self.cell.out(state),
-                            "current_na": figures["supply"] * 1e9, "power_pw": figures["supply"] * vdd * 1e12})
+                            "current_na": figures["supply"] * 1e9, "power_pw": figures["total"] * 1e12})
         return results
 
     def characterise(self):
@@ -451,6 +454,7 @@ class Characteriser:
             })
         for pin, values in sorted(capacitance.items()):
             low, high = min(values["range"]), max(values["range"])
+            # the middle of the measured range by ratio, since pin capacitance is judged by a factor
             result["capacitance_pf"][pin] = {
                 "rise": values.get("rise", 0.0),
                 "fall": values.get("fall", 0.0),

@@ -1,6 +1,9 @@
 import itertools
+import json
+import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from decimal import Decimal
@@ -21,10 +24,11 @@ def make(name, m, weights, variant="static", reset="none", inverted=False):
     return entries.check_entry(raw, 0)
 
 
-def write_library(tmp_path, corner, cells=ROOT / "cells.toml", lef=CASES / "lef"):
+def write_library(tmp_path, corner, cells=ROOT / "cells.toml", lef=CASES / "lef", characterised=None):
     out = tmp_path / f"ncl_sg13g2_{corner}.lib"
+    extra = ["--characterised", str(characterised)] if characterised else []
     result = subprocess.run([sys.executable, "-m", "ncl.liberty", "--cells", str(cells), "--lef", str(lef),
-                             "--corner", corner, "--out", str(out)],
+                             "--corner", corner, "--out", str(out)] + extra,
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
     return result, out
 
@@ -231,7 +235,246 @@ def test_characterised_data_goes_to_its_cell_and_pin():
     assert "capacitance : 0.0021;" in pin_a
     pin_x = text[text.index("pin (X)"):]
     assert 'related_pin : "A";' in pin_x
-    assert 'values ("0.1, 0.2", "0.3, 0.4");' in pin_x
+    assert 'values ( \\\n' in pin_x and '"0.1, 0.2", \\\n' in pin_x and '"0.3, 0.4" \\\n' in pin_x
 
     with pytest.raises(liberty.LibertyError, match="unknown pin Q"):
         liberty.cell_group(entry, Decimal("1"), {"pins": {"Q": {}}})
+
+
+# characterised library
+
+RECORDS = ROOT / "tests" / "cases" / "liberty"
+TYPICAL = "typ_1p20V_25C"
+TH23 = make("ncl_th23_1", 2, [1, 1, 1])
+
+
+def record_of(folder, cell):
+    return json.loads((RECORDS / folder / f"{cell}.{TYPICAL}.json").read_text())
+
+
+def records_with(tmp_path, cell="ncl_th23_1", case=None, record=None):
+    """The good records in a fresh folder, one cell's file replaced by a case, a record, or nothing."""
+    folder = tmp_path / "characterise"
+    shutil.copytree(RECORDS / "good", folder)
+    target = folder / f"{cell}.{TYPICAL}.json"
+    target.unlink()
+    if case:
+        shutil.copy(RECORDS / case / target.name, target)
+    if record is not None:
+        target.write_text(json.dumps(record))
+    return folder
+
+
+def table_numbers(group):
+    return [[float(value) for value in row.split(",")] for row in liberty.attribute_of(group, "values")]
+
+
+def close(a, b):
+    return math.isclose(a, b, rel_tol=1e-5)
+
+
+def grids_close(table, grid):
+    return len(table) == len(grid) and all(
+        len(row) == len(expected) and all(close(x, y) for x, y in zip(row, expected)) for row, expected in zip(table, grid))
+
+
+@pytest.fixture(scope="module")
+def characterised_library(tmp_path_factory):
+    result, out = write_library(tmp_path_factory.mktemp("lib"), TYPICAL, characterised=RECORDS / "good")
+    assert result.returncode == 0, result.stderr
+    return out.read_text()
+
+
+def test_plain_library_has_no_timing(tmp_path):
+    result, out = write_library(tmp_path, TYPICAL)
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    groups = (r"timing \(", r"internal_power \(", r"leakage_power \(", r"template \(")
+    for pattern in groups + (r"^\s*(rise_|fall_|max_)?capacitance :",):
+        assert not re.search(pattern, text, re.M), pattern
+
+
+def test_templates_carry_the_record_grid(characterised_library):
+    library = liberty.read_library(characterised_library, "written")
+    for kind, name, variable in (("lu_table_template", "TIMING_DELAY_3x3", "input_net_transition"),
+                                 ("power_lut_template", "POWER_3x3", "input_transition_time")):
+        [template] = [group for group in liberty.groups_of(library, kind) if group.name == name]
+        assert liberty.attribute_of(template, "variable_1") == variable
+        assert liberty.attribute_of(template, "variable_2") == "total_output_net_capacitance"
+        assert liberty.attribute_of(template, "index_1") == ("0.0186, 0.0966, 0.6408",)
+        assert liberty.attribute_of(template, "index_2") == ("0.001, 0.0234, 0.108",)
+
+
+@pytest.mark.parametrize("cell", ["ncl_th22r_1", "ncl_th23_1"])
+def test_pins_and_tables_come_from_the_record(cell, characterised_library):
+    record = record_of("good", cell)
+    library = liberty.read_library(characterised_library, "written")
+    [group] = [group for group in liberty.groups_of(library, "cell") if group.name == cell]
+    pins = {pin.name: pin for pin in liberty.groups_of(group, "pin")}
+
+    for pin, capacitance in record["capacitance_pf"].items():
+        for key, attribute in (("value", "capacitance"), ("rise", "rise_capacitance"), ("fall", "fall_capacitance")):
+            assert close(float(liberty.attribute_of(pins[pin], attribute)), capacitance[key]), (pin, attribute)
+        assert liberty.attribute_of(pins[pin], "max_transition") == "0.6408"
+
+    output = pins["X"]
+    assert liberty.attribute_of(output, "max_capacitance") == "0.108"
+    timings = {liberty.attribute_of(timing, "related_pin"): timing for timing in liberty.groups_of(output, "timing")}
+    powers = {liberty.attribute_of(power, "related_pin"): power for power in liberty.groups_of(output, "internal_power")}
+    assert sorted(timings) == sorted(powers) == sorted(record["capacitance_pf"])
+    for arc in record["arcs"]:
+        timing, power, edge = timings[arc["pin"]], powers[arc["pin"]], arc["output_edge"]
+        assert liberty.attribute_of(timing, "timing_sense") == "positive_unate"
+        assert liberty.attribute_of(timing, "timing_type") == "combinational"
+        for kind, owner, key in ((f"cell_{edge}", timing, "delay_ns"), (f"{edge}_transition", timing, "transition_ns"),
+                                 (f"{edge}_power", power, "energy_pj")):
+            [table] = liberty.groups_of(owner, kind)
+            assert grids_close(table_numbers(table), arc[key]), (arc["pin"], kind)
+
+
+@pytest.mark.parametrize("cell", ["ncl_th22r_1", "ncl_th23_1"])
+def test_leakage_covers_the_stable_states_of_the_function_path(cell, characterised_library):
+    entry = entries.load_one(cell, ROOT / "cells.toml")
+    record = record_of("good", cell)
+    block = cell_blocks(characterised_library)[cell]
+    found = re.findall(r'leakage_power \(\) \{\s*value : ([^;]+);\s*when : "([^"]+)";', block)
+    pins, node, rows = parse_statetable(block)
+
+    expected = {}
+    for vector in itertools.product((0, 1), repeat=len(entry.pins)):
+        values = dict(zip(entry.pins, vector))
+        for state in (0, 1):
+            if function.next_state(entry, values, state) != state:
+                continue
+            assert table_next(rows, pins, values, state) == state
+            terms = [pin if values[pin] else "!" + pin for pin in entry.pins] + ["X" if state else "!X"]
+            power = [item["power_pw"] for item in record["leakage"] if item["inputs"] == values and item["state"] == state]
+            expected["&".join(terms)] = power[0]
+
+    assert len(found) == len(expected) == len(record["leakage"])
+    assert {when for _, when in found} == set(expected)
+    for value, when in found:
+        assert close(float(value), expected[when])
+    mean = float(re.search(r"cell_leakage_power : ([^;]+);", block).group(1))
+    assert close(mean, sum(expected.values()) / len(expected))
+
+
+def test_leakage_state_list_is_checked_against_the_function_path():
+    states = liberty.stable_states(TH23)
+    assert len(states) == 11
+    assert ({"A": 0, "B": 0, "C": 0}, 1) not in states and ({"A": 1, "B": 1, "C": 0}, 0) not in states
+    assert ({"A": 1, "B": 0, "C": 0}, 0) in states and ({"A": 1, "B": 0, "C": 0}, 1) in states
+    record = liberty.read_characterised(TH23, TYPICAL, RECORDS / "good")
+    assert [(values, state) for values, state, _ in record["leakage"]] == states
+
+
+@pytest.mark.parametrize("case, message", [
+    ("wrong_corner", "corner is 'slow_1p08V_125C', expected typ_1p20V_25C"),
+    ("wrong_cell", "cell is 'ncl_th22r_1', expected ncl_th23_1"),
+    ("truncated", "garbled JSON"),
+    ("wrong_grid", "arc B rise transition_ns has 2 rows of 3 points, the grid is 3 slews by 3 loads"),
+    ("leakage_missing", "no leakage for stable state A=0 B=0 C=1 IQ=1"),
+    ("leakage_unstable", "leakage state A=1 B=1 C=0 IQ=0 is not stable"),
+])
+def test_bad_record_fails_naming_its_file(case, message):
+    path = RECORDS / case / f"ncl_th23_1.{TYPICAL}.json"
+    with pytest.raises(liberty.LibertyError, match=re.escape(f"{path}: {message}")):
+        liberty.read_characterised(TH23, TYPICAL, RECORDS / case)
+
+
+def test_missing_record_fails_naming_its_file(tmp_path):
+    with pytest.raises(liberty.LibertyError, match=re.escape(f"ncl_th23_1: characterisation missing: {tmp_path}")):
+        liberty.read_characterised(TH23, TYPICAL, tmp_path)
+
+
+@pytest.mark.parametrize("case", [None, "wrong_corner", "truncated", "wrong_grid"])
+def test_bad_record_stops_the_library(case, tmp_path):
+    folder = records_with(tmp_path, case=case)
+    result, out = write_library(tmp_path, TYPICAL, characterised=folder)
+    assert result.returncode == 1
+    assert f"ncl_th23_1.{TYPICAL}.json" in result.stderr
+    assert not out.exists()
+
+
+def test_record_of_the_other_corner_fails(tmp_path):
+    result, out = write_library(tmp_path, "slow_1p08V_125C", characterised=RECORDS / "good")
+    assert result.returncode == 1
+    assert "characterisation missing" in result.stderr and "ncl_th22r_1.slow_1p08V_125C.json" in result.stderr
+    assert not out.exists()
+
+
+def _set(path, value):
+    def change(record):
+        target = record
+        for key in path[:-1]:
+            target = target[key]
+        if value is None:
+            del target[path[-1]]
+        else:
+            target[path[-1]] = value
+    return change
+
+
+@pytest.mark.parametrize("change, message", [
+    (_set(["arcs", 0, "delay_ns", 1, 2], float("nan")), "arc A fall delay_ns is nan, not a finite number"),
+    (_set(["arcs", 1, "transition_ns", 0, 0], 0.0), "arc A rise transition_ns is 0.0, not above 0"),
+    (_set(["arcs", 2, "energy_pj", 0, 0], "0.1"), "arc B fall energy_pj is '0.1', not a finite number"),
+    (_set(["leakage", 4, "power_pw"], -1.0), "leakage power of A=0 B=1 C=0 IQ=1 is -1.0, not above 0"),
+    (_set(["leakage", 4, "output"], 0), "leakage state A=0 B=1 C=0 IQ=1 gives X=0, the function path 1"),
+    (_set(["capacitance_pf", "C"], None), "no capacitance for C"),
+    (_set(["capacitance_pf", "C", "fall"], 0.0), "capacitance of C fall is 0.0, not above 0"),
+    (_set(["slews_ns", 1], 0.0186), "slews_ns does not increase strictly"),
+    (_set(["loads_pf"], [0.001]), "loads_pf needs a list of at least two points"),
+    (_set(["vdd"], 1.21), "vdd is 1.21, corner typ_1p20V_25C needs 1.20"),
+    (_set(["temperature"], 27.0), "temperature is 27, corner typ_1p20V_25C needs 25"),
+    (_set(["process"], "ss"), "process is 'ss', corner typ_1p20V_25C needs tt"),
+    (_set(["arcs", 5, "pin"], "D"), "arc D rise: ncl_th23_1 has no input 'D'"),
+    (_set(["arcs", 5, "output"], "Y"), "arc C rise drives 'Y', the output is X"),
+    (_set(["arcs", 5, "output_edge"], "fall"), "arc C rise: a second arc to X fall"),
+    (_set(["arcs", 4, "output_edge"], "rise"), "arc C rise: a second arc to X rise"),
+    (_set(["leakage"], {}), "leakage is not a list"),
+    (_set(["arcs"], []), "no arc from A, B, C"),
+    (_set(["cell"], None), "no cell"),
+])
+def test_unusable_record_fails(change, message, tmp_path):
+    record = record_of("good", "ncl_th23_1")
+    change(record)
+    folder = records_with(tmp_path, record=record)
+    with pytest.raises(liberty.LibertyError, match=re.escape(f"{folder / f'ncl_th23_1.{TYPICAL}.json'}: {message}")):
+        liberty.read_characterised(TH23, TYPICAL, folder)
+
+
+def test_two_arcs_from_one_input_edge_fail(tmp_path):
+    record = record_of("good", "ncl_th23_1")
+    record["arcs"][0]["input_edge"] = "rise"
+    folder = records_with(tmp_path, record=record)
+    with pytest.raises(liberty.LibertyError, match="arc A rise: a second arc from A rise"):
+        liberty.read_characterised(TH23, TYPICAL, folder)
+
+
+def test_falling_output_on_a_rising_input_is_negative_unate(tmp_path):
+    record = record_of("good", "ncl_th23_1")
+    for arc in record["arcs"]:
+        arc["output_edge"] = "rise" if arc["input_edge"] == "fall" else "fall"
+    folder = records_with(tmp_path, record=record)
+    read = liberty.read_characterised(TH23, TYPICAL, folder)
+    assert set(read["senses"].values()) == {"negative_unate"}
+    assert read["arcs"][("A", "rise")]["delay_ns"] == record["arcs"][0]["delay_ns"]
+
+
+def test_templates_are_shared_per_grid():
+    templates = liberty.Templates()
+    first = templates.of([0.1, 0.2], [0.01, 0.02])
+    assert first == ("TIMING_DELAY_2x2", "POWER_2x2")
+    assert templates.of([0.1, 0.2], [0.01, 0.02]) == first
+    assert templates.of([0.1, 0.3], [0.01, 0.02]) == ("TIMING_DELAY_2x2_2", "POWER_2x2_2")
+    assert templates.of([0.1, 0.2, 0.3], [0.01, 0.02]) == ("TIMING_DELAY_3x2", "POWER_3x2")
+    assert len(templates.groups) == 6
+
+
+def test_read_library_fails_on_a_cut_file(characterised_library):
+    assert liberty.read_library(characterised_library, "written").name == "ncl_sg13g2_typ_1p20V_25C"
+    with pytest.raises(liberty.LibertyError, match="cut.lib: file ends inside group"):
+        liberty.read_library(characterised_library[: characterised_library.index("  cell (ncl_th23_1)")], "cut.lib")
+    with pytest.raises(liberty.LibertyError, match="does not start with a library group"):
+        liberty.read_library("cell (x) { }", "cell.lib")

@@ -1,0 +1,448 @@
+import argparse
+import json
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import characterise, entries, function, spice
+from .liberty import LibertyError, lef_area
+
+GENERATOR = "ncl.datasheet"
+CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+REFERENCE = "sg13g2_and2_1"
+KIT_CELLS = ("sg13g2_and2_1", "sg13g2_or2_1")
+KIT_BEHAVIOUR = {"sg13g2_and2_1": "TH22 set behaviour", "sg13g2_or2_1": "TH12 behaviour"}
+POINT_SLEW_NS = 0.0966
+POINT_LOAD_PF = 0.0234
+EDGES = ("rise", "fall")
+NUMBERS = {2: "two", 3: "three", 4: "four"}
+TIMES = {1: "once", 2: "twice"}
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    input_edge: str
+    output_edge: str
+    side: str
+    delay_ns: tuple
+
+
+@dataclass(frozen=True)
+class Run:
+    cell: str
+    corner: str
+    path: Path
+    netlist: str
+    slews_ns: tuple
+    loads_pf: tuple
+    output: str
+    arcs: tuple
+    capacitance_pf: dict
+    leakage: tuple          # (label, power_pw) per stable state, in file order
+
+    def command(self):
+        return (f"python3 -m ncl.characterise --cell {self.cell} --corner {self.corner} "
+                f"--netlist {self.netlist} --out {self.path}")
+
+    def point(self):
+        return (grid_index(self.slews_ns, POINT_SLEW_NS, "slews_ns", self.path),
+                grid_index(self.loads_pf, POINT_LOAD_PF, "loads_pf", self.path))
+
+
+# reading one characterisation
+
+def grid_index(axis, value, name, path):
+    for index, entry in enumerate(axis):
+        if math.isclose(entry, value, rel_tol=1e-9, abs_tol=0.0):
+            return index
+    raise DatasheetError(f"{path}: {name} has no point at {value:g}")
+
+
+def number(value, where, path, positive=True):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DatasheetError(f"{path}: {where} is {value!r}, not a finite number")
+    if positive and value <= 0:
+        raise DatasheetError(f"{path}: {where} is {value!r}, not positive")
+    return float(value)
+
+
+def field(data, name, kind, path):
+    if name not in data:
+        raise DatasheetError(f"{path}: no '{name}'")
+    if not isinstance(data[name], kind):
+        raise DatasheetError(f"{path}: '{name}' is {type(data[name]).__name__}, not {kind.__name__}")
+    return data[name]
+
+
+def run_path(folder, cell, corner):
+    return Path(folder) / f"{cell}.{corner}.json"
+
+
+def load_run(folder, cell, corner, cells_path="cells.toml"):
+    """One characteriser result, checked against the cell's own arcs and stable states."""
+    path = run_path(folder, cell, corner)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing (characterise {cell} at {corner} first)")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"{path}: not valid JSON ({error})") from None
+    if not isinstance(data, dict):
+        raise DatasheetError(f"{path}: not a JSON object")
+
+    if field(data, "cell", str, path) != cell:
+        raise DatasheetError(f"{path}: holds cell {data['cell']}, expected {cell}")
+    if field(data, "corner", str, path) != corner:
+        raise DatasheetError(f"{path}: holds corner {data['corner']}, expected {corner}")
+    netlist = field(data, "netlist", str, path)
+    slews = tuple(number(value, "slews_ns", path) for value in field(data, "slews_ns", list, path))
+    loads = tuple(number(value, "loads_pf", path) for value in field(data, "loads_pf", list, path))
+    if not slews or not loads:
+        raise DatasheetError(f"{path}: empty slew or load axis")
+
+    behaviour = characterise.behaviour(cell, cells_path)
+
+    # delay tables
+    arcs = []
+    for position, raw in enumerate(field(data, "arcs", list, path)):
+        where = f"arc {position + 1}"
+        if not isinstance(raw, dict):
+            raise DatasheetError(f"{path}: {where} is not an object")
+        pin = field(raw, "pin", str, path)
+        input_edge = field(raw, "input_edge", str, path)
+        output_edge = field(raw, "output_edge", str, path)
+        if input_edge not in EDGES or output_edge not in EDGES:
+            raise DatasheetError(f"{path}: {where} has edges {input_edge!r} and {output_edge!r}")
+        if field(raw, "output", str, path) != behaviour.output:
+            raise DatasheetError(f"{path}: {where} drives {raw['output']}, expected {behaviour.output}")
+        grid = field(raw, "delay_ns", list, path)
+        if len(grid) != len(slews) or any(not isinstance(row, list) or len(row) != len(loads) for row in grid):
+            raise DatasheetError(f"{path}: {where} ({pin} {input_edge}) delay_ns is not {len(slews)} by {len(loads)}")
+        delays = tuple(tuple(number(value, f"{where} ({pin} {input_edge}) delay", path) for value in row) for row in grid)
+        arcs.append(Arc(pin, input_edge, output_edge, field(raw, "from", str, path), delays))
+    expected = sorted(characterise.arcs(behaviour))
+    present = sorted((arc.pin, arc.input_edge) for arc in arcs)
+    if present != expected:
+        raise DatasheetError(f"{path}: arcs {present} do not match the cell's arcs {expected}")
+
+    # pin capacitance
+    capacitance = {}
+    raw_capacitance = field(data, "capacitance_pf", dict, path)
+    for pin in behaviour.inputs:
+        if not isinstance(raw_capacitance.get(pin), dict):
+            raise DatasheetError(f"{path}: no capacitance for pin {pin}")
+        values = raw_capacitance[pin]
+        span = values.get("range")
+        if not isinstance(span, list) or len(span) != 2:
+            raise DatasheetError(f"{path}: capacitance range of pin {pin} is {span!r}")
+        low, high = (number(value, f"capacitance range of {pin}", path) for value in span)
+        value = number(values.get("value"), f"capacitance of {pin}", path)
+        if not low <= value <= high:
+            raise DatasheetError(f"{path}: capacitance of {pin} ({value:g} pF) lies outside its range")
+        capacitance[pin] = (value, low, high)
+
+    # leakage of every stable state
+    leakage, seen = [], set()
+    for position, raw in enumerate(field(data, "leakage", list, path)):
+        if not isinstance(raw, dict) or not isinstance(raw.get("inputs"), dict):
+            raise DatasheetError(f"{path}: leakage {position + 1} has no inputs")
+        state = raw.get("state")
+        key = (tuple(sorted(raw["inputs"].items())), state)
+        if key in seen:
+            raise DatasheetError(f"{path}: leakage state {key} appears twice")
+        seen.add(key)
+        power = number(raw.get("power_pw"), f"leakage {position + 1} power_pw", path)
+        label = " ".join(f"{pin}={raw['inputs'][pin]}" for pin in sorted(raw["inputs"]))
+        if state in (0, 1):
+            label += f", {behaviour.output}={behaviour.out(state)}"
+        leakage.append((label, power))
+    stable = {characterise.key(vector, state) for vector, state in characterise.stable_states(behaviour)}
+    if seen != stable:
+        missing, extra = len(stable - seen), len(seen - stable)
+        raise DatasheetError(f"{path}: leakage covers {len(seen)} states, the cell has {len(stable)} stable states "
+                             f"({missing} missing, {extra} not stable)")
+
+    grid_index(slews, POINT_SLEW_NS, "slews_ns", path)
+    grid_index(loads, POINT_LOAD_PF, "loads_pf", path)
+    return Run(cell, corner, path, netlist, slews, loads, behaviour.output, tuple(arcs), capacitance, tuple(leakage))
+
+
+# figures
+
+def delay_at_point(run, arc):
+    slew, load = run.point()
+    return arc.delay_ns[slew][load]
+
+
+def worst_over_table(run, arc):
+    """Largest delay of the table, with its slew and load."""
+    return max((value, run.slews_ns[row], run.loads_pf[column])
+               for row, values in enumerate(arc.delay_ns) for column, value in enumerate(values))
+
+
+def worst_input(run, pins, output_edge):
+    """The slowest arc to one output edge at the stated point, over the given input pins."""
+    candidates = [arc for arc in run.arcs if arc.pin in pins and arc.output_edge == output_edge]
+    if not candidates:
+        raise DatasheetError(f"{run.path}: no arc from {', '.join(pins)} to {run.output} {output_edge}")
+    arc = max(candidates, key=lambda item: delay_at_point(run, item))
+    return arc, delay_at_point(run, arc)
+
+
+def largest_pin(run, pins):
+    pin = max(pins, key=lambda name: run.capacitance_pf[name][0])
+    return pin, run.capacitance_pf[pin][0]
+
+
+def leakage_summary(run):
+    """Mean over every stable state, and the lowest and highest state."""
+    powers = [power for _, power in run.leakage]
+    return (sum(powers) / len(powers),
+            min(run.leakage, key=lambda item: item[1]),
+            max(run.leakage, key=lambda item: item[1]))
+
+
+def data_pins(cell, cells_path="cells.toml"):
+    if cell in characterise.KIT_CELLS:
+        return characterise.KIT_CELLS[cell][0]
+    return entries.load_one(cell, cells_path).inputs
+
+
+def headline(ours, reference, pins, reference_pins):
+    """Ratios of one cell to the reference kit cell at the same corner."""
+    if ours.corner != reference.corner:
+        raise DatasheetError(f"{ours.path} and {reference.path} are at different corners")
+    result = {}
+    for edge in EDGES:
+        arc, delay = worst_input(ours, pins, edge)
+        _, reference_delay = worst_input(reference, reference_pins, edge)
+        result[f"delay_{edge}"] = (delay / reference_delay, arc.pin)
+    pin, capacitance = largest_pin(ours, pins)
+    _, reference_capacitance = largest_pin(reference, reference_pins)
+    result["capacitance"] = (capacitance / reference_capacitance, pin)
+    result["leakage"] = (leakage_summary(ours)[0] / leakage_summary(reference)[0], None)
+    return result
+
+
+# page text
+
+def spoken(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def function_sentence(entry):
+    function.require_threshold(entry)
+    out = entry.output
+    active, rest = ("falls", "high") if entry.inverted else ("rises", "low")
+    held = "stays low" if entry.inverted else "stays high"
+    inputs = spoken(entry.inputs)
+    heavy = [(pin, weight) for pin, weight in zip(entry.inputs, entry.weights) if weight > 1]
+    if heavy:
+        counts = ", ".join(f"{pin} counting {TIMES.get(weight, f'{weight} times')}" for pin, weight in heavy)
+        condition = f"the high inputs among {inputs} reach a weight of {entry.m} ({counts}, the others once)"
+    elif entry.m == entry.n == 1:
+        condition = f"{inputs} is high"
+    elif entry.m == entry.n:
+        condition = f"{'both' if entry.n == 2 else 'all of'} {inputs} are high (weight 1 each)"
+    else:
+        condition = f"at least {NUMBERS.get(entry.m, entry.m)} of {inputs} are high (weight 1 each)"
+    release = {
+        "static": f"and {held} until every input is low",
+        "smtncl": "with no state while awake",
+        "smtncl1": f"and {held} until SLEEP is asserted",
+    }[entry.variant]
+    overrides = []
+    if entry.has_reset:
+        overrides.append("RESET_B low")
+    if entry.has_sleep:
+        overrides.append("SLEEP high")
+    tail = f", while {' or '.join(overrides)} forces {out} {rest} (NULL)" if overrides else ""
+    structure = function.STRUCTURES[entry.variant]
+    article = "an" if structure.startswith("S") else "a"
+    return (f"{entry.name} is {article} {structure} {function.gate_name(entry)} gate whose output {out} "
+            f"{active} once {condition}, {release}{tail}.")
+
+
+def pin_rows(entry):
+    rows = []
+    for pin, weight in zip(entry.inputs, entry.weights):
+        rows.append([pin, "input", f"data, weight {weight}"])
+    if entry.has_reset:
+        rows.append(["RESET_B", "input", "reset, active low, forces NULL"])
+    if entry.has_sleep:
+        rows.append(["SLEEP", "input", "sleep, active high, forces NULL"])
+    rows.append([entry.output, "output", "inverted threshold output" if entry.inverted else "threshold output"])
+    rows.append(["VDD", "supply", "power"])
+    rows.append(["VSS", "supply", "ground"])
+    return rows
+
+
+def list_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def run_notes(runs):
+    lines = ["Runs:", ""]
+    for run in runs:
+        lines.append(f"- ``{run.path}`` from ``{run.command()}``")
+    return lines + [""]
+
+
+def heading(text, mark):
+    return [text, mark * len(text), ""]
+
+
+def arc_name(run, arc):
+    return f"{arc.pin} {arc.input_edge} to {run.output} {arc.output_edge}"
+
+
+def ordered_arcs(run, pins):
+    order = {pin: index for index, pin in enumerate(pins)}
+    return sorted(run.arcs, key=lambda arc: (order.get(arc.pin, len(order)), arc.pin, EDGES.index(arc.input_edge)))
+
+
+def corner_section(corner, runs, pin_orders):
+    name, process, vdd, temperature = corner, *spice.CORNERS[corner]
+    lines = heading(f"{name} ({process}, {vdd:.2f} V, {temperature:g} C)", "-")
+
+    lines += heading("Delay", "~")
+    rows = []
+    for run in runs:
+        for arc in ordered_arcs(run, pin_orders[run.cell]):
+            worst, slew, load = worst_over_table(run, arc)
+            rows.append([run.cell, arc_name(run, arc), arc.side, f"{delay_at_point(run, arc):.4f}",
+                         f"{worst:.4f}", f"{slew:g} ns, {load:g} pF"])
+    lines += list_table(["cell", "arc", "inputs before the edge", "delay (ns)", "worst (ns)", "worst at"], rows)
+    lines += run_notes(runs)
+
+    lines += heading("Input capacitance", "~")
+    rows = []
+    for run in runs:
+        for pin in pin_orders[run.cell]:
+            value, low, high = run.capacitance_pf[pin]
+            rows.append([run.cell, pin, f"{value * 1e3:.3f}", f"{low * 1e3:.3f} to {high * 1e3:.3f}"])
+    lines += list_table(["cell", "pin", "capacitance (fF)", "range over the table (fF)"], rows)
+    lines += run_notes(runs)
+
+    lines += heading("Leakage", "~")
+    rows = []
+    for run in runs:
+        mean, (low_state, low), (high_state, high) = leakage_summary(run)
+        rows.append([run.cell, str(len(run.leakage)), f"{mean:.1f}", f"{low:.1f}", low_state, f"{high:.1f}", high_state])
+    lines += list_table(["cell", "states", "mean (pW)", "lowest (pW)", "lowest state", "highest (pW)", "highest state"], rows)
+    lines += run_notes(runs)
+    return lines
+
+
+def page(entry, area, lef_path, runs, cells_path="cells.toml"):
+    """The datasheet text; runs maps (cell, corner) to Run for the cell and both kit cells."""
+    cell = entry.name
+    pins = entry.inputs
+    reference_pins = data_pins(REFERENCE, cells_path)
+    pin_orders = {cell: entry.pins}
+    for kit in KIT_CELLS:
+        pin_orders[kit] = data_pins(kit, cells_path)
+
+    lines = [f".. generated by {GENERATOR} from {cells_path}, {lef_path} and the characteriser's JSON files; do not edit", ""]
+    lines += heading(cell, "=")
+    lines += [function_sentence(entry), ""]
+    lines += [f"The cell occupies {area} um² (SIZE in ``{lef_path}``).", ""]
+
+    lines += heading("Pins", "-")
+    lines += list_table(["pin", "direction", "use"], pin_rows(entry))
+
+    lines += heading(f"Against {REFERENCE}", "-")
+    lines += [
+        f"Each figure is the ratio of {cell} to {REFERENCE} ({KIT_BEHAVIOUR[REFERENCE]}) at the same corner, "
+        f"both characterised by the same code on their extracted netlists. Delays are taken at input slew "
+        f"{POINT_SLEW_NS:g} ns and load {POINT_LOAD_PF:g} pF from the slowest data input of each cell, which is "
+        f"named in parentheses. The capacitance is that of the largest data input pin, and the leakage is the "
+        f"mean over every stable state. Reset and sleep pins are left out of the ratios and listed in the "
+        f"tables below.",
+        "",
+    ]
+    rows, used = [], []
+    for corner in CORNERS:
+        ours, reference = runs[(cell, corner)], runs[(REFERENCE, corner)]
+        ratios = headline(ours, reference, pins, reference_pins)
+        rows.append([corner] + [f"{ratios[name][0]:.2f}" + (f" ({ratios[name][1]})" if ratios[name][1] else "")
+                                for name in ("delay_rise", "delay_fall", "capacitance", "leakage")])
+        used += [ours, reference]
+    lines += list_table(["corner", f"delay, {entry.output} rise", f"delay, {entry.output} fall",
+                         "input capacitance", "mean leakage"], rows)
+    lines += run_notes(used)
+
+    lines += [
+        f"The tables below give each corner's figures beside {KIT_CELLS[0]} ({KIT_BEHAVIOUR[KIT_CELLS[0]]}) and "
+        f"{KIT_CELLS[1]} ({KIT_BEHAVIOUR[KIT_CELLS[1]]}). A delay runs from the input's 50 % point to the "
+        f"output's 50 % point at input slew {POINT_SLEW_NS:g} ns and load {POINT_LOAD_PF:g} pF, with the side "
+        f"state that the characteriser found slowest. The worst delay is the largest entry of the arc's table. "
+        f"A pin's capacitance is the geometric mean of the lowest and highest value over the table.",
+        "",
+    ]
+    for corner in CORNERS:
+        lines += corner_section(corner, [runs[(name, corner)] for name in (cell,) + KIT_CELLS], pin_orders)
+    while lines and not lines[-1]:
+        lines.pop()
+    return "\n".join(lines) + "\n"
+
+
+def build(cell, folder, lef_dir="lef", cells_path="cells.toml"):
+    entry = entries.load_one(cell, cells_path)
+    function.require_threshold(entry)
+    area = lef_area(cell, lef_dir)
+    runs = {}
+    for name in (cell,) + KIT_CELLS:
+        for corner in CORNERS:
+            runs[(name, corner)] = load_run(folder, name, corner, cells_path)
+    return page(entry, area, Path(lef_dir) / f"{cell}.lef", runs, cells_path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ncl.datasheet", description="write doc/cells/CELL.rst")
+    parser.add_argument("--characterised", required=True, help="folder of CELL.CORNER.json files")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--cells", default="cells.toml")
+    parser.add_argument("--lef", default="lef")
+    parser.add_argument("names", nargs="*", metavar="CELL", help="cells to write (default: every cell in cells.toml)")
+    args = parser.parse_args(argv)
+
+    try:
+        known, errors = entries.load(args.cells)
+    except (entries.EntryError, OSError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    for error in errors:
+        print(f"datasheet: {error}", file=sys.stderr)
+    names = args.names or [entry.name for entry in known]
+
+    failed = bool(errors)
+    for name in names:
+        try:
+            text = build(name, args.characterised, args.lef, args.cells)
+        except (DatasheetError, LibertyError, entries.EntryError, function.FunctionError,
+                characterise.CharacteriseError) as error:
+            print(f"datasheet: {name}: {error}", file=sys.stderr)
+            print(f"datasheet: {name}: not written", file=sys.stderr)
+            failed = True
+            continue
+        out = Path(args.out) / f"{name}.rst"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+        print(f"wrote {out}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
