@@ -18,9 +18,14 @@ LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 SEARCH_POINT = (0.174, 0.039)
 SETUP_EDGE_NS = 0.05
 SETUP_GAP_NS = 2.0
+QUIET_GAP_NS = 1.0
 MAX_STEP_PS = 5
 LEAK_SETTLE_NS = 20.0
 WINDOW_RETRIES = 2
+# a midpoint is added where straight interpolation between two grid points may miss by
+# more than half of signoff's 5 % bar, estimated from the curvature through three points
+BEND_LIMIT = 0.025
+REFINEMENTS = 2
 OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 KIT_CELLS = {
     "sg13g2_and2_1": (("A", "B"), "X", lambda vector: vector["A"] & vector["B"]),
@@ -160,6 +165,51 @@ def arcs(cell):
     return found
 
 
+def slowest(measured):
+    """The arc of the longest delay among (arc, delay) pairs; equal delays go to the later label."""
+    if not measured:
+        raise CharacteriseError("no side state was measured")
+    return max(measured, key=lambda item: (item[1], item[0].label()))[0]
+
+
+def bend(index, values):
+    """Largest estimated miss of straight interpolation, and the gap it falls in, along one axis."""
+    worst = (0.0, None)
+    for middle in range(1, len(index) - 1):
+        low, mid, high = index[middle - 1], index[middle], index[middle + 1]
+        straight = values[middle - 1] + (values[middle + 1] - values[middle - 1]) * (mid - low) / (high - low)
+        miss = abs(values[middle] - straight) / abs(values[middle]) / 4
+        gap = middle - 1 if mid - low >= high - mid else middle
+        if miss > worst[0]:
+            worst = (miss, gap)
+    return worst
+
+
+def refinements(slews, loads, grids):
+    """Midpoints to add to the slew and load indices where a table bends past BEND_LIMIT."""
+    add_slews, add_loads = set(), set()
+    for grid in grids:
+        for row in grid:
+            miss, gap = bend(loads, row)
+            if miss > BEND_LIMIT:
+                add_loads.add(round((loads[gap] + loads[gap + 1]) / 2, 6))
+        for column in range(len(loads)):
+            miss, gap = bend(slews, [row[column] for row in grid])
+            if miss > BEND_LIMIT:
+                add_slews.add(round((slews[gap] + slews[gap + 1]) / 2, 6))
+    return sorted(add_slews), sorted(add_loads)
+
+
+def check_grid(slews, loads):
+    for name, values in (("slew", slews), ("load", loads)):
+        if len(values) < 2:
+            raise CharacteriseError(f"the {name} index needs two points or more, not {list(values)}")
+        if any(value <= 0 for value in values):
+            raise CharacteriseError(f"the {name} index holds a value of zero or less: {list(values)}")
+        if any(second <= first for first, second in zip(values, values[1:])):
+            raise CharacteriseError(f"the {name} index does not rise: {list(values)}")
+
+
 # decks
 
 def ramp(points, vdd):
@@ -174,7 +224,7 @@ class Sequence:
         self.vdd = vdd
         self.vector = dict(cell.start)
         self.state = start_state(cell)
-        self.time = 1e-9
+        self.time = 0.3e-9
         self.points = {pin: [(0.0, self.vector[pin])] for pin in cell.inputs}
         self.marks = []
 
@@ -186,14 +236,17 @@ class Sequence:
         self.state = settle(self.cell, self.vector, self.state)
         return start
 
-    def reach(self, vector, state):
+    def reach(self, vector, state, settle_ns=SETUP_GAP_NS):
+        """Setup steps; one that switches the output waits settle_ns, one that does not only a short gap."""
         for step in path_to(self.cell, self.vector, self.state, vector, state):
             (pin,) = [name for name in step if step[name] != self.vector[name]]
+            before = self.cell.out(self.state)
             self.move(pin, step[pin], SETUP_EDGE_NS * 1e-9)
-            self.time += SETUP_GAP_NS * 1e-9
+            switched = self.cell.out(self.state) != before
+            self.time += (max(SETUP_GAP_NS, settle_ns) if switched else QUIET_GAP_NS) * 1e-9
 
     def edge(self, arc, slew_ns, window_ns):
-        self.reach(arc.before(), arc.state)
+        self.reach(arc.before(), arc.state, window_ns)
         duration = slew_ns / 0.6 * 1e-9
         start = self.move(arc.pin, 1 - arc.before()[arc.pin], duration)
         self.marks.append((arc, start, start + duration, start + window_ns * 1e-9))
@@ -216,9 +269,19 @@ class Sequence:
         return lines
 
 
-def window_ns(slew_ns, load_pf, corner, scale):
-    base = slew_ns / 0.6 + 1.0 + 12.0 * load_pf
-    return base * (2.0 if corner.process == "ss" else 1.0) * scale
+def window_ns(slew_ns, load_pf, corner, scale, estimate=None):
+    """Time after an edge starts that the measures need; estimate gives delay plus transition at a load."""
+    if estimate is None:
+        base = slew_ns / 0.6 + 1.0 + 12.0 * load_pf
+        return base * (2.0 if corner.process == "ss" else 1.0) * scale
+    return (1.5 * slew_ns / 0.6 + 2.0 * estimate(load_pf) + 0.3) * scale
+
+
+def linear(first, second):
+    """Delay plus transition against load, through two measured points."""
+    (load_a, value_a), (load_b, value_b) = first, second
+    slope = (value_b - value_a) / (load_b - load_a)
+    return lambda load: max(value_a, value_a + slope * (load - load_a))
 
 
 def deck_head(cell, netlist, corner, title):
@@ -252,6 +315,8 @@ class Characteriser:
         self.corner = spice.corner(corner_name)
         self.work = Path(work)
         self.jobs = jobs
+        check_grid(slews, loads)
+        self.estimates = {}
         self.slews = tuple(slews)
         self.loads = tuple(loads)
         self.runs = 0
@@ -275,7 +340,7 @@ class Characteriser:
                 lines += sequence.alters()
             lines.append(f"alter cload = {load_pf * 1e-12:.6g}")
             stop = sequence.time
-            lines.append(f"tran 1p {stop:.6g} 0 {MAX_STEP_PS}p")
+            lines.append(f"tran {MAX_STEP_PS}p {stop:.6g} 0 {MAX_STEP_PS}p")
             for mark_index, (arc, start, end, window_end) in enumerate(marks):
                 tag = f"{index}_{mark_index}"
                 lines += self.measure_lines(tag, arc, start, end, window_end)
@@ -302,7 +367,7 @@ class Characteriser:
     def sequence(self, chosen, slew_ns, load_pf, scale):
         sequence = Sequence(self.cell, self.corner.vdd)
         for arc in chosen:
-            sequence.edge(arc, slew_ns, window_ns(slew_ns, load_pf, self.corner, scale))
+            sequence.edge(arc, slew_ns, window_ns(slew_ns, load_pf, self.corner, scale, self.estimates.get(arc)))
         return sequence, sequence.marks
 
     def simulate(self, name, chosen_per_job, points):
@@ -337,22 +402,33 @@ class Characteriser:
         return results
 
     def slowest_sides(self, found):
-        """The side state of each pin and edge with the longest delay at one grid point."""
-        chosen = {}
-        jobs, labels = [], []
-        for (pin, edge), candidates in sorted(found.items()):
-            for arc in candidates:
-                jobs.append([arc])
-                labels.append((pin, edge, arc))
-        points = [SEARCH_POINT] * len(jobs)
-        results = self.pool(lambda job: self.simulate(f"side_{job[0]}", [jobs[job[0]]], [points[job[0]]]), [(index,) for index in range(len(jobs))])
+        """The side state of each pin and edge with the longest delay at one grid point.
+
+        The chosen arcs are then run at the largest load too, so that each table
+        point gets a window sized to its arc's delay and transition.
+        """
+        pins = sorted({pin for pin, _ in found})
+
+        def search_pin(pin):
+            candidates = [arc for edge in ("rise", "fall") for arc in found.get((pin, edge), [])]
+            rows = self.simulate(f"side_{pin}", [[arc] for arc in candidates], [SEARCH_POINT] * len(candidates))
+            return [(arc, row[0]) for arc, row in zip(candidates, rows)]
+
         search = {}
-        for (pin, edge, arc), result in zip(labels, results):
-            delay = result[0][0].delay_ns
-            search.setdefault((pin, edge), []).append((arc, delay))
-        for pin_edge, measured in search.items():
-            chosen[pin_edge] = max(measured, key=lambda item: (item[1], item[0].label()))[0]
-        return chosen, search
+        for measured in self.pool(search_pin, pins):
+            for arc, point in measured:
+                search.setdefault((arc.pin, arc.input_edge), []).append((arc, point))
+        chosen = {pin_edge: slowest([(arc, point.delay_ns) for arc, point in measured]) for pin_edge, measured in search.items()}
+
+        arcs_chosen = [chosen[pin_edge] for pin_edge in sorted(chosen)]
+        heavy = (SEARCH_POINT[0], self.loads[-1])
+        rows = self.simulate("side_loaded", [[arc] for arc in arcs_chosen], [heavy] * len(arcs_chosen))
+        for arc, row in zip(arcs_chosen, rows):
+            light = next(point for candidate, point in search[(arc.pin, arc.input_edge)] if candidate is arc)
+            self.estimates[arc] = linear((SEARCH_POINT[1], light.delay_ns + light.transition_ns),
+                                         (heavy[1], row[0].delay_ns + row[0].transition_ns))
+        delays = {pin_edge: [(arc, point.delay_ns) for arc, point in measured] for pin_edge, measured in search.items()}
+        return chosen, delays
 
     def pool(self, work, items):
         with ThreadPoolExecutor(max_workers=max(1, self.jobs)) as executor:
@@ -412,6 +488,15 @@ class Characteriser:
             raise CharacteriseError(f"{self.cell.name}: no arc")
         chosen, search = self.slowest_sides(found)
         tables = self.tables(chosen)
+        for _ in range(REFINEMENTS):
+            grids = [[[getattr(point, name) for point in row] for row in grid]
+                     for _, grid in tables.values() for name in ("delay_ns", "transition_ns")]
+            add_slews, add_loads = refinements(self.slews, self.loads, grids)
+            if not add_slews and not add_loads:
+                break
+            self.slews = tuple(sorted(set(self.slews) | set(add_slews)))
+            self.loads = tuple(sorted(set(self.loads) | set(add_loads)))
+            tables = self.tables(chosen)
         leakage = self.leakage()
         capacitance = {}
         for (pin, edge), (arc, grid) in tables.items():

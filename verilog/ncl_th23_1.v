@@ -21,9 +21,9 @@ module ncl_th23_1 (X, A, B, C);
 	// timing
 	// cell_rise and cell_fall at slew 0.0966 ns, load 0.0234 pF
 	specify
-		(A => X) = (0.203388, 0.263372);
-		(B => X) = (0.218734, 0.291342);
-		(C => X) = (0.212034, 0.279135);
+		(A => X) = (0.202928, 0.263399);
+		(B => X) = (0.218319, 0.291177);
+		(C => X) = (0.211503, 0.278625);
 	endspecify
 
 endmodule
