@@ -9,20 +9,31 @@ VIEWS := spice lef verilog lib
 
 include flow/Makefile.block
 
+SOURCES := cells.toml $(shell find ncl -name '*.py')
+STAMP := build/stamp
+
 all: views extract characterise liberty datasheets
 
-views:
+views: $(STAMP)/views
+extract: $(STAMP)/extract
+characterise: $(STAMP)/characterise
+liberty: $(STAMP)/liberty
+datasheets: $(STAMP)/datasheets
+
+$(STAMP)/views: $(SOURCES)
 	$(PYTHON) -m ncl.generate --cells cells.toml --out build
 	$(PYTHON) -m ncl.verilog --cells cells.toml --out build/verilog
 	for corner in $(CORNERS); do \
 		$(PYTHON) -m ncl.liberty --cells cells.toml --lef build/lef --corner $$corner --out build/lib/ncl_sg13g2_$$corner.lib || exit 1; \
 	done
+	mkdir -p $(STAMP) && touch $@
 
-extract: views
+$(STAMP)/extract: $(STAMP)/views signoff/ncl_core.toml $(wildcard spice/*.spice)
 	signoff extract signoff/ncl_core.toml $(CORE_CELLS) $(KIT_CELLS)
+	touch $@
 
 # one cell and corner at a time, each spreading its ngspice runs over JOBS workers
-characterise: extract
+$(STAMP)/characterise: $(STAMP)/extract
 	mkdir -p build/characterise
 	for cell in $(CORE_CELLS) $(KIT_CELLS); do \
 		for corner in $(CORNERS); do \
@@ -30,17 +41,20 @@ characterise: extract
 				--out build/characterise/$$cell.$$corner.json --jobs $(JOBS) || exit 1; \
 		done; \
 	done
+	touch $@
 
 # Liberty with the characterised tables, then Verilog with delays from the typical Liberty
-liberty: characterise
+$(STAMP)/liberty: $(STAMP)/characterise
 	for corner in $(CORNERS); do \
 		$(PYTHON) -m ncl.liberty --cells cells.toml --lef build/lef --corner $$corner --characterised build/characterise \
 			--out build/lib/ncl_sg13g2_$$corner.lib || exit 1; \
 	done
 	$(PYTHON) -m ncl.verilog --cells cells.toml --out build/verilog --liberty build/lib/ncl_sg13g2_typ_1p20V_25C.lib
+	touch $@
 
-datasheets: characterise
+$(STAMP)/datasheets: $(STAMP)/characterise
 	$(PYTHON) -m ncl.datasheet --characterised build/characterise --out build/doc/cells
+	touch $@
 
 # copy freshly built views over the committed ones, after a change that moves them
 update-views: views liberty datasheets

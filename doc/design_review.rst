@@ -88,8 +88,9 @@ Plan
      - high
      - A budget in CPU minutes; many grid points per ngspice process; one
        thread per run; stage times printed by CI.
-     - stage times printed by ``.ci/stages`` now; doc/budget.rst with the
-       characterisation issue
+     - stage times printed by ``.ci/stages``; doc/budget.rst with the
+       measured characterisation time per cell and corner and the projection
+       for twelve cells
    * - R9
      - The TH23 B to X rise is 25 % to 40 % slower with A high than with C
        high, and leakage differs 1.5 to 1.8 times between the two held
@@ -97,7 +98,9 @@ Plan
      - low
      - Slowest side state per arc, and the output state in every leakage
        ``when``.
-     - to come with the characteriser: signoff arcs
+     - signoff arcs, which checks each table against the slowest side state
+       its arc allows and three leakage states; the characteriser's side
+       state search is in ``tests/test_characterise.py``
 
 Metal2 jumpers in cell wiring
 -----------------------------
