@@ -10,7 +10,7 @@ Measured run
 ------------
 
 The figures below come from ``bash .ci/run`` with an empty HOME on a fresh
-clone of commit 8e1c0e1 on this 8-core machine (the characteriser ran with
+clone of commit 9a6f897 on this 8-core machine (the characteriser ran with
 ``--jobs 8``). The whole run took 6.9 minutes of wall time and 17.1 CPU
 minutes, of which the stages took:
 
