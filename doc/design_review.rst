@@ -109,7 +109,8 @@ A first grid router on GatPoly and Metal1 alone could not route ncl_th22r_1
 even at 14 sites, because N and X, which have contacts in both diffusion rows,
 must cross the channel tracks of the input nets. The change lets a crossing use
 a short upright Metal2 jumper through Via1, declared as OBS in the cell's LEF,
-and places the rows against the channel. It was reviewed before it was built.
+and places the rows against the channel. A reviewer who had no part in the
+change tried to break it before it was built.
 
 .. list-table::
    :header-rows: 1

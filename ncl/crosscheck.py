@@ -1,19 +1,19 @@
 """Hand-written decks against the characterised delay, output slew and leakage of ncl_th23_1 and ncl_th22r_1."""
 
 import argparse
-import json
 import math
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import spice
+from . import records, spice
 from .template import TemplateError, kit_root
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 SCHEMATICS = ROOT / "spice"
+CELLS = ROOT / "cells.toml"
 CORNER = "typ_1p20V_25C"
 
 # the decks share netlist and models with the characteriser, so only stimulus, solver options and step differ (0.2 % seen), while rise and fall differ by 8 % or more
@@ -39,7 +39,7 @@ class TimingBench:
     pin: str
     input_edge: str
     output_edge: str
-    side: str       # the arc's "from" label in the characterised JSON
+    side: str       # the arc's "from" label in the characterised record
     state: int
 
 
@@ -230,20 +230,9 @@ def measure(work, benches=BENCHES, schematics=SCHEMATICS):
 
 # characterised figures
 
-def load(folder, cell):
-    path = Path(folder) / f"{cell}.{CORNER}.json"
-    try:
-        data = json.loads(read(path))
-    except json.JSONDecodeError as error:
-        raise CrosscheckError(f"{path} is not valid JSON: {error}") from None
-    if not isinstance(data, dict) or data.get("cell") != cell or data.get("corner") != CORNER:
-        raise CrosscheckError(f"{path} is not the {CORNER} characterisation of {cell}")
-    return data
-
-
 def load_all(folder):
     cells = sorted({bench.cell for bench in TIMING_BENCHES} | {LEAKAGE_CELL})
-    return {cell: load(folder, cell) for cell in cells}
+    return {cell: records.load(folder, cell, CORNER, CELLS) for cell in cells}
 
 
 def number(value, what):
@@ -259,12 +248,12 @@ def grid_index(axis, value, what):
     return matches[0]
 
 
-def arc_for(data, bench):
-    found = [arc for arc in data.get("arcs", []) if arc.get("pin") == bench.pin and arc.get("input_edge") == bench.input_edge]
+def arc_for(record, bench):
+    found = [arc for arc in record.arcs if arc.pin == bench.pin and arc.input_edge == bench.input_edge]
     if len(found) != 1:
         raise CrosscheckError(f"{bench.cell}: {len(found)} arcs for {bench.pin} {bench.input_edge}")
     arc = found[0]
-    theirs = (arc.get("output_edge"), arc.get("from"), arc.get("state"))
+    theirs = (arc.output_edge, arc.side, arc.state)
     ours = (bench.output_edge, bench.side, bench.state)
     if theirs != ours:
         raise CrosscheckError(f"{bench.cell} {bench.pin} {bench.input_edge}: the table is for output {theirs[0]} from "
@@ -277,34 +266,27 @@ def hand_leakage(measured):
 
 
 def compare(measured, characterised):
+    """The decks' figures against the records of load_all."""
     comparisons = []
-    try:
-        for bench, figures in measured.timing.items():
-            data = characterised[bench.cell]
-            row = grid_index(data["slews_ns"], figures["slew_ns"], f"{bench.cell} slew")
-            column = grid_index(data["loads_pf"], figures["load_pf"], f"{bench.cell} load")
-            arc = arc_for(data, bench)
-            point = f"{bench.cell} {bench.pin} {bench.input_edge} ({bench.side}) at {figures['slew_ns']:g} ns, {figures['load_pf']:g} pF"
-            for figure in ("delay_ns", "transition_ns"):
-                table = arc[figure]
-                if len(table) != len(data["slews_ns"]) or any(len(line) != len(data["loads_pf"]) for line in table):
-                    raise CrosscheckError(f"{bench.cell} {bench.pin} {bench.input_edge}: {figure} is not a slew by load table")
-                value = number(table[row][column], f"{bench.cell} {bench.pin} {bench.input_edge} {figure}")
-                comparisons.append(Comparison(f"{point}, {figure.split('_')[0]}", figures[figure], value, "ns", TIMING_TOLERANCE))
+    for bench, figures in measured.timing.items():
+        record = characterised[bench.cell]
+        row = grid_index(record.slews_ns, figures["slew_ns"], f"{bench.cell} slew")
+        column = grid_index(record.loads_pf, figures["load_pf"], f"{bench.cell} load")
+        arc = arc_for(record, bench)
+        point = f"{bench.cell} {bench.pin} {bench.input_edge} ({bench.side}) at {figures['slew_ns']:g} ns, {figures['load_pf']:g} pF"
+        for figure in ("delay_ns", "transition_ns"):
+            value = getattr(arc, figure)[row][column]
+            comparisons.append(Comparison(f"{point}, {figure.split('_')[0]}", figures[figure], value, "ns", TIMING_TOLERANCE))
 
-        vector, state = LEAKAGE_STATE
-        entries = [entry for entry in characterised[LEAKAGE_CELL]["leakage"]
-                   if entry.get("inputs") == vector and entry.get("state") == state]
-        if len(entries) != 1:
-            raise CrosscheckError(f"{LEAKAGE_CELL}: {len(entries)} leakage entries for {vector} state {state}")
-        total = hand_leakage(measured)
-        label = f"{LEAKAGE_CELL} leakage at " + " ".join(f"{pin}={value}" for pin, value in vector.items()) + f" state {state}"
-        comparisons.append(Comparison(f"{label}, current", total * 1e9,
-                                      number(entries[0].get("current_na"), "current_na"), "nA", LEAKAGE_TOLERANCE))
-        comparisons.append(Comparison(f"{label}, power", total * measured.supply * 1e12,
-                                      number(entries[0].get("power_pw"), "power_pw"), "pW", LEAKAGE_TOLERANCE))
-    except (KeyError, TypeError, AttributeError, IndexError) as error:
-        raise CrosscheckError(f"characterised data is garbled: {type(error).__name__} {error}") from None
+    vector, state = LEAKAGE_STATE
+    found = [item for item in characterised[LEAKAGE_CELL].leakage if item.inputs == vector and item.state == state]
+    if len(found) != 1:
+        raise CrosscheckError(f"{LEAKAGE_CELL}: {len(found)} leakage entries for {vector} state {state}")
+    total = hand_leakage(measured)
+    label = f"{LEAKAGE_CELL} leakage at " + " ".join(f"{pin}={value}" for pin, value in vector.items()) + f" state {state}"
+    comparisons.append(Comparison(f"{label}, current", total * 1e9,
+                                  number(found[0].current_na, "current_na"), "nA", LEAKAGE_TOLERANCE))
+    comparisons.append(Comparison(f"{label}, power", total * measured.supply * 1e12, found[0].power_pw, "pW", LEAKAGE_TOLERANCE))
     return comparisons
 
 
@@ -317,7 +299,7 @@ def main(argv=None):
         characterised = load_all(args.characterised)
         measured = measure(args.work)
         comparisons = compare(measured, characterised)
-    except (CrosscheckError, spice.SpiceError, TemplateError, OSError) as error:
+    except (CrosscheckError, records.RecordError, spice.SpiceError, TemplateError, OSError) as error:
         print(f"crosscheck: {error}", file=sys.stderr)
         return 1
 

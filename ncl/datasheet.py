@@ -1,11 +1,9 @@
 import argparse
-import json
 import math
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
-from . import characterise, entries, function, spice
+from . import characterise, entries, function, records, spice
 from .liberty import LibertyError, lef_area
 
 GENERATOR = "ncl.datasheet"
@@ -15,44 +13,12 @@ KIT_CELLS = ("sg13g2_and2_1", "sg13g2_or2_1")
 KIT_BEHAVIOUR = {"sg13g2_and2_1": "TH22 set behaviour", "sg13g2_or2_1": "TH12 behaviour"}
 POINT_SLEW_NS = 0.0966
 POINT_LOAD_PF = 0.0234
-EDGES = ("rise", "fall")
 NUMBERS = {2: "two", 3: "three", 4: "four"}
 TIMES = {1: "once", 2: "twice"}
 
 
 class DatasheetError(RuntimeError):
     pass
-
-
-@dataclass(frozen=True)
-class Arc:
-    pin: str
-    input_edge: str
-    output_edge: str
-    side: str
-    delay_ns: tuple
-
-
-@dataclass(frozen=True)
-class Run:
-    cell: str
-    corner: str
-    path: Path
-    netlist: str
-    slews_ns: tuple
-    loads_pf: tuple
-    output: str
-    arcs: tuple
-    capacitance_pf: dict
-    leakage: tuple          # (label, power_pw) per stable state, in file order
-
-    def command(self):
-        return (f"python3 -m ncl.characterise --cell {self.cell} --corner {self.corner} "
-                f"--netlist {self.netlist} --out {self.path}")
-
-    def point(self):
-        return (grid_index(self.slews_ns, POINT_SLEW_NS, "slews_ns", self.path),
-                grid_index(self.loads_pf, POINT_LOAD_PF, "loads_pf", self.path))
 
 
 # reading one characterisation
@@ -64,119 +30,27 @@ def grid_index(axis, value, name, path):
     raise DatasheetError(f"{path}: {name} has no point at {value:g}")
 
 
-def number(value, where, path, positive=True):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise DatasheetError(f"{path}: {where} is {value!r}, not a finite number")
-    if positive and value <= 0:
-        raise DatasheetError(f"{path}: {where} is {value!r}, not positive")
-    return float(value)
+def point(run):
+    return (grid_index(run.slews_ns, POINT_SLEW_NS, "slews_ns", run.path),
+            grid_index(run.loads_pf, POINT_LOAD_PF, "loads_pf", run.path))
 
 
-def field(data, name, kind, path):
-    if name not in data:
-        raise DatasheetError(f"{path}: no '{name}'")
-    if not isinstance(data[name], kind):
-        raise DatasheetError(f"{path}: '{name}' is {type(data[name]).__name__}, not {kind.__name__}")
-    return data[name]
-
-
-def run_path(folder, cell, corner):
-    return Path(folder) / f"{cell}.{corner}.json"
+def command(run):
+    return (f"python3 -m ncl.characterise --cell {run.cell} --corner {run.corner} "
+            f"--netlist {run.netlist} --out {run.path}")
 
 
 def load_run(folder, cell, corner, cells_path="cells.toml"):
-    """One characteriser result, checked against the cell's own arcs and stable states."""
-    path = run_path(folder, cell, corner)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: missing (characterise {cell} at {corner} first)")
-    try:
-        data = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"{path}: not valid JSON ({error})") from None
-    if not isinstance(data, dict):
-        raise DatasheetError(f"{path}: not a JSON object")
-
-    if field(data, "cell", str, path) != cell:
-        raise DatasheetError(f"{path}: holds cell {data['cell']}, expected {cell}")
-    if field(data, "corner", str, path) != corner:
-        raise DatasheetError(f"{path}: holds corner {data['corner']}, expected {corner}")
-    netlist = field(data, "netlist", str, path)
-    slews = tuple(number(value, "slews_ns", path) for value in field(data, "slews_ns", list, path))
-    loads = tuple(number(value, "loads_pf", path) for value in field(data, "loads_pf", list, path))
-    if not slews or not loads:
-        raise DatasheetError(f"{path}: empty slew or load axis")
-
-    behaviour = characterise.behaviour(cell, cells_path)
-
-    # delay tables
-    arcs = []
-    for position, raw in enumerate(field(data, "arcs", list, path)):
-        where = f"arc {position + 1}"
-        if not isinstance(raw, dict):
-            raise DatasheetError(f"{path}: {where} is not an object")
-        pin = field(raw, "pin", str, path)
-        input_edge = field(raw, "input_edge", str, path)
-        output_edge = field(raw, "output_edge", str, path)
-        if input_edge not in EDGES or output_edge not in EDGES:
-            raise DatasheetError(f"{path}: {where} has edges {input_edge!r} and {output_edge!r}")
-        if field(raw, "output", str, path) != behaviour.output:
-            raise DatasheetError(f"{path}: {where} drives {raw['output']}, expected {behaviour.output}")
-        grid = field(raw, "delay_ns", list, path)
-        if len(grid) != len(slews) or any(not isinstance(row, list) or len(row) != len(loads) for row in grid):
-            raise DatasheetError(f"{path}: {where} ({pin} {input_edge}) delay_ns is not {len(slews)} by {len(loads)}")
-        delays = tuple(tuple(number(value, f"{where} ({pin} {input_edge}) delay", path) for value in row) for row in grid)
-        arcs.append(Arc(pin, input_edge, output_edge, field(raw, "from", str, path), delays))
-    expected = sorted(characterise.arcs(behaviour))
-    present = sorted((arc.pin, arc.input_edge) for arc in arcs)
-    if present != expected:
-        raise DatasheetError(f"{path}: arcs {present} do not match the cell's arcs {expected}")
-
-    # pin capacitance
-    capacitance = {}
-    raw_capacitance = field(data, "capacitance_pf", dict, path)
-    for pin in behaviour.inputs:
-        if not isinstance(raw_capacitance.get(pin), dict):
-            raise DatasheetError(f"{path}: no capacitance for pin {pin}")
-        values = raw_capacitance[pin]
-        span = values.get("range")
-        if not isinstance(span, list) or len(span) != 2:
-            raise DatasheetError(f"{path}: capacitance range of pin {pin} is {span!r}")
-        low, high = (number(value, f"capacitance range of {pin}", path) for value in span)
-        value = number(values.get("value"), f"capacitance of {pin}", path)
-        if not low <= value <= high:
-            raise DatasheetError(f"{path}: capacitance of {pin} ({value:g} pF) lies outside its range")
-        capacitance[pin] = (value, low, high)
-
-    # leakage of every stable state
-    leakage, seen = [], set()
-    for position, raw in enumerate(field(data, "leakage", list, path)):
-        if not isinstance(raw, dict) or not isinstance(raw.get("inputs"), dict):
-            raise DatasheetError(f"{path}: leakage {position + 1} has no inputs")
-        state = raw.get("state")
-        key = (tuple(sorted(raw["inputs"].items())), state)
-        if key in seen:
-            raise DatasheetError(f"{path}: leakage state {key} appears twice")
-        seen.add(key)
-        power = number(raw.get("power_pw"), f"leakage {position + 1} power_pw", path)
-        label = " ".join(f"{pin}={raw['inputs'][pin]}" for pin in sorted(raw["inputs"]))
-        if state in (0, 1):
-            label += f", {behaviour.output}={behaviour.out(state)}"
-        leakage.append((label, power))
-    stable = {characterise.key(vector, state) for vector, state in characterise.stable_states(behaviour)}
-    if seen != stable:
-        missing, extra = len(stable - seen), len(seen - stable)
-        raise DatasheetError(f"{path}: leakage covers {len(seen)} states, the cell has {len(stable)} stable states "
-                             f"({missing} missing, {extra} not stable)")
-
-    grid_index(slews, POINT_SLEW_NS, "slews_ns", path)
-    grid_index(loads, POINT_LOAD_PF, "loads_pf", path)
-    return Run(cell, corner, path, netlist, slews, loads, behaviour.output, tuple(arcs), capacitance, tuple(leakage))
+    """One characteriser record that holds the stated grid point."""
+    run = records.load(folder, cell, corner, cells_path)
+    point(run)
+    return run
 
 
 # figures
 
 def delay_at_point(run, arc):
-    slew, load = run.point()
+    slew, load = point(run)
     return arc.delay_ns[slew][load]
 
 
@@ -196,16 +70,22 @@ def worst_input(run, pins, output_edge):
 
 
 def largest_pin(run, pins):
-    pin = max(pins, key=lambda name: run.capacitance_pf[name][0])
-    return pin, run.capacitance_pf[pin][0]
+    pin = max(pins, key=lambda name: run.capacitance_pf[name].value)
+    return pin, run.capacitance_pf[pin].value
+
+
+def state_name(run, item):
+    inputs = " ".join(f"{pin}={item.inputs[pin]}" for pin in sorted(item.inputs))
+    return f"{inputs}, {run.output}={item.output}"
 
 
 def leakage_summary(run):
-    """Mean over every stable state, and the lowest and highest state."""
-    powers = [power for _, power in run.leakage]
+    """Mean over every stable state, and the lowest and highest state as (name, power_pw)."""
+    states = [(state_name(run, item), item.power_pw) for item in run.leakage]
+    powers = [power for _, power in states]
     return (sum(powers) / len(powers),
-            min(run.leakage, key=lambda item: item[1]),
-            max(run.leakage, key=lambda item: item[1]))
+            min(states, key=lambda item: item[1]),
+            max(states, key=lambda item: item[1]))
 
 
 def data_pins(cell, cells_path="cells.toml"):
@@ -219,7 +99,7 @@ def headline(ours, reference, pins, reference_pins):
     if ours.corner != reference.corner:
         raise DatasheetError(f"{ours.path} and {reference.path} are at different corners")
     result = {}
-    for edge in EDGES:
+    for edge in records.EDGES:
         arc, delay = worst_input(ours, pins, edge)
         _, reference_delay = worst_input(reference, reference_pins, edge)
         result[f"delay_{edge}"] = (delay / reference_delay, arc.pin)
@@ -295,7 +175,7 @@ def list_table(header, rows):
 def run_notes(runs):
     lines = ["Runs:", ""]
     for run in runs:
-        lines.append(f"- ``{run.path}`` from ``{run.command()}``")
+        lines.append(f"- ``{run.path}`` from ``{command(run)}``")
     return lines + [""]
 
 
@@ -309,7 +189,7 @@ def arc_name(run, arc):
 
 def ordered_arcs(run, pins):
     order = {pin: index for index, pin in enumerate(pins)}
-    return sorted(run.arcs, key=lambda arc: (order.get(arc.pin, len(order)), arc.pin, EDGES.index(arc.input_edge)))
+    return sorted(run.arcs, key=lambda arc: (order.get(arc.pin, len(order)), arc.pin, records.EDGES.index(arc.input_edge)))
 
 
 def corner_section(corner, runs, pin_orders):
@@ -330,8 +210,9 @@ def corner_section(corner, runs, pin_orders):
     rows = []
     for run in runs:
         for pin in pin_orders[run.cell]:
-            value, low, high = run.capacitance_pf[pin]
-            rows.append([run.cell, pin, f"{value * 1e3:.3f}", f"{low * 1e3:.3f} to {high * 1e3:.3f}"])
+            capacitance = run.capacitance_pf[pin]
+            rows.append([run.cell, pin, f"{capacitance.value * 1e3:.3f}",
+                         f"{capacitance.low * 1e3:.3f} to {capacitance.high * 1e3:.3f}"])
     lines += list_table(["cell", "pin", "capacitance (fF)", "range over the table (fF)"], rows)
     lines += run_notes(runs)
 
@@ -346,7 +227,7 @@ def corner_section(corner, runs, pin_orders):
 
 
 def page(entry, area, lef_path, runs, cells_path="cells.toml"):
-    """The datasheet text; runs maps (cell, corner) to Run for the cell and both kit cells."""
+    """The datasheet text; runs maps (cell, corner) to the record of the cell and both kit cells."""
     cell = entry.name
     pins = entry.inputs
     reference_pins = data_pins(REFERENCE, cells_path)
@@ -431,7 +312,7 @@ def main(argv=None):
     for name in names:
         try:
             text = build(name, args.characterised, args.lef, args.cells)
-        except (DatasheetError, LibertyError, entries.EntryError, function.FunctionError,
+        except (DatasheetError, records.RecordError, LibertyError, entries.EntryError, function.FunctionError,
                 characterise.CharacteriseError) as error:
             print(f"datasheet: {name}: {error}", file=sys.stderr)
             print(f"datasheet: {name}: not written", file=sys.stderr)

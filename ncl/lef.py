@@ -39,11 +39,7 @@ def write(layout, entry, circuit):
     layers = template.layers
 
     def region(key):
-        index = layout.find_layer(*layers[key])
-        found = db.Region()
-        if index is not None:
-            found.insert(top.begin_shapes_rec(index))
-        return found.merged()
+        return kit_template.drawn_region(layout, top, key)
 
     boundary = region("boundary").bbox()
     metal1 = region("metal1")

@@ -1,7 +1,4 @@
 import argparse
-import itertools
-import json
-import math
 import os
 import re
 import sys
@@ -10,7 +7,7 @@ from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 from . import entries as cells
-from . import function
+from . import function, records
 
 GENERATOR = "ncl.liberty"
 LIBRARY = "ncl_sg13g2"
@@ -340,184 +337,6 @@ def lef_area(cell, lef_dir):
 
 # characterised data
 
-EDGES = ("rise", "fall")
-TABLES = {"delay_ns": False, "transition_ns": True, "energy_pj": False}
-RECORD_KEYS = ("cell", "corner", "process", "vdd", "temperature", "slews_ns", "loads_pf", "arcs", "capacitance_pf",
-               "leakage")
-
-
-def characterised_path(folder, cell, corner):
-    return Path(folder) / f"{cell}.{corner}.json"
-
-
-def stable_states(entry):
-    """(inputs, stored state) pairs that the function path leaves as they are, in vector order."""
-    found = []
-    for vector in itertools.product((0, 1), repeat=len(entry.pins)):
-        values = dict(zip(entry.pins, vector))
-        for state in (0, 1):
-            if function.next_state(entry, values, state) == state:
-                found.append((values, state))
-    return found
-
-
-def _state_label(entry, values, state):
-    return " ".join(f"{pin}={values[pin]}" for pin in entry.pins) + f" {function.NODE}={state}"
-
-
-def _number(value, label, source, positive=False):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise LibertyError(f"{source}: {label} is {value!r}, not a finite number")
-    if positive and value <= 0:
-        raise LibertyError(f"{source}: {label} is {value}, not above 0")
-    return float(value)
-
-
-def _index(values, label, source):
-    if not isinstance(values, list) or len(values) < 2:
-        raise LibertyError(f"{source}: {label} needs a list of at least two points")
-    numbers = [_number(value, label, source, positive=True) for value in values]
-    if any(later <= earlier for earlier, later in zip(numbers, numbers[1:])):
-        raise LibertyError(f"{source}: {label} does not increase strictly")
-    return numbers
-
-
-def _grid(values, rows, columns, label, source, positive):
-    if not isinstance(values, list) or any(not isinstance(row, list) for row in values):
-        raise LibertyError(f"{source}: {label} is not a list of rows")
-    shape = f"{len(values)} rows of {'/'.join(sorted({str(len(row)) for row in values})) or 0}"
-    if len(values) != rows or any(len(row) != columns for row in values):
-        raise LibertyError(f"{source}: {label} has {shape} points, the grid is {rows} slews by {columns} loads")
-    return [[_number(value, label, source, positive) for value in row] for row in values]
-
-
-def _arcs(entry, record, rows, columns, source):
-    if not isinstance(record["arcs"], list):
-        raise LibertyError(f"{source}: arcs is not a list")
-    arcs, senses, inputs = {}, {}, set()
-    for number, arc in enumerate(record["arcs"], 1):
-        label = f"arc {number}"
-        if not isinstance(arc, dict):
-            raise LibertyError(f"{source}: {label} is not an object")
-        missing = [key for key in ("pin", "output", "input_edge", "output_edge", *TABLES) if key not in arc]
-        if missing:
-            raise LibertyError(f"{source}: {label} has no {', '.join(missing)}")
-        pin = arc["pin"]
-        label = f"arc {pin} {arc['input_edge']}"
-        if pin not in entry.pins:
-            raise LibertyError(f"{source}: {label}: {entry.name} has no input {pin!r}")
-        if arc["output"] != entry.output:
-            raise LibertyError(f"{source}: {label} drives {arc['output']!r}, the output is {entry.output}")
-        if arc["input_edge"] not in EDGES or arc["output_edge"] not in EDGES:
-            raise LibertyError(f"{source}: {label}: edges must be rise or fall, not "
-                               f"{arc['input_edge']!r} to {arc['output_edge']!r}")
-        if (pin, arc["input_edge"]) in inputs:
-            raise LibertyError(f"{source}: {label}: a second arc from {pin} {arc['input_edge']}")
-        if (pin, arc["output_edge"]) in arcs:
-            raise LibertyError(f"{source}: {label}: a second arc to {entry.output} {arc['output_edge']}")
-
-        # with one arc per input edge and per output edge, both arcs of a pin have the same sense
-        inputs.add((pin, arc["input_edge"]))
-        senses[pin] = "positive_unate" if arc["input_edge"] == arc["output_edge"] else "negative_unate"
-        arcs[(pin, arc["output_edge"])] = {
-            key: _grid(arc[key], rows, columns, f"{label} {key}", source, positive) for key, positive in TABLES.items()
-        }
-
-    silent = [pin for pin in entry.pins if pin not in senses]
-    if silent:
-        raise LibertyError(f"{source}: no arc from {', '.join(silent)}")
-    return arcs, senses
-
-
-def _capacitance(entry, record, source):
-    table = record["capacitance_pf"]
-    if not isinstance(table, dict):
-        raise LibertyError(f"{source}: capacitance_pf is not an object")
-    unknown = sorted(set(table) - set(entry.pins))
-    if unknown:
-        raise LibertyError(f"{source}: capacitance of unknown pin {', '.join(unknown)}")
-    found = {}
-    for pin in entry.pins:
-        values = table.get(pin)
-        if not isinstance(values, dict):
-            raise LibertyError(f"{source}: no capacitance for {pin}")
-        found[pin] = {key: _number(values.get(key), f"capacitance of {pin} {key}", source, positive=True)
-                      for key in ("value", "rise", "fall")}
-    return found
-
-
-def _leakage(entry, record, source):
-    if not isinstance(record["leakage"], list):
-        raise LibertyError(f"{source}: leakage is not a list")
-    found = {}
-    for number, item in enumerate(record["leakage"], 1):
-        if not isinstance(item, dict) or not isinstance(item.get("inputs"), dict):
-            raise LibertyError(f"{source}: leakage state {number} has no inputs")
-        inputs, state = item["inputs"], item.get("state")
-        levels = [inputs.get(pin) for pin in entry.pins] + [state]
-        if sorted(inputs) != sorted(entry.pins) or any(level not in (0, 1) for level in levels):
-            raise LibertyError(f"{source}: leakage state {number} is not a 0/1 value for each of "
-                               f"{', '.join(entry.pins)} and the state")
-        values = {pin: int(inputs[pin]) for pin in entry.pins}
-        label = _state_label(entry, values, state)
-        if item.get("output") != function.output(entry, state):
-            raise LibertyError(f"{source}: leakage state {label} gives {entry.output}={item.get('output')!r}, "
-                               f"the function path {function.output(entry, state)}")
-        if label in found:
-            raise LibertyError(f"{source}: leakage state {label} twice")
-        found[label] = _number(item.get("power_pw"), f"leakage power of {label}", source, positive=True)
-
-    expected = [_state_label(entry, values, state) for values, state in stable_states(entry)]
-    unstable = [label for label in found if label not in expected]
-    if unstable:
-        raise LibertyError(f"{source}: leakage state {', '.join(unstable)} is not stable")
-    missing = [label for label in expected if label not in found]
-    if missing:
-        raise LibertyError(f"{source}: no leakage for stable state {', '.join(missing)}")
-    return [(values, state, found[label]) for (values, state), label in zip(stable_states(entry), expected)]
-
-
-def read_characterised(entry, corner, folder):
-    """The characteriser's record of one cell at one corner, checked against the entry and the corner."""
-    path = characterised_path(folder, entry.name, corner)
-    source = str(path)
-    if not path.is_file():
-        raise LibertyError(f"{entry.name}: characterisation missing: {path}")
-    try:
-        record = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise LibertyError(f"{source}: garbled JSON ({error})") from None
-    if not isinstance(record, dict):
-        raise LibertyError(f"{source}: not a JSON object")
-    missing = [key for key in RECORD_KEYS if key not in record]
-    if missing:
-        raise LibertyError(f"{source}: no {', '.join(missing)}")
-
-    if record["cell"] != entry.name:
-        raise LibertyError(f"{source}: cell is {record['cell']!r}, expected {entry.name}")
-    if record["corner"] != corner:
-        raise LibertyError(f"{source}: corner is {record['corner']!r}, expected {corner}")
-    expected = CORNERS[corner]
-    if record["process"] != expected["process"]:
-        raise LibertyError(f"{source}: process is {record['process']!r}, corner {corner} needs {expected['process']}")
-    for key, name in (("vdd", "voltage"), ("temperature", "temperature")):
-        value = _number(record[key], key, source)
-        if abs(value - float(expected[name])) > 1e-9:
-            raise LibertyError(f"{source}: {key} is {value:g}, corner {corner} needs {expected[name]}")
-
-    slews = _index(record["slews_ns"], "slews_ns", source)
-    loads = _index(record["loads_pf"], "loads_pf", source)
-    arcs, senses = _arcs(entry, record, len(slews), len(loads), source)
-    return {
-        "slews": slews,
-        "loads": loads,
-        "arcs": arcs,
-        "senses": senses,
-        "capacitance": _capacitance(entry, record, source),
-        "leakage": _leakage(entry, record, source),
-    }
-
-
 class Templates:
     """One lu_table_template and one power_lut_template for each distinct grid."""
 
@@ -552,33 +371,37 @@ def leakage_when(entry, values, state):
 
 
 def characterised_data(entry, record, templates):
-    """Attributes and groups for cell_group from a record of read_characterised."""
-    slews, loads = record["slews"], record["loads"]
+    """Attributes and groups for cell_group from a records.Record of the cell."""
+    slews, loads = record.slews_ns, record.loads_pf
     delay, power = templates.of(slews, loads)
 
     pins = {}
     for pin in entry.pins:
-        capacitance = record["capacitance"][pin]
+        capacitance = record.capacitance_pf[pin]
         pins[pin] = {"attributes": {
             "max_transition": slews[-1],
-            "capacitance": capacitance["value"],
-            "rise_capacitance": capacitance["rise"],
-            "fall_capacitance": capacitance["fall"],
+            "capacitance": capacitance.value,
+            "rise_capacitance": capacitance.rise,
+            "fall_capacitance": capacitance.fall,
         }}
 
+    # a record holds one arc per pin and output edge, so both arcs of a pin have the same sense
+    arcs = {(arc.pin, arc.output_edge): arc for arc in record.arcs}
+    senses = {arc.pin: "positive_unate" if arc.input_edge == arc.output_edge else "negative_unate"
+              for arc in record.arcs}
     timings, powers = [], []
     for pin in entry.pins:
         timing = Group("timing").add("related_pin", pin)
-        timing.add("timing_sense", Bare(record["senses"][pin]))
+        timing.add("timing_sense", Bare(senses[pin]))
         timing.add("timing_type", Bare("combinational"))
         internal = Group("internal_power").add("related_pin", pin)
-        for edge in EDGES:
-            tables = record["arcs"].get((pin, edge))
-            if tables is None:
+        for edge in records.EDGES:
+            arc = arcs.get((pin, edge))
+            if arc is None:
                 continue
-            timing.append(table_group(f"cell_{edge}", delay, slews, loads, tables["delay_ns"]))
-            timing.append(table_group(f"{edge}_transition", delay, slews, loads, tables["transition_ns"]))
-            internal.append(table_group(f"{edge}_power", power, slews, loads, tables["energy_pj"]))
+            timing.append(table_group(f"cell_{edge}", delay, slews, loads, arc.delay_ns))
+            timing.append(table_group(f"{edge}_transition", delay, slews, loads, arc.transition_ns))
+            internal.append(table_group(f"{edge}_power", power, slews, loads, arc.energy_pj))
         timings.append(timing)
         powers.append(internal)
     pins[entry.output] = {
@@ -587,10 +410,10 @@ def characterised_data(entry, record, templates):
     }
 
     leakages = []
-    for values, state, power_pw in record["leakage"]:
-        group = Group("leakage_power").add("value", power_pw).add("when", leakage_when(entry, values, state))
-        leakages.append(group)
-    mean = sum(power_pw for _, _, power_pw in record["leakage"]) / len(record["leakage"])
+    for item in record.leakage:
+        group = Group("leakage_power").add("value", item.power_pw)
+        leakages.append(group.add("when", leakage_when(entry, item.inputs, item.state)))
+    mean = sum(item.power_pw for item in record.leakage) / len(record.leakage)
     return {"attributes": {"cell_leakage_power": mean}, "groups": leakages, "pins": pins}
 
 
@@ -702,9 +525,9 @@ def main(argv=None):
             function.require_threshold(entry)
             areas[entry.name] = lef_area(entry.name, args.lef)
             if args.characterised:
-                record = read_characterised(entry, args.corner, args.characterised)
+                record = records.load(args.characterised, entry.name, args.corner, args.cells)
                 data[entry.name] = characterised_data(entry, record, templates)
-        except (function.FunctionError, LibertyError) as error:
+        except (function.FunctionError, LibertyError, records.RecordError) as error:
             errors.append(error)
     data["templates"] = templates.groups
     if errors:

@@ -125,6 +125,15 @@ class Template:
         ]
 
 
+def drawn_region(layout, cell, key):
+    """Merged shapes of one template layer under a cell, empty where the layout lacks the layer."""
+    index = layout.find_layer(*read().layers[key])
+    found = db.Region()
+    if index is not None:
+        found.insert(cell.begin_shapes_rec(index))
+    return found.merged()
+
+
 def _boxes(layout, cell, layer):
     index = layout.find_layer(*layer)
     if index is None:

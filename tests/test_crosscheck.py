@@ -53,7 +53,8 @@ def timing_entry(data, measured, cell):
     figures = measured.timing[bench]
     row = crosscheck.grid_index(data["slews_ns"], figures["slew_ns"], "slew")
     column = crosscheck.grid_index(data["loads_pf"], figures["load_pf"], "load")
-    return bench, figures, crosscheck.arc_for(data, bench), row, column
+    (arc,) = [arc for arc in data["arcs"] if (arc["pin"], arc["input_edge"]) == (bench.pin, bench.input_edge)]
+    return figures, arc, row, column
 
 
 def leakage_entry(data):
@@ -77,7 +78,7 @@ def apply(case, characterised, measured):
         key = JSON_KEYS[figure]
         entry[key] = hand * (1 + case["by"] * crosscheck.LEAKAGE_TOLERANCE) if edit == "shift" else entry[key] * case["by"]
     elif edit == "shift":
-        _, figures, arc, row, column = timing_entry(data, measured, case["cell"])
+        figures, arc, row, column = timing_entry(data, measured, case["cell"])
         key = JSON_KEYS[figure]
         arc[key][row][column] = figures[key] * (1 + case["by"] * crosscheck.TIMING_TOLERANCE)
     elif edit == "swap_tables":
@@ -88,16 +89,6 @@ def apply(case, characterised, measured):
         rise, fall = pin_arcs(data, "A")
         for key in ("input_edge", "output_edge"):
             rise[key], fall[key] = fall[key], rise[key]
-    elif edit == "drop_row":
-        _, _, arc, _, _ = timing_entry(data, measured, case["cell"])
-        arc[JSON_KEYS[figure]].pop()
-    elif edit == "text_entry":
-        _, _, arc, row, column = timing_entry(data, measured, case["cell"])
-        arc[JSON_KEYS[figure]][row][column] = str(arc[JSON_KEYS[figure]][row][column])
-    elif edit == "drop_leakage":
-        data["leakage"].remove(leakage_entry(data))
-    elif edit == "drop_key":
-        del data[case["key"]]
     else:
         raise AssertionError(f"unknown edit {edit}")
 
@@ -107,16 +98,26 @@ def cases():
         return tomllib.load(handle)["case"]
 
 
+def reloaded(characterised, folder):
+    """The records written out and read back, as the command line reads them."""
+    folder.mkdir(exist_ok=True)
+    for cell, data in characterised.items():
+        (folder / f"{cell}.{crosscheck.CORNER}.json").write_text(json.dumps(data))
+    return crosscheck.load_all(folder)
+
+
 @pytest.mark.parametrize("case", cases(), ids=lambda case: case["name"])
-def test_edited_characterisation(case, measured):
+def test_edited_characterisation(case, measured, tmp_path):
     characterised = {cell: json.loads(built_json(cell).read_text()) for cell in CELLS}
-    assert all(comparison.passed for comparison in crosscheck.compare(measured, characterised))
+    built_records = reloaded(characterised, tmp_path / "built")
+    assert all(comparison.passed for comparison in crosscheck.compare(measured, built_records))
     apply(case, characterised, measured)
+    edited = reloaded(characterised, tmp_path / "edited")
     if "error" in case:
         with pytest.raises(crosscheck.CrosscheckError, match=case["error"]):
-            crosscheck.compare(measured, characterised)
+            crosscheck.compare(measured, edited)
         return
-    comparisons = crosscheck.compare(measured, characterised)
+    comparisons = crosscheck.compare(measured, edited)
     failed = sorted(comparison.label.rsplit(", ", 1)[1] for comparison in comparisons if not comparison.passed)
     assert failed == sorted(case["failing"]), [comparison.line() for comparison in comparisons]
     if failed:
@@ -137,15 +138,6 @@ def test_truncated_json_fails(characterised_copy, tmp_path, capsys):
     code = crosscheck.main(["--characterised", str(characterised_copy), "--work", str(tmp_path / "work")])
     assert code == 1
     assert "not valid JSON" in capsys.readouterr().err
-
-
-def test_json_of_another_corner_fails(characterised_copy):
-    path = characterised_copy / f"ncl_th23_1.{crosscheck.CORNER}.json"
-    data = json.loads(path.read_text())
-    data["corner"] = "slow_1p08V_125C"
-    path.write_text(json.dumps(data))
-    with pytest.raises(crosscheck.CrosscheckError, match="is not the typ_1p20V_25C characterisation"):
-        crosscheck.load_all(characterised_copy)
 
 
 def test_missing_extracted_netlist_fails(tmp_path):

@@ -29,20 +29,11 @@ def write_pages(folder, out):
 
 # bad inputs
 
-@pytest.mark.parametrize("cell, corner, message", [
-    ("sg13g2_and2_1", TYP, "missing"),
-    ("ncl_th23_1", TYP, "not valid JSON"),
-    ("ncl_th23_1", SLOW, "holds corner typ_1p20V_25C, expected slow_1p08V_125C"),
-    ("sg13g2_or2_1", TYP, "loads_pf has no point at 0.0234"),
-    ("sg13g2_and2_1", SLOW, "leakage covers 3 states, the cell has 4 stable states"),
-    ("sg13g2_or2_1", SLOW, "not a finite number"),
-])
-def test_bad_run_fails_naming_the_file(cell, corner, message):
-    path = CASES / "broken" / f"{cell}.{corner}.json"
+def test_run_without_the_stated_point_fails_naming_the_file():
+    path = CASES / "broken" / f"sg13g2_or2_1.{TYP}.json"
     with pytest.raises(DatasheetError) as caught:
-        load(cell, corner, "broken")
-    assert str(caught.value).startswith(f"{path}: ")
-    assert message in str(caught.value)
+        load("sg13g2_or2_1", TYP, "broken")
+    assert str(caught.value) == f"{path}: loads_pf has no point at 0.0234"
 
 
 def test_cli_fails_and_writes_nothing_on_a_truncated_run(tmp_path):

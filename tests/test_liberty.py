@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from ncl import entries, function, liberty
+from ncl import entries, function, liberty, records
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "function"
@@ -359,34 +359,6 @@ def test_leakage_covers_the_stable_states_of_the_function_path(cell, characteris
     assert close(mean, sum(expected.values()) / len(expected))
 
 
-def test_leakage_state_list_is_checked_against_the_function_path():
-    states = liberty.stable_states(TH23)
-    assert len(states) == 11
-    assert ({"A": 0, "B": 0, "C": 0}, 1) not in states and ({"A": 1, "B": 1, "C": 0}, 0) not in states
-    assert ({"A": 1, "B": 0, "C": 0}, 0) in states and ({"A": 1, "B": 0, "C": 0}, 1) in states
-    record = liberty.read_characterised(TH23, TYPICAL, RECORDS / "good")
-    assert [(values, state) for values, state, _ in record["leakage"]] == states
-
-
-@pytest.mark.parametrize("case, message", [
-    ("wrong_corner", "corner is 'slow_1p08V_125C', expected typ_1p20V_25C"),
-    ("wrong_cell", "cell is 'ncl_th22r_1', expected ncl_th23_1"),
-    ("truncated", "garbled JSON"),
-    ("wrong_grid", "arc B rise transition_ns has 2 rows of 3 points, the grid is 3 slews by 3 loads"),
-    ("leakage_missing", "no leakage for stable state A=0 B=0 C=1 IQ=1"),
-    ("leakage_unstable", "leakage state A=1 B=1 C=0 IQ=0 is not stable"),
-])
-def test_bad_record_fails_naming_its_file(case, message):
-    path = RECORDS / case / f"ncl_th23_1.{TYPICAL}.json"
-    with pytest.raises(liberty.LibertyError, match=re.escape(f"{path}: {message}")):
-        liberty.read_characterised(TH23, TYPICAL, RECORDS / case)
-
-
-def test_missing_record_fails_naming_its_file(tmp_path):
-    with pytest.raises(liberty.LibertyError, match=re.escape(f"ncl_th23_1: characterisation missing: {tmp_path}")):
-        liberty.read_characterised(TH23, TYPICAL, tmp_path)
-
-
 @pytest.mark.parametrize("case", [None, "wrong_corner", "truncated", "wrong_grid"])
 def test_bad_record_stops_the_library(case, tmp_path):
     folder = records_with(tmp_path, case=case)
@@ -403,63 +375,17 @@ def test_record_of_the_other_corner_fails(tmp_path):
     assert not out.exists()
 
 
-def _set(path, value):
-    def change(record):
-        target = record
-        for key in path[:-1]:
-            target = target[key]
-        if value is None:
-            del target[path[-1]]
-        else:
-            target[path[-1]] = value
-    return change
-
-
-@pytest.mark.parametrize("change, message", [
-    (_set(["arcs", 0, "delay_ns", 1, 2], float("nan")), "arc A fall delay_ns is nan, not a finite number"),
-    (_set(["arcs", 1, "transition_ns", 0, 0], 0.0), "arc A rise transition_ns is 0.0, not above 0"),
-    (_set(["arcs", 2, "energy_pj", 0, 0], "0.1"), "arc B fall energy_pj is '0.1', not a finite number"),
-    (_set(["leakage", 4, "power_pw"], -1.0), "leakage power of A=0 B=1 C=0 IQ=1 is -1.0, not above 0"),
-    (_set(["leakage", 4, "output"], 0), "leakage state A=0 B=1 C=0 IQ=1 gives X=0, the function path 1"),
-    (_set(["capacitance_pf", "C"], None), "no capacitance for C"),
-    (_set(["capacitance_pf", "C", "fall"], 0.0), "capacitance of C fall is 0.0, not above 0"),
-    (_set(["slews_ns", 1], 0.0186), "slews_ns does not increase strictly"),
-    (_set(["loads_pf"], [0.001]), "loads_pf needs a list of at least two points"),
-    (_set(["vdd"], 1.21), "vdd is 1.21, corner typ_1p20V_25C needs 1.20"),
-    (_set(["temperature"], 27.0), "temperature is 27, corner typ_1p20V_25C needs 25"),
-    (_set(["process"], "ss"), "process is 'ss', corner typ_1p20V_25C needs tt"),
-    (_set(["arcs", 5, "pin"], "D"), "arc D rise: ncl_th23_1 has no input 'D'"),
-    (_set(["arcs", 5, "output"], "Y"), "arc C rise drives 'Y', the output is X"),
-    (_set(["arcs", 5, "output_edge"], "fall"), "arc C rise: a second arc to X fall"),
-    (_set(["arcs", 4, "output_edge"], "rise"), "arc C rise: a second arc to X rise"),
-    (_set(["leakage"], {}), "leakage is not a list"),
-    (_set(["arcs"], []), "no arc from A, B, C"),
-    (_set(["cell"], None), "no cell"),
-])
-def test_unusable_record_fails(change, message, tmp_path):
-    record = record_of("good", "ncl_th23_1")
-    change(record)
-    folder = records_with(tmp_path, record=record)
-    with pytest.raises(liberty.LibertyError, match=re.escape(f"{folder / f'ncl_th23_1.{TYPICAL}.json'}: {message}")):
-        liberty.read_characterised(TH23, TYPICAL, folder)
-
-
-def test_two_arcs_from_one_input_edge_fail(tmp_path):
-    record = record_of("good", "ncl_th23_1")
-    record["arcs"][0]["input_edge"] = "rise"
-    folder = records_with(tmp_path, record=record)
-    with pytest.raises(liberty.LibertyError, match="arc A rise: a second arc from A rise"):
-        liberty.read_characterised(TH23, TYPICAL, folder)
-
-
 def test_falling_output_on_a_rising_input_is_negative_unate(tmp_path):
     record = record_of("good", "ncl_th23_1")
     for arc in record["arcs"]:
         arc["output_edge"] = "rise" if arc["input_edge"] == "fall" else "fall"
     folder = records_with(tmp_path, record=record)
-    read = liberty.read_characterised(TH23, TYPICAL, folder)
-    assert set(read["senses"].values()) == {"negative_unate"}
-    assert read["arcs"][("A", "rise")]["delay_ns"] == record["arcs"][0]["delay_ns"]
+    read = records.load(folder, "ncl_th23_1", TYPICAL, ROOT / "cells.toml")
+    data = liberty.characterised_data(TH23, read, liberty.Templates())
+    timings = [group for group in data["pins"]["X"]["groups"] if group.kind == "timing"]
+    assert [liberty.attribute_of(timing, "timing_sense") for timing in timings] == ["negative_unate"] * 3
+    [table] = liberty.groups_of(timings[0], "cell_rise")
+    assert grids_close(table_numbers(table), record["arcs"][0]["delay_ns"])
 
 
 def test_templates_are_shared_per_grid():

@@ -20,16 +20,7 @@ def drawn(cell_name):
     layout.read(str(built(f"build/gds/{cell_name}.gds")))
     top = layout.cell(cell_name)
     assert top is not None, f"{cell_name} is not the top cell"
-    layers = template.read().layers
-
-    def region(key):
-        index = layout.find_layer(*layers[key])
-        found = db.Region()
-        if index is not None:
-            found.insert(top.begin_shapes_rec(index))
-        return found.merged()
-
-    return region
+    return lambda key: template.drawn_region(layout, top, key)
 
 
 def test_document_matches_the_kit():

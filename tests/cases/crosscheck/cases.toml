@@ -248,30 +248,3 @@ name = "ncl_th22r_1 rise and fall labels of A swapped"
 cell = "ncl_th22r_1"
 edit = "swap_labels"
 error = "the table is for"
-
-[[case]]
-name = "ncl_th23_1 delay table short of a row"
-cell = "ncl_th23_1"
-edit = "drop_row"
-figure = "delay"
-error = "not a slew by load table"
-
-[[case]]
-name = "ncl_th22r_1 transition entry written as text"
-cell = "ncl_th22r_1"
-edit = "text_entry"
-figure = "transition"
-error = "not a positive number"
-
-[[case]]
-name = "ncl_th23_1 leakage state missing"
-cell = "ncl_th23_1"
-edit = "drop_leakage"
-error = "0 leakage entries"
-
-[[case]]
-name = "ncl_th23_1 slew axis missing"
-cell = "ncl_th23_1"
-edit = "drop_key"
-key = "slews_ns"
-error = "garbled"

@@ -9,7 +9,10 @@ writes the behavioural Verilog and the Liberty state table from the entry
 alone. The implementation path builds the transistor networks, places them in
 two diffusion rows, routes them on a grid and writes the schematic, the layout
 and the LEF abstract. The row template is read from the kit's own cells
-(doc/template.rst).
+(doc/template.rst). Each cell is then characterised in ngspice on the netlist
+that `signoff extract` writes, at typ_1p20V_25C and slow_1p08V_125C, for the
+Liberty tables, the Verilog delays and the datasheets in doc/cells, which set
+every cell beside sg13g2_and2_1 and sg13g2_or2_1 characterised the same way.
 
 ## Cells
 
@@ -51,7 +54,8 @@ open items.
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | flow/ | OpenROAD-flow-scripts configurations of the blocks |
 | tests/ | pytest tests; inputs in tests/cases, planted faults in tests/faults |
-| doc/ | template, design review and datasheets |
+| benches/ | hand-written ngspice decks that cross-check the characteriser |
+| doc/ | template, design review, CI budget and datasheets |
 
 Built files (GDS, extracted netlists, routed blocks) go to `build/` and are
 never committed. `make update-views` copies freshly built views over the
