@@ -3,7 +3,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT, apply_patch, built
+from conftest import apply_patch, built
 from ncl import reset_check, spice
 
 VDD = 1.2

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from conftest import ROOT, built
+from conftest import built
 from ncl.blocks import sampler
 
 TRACK_PITCH = 0.42

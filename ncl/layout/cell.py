@@ -8,10 +8,9 @@ import klayout.db as db
 from .. import template as kit_template
 from ..networks import Circuit
 from . import place, route
-from .geometry import Rect, Shape
+from .geometry import PITCH, Rect, Shape
 
 NM = 1000
-UNIT = 85
 
 # kit rules (nm), by the deck's rule names
 GATE_HALF = 65            # Gat.a, 0.13 um gates
@@ -85,17 +84,17 @@ class Builder:
         self.entry = entry
         last, self.n_option, self.p_option, columns = placement
         self.template = kit_template.read()
-        needed = last * UNIT + place.EDGE_NM
+        needed = last * PITCH + place.EDGE_NM
         sites = math.ceil(needed / site_nm()) + extra_sites
         self.width = sites * site_nm()
-        room = (self.width - place.EDGE_NM) // UNIT - last
+        room = (self.width - place.EDGE_NM) // PITCH - last
         self.columns = spread(columns, room)
         self.gate_x = {}
         for x, n_index, p_index in self.columns:
             if n_index is not None:
-                self.gate_x[("n", n_index)] = x * UNIT
+                self.gate_x[("n", n_index)] = x * PITCH
             if p_index is not None:
-                self.gate_x[("p", p_index)] = x * UNIT
+                self.gate_x[("p", p_index)] = x * PITCH
         self.shapes = []
         self.terminals = {}
         self.circuit, self.names = place.to_circuit(entry, self.n_option[1], self.p_option[1])
@@ -188,7 +187,7 @@ class Builder:
                     self.add("activ", None, Rect(left_x + GATE_HALF, low, right_x - GATE_HALF - POLY_TO_ACTIV, high))
             if node in free:
                 continue
-            contact_x = max((left_x + right_x) // 2 // UNIT * UNIT, left_x + reach)
+            contact_x = max((left_x + right_x) // 2 // PITCH * PITCH, left_x + reach)
             if right_x - contact_x < reach:
                 raise LayoutError(f"{self.entry.name}: no room for a contact between {left_x} and {right_x}")
             self.contact_column(polarity, node, contact_x, common)
@@ -196,7 +195,7 @@ class Builder:
     def gates(self):
         """Poly over each row's gates with its end caps; the router joins a column's two halves."""
         for x_units, n_index, p_index in self.columns:
-            x = x_units * UNIT
+            x = x_units * PITCH
             if n_index is not None:
                 net = self.n_option[1][n_index][1]
                 height = self.widths[("n", n_index)]

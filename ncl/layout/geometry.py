@@ -2,11 +2,8 @@
 
 from dataclasses import dataclass
 
-GRID = 5
-
-
-def snap(value):
-    return int(round(value / GRID)) * GRID
+# wiring grid (nm): half the contacted gate pitch, so contacts, gates and wires share it
+PITCH = 85
 
 
 @dataclass(frozen=True)

@@ -5,13 +5,11 @@ gate pitch (0.51 um) and an uncontacted one (0.34 um) whole numbers.
 """
 
 import itertools
-from dataclasses import dataclass
 
 from .. import networks
 from ..networks import Circuit, Device
+from .geometry import PITCH
 
-UNIT = 0.085
-UNIT_NM = 85
 EDGE_NM = 515
 CONTACTED = 6
 UNCONTACTED = 4
@@ -23,29 +21,6 @@ RAILS = {"n": "VSS", "p": "VDD"}
 
 class PlaceError(RuntimeError):
     pass
-
-
-@dataclass
-class Row:
-    """A row as segments; each segment alternates node, device, node, ..."""
-
-    polarity: str
-    segments: list
-    cost: int
-
-    def gates(self):
-        for segment in self.segments:
-            for position in range(1, len(segment), 2):
-                yield segment[position]
-
-
-@dataclass
-class Placement:
-    circuit: Circuit
-    rows: dict
-    gate_x: dict          # device name -> x in units
-    contacted: dict       # (device name left or None, device name right or None, polarity) -> bool
-    width_units: int
 
 
 def realise(entry, nets_by_stage, polarity):
@@ -160,22 +135,8 @@ def align(entry, n_devices, n_segments, p_devices, p_segments, free_n, free_p):
     """Columns for both rows; a gate pair with the same signal shares one poly column."""
 
     def steps(devices, segments, free):
-        items = []
-        for segment in segments:
-            for position in range(1, len(segment), 2):
-                device = segment[position]
-                if position == 1:
-                    gap = None if not items else BREAK
-                else:
-                    node = segment[position - 1]
-                    left = devices[segment[position - 2]]
-                    right = devices[device]
-                    if node in free:
-                        gap = STEPPED if device_width(entry, left) != device_width(entry, right) else UNCONTACTED
-                    else:
-                        gap = CONTACTED
-                items.append((device, devices[device][1], gap))
-        return items
+        gates = [segment[position] for segment in segments for position in range(1, len(segment), 2)]
+        return [(device, devices[device][1], gap) for device, gap in zip(gates, gaps(entry, devices, segments, free))]
 
     n_items = steps(n_devices, n_segments, free_n)
     p_items = steps(p_devices, p_segments, free_p)
@@ -185,17 +146,14 @@ def align(entry, n_devices, n_segments, p_devices, p_segments, free_n, free_p):
 
     def place(state, take_n, take_p):
         _, (last_n, last_p), columns = state
-        candidates = []
+        candidates = [FIRST_GATE]
         if take_n is not None:
-            gap = take_n[2] if take_n[2] is not None else BREAK
-            candidates.append(last_n + gap if columns else FIRST_GATE)
+            candidates.append(last_n + take_n[2])
         if take_p is not None:
-            gap = take_p[2] if take_p[2] is not None else BREAK
-            candidates.append(last_p + gap if columns else FIRST_GATE)
-        x = max(max(candidates), FIRST_GATE)
+            candidates.append(last_p + take_p[2])
         if columns:
-            x = max(x, columns[-1][0] + 1)
-        return x
+            candidates.append(columns[-1][0] + 1)
+        return max(candidates)
 
     for i in range(rows + 1):
         for j in range(cols + 1):
@@ -332,7 +290,7 @@ def candidates(entry, site_nm, limit_pairs=200):
         for p_option in by_order.get(order, [])[:4]:
             n_gaps = gaps(entry, n_option[1], n_option[2], n_option[3])
             p_gaps = gaps(entry, p_option[1], p_option[2], p_option[3])
-            x, columns, n_index, p_index = FIRST_GATE, [], 0, 0
+            x, columns = FIRST_GATE, []
             n_gates = [segment[position] for segment in n_option[2] for position in range(1, len(segment), 2)]
             p_gates = [segment[position] for segment in p_option[2] for position in range(1, len(segment), 2)]
             for index, (gap_n, gap_p) in enumerate(zip(n_gaps, p_gaps)):
@@ -347,7 +305,7 @@ def candidates(entry, site_nm, limit_pairs=200):
         scored.append((last, len(columns), n_option, p_option, columns))
     def rank(item):
         last, count, n_option, p_option, columns = item
-        sites = -(-(last * UNIT_NM + EDGE_NM) // site_nm)
+        sites = -(-(last * PITCH + EDGE_NM) // site_nm)
         return (sites, density(columns, n_option, p_option), last, count)
 
     scored.sort(key=rank)

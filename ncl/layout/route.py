@@ -16,9 +16,8 @@ from dataclasses import dataclass, field
 import klayout.db
 import numpy
 
-from .geometry import Rect, Shape
+from .geometry import PITCH, Rect, Shape
 
-PITCH = 85
 SEED = 1
 
 
