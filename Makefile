@@ -1,18 +1,19 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CORNERS := typ_1p20V_25C slow_1p08V_125C
-CORE_CELLS := ncl_th22r_1 ncl_th23_1
+CORE_CELLS := ncl_th22r_1 ncl_th23_1 ncl_th34w2_1
 KIT_CELLS := sg13g2_and2_1 sg13g2_or2_1
 VIEWS := spice lef verilog lib
 
-.PHONY: all views extract characterise liberty datasheets block update-views signoff-core test check clean
-
-include flow/Makefile.block
+.PHONY: all views extract characterise liberty datasheets block hysteresis cell-views update-views signoff-core test check clean
 
 SOURCES := cells.toml $(shell find ncl -name '*.py')
 STAMP := build/stamp
 
 all: views extract characterise liberty datasheets
+
+# after the default goal, so that make alone builds the library
+include flow/Makefile.block
 
 views: $(STAMP)/views
 extract: $(STAMP)/extract
@@ -62,6 +63,19 @@ update-views: views liberty datasheets
 	cp build/doc/cells/*.rst doc/cells/
 
 block: sampler_core
+
+# switch-level hysteresis testbench over every arrival order of tests/cases/hysteresis
+hysteresis: $(STAMP)/extract
+	$(PYTHON) -m ncl.hysteresis --config signoff/ncl_core.toml --out build/hysteresis
+
+# one cell rebuilt after a change to the generator, with its committed schematic and
+# LEF taken over, so that it extracts as update-views would leave it (the faults' builds)
+cell-views:
+	test -n "$(CELL)"
+	$(PYTHON) -m ncl.generate --cells cells.toml --out build $(CELL)
+	cp build/spice/$(CELL).spice spice/
+	cp build/lef/$(CELL).lef lef/
+	signoff extract signoff/ncl_core.toml $(CELL)
 
 signoff-core: liberty block
 	signoff run signoff/ncl_core.toml

@@ -5,8 +5,10 @@ Reviewers who had no part in a design try to break it with concrete failing
 cases before it is built. Each finding below names the failing case, its
 severity, the fix (or the reason for none) and the test or run that covers it
 now, or the part of the work that will add that test. Findings R1 to R9 are
-those of the review of the library's plan. Findings M1 onwards are those of the
-review of the Metal2 jumpers in cell wiring.
+those of the review of the library's plan, T1 to T6 those of its second round.
+Findings M1 onwards are those of the review of the Metal2 jumpers in cell
+wiring, and H1 onwards those of the hysteresis testbench, the planted faults
+and the generator changes that came with ncl_th34w2_1.
 
 Plan
 ----
@@ -101,6 +103,89 @@ Plan
      - signoff arcs, which checks each table against the slowest side state
        its arc allows and three leakage states; the characteriser's side
        state search is in ``tests/test_characterise.py``
+
+Plan, second round
+------------------
+
+A second review of the plan covered the acceptance of the first five cells:
+the hysteresis testbench, the planted faults, the sleep cells and the CI
+budget. The reviewer worked cases with its own Icarus and ngspice decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - "Remove the device" has two readings. Dropping the feedback leaf from
+       the TH23 tree makes networks.series() join its neighbours, which
+       shorts the device: 51 of 52 orders miss, the first on a rising step,
+       so the partial-NULL case never catches it. A deleted output-gated PMOS
+       in ncl_dregs_1 leaves a clean DC state, and only a short reproduces
+       R2.
+     - high
+     - Each planted fault says whether it is an open or a short. The TH23
+       feedback NMOS is deleted as an open (it leaves the schematic and its
+       channel leaves the diffusion, and the hold1 devices keep their own
+       node). The R2 fault will replace the PMOS by a wire.
+     - the [[fault]] th23_no_hold1_feedback, whose command requires the first
+       miss on a falling step with an input still high and no miss on a
+       rising step; ``tests/test_faults.py`` checks the device count, the
+       node and the cut diffusion of the patched cell; the R2 fault comes
+       with ncl_dregs_1
+   * - T2
+     - With an output-stage sleep header, deleting the R3 keeper is
+       invisible: X stays at 2.6 uV with 18.8 nA at slow, while N sits at
+       -0.19 V, and 52 Icarus orders show no miss.
+     - medium
+     - If the leakage study keeps both the header and the keeper, the R3
+       bench also requires N at or above 0.9 VDD after SLEEP. If it drops the
+       keeper, the R3 fault shorts the header instead.
+     - to come with ncl_th23s_1: the R3 bench and its fault
+   * - T3
+     - An SMTNCL TH23 awake misses the plain hysteresis rule in 48 of 52
+       orders, each once the count falls below the threshold, so listing
+       them would block every release of a cell built as specified.
+     - medium
+     - The testbench holds each cell to the rule of its structure. Only the
+       static rule exists now, and the testbench refuses a sleep cell until
+       its rule comes with it.
+     - ``tests/test_hysteresis.py`` (the sleep variants are refused); the
+       SMTNCL rule and its count of awake orders outside the plain rule come
+       with ncl_th23s_1
+   * - T4
+     - The budget projection used 63 CPU s per input pin at both corners, but
+       a fresh copy measured 114, so the release projects to about 158 CPU
+       minutes.
+     - medium
+     - The characteriser must become at least 5 times cheaper, and the adder
+       rows must be measured on a stand-in transient first.
+     - doc/budget.rst with the run of this work; the open row plan:budget
+       stays on signoff/pending
+   * - T5
+     - A zero-delay switch model of a cell with a gate moved to N oscillates,
+       so vvp never finishes.
+     - medium
+     - Every switch gate goes through a unit delay, each input change gets a
+       fixed settle window whose last half must be quiet, and the run has a
+       fixed final time. Reaching it fails the run.
+     - ``tests/test_hysteresis.py`` (an oscillating netlist fails by the
+       count bound)
+   * - T6
+     - The generator was still routing a mutated TH23 network after 13
+       minutes, because it tried 8 placements at each of 7 widths with up to
+       60 router rounds each.
+     - medium
+     - A cell has a budget of router rounds (700) over all its tries, and
+       stops with the tries, the rounds and the widths it reached. A try also
+       ends after 12 rounds without progress.
+     - ``tests/test_layout.py`` (a budget one round short fails with the
+       counts); the generation time of every cell and fault build in
+       doc/budget.rst
 
 Metal2 jumpers in cell wiring
 -----------------------------

@@ -95,8 +95,6 @@ def check_entry(raw, position):
         raise EntryError(label, "n", f"{n} inputs, the limit is 1 to {MAX_INPUTS}")
     if m < 1:
         raise EntryError(label, "m", f"threshold {m} is below 1")
-    if m > n:
-        raise EntryError(label, "m", f"threshold {m} is above the {n} inputs")
     if len(weights) != n:
         raise EntryError(label, "weights", f"{len(weights)} weights for {n} inputs")
     for weight in weights:
@@ -104,6 +102,10 @@ def check_entry(raw, position):
             raise EntryError(label, "weights", f"weight {weight!r} is not an integer")
         if weight < 1:
             raise EntryError(label, "weights", f"weight {weight} is below 1")
+
+    # the bound is the weight sum, not n: TH54w22 is a valid gate
+    if m > sum(weights):
+        raise EntryError(label, "m", f"threshold {m} is above the weight sum {sum(weights)}")
     if raw["drive"] < 1:
         raise EntryError(label, "drive", f"drive {raw['drive']} is below 1")
     return Entry(

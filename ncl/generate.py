@@ -4,6 +4,7 @@ import argparse
 import json
 import os
 import sys
+import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -15,6 +16,7 @@ from .layout import cell
 
 
 def build_one(entry, out):
+    started = time.process_time()
     drawn = cell.generate(entry)
     layout = cell.to_klayout(drawn)
     options = db.SaveLayoutOptions()
@@ -29,7 +31,9 @@ def build_one(entry, out):
         "width_um": drawn.width / 1000,
         "area_um2": round(drawn.area_um2(), 4),
         "devices": len(drawn.circuit.devices),
-        "route_rounds": drawn.route_tries,
+        "route_tries": drawn.route_tries,
+        "route_rounds": drawn.rounds_spent,
+        "cpu_s": round(time.process_time() - started, 1),
     }
     (out / "layout" / f"{entry.name}.json").write_text(json.dumps(summary, indent=1) + "\n")
     return summary
@@ -71,7 +75,10 @@ def main(argv=None):
         for name, future in futures.items():
             try:
                 summary = future.result()
-                print(f"{name}: {summary['width_um']} um wide, {summary['area_um2']} um2, {summary['devices']} devices")
+                print(
+                    f"{name}: {summary['width_um']} um wide, {summary['area_um2']} um2, {summary['devices']} devices, "
+                    f"routed at try {summary['route_tries']} after {summary['route_rounds']} router rounds, {summary['cpu_s']} CPU s"
+                )
             except Exception as error:
                 failed += 1
                 print(f"{name}: {error}", file=sys.stderr)

@@ -12,7 +12,7 @@ CASES = Path(__file__).resolve().parent / "cases" / "entries"
 REQUIRED = ("name", "kind", "m", "n", "weights", "variant", "reset", "inverted", "drive")
 
 BAD = [
-    ("m_above_n.toml", "ncl_test_2", "m"),
+    ("m_above_weight_sum.toml", "ncl_test_2", "m"),
     ("m_zero.toml", "ncl_test_2", "m"),
     ("weight_zero.toml", "ncl_test_2", "weights"),
     ("five_inputs.toml", "ncl_test_2", "n"),
@@ -29,6 +29,8 @@ BAD = [
 
 GOOD = [
     ("m_equals_n.toml", {"m": 3, "n": 3}),
+    ("m_equals_weight_sum.toml", {"m": 6, "n": 4}),
+    ("m_above_n_weighted.toml", {"m": 5, "n": 4, "weights": (2, 2, 1, 1)}),
     ("m_one.toml", {"m": 1}),
     ("weight_one.toml", {"weights": (2, 1, 1)}),
     ("four_inputs.toml", {"n": 4, "inputs": ("A", "B", "C", "D")}),
@@ -129,7 +131,7 @@ def generate(*arguments):
     )
 
 
-@pytest.mark.parametrize("case", ["m_above_n.toml", "unknown_variant.toml", "duplicate_name.toml"])
+@pytest.mark.parametrize("case", ["m_above_weight_sum.toml", "unknown_variant.toml", "duplicate_name.toml"])
 def test_cli_rejects_bad_file(case, tmp_path):
     out = tmp_path / "out"
     out.mkdir()

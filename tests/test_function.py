@@ -21,6 +21,7 @@ ENTRIES = {
     "th24": make("ncl_th24_1", 2, [1, 1, 1, 1]),
     "th23s": make("ncl_th23s_1", 2, [1, 1, 1], variant="smtncl"),
     "th23s1": make("ncl_th23s1_1", 2, [1, 1, 1], variant="smtncl1"),
+    "th54w22": make("ncl_th54w22_1", 5, [2, 2, 1, 1]),
 }
 
 # data vectors (A first) that meet each threshold, written out by hand
@@ -33,6 +34,7 @@ SET_VECTORS = {
     "th24": {"".join(bits) for bits in itertools.product("01", repeat=4) if bits.count("1") >= 2},
     "th23s": {"110", "101", "011", "111"},
     "th23s1": {"110", "101", "011", "111"},
+    "th54w22": {"1110", "1101", "1111"},
 }
 
 
@@ -150,6 +152,12 @@ def test_reset_forces_null():
 def test_set_terms_of_the_weighted_gate():
     assert function.set_terms(ENTRIES["th34w2"]) == [("A", "B"), ("A", "C"), ("A", "D"), ("B", "C", "D")]
     assert function.gate_name(ENTRIES["th34w2"]) == "TH34w2"
+
+
+def test_set_terms_with_the_threshold_above_the_input_count():
+    assert function.set_terms(ENTRIES["th54w22"]) == [("A", "B", "C"), ("A", "B", "D")]
+    assert function.gate_name(ENTRIES["th54w22"]) == "TH54w22"
+    assert function.liberty_set(ENTRIES["th54w22"]) == "(A*B*C)+(A*B*D)"
 
 
 def table_next(rows, values, state, pins):

@@ -62,3 +62,50 @@ def test_small_piece_with_no_room_is_reported():
     boxed += [metal("b", 1000, 1440, 1160, 1800), metal("b", 1000, 460, 1160, 820), metal("b", 440, 1000, 840, 1260), metal("b", 1340, 1000, 1740, 1260)]
     _, failed = route.grow_small(boxed, 4320, (6, 38))
     assert failed == [(Rect(1000, 1000, 1160, 1260), "metal1")]
+
+
+# router round budget
+
+def th22r():
+    from ncl import entries
+    from conftest import ROOT
+    return entries.load_one("ncl_th22r_1", ROOT / "cells.toml")
+
+
+def test_cell_routes_within_its_budget():
+    drawn = cell.generate(th22r())
+    assert drawn.route_tries >= 1 and drawn.rounds_spent >= drawn.route_rounds >= 1
+    again = cell.generate(th22r(), round_budget=drawn.rounds_spent)
+    assert again.rounds_spent == drawn.rounds_spent and again.width == drawn.width
+
+
+def test_budget_one_round_short_stops_with_the_counts():
+    needed = cell.generate(th22r()).rounds_spent
+    with pytest.raises(cell.LayoutError, match=rf"ncl_th22r_1: no placement routed after \d+ tries and {needed - 1} router rounds \(budget {needed - 1}\), widths [\d.]+ to [\d.]+ um"):
+        cell.generate(th22r(), round_budget=needed - 1)
+
+
+def test_notch_made_by_three_shapes_is_filled():
+    shapes = [metal("a", 0, 0, 160, 400), metal("a", 0, 400, 145, 500), metal("a", 0, 500, 160, 900)]
+    added, failed = route.notch_fills(shapes, "metal1", 180)
+    assert failed == []
+    assert [shape.rect for shape in added] == [Rect(145, 400, 160, 500)]
+
+
+def test_notch_next_to_another_net_is_reported():
+    shapes = [metal("a", 0, 0, 160, 400), metal("a", 0, 400, 145, 500), metal("a", 0, 500, 160, 900), metal("b", 300, 300, 460, 600)]
+    added, failed = route.notch_fills(shapes, "metal1", 180)
+    assert added == [] and failed == [(Rect(145, 400, 160, 500), Rect(145, 400, 160, 500))]
+
+
+def test_clean_net_needs_no_notch_fill():
+    added, failed = route.notch_fills([metal("a", 0, 0, 160, 400), metal("a", 0, 400, 400, 560)], "metal1", 180)
+    assert added == [] and failed == []
+
+
+def test_poly_fill_keeps_clear_of_diffusion():
+    poly = [Shape("gatpoly", "a", Rect(0, 0, 130, 400)), Shape("gatpoly", "a", Rect(0, 500, 130, 900))]
+    added, failed = route.gap_fills(poly + [Shape("activ", None, Rect(199, 380, 600, 520))], "gatpoly", 180)
+    assert added == [] and len(failed) == 1
+    added, failed = route.gap_fills(poly + [Shape("activ", None, Rect(200, 380, 600, 520))], "gatpoly", 180)
+    assert [shape.rect for shape in added] == [Rect(0, 400, 130, 500)] and failed == []

@@ -24,7 +24,9 @@ def make(name, m, weights, variant="static", reset="none", inverted=False):
     return entries.check_entry(raw, 0)
 
 
-def write_library(tmp_path, corner, cells=ROOT / "cells.toml", lef=CASES / "lef", characterised=None):
+def write_library(tmp_path, corner, cells=None, lef=CASES / "lef", characterised=None):
+    if cells is None:
+        cells = ROOT / "tests" / "cases" / "liberty" / "cells.toml" if characterised else ROOT / "cells.toml"
     out = tmp_path / f"ncl_sg13g2_{corner}.lib"
     extra = ["--characterised", str(characterised)] if characterised else []
     result = subprocess.run([sys.executable, "-m", "ncl.liberty", "--cells", str(cells), "--lef", str(lef),
@@ -380,7 +382,7 @@ def test_falling_output_on_a_rising_input_is_negative_unate(tmp_path):
     for arc in record["arcs"]:
         arc["output_edge"] = "rise" if arc["input_edge"] == "fall" else "fall"
     folder = records_with(tmp_path, record=record)
-    read = records.load(folder, "ncl_th23_1", TYPICAL, ROOT / "cells.toml")
+    read = records.load(folder, "ncl_th23_1", TYPICAL, RECORDS / "cells.toml")
     data = liberty.characterised_data(TH23, read, liberty.Templates())
     timings = [group for group in data["pins"]["X"]["groups"] if group.kind == "timing"]
     assert [liberty.attribute_of(timing, "timing_sense") for timing in timings] == ["negative_unate"] * 3

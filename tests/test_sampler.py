@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from conftest import built
+from conftest import ROOT, built
 from ncl.blocks import sampler
 
 TRACK_PITCH = 0.42
@@ -16,7 +16,8 @@ def test_routed_block_meets_every_track_offset():
     for cell, _, orientation, x, _ in placed:
         residue = round(float(x) % TRACK_PITCH, 3) % TRACK_PITCH
         residues.setdefault((cell, orientation), set()).add(round(residue, 3))
-    for cell in ("ncl_th22r_1", "ncl_th23_1"):
+    config = sampler.read_config(ROOT / "signoff/ncl_core.toml", ROOT)
+    for cell in config["library"]["cells"]:
         for orientation in ("R0", "MX"):
             assert len(residues.get((cell, orientation), ())) == sampler.TRACK_OFFSETS, (cell, orientation)
 

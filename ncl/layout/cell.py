@@ -47,7 +47,9 @@ class CellLayout:
     circuit: Circuit
     shapes: list = field(default_factory=list)
     ports: list = field(default_factory=list)
+    route_rounds: int = 0
     route_tries: int = 0
+    rounds_spent: int = 0
 
     def by_layer(self, layer):
         return [shape for shape in self.shapes if shape.layer == layer]
@@ -230,7 +232,7 @@ class Builder:
         self.add("psd", None, Rect(-overhang, nm(t.psd_tap_y[0]), width + overhang, nm(t.psd_tap_y[1])))
         self.add("boundary", None, Rect(0, 0, width, nm(t.row_height)))
 
-    def build(self):
+    def build(self, rounds=route.Problem.rounds):
         self.frame()
         self.rows()
         self.gates()
@@ -241,23 +243,45 @@ class Builder:
             shapes=list(self.shapes),
             terminals=self.terminals,
             pins=pins,
+            rounds=rounds,
         )
-        result = route.Router(problem).route()
+        self.router = route.Router(problem)
+        result = self.router.route()
         shapes = self.shapes + result.shapes
-        layout = CellLayout(self.entry.name, self.width, self.circuit, shapes, list(self.entry.ports), result.rounds)
-        return layout
+        return CellLayout(self.entry.name, self.width, self.circuit, shapes, list(self.entry.ports), result.rounds)
 
 
-def generate(entry, max_placements=8, max_extra_sites=6):
+# a 4-input cell needed about 450 router rounds over 13 tries; the budget stops a
+# network that cannot route after a few minutes instead of trying every width
+ROUND_BUDGET = 700
+
+
+def generate(entry, max_placements=8, max_extra_sites=6, round_budget=ROUND_BUDGET):
     placements = place.candidates(entry, site_nm())
-    errors = []
+    spent, tries, widths, errors = 0, 0, set(), []
     for extra in range(max_extra_sites + 1):
         for placement in placements[:max_placements]:
+            if spent >= round_budget:
+                break
+            builder = None
+            tries += 1
             try:
-                return Builder(entry, placement, extra).build()
+                builder = Builder(entry, placement, extra)
+                widths.add(builder.width)
+                drawn = builder.build(rounds=min(route.Problem.rounds, round_budget - spent))
             except (route.RouteError, LayoutError) as error:
                 errors.append(str(error))
-    raise LayoutError(f"{entry.name}: no placement routed; last errors: {errors[-3:]}")
+                router = getattr(builder, "router", None)
+                spent += router.rounds_run if router else 0
+                continue
+            drawn.route_tries = tries
+            drawn.rounds_spent = spent + drawn.route_rounds
+            return drawn
+    reached = f"{min(widths) / NM:g} to {max(widths) / NM:g} um" if widths else "no width"
+    raise LayoutError(
+        f"{entry.name}: no placement routed after {tries} tries and {spent} router rounds "
+        f"(budget {round_budget}), widths {reached}; last errors: {errors[-3:]}"
+    )
 
 
 def to_klayout(cell_layout):

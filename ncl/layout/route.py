@@ -58,7 +58,7 @@ POLY_TO_ACTIV = 70
 HISTORY_COST = 1.0
 BEND_COST = 2.0
 GROWTH = 1.3
-STALL_ROUNDS = 20
+STALL_ROUNDS = 12
 PIN_POINTS = 2
 # a pin bar holds a Via1 with its Metal1 enclosure, and no Metal2 may come near it
 PIN_HALF = 145
@@ -219,6 +219,7 @@ class Router:
         self.history = {layer.name: numpy.zeros(shape) for layer in self.layers}
         self.wires = {}
         self.paths = {}
+        self.rounds_run = 0
         self.pieces = {}
         for net, terminals in problem.terminals.items():
             pieces = []
@@ -256,6 +257,7 @@ class Router:
         contested = set()
         fewest, since = None, 0
         for round_number in range(1, self.problem.rounds + 1):
+            self.rounds_run = round_number
             if round_number > 1:
                 shuffler.shuffle(nets)
             for net in nets:
@@ -266,7 +268,7 @@ class Router:
                 shapes = []
                 for net in sorted(self.wires):
                     shapes.extend(shape for shape in self.wires[net] if shape.layer in LAYERS or shape.layer in {via.name for via in VIAS})
-                added, spots = finish([shape for shape in self.problem.shapes if shape.net is not None] + shapes, self.problem.width, self.problem.rows)
+                added, spots = finish([shape for shape in self.problem.shapes if shape.net is not None or shape.layer == "activ"] + shapes, self.problem.width, self.problem.rows)
                 contested = self.spots_to_points(spots)
                 if not contested:
                     return Result(shapes=shapes + added, rounds=round_number)
@@ -526,6 +528,13 @@ class Router:
         ]
 
 
+def clear(rect, shapes, layer):
+    """A fill on GatPoly keeps its distance to diffusion, or it would draw a gate (Gat.d)."""
+    if layer != "gatpoly":
+        return True
+    return all(shape.rect.distance(rect) >= POLY_TO_ACTIV for shape in shapes if shape.layer == "activ")
+
+
 def gap_fills(shapes, layer, space):
     """Fills that join shapes of one net closer than the spacing rule, and the pairs that none can join.
 
@@ -537,7 +546,7 @@ def gap_fills(shapes, layer, space):
     added, failed = [], []
 
     def legal(net, rect):
-        return all(shape.net == net or shape.rect.distance(rect) >= space for shape in ours + added)
+        return clear(rect, shapes, layer) and all(shape.net == net or shape.rect.distance(rect) >= space for shape in ours + added)
 
     by_net = {}
     for shape in ours:
@@ -573,6 +582,26 @@ def gap_fills(shapes, layer, space):
                     break
             else:
                 failed.append((first, second))
+    return added, failed
+
+
+def notch_fills(shapes, layer, space):
+    """Fills of the notches and gaps left inside one net's merged shapes, and the ones that cannot be filled.
+
+    Pairwise fills miss a notch that three or more shapes make together, such
+    as a 15 nm step where a fill meets a gate column.
+    """
+    ours = [shape for shape in shapes if shape.layer == layer and shape.net is not None]
+    added, failed = [], []
+    for net in sorted({shape.net for shape in ours}):
+        region = klayout_region([shape.rect for shape in ours if shape.net == net])
+        boxes = {pair.bbox() for check in (region.notch_check, region.space_check) for pair in check(space).each()}
+        for box in sorted(boxes, key=lambda box: (box.left, box.bottom, box.right, box.top)):
+            rect = Rect(box.left, box.bottom, box.right, box.top)
+            if clear(rect, shapes, layer) and all(shape.net == net or shape.rect.distance(rect) >= space for shape in ours + added):
+                added.append(Shape(layer, net, rect))
+            else:
+                failed.append((rect, rect))
     return added, failed
 
 
@@ -612,7 +641,7 @@ def grow_small(shapes, width, rows):
                         continue
                     if candidate.bottom < rows[0] * PITCH - layer.half or candidate.top > rows[1] * PITCH + layer.half:
                         continue
-                    if all(shape.net == net or shape.rect.distance(candidate) >= layer.space for shape in ours + added):
+                    if clear(candidate, shapes, name) and all(shape.net == net or shape.rect.distance(candidate) >= layer.space for shape in ours + added):
                         grown = candidate
                         break
                 if grown is None:
@@ -636,8 +665,9 @@ def finish(shapes, width, rows):
         new = []
         for name, layer in LAYERS.items():
             fills, failed = gap_fills(shapes + added, name, layer.space)
-            new += fills
-            spots += [(first.union_box(second), name) for first, second in failed]
+            notches, unfilled = notch_fills(shapes + added + fills, name, layer.space)
+            new += fills + notches
+            spots += [(first.union_box(second), name) for first, second in failed + unfilled]
         added += new
         if spots:
             return added, spots

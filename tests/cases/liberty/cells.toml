@@ -1,20 +1,20 @@
-# threshold one above the input count
+# the cells that have characterisation records in this folder
 
 [[cell]]
-name = "ncl_test_1"
+name = "ncl_th22r_1"
 kind = "thmn"
 m = 2
-n = 3
-weights = [1, 1, 1]
+n = 2
+weights = [1, 1]
 variant = "static"
-reset = "none"
+reset = "null"
 inverted = false
 drive = 1
 
 [[cell]]
-name = "ncl_test_2"
+name = "ncl_th23_1"
 kind = "thmn"
-m = 4
+m = 2
 n = 3
 weights = [1, 1, 1]
 variant = "static"

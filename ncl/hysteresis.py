@@ -1,0 +1,500 @@
+"""Hysteresis of each cell at switch level: every input order of its case file runs in Icarus Verilog on the
+switch model of its extracted netlist, and the output after every single input change must follow the rule of
+the cell's structure.
+
+The exit status is 1 when any cell misses or cannot be run. For a cell with misses the last line of its report
+reads
+
+    CELL: first miss PLACE; RISING
+
+where PLACE is one of "on a rising step", "on a falling step with an input still high", "on a falling step to
+NULL", "on a reset step" or "at power-up", and RISING is "no miss on a rising step", "1 miss on a rising step"
+or "N misses on rising steps". The first miss is the one of the lowest order number, then the lowest step.
+"""
+
+import argparse
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import entries, spice, switchlevel
+
+STEP_TIME = 50
+QUIET = 25
+VVP_GUARD_SECONDS = 600
+REPORT_LINES = 10
+
+RISING = "rising step"
+FALLING_HELD = "falling step with an input still high"
+FALLING_NULL = "falling step to NULL"
+RESET_STEP = "reset step"
+POWER_UP = "power-up"
+PLACES = {
+    RISING: "on a rising step",
+    FALLING_HELD: "on a falling step with an input still high",
+    FALLING_NULL: "on a falling step to NULL",
+    RESET_STEP: "on a reset step",
+    POWER_UP: "at power-up",
+}
+
+ORDER_LINE = re.compile(r"(\d+)((?:\s+[+-]\S+)*)\s*$")
+SAMPLE_LINE = re.compile(r"sample (\d+) (\d+) ([01xz]+) ([01xz]) (\d+)$")
+END_MARKER = "end of orders"
+FINAL_MARKER = "final time reached"
+
+
+class HysteresisError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Order:
+    number: int
+    steps: tuple
+
+
+@dataclass(frozen=True)
+class Miss:
+    order: int
+    step: int
+    change: str
+    kind: str
+    expected: str
+    seen: str
+
+
+@dataclass
+class Result:
+    cell: str
+    orders: int
+    changes: int
+    longest_settle: int
+    final_time: int
+    misses: list = field(default_factory=list)
+    vvp_seconds: float = 0.0
+
+
+# rule of each structure
+
+def static_next(entry, values, state):
+    if entry.has_reset and not values["RESET_B"]:
+        return 0
+    count = sum(weight for pin, weight in zip(entry.inputs, entry.weights) if values[pin])
+    if count >= entry.m:
+        return 1
+    if not any(values[pin] for pin in entry.inputs):
+        return 0
+    return state
+
+
+RULES = {"static": static_next}
+
+
+def rule(entry):
+    if entry.kind != "thmn":
+        raise HysteresisError(f"{entry.name}: kind {entry.kind} has no hysteresis rule")
+    if entry.variant not in RULES:
+        raise HysteresisError(f"{entry.name}: variant {entry.variant} has no hysteresis rule yet")
+    return RULES[entry.variant]
+
+
+def start(entry):
+    values = {pin: 0 for pin in entry.pins}
+    if entry.has_reset:
+        values["RESET_B"] = 1
+    return values
+
+
+def change(values, step):
+    pin, level = step[1:], int(step[0] == "+")
+    return {**values, pin: level}
+
+
+def walk(entry, steps):
+    """(values, state) at power-up and after each step."""
+    next_state = rule(entry)
+    values = start(entry)
+    states = [(values, next_state(entry, values, 0))]
+    for step in steps:
+        values = change(values, step)
+        states.append((values, next_state(entry, values, states[-1][1])))
+    return states
+
+
+def expected_outputs(entry, steps):
+    return [str(state ^ int(entry.inverted)) for _, state in walk(entry, steps)]
+
+
+def step_kind(entry, steps, index):
+    if index == 0:
+        return POWER_UP
+    step = steps[index - 1]
+    if step[1:] == "RESET_B":
+        return RESET_STEP
+    if step[1:] not in entry.inputs:
+        raise HysteresisError(f"{entry.name}: no step kind for {step}")
+    if step[0] == "+":
+        return RISING
+    values = walk(entry, steps[:index])[-1][0]
+    return FALLING_HELD if any(values[pin] for pin in entry.inputs) else FALLING_NULL
+
+
+# case files
+
+def read_cases(path, entry):
+    path = Path(path)
+    if not path.is_file():
+        raise HysteresisError(f"no case file {path}")
+    orders, seen_cell, pins = [], False, None
+    for number, raw in enumerate(path.read_text().splitlines(), start=1):
+        text = raw.strip()
+        where = f"{path}:{number}"
+        if not text or text.startswith("#"):
+            continue
+        words = text.split()
+        if words[0] == "cell":
+            if words[1:] != [entry.name]:
+                raise HysteresisError(f"{where}: case file is for {' '.join(words[1:])}, not {entry.name}")
+            seen_cell = True
+            continue
+        if words[0] == "pins":
+            unknown = [pin for pin in words[1:] if pin not in entry.pins]
+            if unknown:
+                raise HysteresisError(f"{where}: {unknown[0]} is not a pin of {entry.name}")
+            if words[1:] != list(entry.pins):
+                raise HysteresisError(f"{where}: pins {' '.join(words[1:])}, {entry.name} has {' '.join(entry.pins)}")
+            pins = words[1:]
+            continue
+        match = ORDER_LINE.match(text)
+        if not match:
+            raise HysteresisError(f"{where}: cannot parse: {text}")
+        if not seen_cell or pins is None:
+            raise HysteresisError(f"{where}: order before the cell and pins lines")
+        steps = tuple(match[2].split())
+        values = start(entry)
+        for step in steps:
+            if step[1:] not in entry.pins:
+                raise HysteresisError(f"{where}: {step[1:]} is not a pin of {entry.name}")
+            if values[step[1:]] == int(step[0] == "+"):
+                raise HysteresisError(f"{where}: {step} changes nothing")
+            values = change(values, step)
+        order = Order(int(match[1]), steps)
+        if orders and order.number <= orders[-1].number:
+            raise HysteresisError(f"{where}: order {order.number} after order {orders[-1].number}")
+        orders.append(order)
+    if not orders:
+        raise HysteresisError(f"{path}: no orders")
+    return orders
+
+
+def read_listed(path):
+    """Known misses as a set of (cell, order number)."""
+    listed = set()
+    for number, raw in enumerate(Path(path).read_text().splitlines(), start=1):
+        text = raw.strip()
+        if not text or text.startswith("#"):
+            continue
+        words = text.split()
+        if len(words) != 2 or not words[1].isdigit():
+            raise HysteresisError(f"{path}:{number}: expected a cell and an order number, got: {text}")
+        listed.add((words[0], int(words[1])))
+    return listed
+
+
+# bench
+
+def check_ports(entry, model, source):
+    pins = {pin.lower() for pin in [entry.output, *entry.pins]}
+    found = {port.lower() for port in model.signals}
+    if found != pins:
+        raise HysteresisError(f"{source}: ports {' '.join(model.signals)}, {entry.name} has {entry.output} {' '.join(entry.pins)}")
+
+
+def final_time(orders):
+    return (max(len(order.steps) for order in orders) + 2) * STEP_TIME
+
+
+def bench(entry, model, orders):
+    """One instance per order, all run side by side, so no order starts from the state another one left."""
+    spelling = {port.lower(): port for port in model.signals}
+    lines = ["module bench;", "  integer finished = 0;", ""]
+    for order in orders:
+        prefix = f"o{order.number}"
+        drive = {pin: f"{prefix}_{pin}" for pin in entry.pins}
+        net = {pin: f"{prefix}_{pin}_net" for pin in entry.pins}
+        net[entry.output] = f"{prefix}_{entry.output}"
+        values = start(entry)
+        connections = ", ".join(f".{switchlevel.identifier(spelling[pin.lower()])}({net[pin]})" for pin in net)
+        shown = ", ".join(net[pin] for pin in entry.pins)
+        sample = f'$display("sample {order.number} {{step}} {"%b" * len(entry.pins)} %b %0t", {shown}, ' \
+                 f'{net[entry.output]}, $time - {prefix}.last_change);'
+        lines += [
+            f"  reg {', '.join(f'{drive[pin]} = {values[pin]}' for pin in entry.pins)};",
+            f"  wire {', '.join(f'{net[pin]} = {drive[pin]}' for pin in entry.pins)};",
+            f"  wire {net[entry.output]};",
+            f"  {model.cell} {prefix} ({connections});",
+            "  initial begin",
+            f"    #{STEP_TIME} {sample.format(step=0)}",
+        ]
+        for index, step in enumerate(order.steps, start=1):
+            lines.append(f"    {drive[step[1:]]} = {int(step[0] == '+')};")
+            lines.append(f"    #{STEP_TIME} {sample.format(step=index)}")
+        lines += ["    finished = finished + 1;", "  end", ""]
+    lines += [
+        "  initial begin",
+        f"    wait (finished == {len(orders)});",
+        f'    $display("{END_MARKER}");',
+        "    $finish(0);",
+        "  end",
+        "",
+        "  initial begin",
+        f"    #{final_time(orders)};",
+        f'    $display("{FINAL_MARKER}");',
+        "    $finish(0);",
+        "  end",
+        "endmodule",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def tool(command, folder, log, guard=None):
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=guard)
+    except FileNotFoundError:
+        raise HysteresisError(f"{command[0]} is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise HysteresisError(f"{command[0]} was still running after the {guard} s guard") from None
+    (folder / log).write_text(result.stdout + result.stderr)
+    return result
+
+
+def parse_samples(text, entry, orders):
+    """Output and quiet time of every (order, step); anything missing, doubled or unparsed fails."""
+    samples, ended = {}, False
+    for line in text.splitlines():
+        if line == END_MARKER:
+            ended = True
+            continue
+        if line == FINAL_MARKER:
+            raise HysteresisError("the run reached its final time before every order finished")
+        match = SAMPLE_LINE.match(line)
+        if not match:
+            raise HysteresisError(f"unparsed line from vvp: {line}")
+        key = (int(match[1]), int(match[2]))
+        if key in samples:
+            raise HysteresisError(f"order {key[0]} step {key[1]} sampled twice")
+        samples[key] = (match[3], match[4], int(match[5]))
+    if not ended:
+        raise HysteresisError("vvp did not print its end marker")
+
+    for order in orders:
+        for index, (values, _) in enumerate(walk(entry, order.steps)):
+            if (order.number, index) not in samples:
+                raise HysteresisError(f"order {order.number} step {index} was not sampled")
+            driven = "".join(str(values[pin]) for pin in entry.pins)
+            if samples[order.number, index][0] != driven:
+                raise HysteresisError(f"order {order.number} step {index}: bench drove {samples[order.number, index][0]}, not {driven}")
+    extra = set(samples) - {(order.number, index) for order in orders for index in range(len(order.steps) + 1)}
+    if extra:
+        raise HysteresisError(f"sample of unknown order {min(extra)[0]} step {min(extra)[1]}")
+    return {key: (output, quiet) for key, (_, output, quiet) in samples.items()}
+
+
+def simulate(entry, model, orders, folder, source):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ("model.v", "bench.v", "sim.vvp", "iverilog.log", "vvp.log", "report.txt"):
+        (folder / name).unlink(missing_ok=True)
+    (folder / "model.v").write_text(switchlevel.verilog(model, source))
+    (folder / "bench.v").write_text(bench(entry, model, orders))
+
+    compiled = tool(["iverilog", "-o", "sim.vvp", "model.v", "bench.v"], folder, "iverilog.log")
+    if compiled.returncode != 0 or (compiled.stdout + compiled.stderr).strip():
+        raise HysteresisError(f"iverilog did not compile the bench cleanly; see {folder / 'iverilog.log'}")
+    began = time.monotonic()
+    ran = tool(["vvp", "-n", "sim.vvp"], folder, "vvp.log", guard=VVP_GUARD_SECONDS)
+    seconds = time.monotonic() - began
+    if ran.returncode != 0 or ran.stderr.strip():
+        raise HysteresisError(f"vvp failed (exit {ran.returncode}); see {folder / 'vvp.log'}")
+    return parse_samples(ran.stdout, entry, orders), seconds
+
+
+def judge(entry, orders, samples):
+    misses = []
+    for order in orders:
+        for index, expected in enumerate(expected_outputs(entry, order.steps)):
+            output, quiet = samples[order.number, index]
+            if output == expected and quiet >= QUIET:
+                continue
+            seen = f"{entry.output}={output}"
+            if quiet < QUIET:
+                seen += f", not settled: a node changed at unit {STEP_TIME - quiet} of {STEP_TIME}"
+            step = order.steps[index - 1] if index else ""
+            kind = step_kind(entry, order.steps, index)
+            misses.append(Miss(order.number, index, step, kind, f"{entry.output}={expected}", seen))
+    return misses
+
+
+def run_cell(entry, netlist, cases, folder):
+    model = switchlevel.read(netlist, entry.name)
+    check_ports(entry, model, netlist)
+    orders = read_cases(cases, entry)
+    rule(entry)
+    samples, seconds = simulate(entry, model, orders, folder, netlist)
+    return Result(
+        cell=entry.name,
+        orders=len(orders),
+        changes=sum(len(order.steps) for order in orders),
+        longest_settle=STEP_TIME - min(quiet for _, quiet in samples.values()),
+        final_time=final_time(orders),
+        misses=judge(entry, orders, samples),
+        vvp_seconds=seconds,
+    )
+
+
+# report
+
+def classify(cell, misses):
+    first = min(misses, key=lambda miss: (miss.order, miss.step))
+    rising = sum(miss.kind == RISING for miss in misses)
+    if rising == 0:
+        tail = "no miss on a rising step"
+    elif rising == 1:
+        tail = "1 miss on a rising step"
+    else:
+        tail = f"{rising} misses on rising steps"
+    return f"{cell}: first miss {PLACES[first.kind]}; {tail}"
+
+
+def describe(miss):
+    where = f"order {miss.order} step {miss.step}"
+    what = f"{miss.change}, {miss.kind}" if miss.change else miss.kind
+    return f"{where} ({what}): expected {miss.expected}, saw {miss.seen}"
+
+
+def report(result, limit=None):
+    lines = [
+        f"{result.cell}: {result.orders} orders, {result.changes} input changes checked, "
+        f"{len(result.misses)} {'miss' if len(result.misses) == 1 else 'misses'}",
+        f"{result.cell}: {STEP_TIME} units per change, the last {QUIET} without a node change; longest settle "
+        f"{result.longest_settle} units; final time {result.final_time}",
+    ]
+    shown = result.misses if limit is None else result.misses[:limit]
+    lines += [f"  {describe(miss)}" for miss in shown]
+    if len(shown) < len(result.misses):
+        lines.append(f"  ... {len(result.misses) - len(shown)} more in the report file")
+    if result.misses:
+        lines.append(classify(result.cell, result.misses))
+    return "\n".join(lines) + "\n"
+
+
+def library_cells(config):
+    try:
+        cells = tomllib.loads(Path(config).read_text())["library"]["cells"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise HysteresisError(f"{config}: no [library] cells ({error})") from None
+    if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) for cell in cells):
+        raise HysteresisError(f"{config}: [library] cells is not a list of cell names")
+    return cells
+
+
+def check(cell, cells_file, extracted, cases, out):
+    entry = entries.load_one(cell, cells_file)
+    folder = Path(out) / cell
+    result = run_cell(entry, Path(extracted) / f"{cell}.spice", Path(cases) / f"{cell}.txt", folder)
+    (folder / "report.txt").write_text(report(result))
+    return result
+
+
+# ngspice on the same netlist
+
+SPICE_STEP_NS = 2.0
+SPICE_SAMPLE_NS = 1.9
+SPICE_EDGE_NS = 0.05
+MARGIN = 0.1
+
+
+def logic_level(value, vdd):
+    if value > (1 - MARGIN) * vdd:
+        return "1"
+    if value < MARGIN * vdd:
+        return "0"
+    return "?"
+
+
+def spice_deck(entry, model, netlist, steps, corner):
+    vdd = corner.vdd
+    waves = {pin: [(0.0, value * vdd)] for pin, value in start(entry).items()}
+    for index, step in enumerate(steps, start=1):
+        pin, begin = step[1:], index * SPICE_STEP_NS
+        level = waves[pin][-1][1]
+        waves[pin] += [(begin, level), (begin + SPICE_EDGE_NS, int(step[0] == "+") * vdd)]
+    end = (len(steps) + 1) * SPICE_STEP_NS
+    lines = [
+        f"* {entry.name}, order {' '.join(steps)}, at {corner.name}",
+        spice.header(corner).rstrip(),
+        f'.include "{Path(netlist).resolve()}"',
+        f"xdut {' '.join(port.lower() for port in model.ports)} {model.cell}",
+        f"vvdd vdd 0 {vdd:g}",
+        "vvss vss 0 0",
+    ]
+    for pin, points in waves.items():
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({' '.join(f'{t:g}n {v:g}' for t, v in points)})")
+    lines += [f"c{entry.output.lower()} {entry.output.lower()} 0 5f", ".control", f"tran 10p {end:g}n"]
+    for index in range(len(steps) + 1):
+        lines.append(f"meas tran level{index} find v({entry.output.lower()}) at={index * SPICE_STEP_NS + SPICE_SAMPLE_NS:g}n")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def spice_levels(entry, netlist, steps, corner_name, folder):
+    """Logic level of the output at the end of power-up and of each step: 1, 0, or ? between the margins."""
+    corner = spice.corner(corner_name)
+    model = switchlevel.read(netlist, entry.name)
+    check_ports(entry, model, netlist)
+    output = spice.run(spice_deck(entry, model, netlist, steps, corner), folder, "order")
+    names = [f"level{index}" for index in range(len(steps) + 1)]
+    measured = spice.figures(output, names)
+    volts = [measured[name] for name in names]
+    return [logic_level(value, corner.vdd) for value in volts], volts
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m ncl.hysteresis",
+        description=__doc__,
+        formatter_class=argparse.RawDescriptionHelpFormatter,
+    )
+    parser.add_argument("cells", nargs="*", metavar="CELL", help="cells to check; all of [library] cells by default")
+    parser.add_argument("--config", default="signoff/ncl_core.toml")
+    parser.add_argument("--entries", default="cells.toml")
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--cases", default="tests/cases/hysteresis")
+    parser.add_argument("--out", default="build/hysteresis")
+    args = parser.parse_args(argv)
+
+    try:
+        cells = args.cells or library_cells(args.config)
+    except HysteresisError as error:
+        print(f"cannot run: {error}")
+        return 1
+    failed = False
+    for cell in cells:
+        try:
+            result = check(cell, args.entries, args.extracted, args.cases, args.out)
+        except (HysteresisError, switchlevel.NetlistError, entries.EntryError) as error:
+            print(f"{cell}: cannot run: {error}")
+            failed = True
+            continue
+        print(report(result, REPORT_LINES), end="")
+        print(f"{cell}: vvp took {result.vvp_seconds:.2f} s; report in {Path(args.out) / cell / 'report.txt'}")
+        failed |= bool(result.misses)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,5 @@
+* ncl_th23_1 with a capacitor whose value is missing, written by hand
+.subckt ncl_th23_1 X A B C VDD VSS
+XMN9 X N VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+Cw0 X VSS
+.ends

@@ -1,0 +1,3 @@
+* ncl_th23_1 cut off before its .ends, written by hand
+.subckt ncl_th23_1 X A B C VDD VSS
+XMN9 X N VSS VSS sg13_lv_nmos w=0.74u l=0.13u

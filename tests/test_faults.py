@@ -1,0 +1,117 @@
+import itertools
+import json
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT, apply_patch, built
+
+# the first flattening of each row, as the placement sees it
+DEVICES = """
+import json, sys
+from ncl import entries, networks
+from ncl.layout import place
+entry = entries.load_one(sys.argv[1])
+built = networks.build(entry)
+rows = {polarity: place.realise(entry, built.stages, polarity)[0] for polarity in "np"}
+print(json.dumps(rows))
+"""
+
+
+def devices(folder, cell):
+    done = subprocess.run([sys.executable, "-c", DEVICES, cell], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return json.loads(done.stdout)
+
+
+def set_conducts(row, values):
+    """N reaches VSS through set devices whose gates are high."""
+    joined = {"N"}
+    grew = True
+    while grew:
+        grew = False
+        for _, gate, top, bottom, role in row:
+            if role == "set" and values.get(gate) and (top in joined) != (bottom in joined):
+                joined |= {top, bottom}
+                grew = True
+    return "VSS" in joined
+
+
+@pytest.fixture(scope="module")
+def clean(tmp_path_factory):
+    from conftest import copy_project
+    return copy_project(tmp_path_factory.mktemp("clean"))
+
+
+def schematic_devices(path):
+    return [line.split()[:5] for line in path.read_text().splitlines() if line.startswith("XM")]
+
+
+def layer(path, number):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(path))
+    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(number, 0))).merged()
+
+
+def test_hold1_feedback_is_deleted_as_an_open(project_copy):
+    apply_patch(project_copy, "tests/faults/th23_no_hold1_feedback.patch")
+    made = subprocess.run([sys.executable, "-m", "ncl.generate", "--out", "build", "ncl_th23_1"], cwd=project_copy, capture_output=True, text=True)
+    assert made.returncode == 0, made.stderr
+
+    # one NMOS gated by X is gone, and its node keeps only the hold1 devices
+    before = schematic_devices(ROOT / "spice/ncl_th23_1.spice")
+    after = schematic_devices(project_copy / "build/spice/ncl_th23_1.spice")
+    gone = [device for device in before if device not in after]
+    assert len(after) == len(before) - 1 and len(gone) == 1
+    (_, drain, gate, source, bulk) = gone[0]
+    assert gate == "X" and bulk == "VSS"
+    (inner,) = {drain, source} - {"N"}
+    touching = [device for device in after if inner in (device[1], device[3])]
+    assert len(touching) == 3 and all(device[2] in "ABC" and "VSS" in (device[1], device[3]) for device in touching)
+
+    # the same wiring, with one gate's channel cut out of the diffusion
+    clean, patched = built("build/gds/ncl_th23_1.gds"), project_copy / "build/gds/ncl_th23_1.gds"
+    for number in (5, 6, 8, 10, 19):
+        assert (layer(clean, number) ^ layer(patched, number)).is_empty(), number
+    removed = layer(clean, 1) - layer(patched, 1)
+    assert removed.count() == 1 and (layer(patched, 1) - layer(clean, 1)).is_empty()
+    box = removed.bbox()
+    assert box.width() == 130 and box.height() == 360
+    assert not (layer(clean, 5) & removed).is_empty()
+
+
+def test_hold1_fault_leaves_other_cells_alone(project_copy):
+    apply_patch(project_copy, "tests/faults/th23_no_hold1_feedback.patch")
+    made = subprocess.run([sys.executable, "-m", "ncl.generate", "--out", "build", "ncl_th22r_1"], cwd=project_copy, capture_output=True, text=True)
+    assert made.returncode == 0, made.stderr
+    assert (project_copy / "build/gds/ncl_th22r_1.gds").read_bytes() == built("build/gds/ncl_th22r_1.gds").read_bytes()
+
+
+def test_weight_swap_moves_the_weight_to_b(clean, project_copy):
+    apply_patch(project_copy, "tests/faults/th34w2_weight_swap.patch")
+    before, after = devices(clean, "ncl_th34w2_1"), devices(project_copy, "ncl_th34w2_1")
+    assert len(after["n"]) == len(before["n"]) and len(after["p"]) == len(before["p"])
+    for bits in itertools.product((0, 1), repeat=4):
+        values = dict(zip("ABCD", bits))
+        a, b, c, d = bits
+        assert set_conducts(before["n"], values) == (2 * a + b + c + d >= 3)
+        assert set_conducts(after["n"], values) == (a + 2 * b + c + d >= 3)
+
+
+def test_weight_swap_leaves_unit_weights_alone(clean, project_copy):
+    apply_patch(project_copy, "tests/faults/th34w2_weight_swap.patch")
+    for cell in ("ncl_th22r_1", "ncl_th23_1"):
+        assert devices(project_copy, cell) == devices(clean, cell)
+
+
+def test_weight_swap_keeps_the_function_path(clean, project_copy):
+    apply_patch(project_copy, "tests/faults/th34w2_weight_swap.patch")
+    models = []
+    for folder in (clean, project_copy):
+        made = subprocess.run([sys.executable, "-m", "ncl.verilog", "--out", "build/verilog"], cwd=folder, capture_output=True, text=True)
+        assert made.returncode == 0, made.stderr
+        models.append((folder / "build/verilog/ncl_th34w2_1.v").read_text())
+    assert models[0] == models[1]
+    assert "A & B | A & C | A & D | B & C & D" in models[1]

@@ -20,9 +20,20 @@ every cell beside sg13g2_and2_1 and sg13g2_or2_1 characterised the same way.
 |---|---|---|---|---|---|
 | ncl_th22r_1 | TH22, reset to NULL | static | A B RESET_B | X | built |
 | ncl_th23_1 | TH23 | static | A B C | X | built |
+| ncl_th34w2_1 | TH34w2, A has weight 2 | static | A B C D | X | built |
 
 The other cells of the first release are listed in `signoff/pending` with the
 reason each is open.
+
+Besides `signoff`, every cell is held to the hysteresis rule by a switch-level
+testbench. `python3 -m ncl.hysteresis` turns each extracted netlist into an
+Icarus Verilog model of tranif switches with plain wires for the internal
+nodes, drives every input-arrival order of tests/cases/hysteresis (written by
+`python3 -m ncl.orders`), and checks the output after every input change: it
+asserts when the weighted count first reaches the threshold and deasserts only
+once every input is low, or while RESET_B is low. A floating node reads z and
+the output x, which counts as a miss. Known misses are listed in
+tests/cases/hysteresis/misses.txt and on signoff/pending; the list is empty.
 
 ## Set-up
 
@@ -30,11 +41,18 @@ The project needs the tools of this machine's image on PATH: `signoff`,
 KLayout, Magic, Netgen, ngspice, Icarus Verilog, Yosys, OpenSTA and
 OpenROAD-flow-scripts (`$FLOW_HOME`), with the kit in `$PDK_ROOT/ihp-sg13g2`.
 `signoff` is the project's sign-off: a run is signed off only when its last
-line is `SIGNOFF PASS`.
+line is `SIGNOFF PASS`. The generator runs on `python3`, which needs the
+packages of requirements.txt (klayout and numpy; pytest for the tests). Another
+interpreter is chosen with `make PYTHON=...`.
 
 Build the library:
 
     make
+
+`make` builds the views, extracts the cells with `signoff extract`, and
+characterises them with ngspice for the Liberty files, the Verilog delays and
+the datasheets. `make hysteresis` runs the switch-level testbench on the
+extracted cells.
 
 Run every test and the sign-off, as CI does:
 
@@ -48,7 +66,7 @@ open items.
 
 | folder | contents |
 |---|---|
-| ncl/ | generator: entries, networks, placement and routing, views |
+| ncl/ | generator: entries, networks, placement and routing, views; characteriser; hysteresis testbench |
 | ncl/blocks/ | generators of the routed blocks |
 | spice/, lef/, verilog/, lib/ | committed views, written by the generator |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
