@@ -250,3 +250,141 @@ change tried to break it before it was built.
        short pieces; a spot where neither fits is treated as a shared point,
        so routing goes on until it fits.
      - signoff drc on both cells; ``tests/test_layout.py``
+
+Hysteresis testbench, planted faults and generator changes
+-----------------------------------------------------------
+
+ncl_th34w2_1 came with the switch-level hysteresis testbench, the planted
+faults of the TH23 hold1 feedback device and of the TH34w2 weight, a budget
+of router rounds and new fills in the router's finishing step. A reviewer who
+had no part in them tried to break them. Rows H1 to H5 are its findings, and
+the rows after them are weaknesses found while the work was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - A switch passes a full level either way. Of 1,924 single-device faults
+       on the three extracted cells, 28 moved drains passed with no miss, and
+       some of them fail in ngspice: ncl_th23_1 with the drain of a set NMOS
+       moved from N to the hold0 node pn3 leaves X at 0.18 V after A and B
+       rise at slow; ncl_th22r_1 with the RESET_B PMOS draining into the set
+       node nn1 holds X at 0.99 V during reset.
+     - medium
+     - The converter refuses a net that joins NMOS and PMOS channels unless
+       it drives a gate or is a port, because only a stage output may join
+       both kinds in these structures.
+     - ``tests/test_hysteresis.py`` (a hand-written TH23 with that drain
+       moved fails); the two cases above, run by hand on edited copies of the
+       extracted netlists, fail with the same message
+   * - H2
+     - Known misses were listed by cell and order, so a second fault in an
+       order that already missed went unseen: with the hold1 cut listed, an
+       open set device added 32 rising-step misses and the test still
+       passed.
+     - medium
+     - A listed miss names the cell, the order, the step and the output
+       seen.
+     - ``tests/test_hysteresis.py`` (a set device opened on top of the hold1
+       cut gives new misses in listed orders)
+   * - H3
+     - A GatPoly fill centred on a 45 nm overlap of two shapes leaves an
+       85 nm neck (Gat.a), and the finishing step reports no spot, so only
+       the sign-off DRC would find it. 400 random cases gave 33 such errors.
+     - medium
+     - A fill is kept only where it leaves no neck under the layer's width
+       by the deck's own (Euclidean) measure, and a fill across the whole
+       span of both shapes is tried next. The finishing step also measures
+       every net's width and returns a neck as a spot, so routing goes on.
+     - ``tests/test_layout.py`` (the reported case is filled across both
+       shapes, a fill that would leave a neck is refused, a neck is a spot);
+       signoff drc on every cell
+   * - H4
+     - An internal net named last_change collides with the model's own
+       variable, and the bench does not compile.
+     - low
+     - The converter refuses that name with a message.
+     - ``tests/test_hysteresis.py``
+   * - H5
+     - An upper-case subckt name (.SUBCKT NCL_TH23_1) was refused, although
+       SPICE names are not case-sensitive.
+     - low
+     - Subckt names are compared in lower case.
+     - ``tests/test_hysteresis.py``
+   * - W1
+     - A 15 nm notch on GatPoly in ncl_th34w2_1, made by three shapes of one
+       net that the pairwise fills never see together (Gat.b).
+     - high
+     - The finishing step also fills the notches and gaps inside each net's
+       merged shapes, or reports them as spots.
+     - signoff drc on ncl_th34w2_1; ``tests/test_layout.py``
+   * - W2
+     - A GatPoly fill 50 nm from Activ in ncl_th34w2_1 (Gat.d), because the
+       fills did not see the diffusion.
+     - high
+     - Every GatPoly fill keeps 70 nm from Activ.
+     - signoff drc on ncl_th34w2_1; ``tests/test_layout.py``
+   * - W3
+     - signoff logic passes ncl_th23_1 without its hold1 feedback device
+       (13 of 13 items in a faulted copy): the floating N keeps its charge
+       for the length of each step in ngspice, so X holds.
+     - medium
+     - None in the cell. The switch-level testbench, where a floating node
+       reads z, is the check that catches this fault.
+     - the [[fault]] th23_no_hold1_feedback
+   * - W4
+     - The TH23 network with the feedback NMOS deleted before placement
+       does not route within the budget (24 tries and 700 rounds, widths
+       5.76 to 6.72 um, 383 CPU s), so the fault's build would fail.
+     - medium
+     - The fault deletes the device after placement, from the schematic and
+       from the drawn diffusion, so its build keeps the clean cell's wiring
+       (17 s). The router's weakness stays listed below.
+     - ``tests/test_faults.py``
+   * - W5
+     - The README's ``make`` stopped on a fresh clone, because the block
+       makefile was included above ``all`` and its target became the default
+       goal.
+     - medium
+     - The block makefile is included below ``all``. CI runs ``make`` as the
+       README gives it.
+     - stage 1-library of ``.ci/stages``
+   * - W6
+     - The entry check refused m above n, so valid gates such as TH54w22
+       could not be entered.
+     - low
+     - The bound is the weight sum.
+     - ``tests/test_entries.py``; ``tests/test_function.py`` and
+       ``tests/test_verilog.py`` check a TH54w22 against ABC + ABD
+   * - W7
+     - ncl_th34w2_1 routed only at its 13th try, after 384 router rounds and
+       about 300 CPU s, and its weight-swapped copy (the planted fault) after
+       630 rounds of the 700-round budget, because every failed try ran until
+       it stalled and every round rebuilt its cost lists.
+     - medium
+     - The search shares its cost lists over a net's searches and keeps the
+       masks of routed shapes, which gives byte-identical layouts at about
+       half the CPU time. A try is given up when its fewest contested points
+       are still above 200 after 10 rounds or above 120 after 15. Of 562
+       logged tries, the 22 that routed had at most 171 and 100.
+     - ``tests/test_layout.py`` (a try just past each limit is given up, one
+       at the limit goes on); generation times in doc/budget.rst
+   * - W8
+     - The router still routes only about one try in ten of a four-input
+       cell. In probes outside CI, a TH24 (m = 2, n = 4) did not route in 56
+       tries and the TH23 with its feedback device deleted before placement
+       did not route in 39 tries, both within the 700-round budget. Tries at
+       more extra sites do not help, because the channel between the rows
+       runs out of tracks.
+     - high
+     - None yet. The budget stops such a cell with the tries, the rounds and
+       the widths it reached. ncl_th24_1 stays on signoff/pending with this
+       reason.
+     - the generator sweep over the NCL gate set that comes with the PCell
+       library

@@ -51,7 +51,7 @@ MACRO ncl_th34w2_1
     PORT
       LAYER Metal1 ;
         RECT 3.44 2.675 3.7 2.725 ;
-        RECT 3.405 2.725 3.86 3.065 ;
+        RECT 3.235 2.725 3.86 3.065 ;
         RECT 6.16 2.93 6.42 3.19 ;
         RECT 1.895 3 2.185 3.1 ;
         RECT 2.64 3.065 3.99 3.15 ;
@@ -61,7 +61,8 @@ MACRO ncl_th34w2_1
         RECT 1.74 3.225 1.895 3.36 ;
         RECT 1.895 3.225 2.185 3.375 ;
         RECT 2.185 3.225 2.8 3.31 ;
-        RECT 3.54 3.225 6.16 3.31 ;
+        RECT 3.395 3.225 6.16 3.265 ;
+        RECT 3.54 3.265 6.16 3.31 ;
     END
   END B
   PIN C
@@ -87,10 +88,11 @@ MACRO ncl_th34w2_1
     PORT
       LAYER Metal1 ;
         RECT 4.715 1.655 4.975 1.705 ;
+        RECT 6.565 1.655 6.585 1.995 ;
         RECT 6.585 1.655 6.6 1.98 ;
         RECT 6.6 1.655 6.845 1.915 ;
         RECT 4.715 1.705 6.23 1.865 ;
-        RECT 6.23 1.705 6.585 1.995 ;
+        RECT 6.23 1.705 6.565 1.995 ;
         RECT 4.715 1.865 4.975 1.915 ;
         RECT 6.23 1.995 6.52 2.355 ;
     END

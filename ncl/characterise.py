@@ -285,15 +285,7 @@ def linear(first, second):
 
 
 def deck_head(cell, netlist, corner, title):
-    nodes = " ".join(port.lower() for port in cell.ports)
-    return [
-        f"* {title}",
-        spice.header(corner).rstrip(),
-        f'.include "{Path(netlist).resolve()}"',
-        f"xdut {nodes} {cell.name}",
-        f"vvdd vdd 0 {corner.vdd:g}",
-        "vvss vss 0 0",
-    ]
+    return spice.deck_head(title, corner, netlist, cell.name, cell.ports)
 
 
 @dataclass

@@ -65,6 +65,7 @@ class Miss:
     kind: str
     expected: str
     seen: str
+    output: str = ""
 
 
 @dataclass
@@ -192,16 +193,16 @@ def read_cases(path, entry):
 
 
 def read_listed(path):
-    """Known misses as a set of (cell, order number)."""
+    """Known misses as a set of (cell, order number, step, output seen)."""
     listed = set()
     for number, raw in enumerate(Path(path).read_text().splitlines(), start=1):
         text = raw.strip()
         if not text or text.startswith("#"):
             continue
         words = text.split()
-        if len(words) != 2 or not words[1].isdigit():
-            raise HysteresisError(f"{path}:{number}: expected a cell and an order number, got: {text}")
-        listed.add((words[0], int(words[1])))
+        if len(words) != 4 or not words[1].isdigit() or not words[2].isdigit() or words[3] not in ("0", "1", "x", "z"):
+            raise HysteresisError(f"{path}:{number}: expected a cell, an order number, a step and the output seen, got: {text}")
+        listed.add((words[0], int(words[1]), int(words[2]), words[3]))
     return listed
 
 
@@ -231,7 +232,7 @@ def bench(entry, model, orders):
         connections = ", ".join(f".{switchlevel.identifier(spelling[pin.lower()])}({net[pin]})" for pin in net)
         shown = ", ".join(net[pin] for pin in entry.pins)
         sample = f'$display("sample {order.number} {{step}} {"%b" * len(entry.pins)} %b %0t", {shown}, ' \
-                 f'{net[entry.output]}, $time - {prefix}.last_change);'
+                 f'{net[entry.output]}, $time - {prefix}.{switchlevel.CHANGE_TIME});'
         lines += [
             f"  reg {', '.join(f'{drive[pin]} = {values[pin]}' for pin in entry.pins)};",
             f"  wire {', '.join(f'{net[pin]} = {drive[pin]}' for pin in entry.pins)};",
@@ -335,7 +336,7 @@ def judge(entry, orders, samples):
                 seen += f", not settled: a node changed at unit {STEP_TIME - quiet} of {STEP_TIME}"
             step = order.steps[index - 1] if index else ""
             kind = step_kind(entry, order.steps, index)
-            misses.append(Miss(order.number, index, step, kind, f"{entry.output}={expected}", seen))
+            misses.append(Miss(order.number, index, step, kind, f"{entry.output}={expected}", seen, output))
     return misses
 
 
@@ -434,14 +435,7 @@ def spice_deck(entry, model, netlist, steps, corner):
         level = waves[pin][-1][1]
         waves[pin] += [(begin, level), (begin + SPICE_EDGE_NS, int(step[0] == "+") * vdd)]
     end = (len(steps) + 1) * SPICE_STEP_NS
-    lines = [
-        f"* {entry.name}, order {' '.join(steps)}, at {corner.name}",
-        spice.header(corner).rstrip(),
-        f'.include "{Path(netlist).resolve()}"',
-        f"xdut {' '.join(port.lower() for port in model.ports)} {model.cell}",
-        f"vvdd vdd 0 {vdd:g}",
-        "vvss vss 0 0",
-    ]
+    lines = spice.deck_head(f"{entry.name}, order {' '.join(steps)}, at {corner.name}", corner, netlist, model.cell, model.ports)
     for pin, points in waves.items():
         lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({' '.join(f'{t:g}n {v:g}' for t, v in points)})")
     lines += [f"c{entry.output.lower()} {entry.output.lower()} 0 5f", ".control", f"tran 10p {end:g}n"]

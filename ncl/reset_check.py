@@ -40,13 +40,7 @@ def waveform(column, vdd):
 
 def deck(netlist, cell, corner):
     vdd = corner.vdd
-    lines = [
-        f"* reset of {cell} at {corner.name}",
-        spice.header(corner).rstrip(),
-        f'.include "{Path(netlist).resolve()}"',
-        f"xdut x a b reset_b vdd vss {cell}",
-        f"vvdd vdd 0 {vdd:g}",
-        "vvss vss 0 0",
+    lines = spice.deck_head(f"reset of {cell} at {corner.name}", corner, netlist, cell, ("X", "A", "B", "RESET_B", "VDD", "VSS")) + [
         f"va a 0 pwl({waveform(0, vdd)})",
         f"vb b 0 pwl({waveform(0, vdd)})",
         f"vr reset_b 0 pwl({waveform(1, vdd)})",

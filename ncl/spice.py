@@ -44,6 +44,18 @@ def header(corner_):
     return "\n".join(lines) + "\n"
 
 
+def deck_head(title, corner_, netlist, cell, ports):
+    """Title, models, the extracted cell as xdut and its supplies."""
+    return [
+        f"* {title}",
+        header(corner_).rstrip(),
+        f'.include "{Path(netlist).resolve()}"',
+        f"xdut {' '.join(port.lower() for port in ports)} {cell}",
+        f"vvdd vdd 0 {corner_.vdd:g}",
+        "vvss vss 0 0",
+    ]
+
+
 def spiceinit_lines():
     osdi = sorted((kit_root() / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
     if not osdi:

@@ -10,6 +10,7 @@ NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?[a-zA-Z]*$")
 PARAMETER = re.compile(r"[A-Za-z_]\w*=\S+$")
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 GATE_DELAY = 1
+CHANGE_TIME = "last_change"
 
 
 class NetlistError(ValueError):
@@ -98,7 +99,7 @@ def read(path, cell):
         tokens = text.split()
         head = tokens[0].lower()
         if head == ".subckt":
-            if len(tokens) < 2 or tokens[1] != cell:
+            if len(tokens) < 2 or tokens[1].lower() != cell.lower():
                 raise NetlistError(f"{where}: subckt {tokens[1] if len(tokens) > 1 else '(no name)'} is not {cell}")
             if ports is not None:
                 raise NetlistError(f"{where}: second subckt {cell}")
@@ -111,7 +112,7 @@ def read(path, cell):
                 raise NetlistError(f"{where}: a port of {cell} is listed twice")
             continue
         if head == ".ends":
-            if ports is None or closed or tokens[1:] not in ([], [cell]):
+            if ports is None or closed or [token.lower() for token in tokens[1:]] not in ([], [cell.lower()]):
                 raise NetlistError(f"{where}: unexpected {text}")
             closed = True
             continue
@@ -155,6 +156,17 @@ def read(path, cell):
 
     switches = [Switch(device, kind, nets.name(drain), nets.name(gate), nets.name(source))
                 for device, kind, drain, gate, source in devices]
+
+    # a switch passes a full level either way, so an NMOS that pulls a PMOS node low (or the
+    # reverse) would pass here and fail in silicon; only a stage output may join both kinds
+    kinds = {}
+    for switch in switches:
+        for net in (switch.drain, switch.source):
+            kinds.setdefault(net, set()).add(switch.kind)
+    outputs = {switch.gate for switch in switches} | set(ports)
+    for net, found in sorted(kinds.items()):
+        if len(found) > 1 and net not in outputs:
+            raise NetlistError(f"{path}: net {net} joins NMOS and PMOS channels but drives no gate and is no port")
     used = {net for switch in switches for net in (switch.drain, switch.gate, switch.source)}
     internal = sorted(used - set(ports), key=str.lower)
     return Model(cell, ports, switches, internal)
@@ -180,6 +192,8 @@ def verilog(model, source):
     clashes = [net for net in model.ports + model.nets if f"{net}.gate".lower() in keys]
     if clashes:
         raise NetlistError(f"{source}: net {clashes[0]}.gate clashes with the delayed gate of {clashes[0]}")
+    if CHANGE_TIME in keys:
+        raise NetlistError(f"{source}: net {CHANGE_TIME} clashes with the model's own variable")
 
     supplies = {port.lower(): port for port in model.ports if port.lower() in SUPPLIES}
     name = {port: identifier(port) for port in model.ports}
@@ -197,7 +211,7 @@ def verilog(model, source):
     if model.nets:
         lines.append(f"  wire {', '.join(name[net] for net in model.nets)};")
     lines.append(f"  wire {', '.join(gate_copy(gate) for gate in gates)};")
-    lines.append("  time last_change = 0;")
+    lines.append(f"  time {CHANGE_TIME} = 0;")
     lines.append("")
     for gate in gates:
         lines.append(f"  assign #{GATE_DELAY} {gate_copy(gate)} = {name[gate]};")
@@ -206,6 +220,6 @@ def verilog(model, source):
         lines.append(f"  {switch.kind} ({name[switch.drain]}, {name[switch.source]}, {gate_copy(switch.gate)});  // {switch.device}")
     lines.append("")
     watched = signals + [name[net] for net in model.nets]
-    lines.append(f"  always @({' or '.join(watched)}) last_change = $time;")
+    lines.append(f"  always @({' or '.join(watched)}) {CHANGE_TIME} = $time;")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"

@@ -168,6 +168,21 @@ def test_converter_stops_on_what_it_does_not_know(case, message):
         switchlevel.read(NETLISTS / case, "ncl_th23_1")
 
 
+def test_nmos_on_a_pmos_node_is_refused(tmp_path):
+    with pytest.raises(switchlevel.NetlistError, match="net pn3 joins NMOS and PMOS channels but drives no gate"):
+        switchlevel.read(NETLISTS / "th23_drain_on_hold0_node.spice", "ncl_th23_1")
+    shutil.copy(NETLISTS / "th23_drain_on_hold0_node.spice", tmp_path / "ncl_th23_1.spice")
+    result = cli("--extracted", tmp_path, "--out", tmp_path / "out", "ncl_th23_1")
+    assert result.returncode == 1 and "ncl_th23_1: cannot run:" in result.stdout
+
+
+def test_upper_case_subckt_is_read_and_a_reserved_net_name_fails(tmp_path):
+    model = switchlevel.read(NETLISTS / "th23_upper_case.spice", "ncl_th23_1")
+    assert len(model.switches) == 20
+    with pytest.raises(switchlevel.NetlistError, match="net last_change clashes with the model's own variable"):
+        switchlevel.verilog(model, "th23_upper_case.spice")
+
+
 def test_converter_writes_switches_and_plain_wires():
     model = switchlevel.read(built("build/extracted/ncl_th23_1.spice"), "ncl_th23_1")
     text = switchlevel.verilog(model, "ncl_th23_1.spice")
@@ -205,6 +220,14 @@ def test_cut_hold1_misses_on_partial_null(tmp_path):
     assert [(miss.order, miss.step, miss.seen) for miss in result.misses if miss.order == number] == [(number, 3, "X=x")]
     assert {miss.kind for miss in result.misses} == {hysteresis.FALLING_HELD}
     assert hysteresis.classify("ncl_th23_1", result.misses) == HOLD1_CUT_LINE
+
+
+def test_listed_misses_do_not_hide_a_new_miss_in_the_same_order(tmp_path):
+    listed = {("ncl_th23_1", miss.order, miss.step, miss.output) for miss in run(TH23, NETLISTS / "th23_hold1_cut.spice", tmp_path / "cut").misses}
+    worse = run(TH23, NETLISTS / "th23_hold1_cut_set_open.spice", tmp_path / "worse").misses
+    new = {("ncl_th23_1", miss.order, miss.step, miss.output) for miss in worse} - listed
+    assert {order for _, order, _, _ in new} & {order for _, order, _, _ in listed}
+    assert hysteresis.RISING in {miss.kind for miss in worse if ("ncl_th23_1", miss.order, miss.step, miss.output) in new}
 
 
 def test_cli_prints_the_classification_and_fails(tmp_path):
@@ -354,7 +377,7 @@ def test_library_cells_have_no_unlisted_misses():
         netlist = built(f"build/extracted/{cell}.spice")
         result = hysteresis.check(cell, ROOT / "cells.toml", netlist.parent, CASES, ROOT / "build" / "hysteresis")
         assert result.orders == len(orders.orders(library()[cell]))
-        found |= {(cell, miss.order) for miss in result.misses}
+        found |= {(cell, miss.order, miss.step, miss.output) for miss in result.misses}
     assert found - listed == set(), "misses not in misses.txt"
     assert listed - found == set(), "listed misses that no longer miss, or of cells not run"
 

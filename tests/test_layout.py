@@ -39,10 +39,9 @@ def test_fill_next_to_another_net_is_refused():
     assert added == [] and len(failed) == 1
 
 
-def test_narrow_overlap_is_filled_to_the_full_width():
-    added, _ = route.gap_fills([metal("a", 0, 0, 160, 300), metal("a", 260, 250, 420, 600)], "metal1", 180)
-    (fill,) = [shape.rect for shape in added]
-    assert fill.height() == 160 and fill.bottom % 5 == 0
+def test_fill_that_would_leave_a_neck_is_refused():
+    added, failed = route.gap_fills([metal("a", 0, 0, 160, 300), metal("a", 260, 250, 420, 600)], "metal1", 180)
+    assert added == [] and len(failed) == 1
 
 
 def test_gap_at_the_rule_is_left_alone():
@@ -85,6 +84,24 @@ def test_budget_one_round_short_stops_with_the_counts():
         cell.generate(th22r(), round_budget=needed - 1)
 
 
+# giving up a try
+
+@pytest.mark.parametrize("rounds,points", route.ABANDON)
+def test_try_just_past_a_limit_is_given_up(rounds, points):
+    assert route.hopeless(rounds, points + 1)
+
+
+@pytest.mark.parametrize("rounds,points", route.ABANDON)
+def test_try_at_a_limit_goes_on(rounds, points):
+    assert not route.hopeless(rounds, points)
+    assert not route.hopeless(rounds - 1, points + 1)
+
+
+def test_try_without_a_count_is_refused():
+    with pytest.raises(TypeError):
+        route.hopeless(route.ABANDON[0][0], None)
+
+
 def test_notch_made_by_three_shapes_is_filled():
     shapes = [metal("a", 0, 0, 160, 400), metal("a", 0, 400, 145, 500), metal("a", 0, 500, 160, 900)]
     added, failed = route.notch_fills(shapes, "metal1", 180)
@@ -109,3 +126,17 @@ def test_poly_fill_keeps_clear_of_diffusion():
     assert added == [] and len(failed) == 1
     added, failed = route.gap_fills(poly + [Shape("activ", None, Rect(200, 380, 600, 520))], "gatpoly", 180)
     assert [shape.rect for shape in added] == [Rect(0, 400, 130, 500)] and failed == []
+
+
+def test_fill_on_a_narrow_overlap_spans_both_shapes():
+    poly = [Shape("gatpoly", "B", Rect(275, 275, 405, 660)), Shape("gatpoly", "B", Rect(190, 785, 320, 1170))]
+    added, failed = route.gap_fills(poly, "gatpoly", 180)
+    assert failed == [] and [shape.rect for shape in added] == [Rect(190, 660, 405, 785)]
+    assert route.width_spots(poly + added, "gatpoly", 130) == []
+
+
+def test_neck_left_by_a_fill_is_a_spot():
+    poly = [Shape("gatpoly", "B", Rect(275, 275, 405, 660)), Shape("gatpoly", "B", Rect(230, 660, 360, 785))]
+    assert {layer for _, layer in route.width_spots(poly, "gatpoly", 130)} == {"gatpoly"}
+    added, spots = route.finish(poly + [Shape("gatpoly", "B", Rect(190, 785, 320, 1170))], 3000, (0, 40))
+    assert spots and all(layer == "gatpoly" for _, layer in spots)

@@ -251,7 +251,7 @@ class Builder:
         return CellLayout(self.entry.name, self.width, self.circuit, shapes, list(self.entry.ports), result.rounds)
 
 
-# a 4-input cell needed about 450 router rounds over 13 tries; the budget stops a
+# a 4-input cell needs about 260 router rounds over 13 tries; the budget stops a
 # network that cannot route after a few minutes instead of trying every width
 ROUND_BUDGET = 700
 

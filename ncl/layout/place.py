@@ -65,25 +65,28 @@ def trails(devices, free, width, limit=6000, keep_best=60):
     for index, (_, _, top, bottom, _) in enumerate(devices):
         incident.setdefault(top, []).append(index)
         incident.setdefault(bottom, []).append(index)
+    widths = [width(device) for device in devices]
+    gates = [device[1] for device in devices]
+    ends = [(device[2], device[3]) for device in devices]
+    contacted = {node: node not in free for node in incident}
     results = {}
     expansions = 0
     best = None
+    # each segment's part of the result key, kept in step with the segment
+    keys = []
 
     def gap(node, left, right):
-        if node not in free:
+        if contacted[node]:
             return CONTACTED
-        return STEPPED if width(devices[left]) != width(devices[right]) else UNCONTACTED
+        return STEPPED if widths[left] != widths[right] else UNCONTACTED
 
     def other_end(edge, node):
-        _, _, top, bottom, _ = devices[edge]
+        top, bottom = ends[edge]
         return bottom if top == node else top
 
     def record(sequence, cost):
         nonlocal best
-        key = []
-        for segment in sequence:
-            key.append(tuple(devices[item][1] if position % 2 else (item not in free) for position, item in enumerate(segment)))
-        key = tuple(key)
+        key = tuple(tuple(part) for part in keys)
         if key not in results or results[key][0] > cost:
             results[key] = (cost, [list(segment) for segment in sequence])
         if best is None or cost < best:
@@ -102,13 +105,17 @@ def trails(devices, free, width, limit=6000, keep_best=60):
             node = segment[-1]
             options = [edge for edge in incident[node] if edge not in used]
             if options:
+                part = keys[-1]
                 for edge in options:
                     step = gap(node, segment[-2], edge)
-                    segment.extend([edge, other_end(edge, node)])
+                    end = other_end(edge, node)
+                    segment += (edge, end)
+                    part += (gates[edge], contacted[end])
                     used.add(edge)
                     search(sequence, used, cost + step)
                     used.discard(edge)
                     del segment[-2:]
+                    del part[-2:]
                 return
         open_degree = {node: sum(edge not in used for edge in edges) for node, edges in incident.items()}
         starts = [node for node, count in open_degree.items() if count % 2 == 1] or [node for node, count in open_degree.items() if count]
@@ -116,11 +123,14 @@ def trails(devices, free, width, limit=6000, keep_best=60):
             for edge in incident[node]:
                 if edge in used:
                     continue
-                sequence.append([node, edge, other_end(edge, node)])
+                end = other_end(edge, node)
+                sequence.append([node, edge, end])
+                keys.append([contacted[node], gates[edge], contacted[end]])
                 used.add(edge)
                 search(sequence, used, cost + (BREAK if len(sequence) > 1 else 0))
                 used.discard(edge)
                 sequence.pop()
+                keys.pop()
 
     search([], set(), 0)
     return sorted(results.values(), key=lambda item: item[0])[:keep_best]

@@ -59,6 +59,9 @@ HISTORY_COST = 1.0
 BEND_COST = 2.0
 GROWTH = 1.3
 STALL_ROUNDS = 12
+# a try still above these contested points after so many rounds is given up;
+# of 22 tries that routed in 562 measured, the worst had 171 and 100
+ABANDON = ((10, 200), (15, 120))
 PIN_POINTS = 2
 # a pin bar holds a Via1 with its Metal1 enclosure, and no Metal2 may come near it
 PIN_HALF = 145
@@ -67,6 +70,11 @@ KEEP_HALF = 100
 
 class RouteError(RuntimeError):
     pass
+
+
+def hopeless(round_number, fewest):
+    """Whether a try with this fewest count of contested points so far is given up after this round."""
+    return any(round_number == rounds and fewest > points for rounds, points in ABANDON)
 
 
 @dataclass
@@ -158,6 +166,7 @@ class Blockage:
         self.grid = grid
         self.total = {}
         self.by_net = {}
+        self.reach = {}
 
     def _map(self, store, key):
         if key not in store:
@@ -165,13 +174,23 @@ class Blockage:
         return store[key]
 
     def change(self, shape, sign):
-        for key, half, space in effects(shape):
-            found = self.grid.near(shape.rect, half, space)
-            if found is None:
-                continue
-            (a0, a1, b0, b1), mask = found
-            self._map(self.total, key)[a0:a1, b0:b1] += sign * mask
-            self._map(self.by_net.setdefault(shape.net, {}), key)[a0:a1, b0:b1] += sign * mask
+        # a routed shape comes back round after round, so its masks are kept
+        found = self.reach.get((shape.layer, shape.rect))
+        if found is None:
+            found = []
+            for key, half, space in effects(shape):
+                near = self.grid.near(shape.rect, half, space)
+                if near is not None:
+                    found.append((key, near[0], near[1].astype(numpy.int32)))
+            self.reach[(shape.layer, shape.rect)] = found
+        maps = self.by_net.setdefault(shape.net, {})
+        for key, (a0, a1, b0, b1), mask in found:
+            if sign > 0:
+                self._map(self.total, key)[a0:a1, b0:b1] += mask
+                self._map(maps, key)[a0:a1, b0:b1] += mask
+            else:
+                self._map(self.total, key)[a0:a1, b0:b1] -= mask
+                self._map(maps, key)[a0:a1, b0:b1] -= mask
 
     def any(self, key):
         return self._map(self.total, key) > 0
@@ -212,6 +231,23 @@ class Router:
                 if found is not None:
                     (a0, a1, b0, b1), mask = found
                     self.static[key][a0:a1, b0:b1] |= mask
+        self.steps, self.layer_of = [], []
+        limit_a, limit_b = shape
+        for position, layer in enumerate(self.layers):
+            sideways = layer.across or layer.step
+            for a in range(limit_a):
+                for b in range(limit_b):
+                    moves = []
+                    if a + 1 < limit_a:
+                        moves.append((limit_b, sideways))
+                    if a > 0:
+                        moves.append((-limit_b, sideways))
+                    if b + 1 < limit_b:
+                        moves.append((1, layer.step))
+                    if b > 0:
+                        moves.append((-1, layer.step))
+                    self.steps.append(tuple(moves))
+                    self.layer_of.append(position)
         self.fixed = Blockage(self.grid)
         for item in problem.shapes:
             self.fixed.change(item, 1)
@@ -278,6 +314,8 @@ class Router:
                 since += 1
                 if since >= STALL_ROUNDS:
                     break
+            if hopeless(round_number, fewest):
+                break
             for layer, a, b in contested:
                 if layer in self.history:
                     self.history[layer][a, b] += 1
@@ -329,13 +367,14 @@ class Router:
     def route_net(self, net, sharing):
         hard = self.hard(net)
         soft = self.soft(net)
+        costs = self.costs(hard, soft, sharing)
         pieces = self.pieces[net]
         tree = set(pieces[0])
         remaining = [piece for piece in pieces[1:] if not piece & tree]
         paths = []
         while remaining:
             targets = set().union(*remaining)
-            path = self.search(tree, targets, hard, soft, sharing)
+            path = self.search(tree, targets, costs)
             if path is None:
                 raise RouteError(f"net {net}: a terminal is out of reach")
             paths.append(path)
@@ -353,7 +392,7 @@ class Router:
                         if found is not None:
                             (a0, a1, b0, b1), mask = found
                             hard["pinbar"][a0:a1, b0:b1] |= mask
-            path, bar = self.pin_bar(tree, hard, soft, sharing)
+            path, bar = self.pin_bar(tree, hard, soft, sharing, costs)
             if path is None:
                 raise RouteError(f"net {net}: no room for a pin bar")
             paths.append(path)
@@ -369,103 +408,118 @@ class Router:
         for shape in shapes:
             self.routed.change(shape, 1)
 
-    def search(self, sources, targets, hard, soft, sharing, extra=None):
+    def costs(self, hard, soft, sharing):
+        """Flat lists of what a search pays at each node, shared by the searches of one net."""
+        blocked, scale, added = [], [], []
+        for layer in self.layers:
+            blocked += hard[layer.name].ravel().tolist()
+            scale += (1.0 + sharing * soft[layer.name].ravel()).tolist()
+            added += (HISTORY_COST * self.history[layer.name].ravel()).tolist()
+        names = [layer.name for layer in self.layers]
+        vias = []
+        for via in self.vias:
+            if via.lower in names and via.upper in names:
+                vias.append((names.index(via.lower), names.index(via.upper), hard[via.name].ravel().tolist(), (via.cost * (1.0 + sharing * soft[via.name].ravel())).tolist()))
+        return blocked, scale, added, vias
+
+    def search(self, sources, targets, costs, extra=None):
         """Cheapest path from the tree to a target, paying extra[target] on arrival."""
         extra = extra or {}
         limit_a, limit_b = self.grid.shape
         plane = limit_a * limit_b
         names = [layer.name for layer in self.layers]
         index = {name: position for position, name in enumerate(names)}
+        blocked, scale, added, vias = costs
+        least = min(layer.step for layer in self.layers)
 
         def number(node):
             return index[node[0]] * plane + node[1] * limit_b + node[2]
 
-        def node_of(value):
-            position, rest = divmod(value, plane)
-            return (names[position], rest // limit_b, rest % limit_b)
-
-        blocked, scale, added, step, across = [], [], [], [], []
-        for layer in self.layers:
-            blocked += hard[layer.name].ravel().tolist()
-            scale += (1.0 + sharing * soft[layer.name].ravel()).tolist()
-            added += (HISTORY_COST * self.history[layer.name].ravel()).tolist()
-            step.append(layer.step)
-            across.append(layer.across or layer.step)
-        vias = []
-        for via in self.vias:
-            if via.lower in index and via.upper in index:
-                vias.append((index[via.lower], index[via.upper], hard[via.name].ravel().tolist(), (via.cost * (1.0 + sharing * soft[via.name].ravel())).tolist()))
-
         source_numbers = {number(node) for node in sources}
         target_numbers = {number(node): extra.get(node, 0.0) for node in targets}
+        free = bytearray(len(names) * plane)
+        for value in source_numbers:
+            free[value] = 1
+        for value in target_numbers:
+            free[value] = 1
         points = [(value % plane) // limit_b for value in target_numbers]
         rows = [value % limit_b for value in target_numbers]
         low_a, high_a, low_b, high_b = min(points), max(points), min(rows), max(rows)
-        least = min(step)
+        to_a = [low_a - a if a < low_a else a - high_a if a > high_a else 0 for a in range(limit_a)]
+        to_b = [low_b - b if b < low_b else b - high_b if b > high_b else 0 for b in range(limit_b)]
 
-        def estimate(a, b):
-            return least * ((low_a - a if a < low_a else a - high_a if a > high_a else 0) + (low_b - b if b < low_b else b - high_b if b > high_b else 0))
+        estimate = [least * (x + y) for x in to_a for y in to_b]
+        steps, layer_of = self.steps, self.layer_of
 
-        best = {}
-        parent = {}
-        closed = set()
-        counter = itertools.count()
+        infinity = float("inf")
+        best = [infinity] * len(free)
+        parent = [-1] * len(free)
+        closed = bytearray(len(free))
+        counter = 0
         frontier = []
+        push, pop = heapq.heappush, heapq.heappop
         for value in sorted(source_numbers):
             best[value] = 0.0
-            parent[value] = -1
-            rest = value % plane
-            heapq.heappush(frontier, (estimate(rest // limit_b, rest % limit_b), next(counter), False, value))
+            push(frontier, (estimate[value % plane], counter, False, value))
+            counter += 1
         while frontier:
-            _, _, arrived, value = heapq.heappop(frontier)
+            _, _, arrived, value = pop(frontier)
             if arrived:
                 path = []
                 while value != -1:
-                    path.append(node_of(value))
+                    position, rest = divmod(value, plane)
+                    path.append((names[position], rest // limit_b, rest % limit_b))
                     value = parent[value]
                 return path
-            if value in closed:
+            if closed[value]:
                 continue
-            closed.add(value)
+            closed[value] = 1
             cost = best[value]
             if value in target_numbers:
-                heapq.heappush(frontier, (cost + target_numbers[value], next(counter), True, value))
-            position, rest = divmod(value, plane)
-            a, b = divmod(rest, limit_b)
+                push(frontier, (cost + target_numbers[value], counter, True, value))
+                counter += 1
+            position = layer_of[value]
+            rest = value - position * plane
             previous = parent[value]
-            heading = value - previous if previous != -1 and previous // plane == position else 0
-            base = step[position]
-            sideways = across[position]
-            moves = []
-            if a + 1 < limit_a:
-                moves.append((value + limit_b, sideways, a + 1, b))
-            if a > 0:
-                moves.append((value - limit_b, sideways, a - 1, b))
-            if b + 1 < limit_b:
-                moves.append((value + 1, base, a, b + 1))
-            if b > 0:
-                moves.append((value - 1, base, a, b - 1))
-            for lower, upper, via_blocked, via_cost in vias:
-                if via_blocked[rest]:
+            heading = value - previous if previous != -1 and layer_of[previous] == position else 0
+            for delta, move_cost in steps[value]:
+                target = value + delta
+                if closed[target]:
                     continue
-                if position == lower:
-                    moves.append((upper * plane + rest, via_cost[rest], a, b))
-                elif position == upper:
-                    moves.append((lower * plane + rest, via_cost[rest], a, b))
-            for target, move_cost, ta, tb in moves:
-                if target in closed:
-                    continue
-                if target // plane == position and heading and target - value != heading:
+                if heading and delta != heading:
                     move_cost += BEND_COST
-                if target not in source_numbers and target not in target_numbers:
+                if not free[target]:
                     if blocked[target]:
                         continue
                     move_cost = (move_cost + added[target]) * scale[target]
                 new_cost = cost + move_cost
-                if new_cost < best.get(target, float("inf")):
+                if new_cost < best[target]:
                     best[target] = new_cost
                     parent[target] = value
-                    heapq.heappush(frontier, (new_cost + estimate(ta, tb), next(counter), False, target))
+                    push(frontier, (new_cost + estimate[rest + delta], counter, False, target))
+                    counter += 1
+            for lower, upper, via_blocked, via_cost in vias:
+                if via_blocked[rest]:
+                    continue
+                if position == lower:
+                    target = upper * plane + rest
+                elif position == upper:
+                    target = lower * plane + rest
+                else:
+                    continue
+                if closed[target]:
+                    continue
+                move_cost = via_cost[rest]
+                if not free[target]:
+                    if blocked[target]:
+                        continue
+                    move_cost = (move_cost + added[target]) * scale[target]
+                new_cost = cost + move_cost
+                if new_cost < best[target]:
+                    best[target] = new_cost
+                    parent[target] = value
+                    push(frontier, (new_cost + estimate[rest], counter, False, target))
+                    counter += 1
         return None
 
     def shapes_of(self, net, path):
@@ -497,22 +551,22 @@ class Router:
 
     def bar_anchors(self, hard, soft):
         """Lowest points of every upright run of PIN_POINTS where a pin bar fits, with its extra cost."""
-        free = ~hard["pinbar"]
-        limit = self.grid.shape[1] - PIN_POINTS + 1
+        if self.grid.shape[1] < PIN_POINTS:
+            return {}
+        windows = numpy.lib.stride_tricks.sliding_window_view
+        fits = windows(~hard["pinbar"], PIN_POINTS, axis=1).all(axis=-1)
+        shared = windows(soft["pinbar"].astype(int), PIN_POINTS, axis=1).sum(axis=-1)
+        history = windows(self.history["metal1"], PIN_POINTS, axis=1).sum(axis=-1)
         anchors = {}
-        for a in range(self.grid.shape[0]):
-            for b in range(max(0, limit)):
-                if free[a, b : b + PIN_POINTS].all():
-                    shared = int(soft["pinbar"][a, b : b + PIN_POINTS].sum())
-                    history = float(self.history["metal1"][a, b : b + PIN_POINTS].sum())
-                    anchors[("metal1", a, b)] = shared, history
+        for a, b in zip(*numpy.nonzero(fits)):
+            anchors[("metal1", int(a), int(b))] = int(shared[a, b]), float(history[a, b])
         return anchors
 
-    def pin_bar(self, tree, hard, soft, sharing):
+    def pin_bar(self, tree, hard, soft, sharing, costs):
         """A path from the net to the cheapest place for its pin bar, and the bar's points."""
         anchors = self.bar_anchors(hard, soft)
         extra = {node: (HISTORY_COST * history + 10.0) * (1.0 + sharing * shared) for node, (shared, history) in anchors.items()}
-        path = self.search(tree, set(anchors), hard, soft, sharing, extra)
+        path = self.search(tree, set(anchors), costs, extra)
         if path is None:
             return None, None
         _, a, b = path[0]
@@ -571,18 +625,37 @@ def gap_fills(shapes, layer, space):
             elif dx:
                 low, high = widened(max(first.bottom, second.bottom), min(first.top, second.top), width)
                 left, right = min(first.right, second.right), max(first.left, second.left)
-                options = [(Rect(left, low, right, high),)]
+                span = (min(first.bottom, second.bottom), max(first.top, second.top))
+                options = [(Rect(left, low, right, high),), (Rect(left, span[0], right, span[1]),)]
             else:
                 left, right = widened(max(first.left, second.left), min(first.right, second.right), width)
                 low, high = min(first.top, second.top), max(first.bottom, second.bottom)
-                options = [(Rect(left, low, right, high),)]
+                span = (min(first.left, second.left), max(first.right, second.right))
+                options = [(Rect(left, low, right, high),), (Rect(span[0], low, span[1], high),)]
             for option in options:
-                if all(legal(net, rect) for rect in option):
+                if all(legal(net, rect) for rect in option) and not necks(by_net[net] + [shape.rect for shape in added if shape.net == net], option, width):
                     added.extend(Shape(layer, net, rect) for rect in option)
                     break
             else:
                 failed.append((first, second))
     return added, failed
+
+
+def necks(rects, fill, width):
+    """A fill whose joins with the net's shapes are narrower than the layer's width (Gat.a, M1.a)."""
+    before = klayout_region(rects).width_check(width).count()
+    return klayout_region(rects + list(fill)).width_check(width).count() > before
+
+
+def width_spots(shapes, layer, width):
+    """Places where one net's merged shapes are narrower than the layer's width."""
+    spots = []
+    for net in sorted({shape.net for shape in shapes if shape.layer == layer and shape.net is not None}):
+        region = klayout_region([shape.rect for shape in shapes if shape.layer == layer and shape.net == net])
+        for pair in region.width_check(width).each():
+            box = pair.bbox()
+            spots.append((Rect(box.left, box.bottom, box.right, box.top), layer))
+    return spots
 
 
 def notch_fills(shapes, layer, space):
@@ -678,6 +751,8 @@ def finish(shapes, width, rows):
             return added, spots
         if not new and not grown:
             break
+    for name, layer in LAYERS.items():
+        spots += width_spots(shapes + added, name, 2 * layer.half)
     for via in VIAS:
         cuts = [shape for shape in shapes if shape.layer == via.name]
         for first, second in itertools.combinations(cuts, 2):
