@@ -17,11 +17,11 @@ import re
 import subprocess
 import sys
 import time
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import entries, spice, switchlevel
+from .blocks import sampler
 
 STEP_TIME = 50
 QUIET = 25
@@ -393,13 +393,14 @@ def report(result, limit=None):
     return "\n".join(lines) + "\n"
 
 
-def library_cells(config):
+def library_cells(config, root="."):
+    """[library] cells of a sign-off configuration, with its includes read as the sampler reads them."""
     try:
-        cells = tomllib.loads(Path(config).read_text())["library"]["cells"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        cells = sampler.as_list(sampler.read_config(config, Path(root))["library"].get("cells"))
+    except sampler.SamplerError as error:
         raise HysteresisError(f"{config}: no [library] cells ({error})") from None
-    if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) for cell in cells):
-        raise HysteresisError(f"{config}: [library] cells is not a list of cell names")
+    if not cells or not all(isinstance(cell, str) for cell in cells):
+        raise HysteresisError(f"{config}: no [library] cells")
     return cells
 
 

@@ -360,7 +360,7 @@ def test_garbled_misses_list_fails():
 
 
 def test_config_without_library_cells_fails():
-    assert hysteresis.library_cells(ROOT / "signoff" / "ncl_core.toml")
+    assert hysteresis.library_cells(ROOT / "signoff" / "ncl_core.toml", ROOT)
     with pytest.raises(hysteresis.HysteresisError, match=r"no \[library\] cells"):
         hysteresis.library_cells(BROKEN / "no_library.toml")
     result = cli("--config", BROKEN / "no_library.toml")
@@ -371,7 +371,7 @@ def test_config_without_library_cells_fails():
 
 def test_library_cells_have_no_unlisted_misses():
     listed = hysteresis.read_listed(CASES / "misses.txt")
-    cells = hysteresis.library_cells(ROOT / "signoff" / "ncl_core.toml")
+    cells = hysteresis.library_cells(ROOT / "signoff" / "ncl_core.toml", ROOT)
     found = set()
     for cell in cells:
         netlist = built(f"build/extracted/{cell}.spice")
