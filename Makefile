@@ -1,11 +1,11 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CORNERS := typ_1p20V_25C slow_1p08V_125C
-CORE_CELLS := ncl_th22r_1 ncl_th23_1 ncl_th34w2_1
+CORE_CELLS := ncl_th22r_1 ncl_th23_1 ncl_th34w2_1 ncl_th23s_1
 KIT_CELLS := sg13g2_and2_1 sg13g2_or2_1
 VIEWS := spice lef verilog lib
 
-.PHONY: all views extract characterise liberty datasheets block hysteresis cell-views update-views signoff-core test check clean
+.PHONY: all views extract characterise liberty datasheets block hysteresis leakage cell-views update-views signoff-core test check clean
 
 SOURCES := cells.toml $(shell find ncl -name '*.py')
 STAMP := build/stamp
@@ -67,6 +67,10 @@ block: sampler_core
 # switch-level hysteresis testbench over every arrival order of tests/cases/hysteresis
 hysteresis: $(STAMP)/extract
 	$(PYTHON) -m ncl.hysteresis --config signoff/ncl_core.toml --out build/hysteresis
+
+# device, cell and output header leakage of ncl_th23s_1 against ncl_th23_1 (doc/leakage.rst)
+leakage: $(STAMP)/extract
+	$(PYTHON) -m ncl.leakage --out build/leakage
 
 # one cell rebuilt after a change to the generator, with its committed schematic and
 # LEF taken over, so that it extracts as update-views would leave it (the faults' builds)

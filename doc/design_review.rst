@@ -8,7 +8,9 @@ now, or the part of the work that will add that test. Findings R1 to R9 are
 those of the review of the library's plan, T1 to T6 those of its second round.
 Findings M1 onwards are those of the review of the Metal2 jumpers in cell
 wiring, and H1 onwards those of the hysteresis testbench, the planted faults
-and the generator changes that came with ncl_th34w2_1.
+and the generator changes that came with ncl_th34w2_1. Findings S1 onwards are
+those of the review of ncl_th23s_1, the first sleep cell, and of the leakage
+study that chose its devices.
 
 Plan
 ----
@@ -48,10 +50,14 @@ Plan
        the foot off, so N floats; raising SLEEP with the set inputs high left
        X at 0.54 V at slow with 0.1 mA through the output stage.
      - high
-     - A long PMOS from VDD to N gated by the inverted SLEEP holds N high in
-       sleep.
-     - to come with ncl_th23s_1: the hysteresis testbench's sleep cases and
-       signoff logic at slow
+     - A keeper from VDD to N gated by the inverted SLEEP holds N high in
+       sleep. It is two stacked minimum-length PMOS, the leakage study's
+       substitute for a long device (doc/leakage.rst).
+     - ``python3 -m ncl.sleep_check`` on ncl_th23s_1 at slow (SLEEP raised
+       with A and B high: X below 10 % of VDD, N at or above 0.9 VDD, supply
+       current below 20 nA) in ``tests/test_sleep_check.py``, and the
+       [[fault]] th23s_no_keeper, which deletes the keeper and must fail it;
+       the hysteresis testbench's sleep orders; signoff logic at slow
    * - R4
      - One function per m, n and weights: SMTNCL drops X on a partial NULL
        while awake, SMTNCL1 holds X until sleep and the static gate until
@@ -59,7 +65,8 @@ Plan
      - high
      - The function path reads variant, reset and inversion.
      - ``tests/test_function.py`` and ``tests/test_verilog.py`` for all three
-       structures; signoff logic for the sleep cells when they are built
+       structures; signoff logic on ncl_th23s_1, and on the SMTNCL1 cells when
+       they are built
    * - R5
      - signoff/adder.toml of kind analog with typical and slow corners only
        is refused by ``signoff validate``, so CI stage 3 always fails.
@@ -144,19 +151,23 @@ budget. The reviewer worked cases with its own Icarus and ngspice decks.
      - medium
      - If the leakage study keeps both the header and the keeper, the R3
        bench also requires N at or above 0.9 VDD after SLEEP. If it drops the
-       keeper, the R3 fault shorts the header instead.
-     - to come with ncl_th23s_1: the R3 bench and its fault
+       keeper, the R3 fault shorts the header instead. The study kept both.
+     - the N figure of ``python3 -m ncl.sleep_check`` and the [[fault]]
+       th23s_no_keeper, which fails it with N at -0.205 V at slow while X
+       stays at 72.5 uV; the switch-level sleep orders do not see the
+       missing keeper, as this finding says
    * - T3
      - An SMTNCL TH23 awake misses the plain hysteresis rule in 48 of 52
        orders, each once the count falls below the threshold, so listing
        them would block every release of a cell built as specified.
      - medium
-     - The testbench holds each cell to the rule of its structure. Only the
-       static rule exists now, and the testbench refuses a sleep cell until
-       its rule comes with it.
-     - ``tests/test_hysteresis.py`` (the sleep variants are refused); the
-       SMTNCL rule and its count of awake orders outside the plain rule come
-       with ncl_th23s_1
+     - The testbench holds each cell to the rule of its structure, read from
+       the function path. An SMTNCL cell's awake partial-NULL orders are
+       checked against its function and counted apart. SMTNCL1 is refused
+       until its rule comes with its cell.
+     - the hysteresis report of ncl_th23s_1 (104 orders, 0 misses, 48 of 52
+       awake orders outside the plain rule) and ``tests/test_hysteresis.py``,
+       with two hand-edited netlists that must miss
    * - T4
      - The budget projection used 63 CPU s per input pin at both corners, but
        a fresh copy measured 114, so the release projects to about 158 CPU
@@ -388,3 +399,128 @@ the rows after them are weaknesses found while the work was done.
        reason.
      - the generator sweep over the NCL gate set that comes with the PCell
        library
+
+SMTNCL TH23 and its leakage study
+---------------------------------
+
+The reviewer read the networks, the schematic and the extracted netlist of
+ncl_th23s_1 and ran its own ngspice decks at typical, slow and fast, with
+variants made by changing one device in a copy of the extracted netlist. X
+matched the function model in every legal sequence it ran (sleep with DATA
+and with NULL, DATA arriving and inputs falling while asleep, release with
+either, three SLEEP slews), no DC state drew more than 0.70 nA, and charge
+sharing moved X by at most 0.008 VDD. Its findings are about speed. The
+engineers who built the leakage study and the R3 bench added S6 and S7, and
+the first routings of sampler_core with the new cell added S8 to S10, and
+its first sign-off S11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - Waking with DATA waiting (SLEEP falling to X rising) takes 308 ps at
+       typical and 498 ps at slow with 2 fF, 4.5 and 4.6 times the B to X
+       rise of sg13g2_and2_1. SLEEP_B rises through the stacked PMOS of the
+       SLEEP inverter, and N then falls through set and the two-device foot.
+       One foot device and one inverter PMOS gave 2.7 times, with the asleep
+       leakage at slow rising from 328 to 410 pA.
+     - medium
+     - None in this cell. The stacks are the leakage study's choice for the
+       idle state, which is what a sleep cell is for. A faster variant waits
+       for the drive parameter of the PCell library.
+     - the SLEEP arcs of the Liberty at both corners (signoff arcs) and the
+       datasheet's delay tables
+   * - S2
+     - X rises about 2.1 times slower than sg13g2_and2_1 at every load (433
+       against 206 ps at 50 fF, typical), because the header sits in series
+       with the output PMOS.
+     - medium
+     - None. The study measured the header against none and against a
+       2.24 um header (doc/leakage.rst, Output header) and took the 1.12 um
+       header for 39 % less asleep leakage at slow at about a third more X
+       rise delay.
+     - the datasheet's ratios against sg13g2_and2_1; doc/leakage.rst
+   * - S3
+     - Going to sleep with DATA under 50 fF takes 1.56 to 1.61 times the kit
+       gate, because the 0.36 um pull-down carries X alone until the keeper
+       lifts N. A 0.74 um pull-down gave 131 ps at typical.
+     - low
+     - None yet. A wider pull-down leaks more while awake with DATA, a state
+       the study did not measure, so it is left for the drive variants.
+     - the SLEEP rise arcs of the Liberty
+   * - S4
+     - Awake, an input falling with one other input high (a partial NULL)
+       drops X in 255 ps at typical, 4.3 times the kit gate, through three
+       0.42 um hold0 PMOS in series.
+     - low
+     - None. An SMTNCL gate's inputs fall only while it sleeps, so this edge
+       is outside its use; the datasheet says so.
+     - the data-pin fall arcs of the Liberty
+   * - S5
+     - The networks code and the Makefile cited doc/leakage.rst before it
+       existed, and the R3 row above called the keeper a long PMOS.
+     - low
+     - The study is in the same change, and the R3 row names the stack.
+     - doc/leakage.rst
+   * - S6
+     - ``spice.run`` accepts a run in which ngspice gives up on gmin and
+       source stepping and falls back to a transient operating point. For
+       the 2.24 um header that fallback gave 93.6 pA against 85.6 pA
+       converged.
+     - low
+     - The leakage study fails on such a run. The characteriser's leakage
+       operating points still accept it; none of the present cells' runs
+       took it (their logs hold no stepping message).
+     - ``tests/test_leakage.py``; the characteriser is open
+   * - S7
+     - The supply-current bound of the R3 bench cannot catch a missing
+       keeper: without it the cell draws less (0.99 against 6.18 nA at
+       slow), because nothing charges the set network's foot.
+     - low
+     - None needed. The bound catches a crowbar path, and the N figure
+       catches the missing keeper.
+     - ``tests/test_sleep_check.py``
+   * - S8
+     - sampler_core with ncl_th23s_1 did not route: detailed routing held 2
+       to 7 Metal2 spacing violations for over 40 iterations, each between a
+       wire of an MX copy's X net and that cell's own X jumper, which the LEF
+       gave as an obstruction.
+     - high
+     - The LEF pin of a signal takes the Metal2 jumpers joined to its
+       labelled Metal1 by Via1, and the Metal1 beyond them, so the router
+       treats them as its own net. The layouts are unchanged.
+     - ``tests/test_lef.py``; signoff routed and lef
+   * - S9
+     - With the jumpers in the pins, the routed sampler_core failed the kit's
+       DRC twice in V1.a and M2.c1 and once in V1.b: the block's router
+       dropped pin-access vias onto or beside the cells' own Via1, which the
+       LEF did not show.
+     - high
+     - The LEF gives every Via1 of the cell as an obstruction.
+     - ``tests/test_lef.py``; signoff routed
+   * - S10
+     - With a fourth cell, the seventh copy of each cell no longer fits its
+       row and was placed from the middle of the next row, so
+       ncl_th22r_1 in R0 met six Metal2 track offsets instead of seven.
+     - medium
+     - A copy that moves to the next row is shifted right to the track
+       offset it would have had.
+     - ``tests/test_sampler.py`` (every cell at seven offsets in both
+       orientations)
+   * - S11
+     - signoff arcs measured ncl_th23s_1's SLEEP to X fall at slow, 18.6 ps
+       and 300 fF, at 1151 ps against the table's 957 ps. The characteriser
+       raised SLEEP while X was still on the tail of its own rise under the
+       header, because a setup step waited only the window of the measured
+       arc. The same edge after a settled X gives 1151 ps with either time
+       step.
+     - high
+     - A setup step that switches the output waits the window of the
+       cell's slowest arc at that load.
+     - ``tests/test_characterise.py``; signoff arcs at both corners

@@ -16,7 +16,11 @@ MACRO ncl_th22r_1
       LAYER Metal1 ;
         RECT 0.28 0.45 0.505 0.76 ;
         RECT 0.505 0.45 0.57 0.74 ;
+        RECT 1.13 0.45 1.42 0.515 ;
+        RECT 2.675 0.465 2.935 0.725 ;
+        RECT 1.13 0.515 2.675 0.675 ;
         RECT 0.26 0.6 0.28 1.42 ;
+        RECT 1.13 0.675 1.42 0.74 ;
         RECT 0.28 0.76 0.42 1.27 ;
         RECT 0.11 1.045 0.26 1.42 ;
         RECT 0.09 1.11 0.11 2.29 ;
@@ -24,6 +28,11 @@ MACRO ncl_th22r_1
         RECT 0.11 1.42 0.25 2.29 ;
         RECT 0.25 2.13 0.42 2.305 ;
         RECT 0.26 2.305 0.42 3.105 ;
+      LAYER Metal2 ;
+        RECT 0.28 0.45 0.57 0.495 ;
+        RECT 1.13 0.45 1.42 0.74 ;
+        RECT 0.28 0.495 1.13 0.695 ;
+        RECT 0.28 0.695 0.57 0.74 ;
     END
   END X
   PIN A
@@ -84,10 +93,6 @@ MACRO ncl_th22r_1
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 1.13 0.45 1.42 0.515 ;
-        RECT 2.675 0.465 2.935 0.725 ;
-        RECT 1.13 0.515 2.675 0.675 ;
-        RECT 1.13 0.675 1.42 0.74 ;
         RECT 3.255 0.705 3.32 0.995 ;
         RECT 3.32 0.705 3.405 1.1 ;
         RECT 3.405 0.705 3.545 0.94 ;
@@ -121,10 +126,6 @@ MACRO ncl_th22r_1
         RECT 1.28 2.375 1.44 2.425 ;
         RECT 2.895 2.64 3.745 2.8 ;
       LAYER Metal2 ;
-        RECT 0.28 0.45 0.57 0.495 ;
-        RECT 1.13 0.45 1.42 0.74 ;
-        RECT 0.28 0.495 1.13 0.695 ;
-        RECT 0.28 0.695 0.57 0.74 ;
         RECT 3.255 0.705 3.545 0.875 ;
         RECT 1.685 0.75 3.255 0.875 ;
         RECT 1.64 0.875 3.255 0.95 ;
@@ -141,6 +142,16 @@ MACRO ncl_th22r_1
         RECT 3.255 2.15 3.545 2.44 ;
         RECT 1.81 2.195 3.255 2.395 ;
         RECT 1.81 2.395 2.1 2.44 ;
+      LAYER Via1 ;
+        RECT 0.33 0.5 0.52 0.69 ;
+        RECT 1.18 0.5 1.37 0.69 ;
+        RECT 3.305 0.755 3.495 0.945 ;
+        RECT 1.69 0.925 1.88 1.115 ;
+        RECT 3.815 1.18 4.005 1.37 ;
+        RECT 2.2 1.265 2.39 1.455 ;
+        RECT 2.88 1.265 3.07 1.455 ;
+        RECT 1.86 2.2 2.05 2.39 ;
+        RECT 3.305 2.2 3.495 2.39 ;
   END
 END ncl_th22r_1
 

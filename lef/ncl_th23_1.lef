@@ -18,12 +18,21 @@ MACRO ncl_th23_1
         RECT 0.335 0.45 0.42 1.27 ;
         RECT 0.42 0.45 0.505 0.76 ;
         RECT 0.505 0.45 0.57 0.74 ;
+        RECT 1.13 0.45 1.42 0.515 ;
+        RECT 2.08 0.465 2.34 0.725 ;
+        RECT 1.13 0.515 2.08 0.675 ;
         RECT 0.26 0.6 0.28 1.895 ;
+        RECT 1.13 0.675 1.42 0.74 ;
         RECT 0.175 1.11 0.26 1.895 ;
         RECT 0.11 1.895 0.4 2.13 ;
         RECT 0.11 2.13 0.175 2.27 ;
         RECT 0.175 2.13 0.42 2.29 ;
         RECT 0.26 2.29 0.42 3.105 ;
+      LAYER Metal2 ;
+        RECT 0.28 0.45 0.57 0.495 ;
+        RECT 1.13 0.45 1.42 0.74 ;
+        RECT 0.28 0.495 1.13 0.695 ;
+        RECT 0.28 0.695 0.57 0.74 ;
     END
   END X
   PIN A
@@ -92,13 +101,9 @@ MACRO ncl_th23_1
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 1.13 0.45 1.42 0.515 ;
         RECT 4.36 0.45 4.65 0.675 ;
-        RECT 2.08 0.465 2.34 0.725 ;
-        RECT 1.13 0.515 2.08 0.675 ;
         RECT 4.65 0.515 5.19 0.675 ;
         RECT 5.19 0.515 5.35 1.1 ;
-        RECT 1.13 0.675 1.42 0.74 ;
         RECT 4.36 0.675 4.65 0.74 ;
         RECT 5.35 0.94 5.52 1.115 ;
         RECT 1.28 0.96 1.59 1.255 ;
@@ -144,12 +149,8 @@ MACRO ncl_th23_1
         RECT 4.65 2.64 5.275 2.8 ;
         RECT 4.36 2.66 4.425 2.95 ;
       LAYER Metal2 ;
-        RECT 0.28 0.45 0.57 0.495 ;
-        RECT 1.13 0.45 1.42 0.74 ;
         RECT 4.36 0.45 4.65 0.74 ;
-        RECT 0.28 0.495 1.13 0.695 ;
         RECT 1.685 0.495 4.36 0.695 ;
-        RECT 0.28 0.695 0.57 0.74 ;
         RECT 1.685 0.695 1.885 0.96 ;
         RECT 1.3 0.96 1.59 1.25 ;
         RECT 1.59 0.96 1.885 1.205 ;
@@ -174,6 +175,19 @@ MACRO ncl_th23_1
         RECT 1.895 2.705 4.36 2.865 ;
         RECT 1.94 2.865 4.36 2.905 ;
         RECT 4.36 2.865 4.65 2.95 ;
+      LAYER Via1 ;
+        RECT 0.33 0.5 0.52 0.69 ;
+        RECT 1.18 0.5 1.37 0.69 ;
+        RECT 4.41 0.5 4.6 0.69 ;
+        RECT 1.35 1.01 1.54 1.2 ;
+        RECT 2.455 1.01 2.645 1.2 ;
+        RECT 3.305 1.01 3.495 1.2 ;
+        RECT 4.41 1.18 4.6 1.37 ;
+        RECT 3.22 1.69 3.41 1.88 ;
+        RECT 1.35 2.115 1.54 2.305 ;
+        RECT 4.41 2.2 4.6 2.39 ;
+        RECT 1.945 2.625 2.135 2.815 ;
+        RECT 4.41 2.71 4.6 2.9 ;
   END
 END ncl_th23_1
 

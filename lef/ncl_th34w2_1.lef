@@ -18,12 +18,21 @@ MACRO ncl_th34w2_1
         RECT 0.335 0.45 0.42 1.27 ;
         RECT 0.42 0.45 0.505 0.76 ;
         RECT 0.505 0.45 0.57 0.74 ;
+        RECT 2.66 0.45 2.95 0.515 ;
+        RECT 4.97 0.465 5.23 0.725 ;
+        RECT 2.66 0.515 4.97 0.675 ;
         RECT 0.26 0.6 0.28 1.895 ;
+        RECT 2.66 0.675 2.95 0.74 ;
         RECT 0.175 1.11 0.26 1.895 ;
         RECT 0.11 1.895 0.4 2.13 ;
         RECT 0.11 2.13 0.175 2.27 ;
         RECT 0.175 2.13 0.42 2.29 ;
         RECT 0.26 2.29 0.42 3.105 ;
+      LAYER Metal2 ;
+        RECT 0.28 0.45 0.57 0.495 ;
+        RECT 2.66 0.45 2.95 0.74 ;
+        RECT 0.28 0.495 2.66 0.695 ;
+        RECT 0.28 0.695 0.57 0.74 ;
     END
   END X
   PIN A
@@ -37,10 +46,18 @@ MACRO ncl_th34w2_1
         RECT 1.11 2.555 2.66 2.715 ;
         RECT 2.66 2.555 2.885 2.865 ;
         RECT 2.885 2.575 2.95 2.865 ;
+        RECT 7.18 2.675 7.44 3.085 ;
         RECT 1.11 2.715 1.42 2.865 ;
         RECT 1.11 2.865 1.27 3.1 ;
+        RECT 7.165 3.085 7.455 3.375 ;
         RECT 1.11 3.1 1.405 3.31 ;
         RECT 1.145 3.31 1.405 3.36 ;
+      LAYER Metal2 ;
+        RECT 2.66 2.575 2.95 2.865 ;
+        RECT 2.705 2.865 2.95 3.245 ;
+        RECT 2.95 3.045 7.165 3.245 ;
+        RECT 7.165 3.045 7.41 3.375 ;
+        RECT 7.41 3.085 7.455 3.375 ;
     END
   END A
   PIN B
@@ -121,14 +138,10 @@ MACRO ncl_th34w2_1
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 2.66 0.45 2.95 0.515 ;
-        RECT 4.97 0.465 5.23 0.725 ;
-        RECT 2.66 0.515 4.97 0.675 ;
         RECT 1.45 0.6 2.3 0.76 ;
         RECT 2.3 0.6 2.46 1.1 ;
         RECT 5.87 0.6 7.145 0.705 ;
         RECT 7.145 0.6 7.305 1.1 ;
-        RECT 2.66 0.675 2.95 0.74 ;
         RECT 5.805 0.705 7.145 0.76 ;
         RECT 1.45 0.76 1.61 1.1 ;
         RECT 5.805 0.76 6.095 0.995 ;
@@ -176,15 +189,9 @@ MACRO ncl_th34w2_1
         RECT 1.96 2.215 3 2.375 ;
         RECT 4.12 2.675 4.38 2.725 ;
         RECT 5.65 2.675 5.91 2.935 ;
-        RECT 7.18 2.675 7.44 3.085 ;
         RECT 4.12 2.725 5.65 2.885 ;
         RECT 4.12 2.885 4.38 2.935 ;
-        RECT 7.165 3.085 7.455 3.375 ;
       LAYER Metal2 ;
-        RECT 0.28 0.45 0.57 0.495 ;
-        RECT 2.66 0.45 2.95 0.74 ;
-        RECT 0.28 0.495 2.66 0.695 ;
-        RECT 0.28 0.695 0.57 0.74 ;
         RECT 5.805 0.705 6.095 0.875 ;
         RECT 3.81 0.75 5.805 0.875 ;
         RECT 3.765 0.875 5.805 0.95 ;
@@ -209,12 +216,23 @@ MACRO ncl_th34w2_1
         RECT 3.765 2.395 4.055 2.44 ;
         RECT 5.765 2.44 6.01 2.62 ;
         RECT 7.165 2.44 7.41 2.82 ;
-        RECT 2.66 2.575 2.95 2.865 ;
         RECT 5.765 2.62 7.165 2.82 ;
-        RECT 2.705 2.865 2.95 3.245 ;
-        RECT 2.95 3.045 7.165 3.245 ;
-        RECT 7.165 3.045 7.41 3.375 ;
-        RECT 7.41 3.085 7.455 3.375 ;
+      LAYER Via1 ;
+        RECT 0.33 0.5 0.52 0.69 ;
+        RECT 2.71 0.5 2.9 0.69 ;
+        RECT 5.855 0.755 6.045 0.945 ;
+        RECT 3.815 0.925 4.005 1.115 ;
+        RECT 5.005 1.01 5.195 1.2 ;
+        RECT 3.05 1.265 3.24 1.455 ;
+        RECT 4.325 1.265 4.515 1.455 ;
+        RECT 5.855 1.265 6.045 1.455 ;
+        RECT 3.05 2.115 3.24 2.305 ;
+        RECT 3.815 2.2 4.005 2.39 ;
+        RECT 4.75 2.2 4.94 2.39 ;
+        RECT 5.77 2.2 5.96 2.39 ;
+        RECT 7.215 2.2 7.405 2.39 ;
+        RECT 2.71 2.625 2.9 2.815 ;
+        RECT 7.215 3.135 7.405 3.325 ;
   END
 END ncl_th34w2_1
 

@@ -245,8 +245,8 @@ class Sequence:
             switched = self.cell.out(self.state) != before
             self.time += (max(SETUP_GAP_NS, settle_ns) if switched else QUIET_GAP_NS) * 1e-9
 
-    def edge(self, arc, slew_ns, window_ns):
-        self.reach(arc.before(), arc.state, window_ns)
+    def edge(self, arc, slew_ns, window_ns, setup_ns=0.0):
+        self.reach(arc.before(), arc.state, max(window_ns, setup_ns))
         duration = slew_ns / 0.6 * 1e-9
         start = self.move(arc.pin, 1 - arc.before()[arc.pin], duration)
         self.marks.append((arc, start, start + duration, start + window_ns * 1e-9))
@@ -358,9 +358,20 @@ class Characteriser:
 
     def sequence(self, chosen, slew_ns, load_pf, scale):
         sequence = Sequence(self.cell, self.corner.vdd)
+        setup = self.setup_ns(load_pf, scale)
         for arc in chosen:
-            sequence.edge(arc, slew_ns, window_ns(slew_ns, load_pf, self.corner, scale, self.estimates.get(arc)))
+            sequence.edge(arc, slew_ns, window_ns(slew_ns, load_pf, self.corner, scale, self.estimates.get(arc)), setup)
         return sequence, sequence.marks
+
+    def setup_ns(self, load_pf, scale):
+        """Wait after a setup step that switches the output: the window of the cell's slowest arc at this load.
+
+        A setup step is driven by another pin than the measured one, and its output edge can be much
+        slower (a sleep cell's X rise under its header), so the measured edge must not start on its tail.
+        """
+        slew = SETUP_EDGE_NS * 0.6
+        return max((window_ns(slew, load_pf, self.corner, scale, estimate) for estimate in self.estimates.values()),
+                   default=0.0)
 
     def simulate(self, name, chosen_per_job, points):
         """Delay, transition, energy and pin charge of each arc at each point; windows widen on a failed measure."""
@@ -427,19 +438,33 @@ class Characteriser:
             return list(executor.map(work, items))
 
     def tables(self, chosen):
-        """Both edges of each pin in one transient per grid point, one deck per pin."""
+        """Both edges of each pin in one transient per grid point.
+
+        Each pin's points are split into as many decks as there are workers, because
+        the decks of a sleep pin run about three times as long as the others and
+        one deck per pin left most workers idle. Every point is its own transient,
+        so the split does not change a figure.
+        """
         pins = sorted({pin for pin, _ in chosen})
         points = [(slew, load) for slew in self.slews for load in self.loads]
+        size = -(-len(points) // max(1, self.jobs))
+        pieces = [(pin, start) for pin in pins for start in range(0, len(points), size)]
+        orders = {pin: [chosen[(pin, edge)] for edge in ("rise", "fall") if (pin, edge) in chosen] for pin in pins}
 
-        def one(pin):
-            order = [chosen[(pin, edge)] for edge in ("rise", "fall") if (pin, edge) in chosen]
-            return pin, order, self.simulate(f"table_{pin}", [order] * len(points), points)
+        def one(piece):
+            pin, start = piece
+            part = points[start:start + size]
+            name = f"table_{pin}" if size >= len(points) else f"table_{pin}_{start // size}"
+            return pin, start, self.simulate(name, [orders[pin]] * len(part), part)
 
+        rows = {pin: [None] * len(points) for pin in pins}
+        for pin, start, results in self.pool(one, pieces):
+            rows[pin][start:start + len(results)] = results
         found = {}
-        for pin, order, results in self.pool(one, pins):
-            for position, arc in enumerate(order):
+        for pin in pins:
+            for position, arc in enumerate(orders[pin]):
                 grid = [[None] * len(self.loads) for _ in self.slews]
-                for index, row in enumerate(results):
+                for index, row in enumerate(rows[pin]):
                     grid[index // len(self.loads)][index % len(self.loads)] = row[position]
                 found[(pin, arc.input_edge)] = (arc, grid)
         return found

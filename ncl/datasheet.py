@@ -13,6 +13,10 @@ KIT_CELLS = ("sg13g2_and2_1", "sg13g2_or2_1")
 KIT_BEHAVIOUR = {"sg13g2_and2_1": "TH22 set behaviour", "sg13g2_or2_1": "TH12 behaviour"}
 POINT_SLEW_NS = 0.0966
 POINT_LOAD_PF = 0.0234
+SLEEP_RULES = {
+    "smtncl": "An SMTNCL gate has no state while awake, so its inputs must fall only while it sleeps.",
+    "smtncl1": "An SMTNCL1 gate holds its output through a partial NULL and releases it only on SLEEP.",
+}
 NUMBERS = {2: "two", 3: "three", 4: "four"}
 TIMES = {1: "once", 2: "twice"}
 
@@ -86,6 +90,38 @@ def leakage_summary(run):
     return (sum(powers) / len(powers),
             min(states, key=lambda item: item[1]),
             max(states, key=lambda item: item[1]))
+
+
+def null_leakage(run, pins, asleep=None):
+    """Leakage (pW) of the one state with every data input low and the output low, awake or asleep."""
+    found = [item for item in run.leakage
+             if not any(item.inputs.get(pin) for pin in pins) and item.output == 0
+             and (asleep is None or item.inputs.get("SLEEP") == int(asleep))]
+    if len(found) != 1:
+        state = "" if asleep is None else (" asleep" if asleep else " awake")
+        raise DatasheetError(f"{run.path}: {len(found)} leakage states at NULL{state}, expected one")
+    return found[0].power_pw
+
+
+def static_counterpart(entry, cells_path="cells.toml"):
+    """The static gate of the same threshold and weights, with no reset and no inversion."""
+    known, _ = entries.load(cells_path)
+    for other in known:
+        if (other.variant == "static" and other.kind == entry.kind and not other.has_reset and not other.inverted
+                and (other.m, other.n, other.weights, other.drive) == (entry.m, entry.n, entry.weights, entry.drive)):
+            return other
+    raise DatasheetError(f"{entry.name}: {cells_path} has no static gate of the same function to compare its sleep with")
+
+
+def sleep_rows(ours, static, pins):
+    """Per corner: asleep and awake at NULL, the static gate at NULL, and asleep over static."""
+    rows = []
+    for corner in CORNERS:
+        asleep = null_leakage(ours[corner], pins, True)
+        awake = null_leakage(ours[corner], pins, False)
+        held = null_leakage(static[corner], pins)
+        rows.append([corner, f"{asleep:.1f}", f"{awake:.1f}", f"{held:.1f}", f"{asleep / held:.2f}"])
+    return rows
 
 
 def data_pins(cell, cells_path="cells.toml"):
@@ -272,6 +308,20 @@ def page(entry, area, lef_path, runs, cells_path="cells.toml"):
         f"A pin's capacitance is the geometric mean of the lowest and highest value over the table.",
         "",
     ]
+    if entry.has_sleep:
+        static = static_counterpart(entry, cells_path)
+        lines += heading("Sleep", "-")
+        lines += [
+            f"SLEEP high forces {entry.output} low and cuts the set network from VSS, while a keeper holds the "
+            f"internal node high. {SLEEP_RULES[entry.variant]} The table gives the leakage at NULL (every data input low) asleep and awake beside "
+            f"{static.name} at NULL, from the characterised leakage states.",
+            "",
+        ]
+        rows = sleep_rows({corner: runs[(cell, corner)] for corner in CORNERS},
+                          {corner: runs[(static.name, corner)] for corner in CORNERS}, pins)
+        lines += list_table(["corner", "asleep (pW)", "awake (pW)", f"{static.name} (pW)", "asleep to static"], rows)
+        lines += run_notes([runs[(name, corner)] for name in (cell, static.name) for corner in CORNERS])
+
     for corner in CORNERS:
         lines += corner_section(corner, [runs[(name, corner)] for name in (cell,) + KIT_CELLS], pin_orders)
     while lines and not lines[-1]:
@@ -284,7 +334,10 @@ def build(cell, folder, lef_dir="lef", cells_path="cells.toml"):
     function.require_threshold(entry)
     area = lef_area(cell, lef_dir)
     runs = {}
-    for name in (cell,) + KIT_CELLS:
+    compared = (cell,) + KIT_CELLS
+    if entry.has_sleep:
+        compared += (static_counterpart(entry, cells_path).name,)
+    for name in compared:
         for corner in CORNERS:
             runs[(name, corner)] = load_run(folder, name, corner, cells_path)
     return page(entry, area, Path(lef_dir) / f"{cell}.lef", runs, cells_path)

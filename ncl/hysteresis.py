@@ -1,6 +1,6 @@
 """Hysteresis of each cell at switch level: every input order of its case file runs in Icarus Verilog on the
 switch model of its extracted netlist, and the output after every single input change must follow the rule of
-the cell's structure.
+the cell's function (ncl/function.py, by variant).
 
 The exit status is 1 when any cell misses or cannot be run. For a cell with misses the last line of its report
 reads
@@ -8,8 +8,13 @@ reads
     CELL: first miss PLACE; RISING
 
 where PLACE is one of "on a rising step", "on a falling step with an input still high", "on a falling step to
-NULL", "on a reset step" or "at power-up", and RISING is "no miss on a rising step", "1 miss on a rising step"
-or "N misses on rising steps". The first miss is the one of the lowest order number, then the lowest step.
+NULL", "on a falling step while asleep", "on a reset step", "on a sleep step" or "at power-up", and RISING is
+"no miss on a rising step", "1 miss on a rising step" or "N misses on rising steps". The first miss is the one
+of the lowest order number, then the lowest step.
+
+A cell without state while awake (SMTNCL) is also run on the orders in which its inputs fall while it is awake.
+They are judged against its function, and the report counts those in which the plain hysteresis rule does not
+hold. These are not misses.
 """
 
 import argparse
@@ -20,7 +25,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import entries, spice, switchlevel
+from . import entries, function, spice, switchlevel
 from .blocks import sampler
 
 STEP_TIME = 50
@@ -31,13 +36,17 @@ REPORT_LINES = 10
 RISING = "rising step"
 FALLING_HELD = "falling step with an input still high"
 FALLING_NULL = "falling step to NULL"
+FALLING_ASLEEP = "falling step while asleep"
 RESET_STEP = "reset step"
+SLEEP_STEP = "sleep step"
 POWER_UP = "power-up"
 PLACES = {
     RISING: "on a rising step",
     FALLING_HELD: "on a falling step with an input still high",
     FALLING_NULL: "on a falling step to NULL",
+    FALLING_ASLEEP: "on a falling step while asleep",
     RESET_STEP: "on a reset step",
+    SLEEP_STEP: "on a sleep step",
     POWER_UP: "at power-up",
 }
 
@@ -77,22 +86,35 @@ class Result:
     final_time: int
     misses: list = field(default_factory=list)
     vvp_seconds: float = 0.0
+    outside_plain: tuple = None  # (awake orders outside the plain rule, awake orders, reason)
 
 
-# rule of each structure
+# rule of each variant
+
+def weight_high(entry, values):
+    return sum(weight for pin, weight in zip(entry.inputs, entry.weights) if values[pin])
+
 
 def static_next(entry, values, state):
     if entry.has_reset and not values["RESET_B"]:
         return 0
-    count = sum(weight for pin, weight in zip(entry.inputs, entry.weights) if values[pin])
-    if count >= entry.m:
+    if weight_high(entry, values) >= entry.m:
         return 1
     if not any(values[pin] for pin in entry.inputs):
         return 0
     return state
 
 
-RULES = {"static": static_next}
+def smtncl_next(entry, values, state):
+    if entry.has_reset and not values["RESET_B"]:
+        return 0
+    if values["SLEEP"]:
+        return 0
+    return int(weight_high(entry, values) >= entry.m)
+
+
+RULES = {"static": static_next, "smtncl": smtncl_next}
+PLAIN_RULE = static_next
 
 
 def rule(entry):
@@ -115,9 +137,9 @@ def change(values, step):
     return {**values, pin: level}
 
 
-def walk(entry, steps):
-    """(values, state) at power-up and after each step."""
-    next_state = rule(entry)
+def walk(entry, steps, next_state=None):
+    """(values, state) at power-up and after each step, by the cell's own rule unless another is given."""
+    next_state = next_state or rule(entry)
     values = start(entry)
     states = [(values, next_state(entry, values, 0))]
     for step in steps:
@@ -126,8 +148,8 @@ def walk(entry, steps):
     return states
 
 
-def expected_outputs(entry, steps):
-    return [str(state ^ int(entry.inverted)) for _, state in walk(entry, steps)]
+def expected_outputs(entry, steps, next_state=None):
+    return [str(state ^ int(entry.inverted)) for _, state in walk(entry, steps, next_state)]
 
 
 def step_kind(entry, steps, index):
@@ -136,11 +158,15 @@ def step_kind(entry, steps, index):
     step = steps[index - 1]
     if step[1:] == "RESET_B":
         return RESET_STEP
+    if step[1:] == "SLEEP" and entry.has_sleep:
+        return SLEEP_STEP
     if step[1:] not in entry.inputs:
         raise HysteresisError(f"{entry.name}: no step kind for {step}")
     if step[0] == "+":
         return RISING
     values = walk(entry, steps[:index])[-1][0]
+    if entry.has_sleep and values["SLEEP"]:
+        return FALLING_ASLEEP
     return FALLING_HELD if any(values[pin] for pin in entry.inputs) else FALLING_NULL
 
 
@@ -340,20 +366,57 @@ def judge(entry, orders, samples):
     return misses
 
 
+def sleeps(order):
+    return any(step[1:] == "SLEEP" for step in order.steps)
+
+
+def plain_exception(entry):
+    """Why the plain hysteresis rule does not bind a cell while awake, or None when it does."""
+    if function.is_stateful(entry):
+        return None
+    return f"{function.STRUCTURES[entry.variant]} has no state while awake; its inputs must fall only while it sleeps"
+
+
+def outside_plain_rule(entry, orders, samples, misses):
+    """Awake orders without a miss in which the output seen leaves the plain rule at some step, and the awake
+    orders run; an order with a miss is counted with the misses, not here."""
+    missed = {miss.order for miss in misses}
+    awake = [order for order in orders if not sleeps(order)]
+    outside = 0
+    for order in awake:
+        seen = [samples[order.number, index][0] for index in range(len(order.steps) + 1)]
+        outside += order.number not in missed and seen != expected_outputs(entry, order.steps, PLAIN_RULE)
+    return outside, len(awake)
+
+
+def check_coverage(entry, orders, cases):
+    """A cell with SLEEP needs orders that sleep and orders that stay awake, or half its rule goes unchecked."""
+    if not entry.has_sleep:
+        return
+    if not any(sleeps(order) for order in orders):
+        raise HysteresisError(f"{cases}: no order of {entry.name} changes SLEEP")
+    if all(sleeps(order) for order in orders):
+        raise HysteresisError(f"{cases}: every order of {entry.name} changes SLEEP, none stays awake")
+
+
 def run_cell(entry, netlist, cases, folder):
     model = switchlevel.read(netlist, entry.name)
     check_ports(entry, model, netlist)
     orders = read_cases(cases, entry)
     rule(entry)
+    check_coverage(entry, orders, cases)
     samples, seconds = simulate(entry, model, orders, folder, netlist)
+    misses = judge(entry, orders, samples)
+    reason = plain_exception(entry)
     return Result(
         cell=entry.name,
         orders=len(orders),
         changes=sum(len(order.steps) for order in orders),
         longest_settle=STEP_TIME - min(quiet for _, quiet in samples.values()),
         final_time=final_time(orders),
-        misses=judge(entry, orders, samples),
+        misses=misses,
         vvp_seconds=seconds,
+        outside_plain=(*outside_plain_rule(entry, orders, samples, misses), reason) if reason else None,
     )
 
 
@@ -384,6 +447,10 @@ def report(result, limit=None):
         f"{result.cell}: {STEP_TIME} units per change, the last {QUIET} without a node change; longest settle "
         f"{result.longest_settle} units; final time {result.final_time}",
     ]
+    if result.outside_plain:
+        outside, awake, reason = result.outside_plain
+        lines.append(f"{result.cell}: {outside} of {awake} awake orders outside the plain hysteresis rule, "
+                     f"not misses ({reason})")
     shown = result.misses if limit is None else result.misses[:limit]
     lines += [f"  {describe(miss)}" for miss in shown]
     if len(shown) < len(result.misses):

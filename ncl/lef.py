@@ -31,7 +31,7 @@ def rect_line(box):
 
 
 def write(layout, entry, circuit):
-    """The abstract: pins from the labelled Metal1 of each port, everything else as OBS."""
+    """The abstract: pins from the labelled Metal1 of each port and the metal joined to it, everything else as OBS."""
     template = kit_template.read()
     top = layout.top_cell()
     if top is None or top.name != entry.name:
@@ -44,6 +44,7 @@ def write(layout, entry, circuit):
     boundary = region("boundary").bbox()
     metal1 = region("metal1")
     metal2 = region("metal2")
+    via1 = region("via1")
     labels = {}
     text_index = layout.find_layer(*layers["metal1_text"])
     if text_index is not None:
@@ -68,7 +69,7 @@ def write(layout, entry, circuit):
         "  SYMMETRY X Y ;",
         f"  SITE {template.site_name} ;",
     ]
-    pins = db.Region()
+    pins = {"Metal1": db.Region(), "Metal2": db.Region()}
     for port in entry.ports:
         points = labels.get(port)
         if not points:
@@ -79,20 +80,41 @@ def write(layout, entry, circuit):
                 pieces.insert(polygon)
         if pieces.is_empty():
             raise LefError(f"{entry.name}: no Metal1 under the label of {port}")
-        pins += pieces
         direction, use = DIRECTIONS.get(port, ("OUTPUT" if port == entry.output else "INPUT", "SIGNAL"))
+
+        # a signal's Metal2 jumpers and the Metal1 beyond them belong to the pin, because as
+        # an obstruction they keep the block's router at spacing from its own net
+        upper = db.Region()
+        while use == "SIGNAL":
+            grown = metal2.interacting(via1.interacting(pieces))
+            lower = pieces + metal1.interacting(via1.interacting(grown))
+            if grown.count() == upper.count() and lower.merged().count() == pieces.merged().count():
+                break
+            upper, pieces = grown, lower.merged()
+        shapes = {"Metal1": pieces, "Metal2": upper}
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if use != "SIGNAL":
             lines.append("    SHAPE ABUTMENT ;")
         elif direction == "INPUT":
             lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {gate_area.get(port, 0.0):.4f} LAYER Metal1 ;"]
-        lines += ["    PORT", "      LAYER Metal1 ;"]
-        lines += [rect_line(box) for box in rectangles(pieces)]
+        lines.append("    PORT")
+        for layer, found in shapes.items():
+            if found.is_empty():
+                continue
+            pins[layer] += found
+            lines.append(f"      LAYER {layer} ;")
+            lines += [rect_line(box) for box in rectangles(found)]
         lines += ["    END", f"  END {port}"]
     lines += ["  OBS", "      LAYER Metal1 ;"]
-    lines += [rect_line(box) for box in rectangles(metal1 - pins)]
-    if not metal2.is_empty():
+    lines += [rect_line(box) for box in rectangles(metal1 - pins["Metal1"])]
+    obstruction = metal2 - pins["Metal2"]
+    if not obstruction.is_empty():
         lines.append("      LAYER Metal2 ;")
-        lines += [rect_line(box) for box in rectangles(metal2)]
+        lines += [rect_line(box) for box in rectangles(obstruction)]
+
+    # the cell's own vias, so that the block's router keeps its vias clear of them on a pin's jumper
+    if not via1.is_empty():
+        lines.append("      LAYER Via1 ;")
+        lines += [rect_line(box) for box in rectangles(via1)]
     lines += ["  END", f"END {entry.name}", "", "END LIBRARY"]
     return "\n".join(lines) + "\n"

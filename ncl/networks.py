@@ -20,7 +20,18 @@ WIDTHS = {
     ("n", "feedback"): 0.36,
     ("p", "hold0"): 0.42,
     ("p", "feedback"): 0.42,
+    ("n", "gating"): 0.74,
+    ("p", "keeper"): 0.42,
+    ("n", "sleep_inverter"): 0.36,
+    ("p", "sleep_inverter"): 0.42,
+    ("n", "sleep_pull_down"): 0.36,
+    ("p", "header"): 1.12,
 }
+
+# the leakage study's choice for SMTNCL (doc/leakage.rst): a header PMOS above the
+# output inverter, and stacks of two minimum-length devices for the high-Vt roles
+OUTPUT_HEADER = True
+STACK = 2
 
 
 class NetworkError(ValueError):
@@ -141,17 +152,34 @@ class Networks:
     stages: list  # (output node, input node, pull-down tree, pull-up tree)
 
 
-def static_networks(entry):
-    if entry.variant != "static":
+def require_built(entry, variants):
+    if entry.variant not in variants:
         raise NetworkError(f"{entry.name}: variant '{entry.variant}' has no generator yet")
     if entry.kind != "thmn":
         raise NetworkError(f"{entry.name}: kind '{entry.kind}' has no generator yet")
     if entry.inverted:
         raise NetworkError(f"{entry.name}: inverted outputs have no generator yet")
+
+
+def output_fingers(entry):
+    return [Leaf("N", "inverter") for _ in range(FINGERS * entry.drive)]
+
+
+def stack(gate, role):
+    return series(*(Leaf(gate, role) for _ in range(STACK)), fixed=True)
+
+
+def set_network(entry):
     weighted = list(zip(entry.inputs, entry.weights))
     set_tree = threshold(entry.m, weighted, "set")
     if set_tree is None or set_tree is ALWAYS:
         raise NetworkError(f"{entry.name}: threshold {entry.m} gives no set network")
+    return set_tree
+
+
+def static_networks(entry):
+    require_built(entry, ("static",))
+    set_tree = set_network(entry)
     hold0 = dual(set_tree, "hold0")
     reset = series(*(Leaf(gate, "reset") for gate in entry.inputs))
     hold1 = parallel(*(Leaf(gate, "hold1") for gate in entry.inputs))
@@ -165,7 +193,7 @@ def static_networks(entry):
         pull_up = parallel(pull_up, Leaf("RESET_B", "reset_b"))
     else:
         pull_down = keep_low
-    fingers = [Leaf("N", "inverter") for _ in range(FINGERS * entry.drive)]
+    fingers = output_fingers(entry)
     stages = [
         ("N", pull_down, pull_up),
         (output, parallel(*fingers), parallel(*fingers)),
@@ -173,7 +201,34 @@ def static_networks(entry):
     return Networks(entry, stages)
 
 
+def smtncl_networks(entry, header=None):
+    """SMTNCL: set gated at its foot by SLEEP_B, hold0 its exact complement, N kept high and X pulled low in sleep."""
+    require_built(entry, ("smtncl",))
+    if entry.has_reset:
+        raise NetworkError(f"{entry.name}: an SMTNCL gate has no reset input")
+    header = OUTPUT_HEADER if header is None else header
+    set_tree = set_network(entry)
+    hold0 = dual(set_tree, "hold0")
+
+    # N must not float in sleep with DATA at the inputs, so a keeper holds it high
+    pull_down = series(set_tree, stack("SLEEP_B", "gating"), fixed=True)
+    pull_up = parallel(hold0, stack("SLEEP_B", "keeper"))
+    fingers = output_fingers(entry)
+    out_down = parallel(*fingers, Leaf("SLEEP", "sleep_pull_down"))
+    out_up = parallel(*fingers)
+    if header:
+        out_up = series(out_up, Leaf("SLEEP", "header"), fixed=True)
+    stages = [
+        ("SLEEP_B", Leaf("SLEEP", "sleep_inverter"), stack("SLEEP", "sleep_inverter")),
+        ("N", pull_down, pull_up),
+        (entry.output, out_down, out_up),
+    ]
+    return Networks(entry, stages)
+
+
 def build(entry):
+    if entry.variant == "smtncl":
+        return smtncl_networks(entry)
     return static_networks(entry)
 
 

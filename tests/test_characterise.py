@@ -119,3 +119,36 @@ def test_bend_along_slew_adds_a_slew_point_in_the_wider_gap():
     grid = [[1.0], [2.0], [1.0]]
     add_slews, add_loads = characterise.refinements(slews, (0.01,), [grid])
     assert add_slews == [0.35] and add_loads == []
+
+
+# setup waits
+
+def runner_with(estimates, tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* no devices are simulated here\n")
+    runner = characterise.Characteriser(characterise.behaviour(CELL), netlist, "typ_1p20V_25C", tmp_path, 1)
+    runner.estimates = dict(estimates)
+    return runner
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_setup_waits_for_the_slowest_arc_in_either_order(tmp_path, order):
+    slow, quick = (lambda load: 4.0), (lambda load: 0.5)
+    arcs = [arc({"B": 1, "C": 0}), arc({"B": 0, "C": 1})]
+    estimates = {arcs[index]: (slow, quick)[index] for index in order}
+    expected = characterise.window_ns(characterise.SETUP_EDGE_NS * 0.6, 0.3, spice.corner("typ_1p20V_25C"), 1.0, slow)
+    assert runner_with(estimates, tmp_path).setup_ns(0.3, 1.0) == pytest.approx(expected)
+
+
+def test_setup_without_an_estimate_keeps_the_arc_window(tmp_path):
+    assert runner_with({}, tmp_path).setup_ns(0.3, 1.0) == 0.0
+
+
+def test_a_switching_setup_step_waits_the_setup_time():
+    cell = characterise.behaviour(CELL)
+    quick, slow = characterise.Sequence(cell, 1.2), characterise.Sequence(cell, 1.2)
+    measured = characterise.Arc("A", "fall", "fall", (("B", 0), ("C", 0)), 1)
+    quick.edge(measured, 0.1, 1.0)
+    slow.edge(measured, 0.1, 1.0, setup_ns=9.0)
+    # A rises first and switches X, so it waits the 2 ns floor in one and 9 ns in the other
+    assert slow.marks[0][1] - quick.marks[0][1] == pytest.approx(7.0e-9)

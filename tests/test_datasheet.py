@@ -1,6 +1,7 @@
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -126,3 +127,66 @@ def test_page_headline_and_runs(tmp_path):
             command = (f"python3 -m ncl.characterise --cell {cell} --corner {corner} "
                        f"--netlist build/extracted/{cell}.spice --out {path}")
             assert f"- ``{path}`` from ``{command}``" in text
+
+
+# sleep cells
+
+def leakage_item(inputs, output, power):
+    return SimpleNamespace(inputs=inputs, output=output, power_pw=power)
+
+
+def sleep_run(asleep, awake, path="th23s.json"):
+    low = {"A": 0, "B": 0, "C": 0}
+    return SimpleNamespace(path=path, leakage=[
+        leakage_item({**low, "SLEEP": 1}, 0, asleep),
+        leakage_item({**low, "SLEEP": 0}, 0, awake),
+        leakage_item({"A": 1, "B": 1, "C": 0, "SLEEP": 0}, 1, 999.0),
+        leakage_item({"A": 1, "B": 1, "C": 0, "SLEEP": 1}, 0, 888.0),
+    ])
+
+
+def static_run(null, held):
+    return SimpleNamespace(path="th23.json", leakage=[
+        leakage_item({"A": 0, "B": 0, "C": 0}, 0, null),
+        leakage_item({"A": 1, "B": 1, "C": 0}, 1, held),
+    ])
+
+
+@pytest.mark.parametrize("asleep, awake", [(30.0, 80.0), (80.0, 30.0)])
+def test_null_leakage_tells_asleep_from_awake(asleep, awake):
+    run = sleep_run(asleep, awake)
+    assert datasheet.null_leakage(run, ("A", "B", "C"), True) == asleep
+    assert datasheet.null_leakage(run, ("A", "B", "C"), False) == awake
+
+
+def test_null_leakage_of_a_static_gate_ignores_the_held_state():
+    assert datasheet.null_leakage(static_run(50.0, 70.0), ("A", "B", "C")) == 50.0
+
+
+@pytest.mark.parametrize("items", [[], [leakage_item({"A": 0, "B": 0, "C": 0}, 0, 1.0)] * 2])
+def test_null_leakage_needs_exactly_one_state(items):
+    with pytest.raises(DatasheetError, match="leakage states at NULL"):
+        datasheet.null_leakage(SimpleNamespace(path="x.json", leakage=items), ("A", "B", "C"))
+
+
+def test_sleep_rows_give_asleep_over_static():
+    ours = {TYP: sleep_run(30.0, 90.0), SLOW: sleep_run(300.0, 500.0)}
+    static = {TYP: static_run(60.0, 1.0), SLOW: static_run(400.0, 1.0)}
+    rows = datasheet.sleep_rows(ours, static, ("A", "B", "C"))
+    assert rows == [[TYP, "30.0", "90.0", "60.0", "0.50"], [SLOW, "300.0", "500.0", "400.0", "0.75"]]
+
+
+def test_static_counterpart_is_found_by_function(tmp_path):
+    cells = tmp_path / "cells.toml"
+    sleep = CELLS.read_text().replace('"ncl_th23_1"', '"ncl_th23s_1"').replace('"static"', '"smtncl"')
+    cells.write_text(CELLS.read_text() + "\n" + sleep)
+    entry = datasheet.entries.load_one("ncl_th23s_1", cells)
+    assert datasheet.static_counterpart(entry, cells).name == "ncl_th23_1"
+
+
+def test_sleep_cell_without_a_static_counterpart_fails(tmp_path):
+    cells = tmp_path / "cells.toml"
+    cells.write_text(CELLS.read_text().replace('"static"', '"smtncl"'))
+    entry = datasheet.entries.load_one("ncl_th23_1", cells)
+    with pytest.raises(DatasheetError, match="no static gate"):
+        datasheet.static_counterpart(entry, cells)

@@ -115,3 +115,46 @@ def test_weight_swap_keeps_the_function_path(clean, project_copy):
         models.append((folder / "build/verilog/ncl_th34w2_1.v").read_text())
     assert models[0] == models[1]
     assert "A & B | A & C | A & D | B & C & D" in models[1]
+
+
+def test_keeper_is_deleted_as_an_open(project_copy):
+    apply_patch(project_copy, "tests/faults/th23s_no_keeper.patch")
+    made = subprocess.run([sys.executable, "-m", "ncl.generate", "--out", "build", "ncl_th23s_1"], cwd=project_copy, capture_output=True, text=True)
+    assert made.returncode == 0, made.stderr
+
+    # both keeper PMOS are gone: in series from N to VDD, gated by SLEEP_B, through a node nothing else touches
+    before = schematic_devices(ROOT / "spice/ncl_th23s_1.spice")
+    after = schematic_devices(project_copy / "build/spice/ncl_th23s_1.spice")
+    gone = [device for device in before if device not in after]
+    assert len(after) == len(before) - 2 and len(gone) == 2
+    assert all(gate == "SLEEP_B" and bulk == "VDD" for _, _, gate, _, bulk in gone)
+    first, second = ({drain, source} for _, drain, _, source, _ in gone)
+    (inner,) = first & second
+    assert first ^ second == {"N", "VDD"}
+    assert not any(inner in (device[1], device[3]) for device in after)
+
+    # N keeps only hold0 towards VDD
+    pull_up = lambda devices: [device for device in devices if device[4] == "VDD" and "N" in (device[1], device[3])]
+    assert len(pull_up(before)) == 3 and len(pull_up(after)) == 2
+    assert all(device[2] in "ABC" for device in pull_up(after))
+
+    # the same wiring, with the two channels cut out of the PMOS row and an island between them
+    clean, patched = built("build/gds/ncl_th23s_1.gds"), project_copy / "build/gds/ncl_th23s_1.gds"
+    for number in (5, 6, 8, 10, 19):
+        assert (layer(clean, number) ^ layer(patched, number)).is_empty(), number
+    import klayout.db as db
+    diffusion = layer(patched, 1)
+    removed = layer(clean, 1) - diffusion
+    assert removed.count() == 2 and (diffusion - layer(clean, 1)).is_empty()
+    cuts = [db.Region(cut) for cut in removed.each()]
+    assert all(cut.bbox().width() == 130 and cut.bbox().height() == 420 for cut in cuts)
+    assert all(not (layer(clean, 5) & cut).is_empty() for cut in cuts)
+    island = diffusion.interacting(cuts[0].sized(1)).interacting(cuts[1].sized(1))
+    assert island.count() == 1 and (island & layer(patched, 6)).is_empty()
+
+
+def test_keeper_fault_leaves_other_cells_alone(project_copy):
+    apply_patch(project_copy, "tests/faults/th23s_no_keeper.patch")
+    made = subprocess.run([sys.executable, "-m", "ncl.generate", "--out", "build", "ncl_th23_1"], cwd=project_copy, capture_output=True, text=True)
+    assert made.returncode == 0, made.stderr
+    assert (project_copy / "build/gds/ncl_th23_1.gds").read_bytes() == built("build/gds/ncl_th23_1.gds").read_bytes()

@@ -22,6 +22,13 @@ SPICE_ORDERS = {
 }
 SPICE_CORNER = "slow_1p08V_125C"
 
+# orders of the sleep cell: one that sleeps, and one awake where X falls with an input still high
+SLEEP_SPICE_ORDERS = [
+    ("+A", "+B", "+C", "+SLEEP", "-A", "-B", "-C", "-SLEEP"),
+    ("+A", "+B", "+C", "-A", "-B", "-C"),
+]
+PLAIN_REASON = "SMTNCL has no state while awake; its inputs must fall only while it sleeps"
+
 
 def make(name, m, weights, variant="static", reset="none", inverted=False):
     return Entry(name, "thmn", m, len(weights), tuple(weights), variant, reset, inverted, 1)
@@ -30,6 +37,8 @@ def make(name, m, weights, variant="static", reset="none", inverted=False):
 TH23 = make("ncl_th23_1", 2, [1, 1, 1])
 TH22R = make("ncl_th22r_1", 2, [1, 1], reset="null")
 TH34W2 = make("ncl_th34w2_1", 3, [2, 1, 1, 1])
+TH23S = make("ncl_th23s_1", 2, [1, 1, 1], variant="smtncl")
+TH34W2S = make("ncl_th34w2s_1", 3, [2, 1, 1, 1], variant="smtncl")
 HAND_MADE = [
     TH23,
     TH22R,
@@ -39,6 +48,9 @@ HAND_MADE = [
     make("ncl_th12_1", 1, [1, 1]),
     make("ncl_th33n_1", 3, [1, 1, 1], inverted=True),
     make("ncl_th24r_1", 2, [1, 1, 1, 1], reset="null"),
+    TH23S,
+    TH34W2S,
+    make("ncl_th33ns_1", 3, [1, 1, 1], variant="smtncl", inverted=True),
 ]
 
 
@@ -76,7 +88,7 @@ def test_expected_output_follows_the_inverted_output():
     assert hysteresis.expected_outputs(entry, steps) == [str(function.output(entry, state)) for state in states]
 
 
-@pytest.mark.parametrize("variant", ["smtncl", "smtncl1"])
+@pytest.mark.parametrize("variant", ["smtncl1"])
 def test_sleep_variants_have_no_rule_yet(variant):
     with pytest.raises(hysteresis.HysteresisError, match=f"variant {variant} has no hysteresis rule"):
         hysteresis.rule(make("ncl_th23s_1", 2, [1, 1, 1], variant=variant))
@@ -126,6 +138,26 @@ def test_generator_refuses_bad_entries(arguments, tmp_path):
 def test_orders_with_sleep_are_refused():
     with pytest.raises(hysteresis.HysteresisError, match="SLEEP"):
         orders.orders(make("ncl_th23s1_1", 2, [1, 1, 1], variant="smtncl1"))
+
+
+# below: sleep orders whose rising inputs stay under the threshold
+@pytest.mark.parametrize("entry,count,below", [(TH23S, 52, 4), (TH34W2S, 749, 17)])
+def test_sleep_orders(entry, count, below):
+    awake, sleep = list(orders.ordinary(entry)), list(orders.sleep_orders(entry))
+    assert len(awake) == len(set(sleep)) == len(sleep) == count
+    assert orders.orders(entry) == awake + sleep
+    weight = dict(zip(entry.inputs, entry.weights))
+    under = 0
+    for steps in sleep:
+        asleep = steps.index("+SLEEP")
+        rise, fall = steps[:asleep], steps[asleep + 1:-1]
+        assert steps[-1] == "-SLEEP" and steps.count("+SLEEP") == 1
+        assert all(step[0] == "+" for step in rise) and all(step[0] == "-" for step in fall)
+        assert sorted(step[1:] for step in rise) == sorted(step[1:] for step in fall)
+        under += sum(weight[step[1:]] for step in rise) < entry.m
+        values, state = hysteresis.walk(entry, steps)[-1]
+        assert state == 0 and not any(values.values())
+    assert under == below
 
 
 @pytest.mark.parametrize("case,message", [
@@ -270,6 +302,58 @@ def test_quiet_window_limit(quiet, misses):
     assert len(hysteresis.judge(TH23, [order], samples)) == misses
 
 
+SLEEP_ORDER = hysteresis.Order(1, ("+A", "+B", "+C", "+SLEEP", "-A", "-B", "-C", "-SLEEP"))
+SLEEP_OUTPUTS = "001100000"
+
+
+@pytest.mark.parametrize("step,seen,kind", [
+    (None, None, None),
+    (1, "1", hysteresis.RISING),
+    (2, "0", hysteresis.RISING),
+    (3, "0", hysteresis.RISING),
+    (4, "1", hysteresis.SLEEP_STEP),
+    (5, "1", hysteresis.FALLING_ASLEEP),
+    (7, "x", hysteresis.FALLING_ASLEEP),
+    (8, "1", hysteresis.SLEEP_STEP),
+    (8, "z", hysteresis.SLEEP_STEP),
+])
+def test_sleep_rule_and_one_step_past_it(step, seen, kind):
+    outputs = list(SLEEP_OUTPUTS)
+    if step is not None:
+        outputs[step] = seen
+    misses = hysteresis.judge(TH23S, [SLEEP_ORDER], samples_for(SLEEP_ORDER, outputs))
+    assert [(miss.step, miss.kind, miss.output) for miss in misses] == ([] if kind is None else [(step, kind, seen)])
+
+
+def test_awake_orders_of_a_sleep_cell_follow_its_function():
+    order = hysteresis.Order(1, ("+A", "+B", "-A", "-B"))
+    assert hysteresis.judge(TH23S, [order], samples_for(order, "00100")) == []
+    misses = hysteresis.judge(TH23S, [order], samples_for(order, "00110"))
+    assert [(miss.step, miss.kind, miss.output) for miss in misses] == [(3, hysteresis.FALLING_HELD, "1")]
+
+
+@pytest.mark.parametrize("first,second,count", [("00100", "00110", 1), ("00110", "00100", 1), ("00100", "00100", 2),
+                                                ("00110", "00110", 0)])
+def test_awake_orders_outside_the_plain_rule_are_counted(first, second, count):
+    listed = [
+        hysteresis.Order(1, ("+A", "+B", "-A", "-B")),
+        hysteresis.Order(2, ("+A", "-A")),
+        hysteresis.Order(3, ("+B", "+C", "-C", "-B")),
+        hysteresis.Order(4, SLEEP_ORDER.steps),
+    ]
+    samples = {**samples_for(listed[0], first), **samples_for(listed[1], "000"), **samples_for(listed[2], second),
+               **samples_for(listed[3], SLEEP_OUTPUTS)}
+    misses = hysteresis.judge(TH23S, listed, samples)
+    assert len({miss.order for miss in misses}) == 2 - count
+    assert hysteresis.outside_plain_rule(TH23S, listed, samples, misses) == (count, 3)
+
+
+def test_only_cells_without_state_count_the_plain_rule():
+    assert hysteresis.plain_exception(TH23S) == PLAIN_REASON
+    assert hysteresis.plain_exception(TH23) is None
+    assert hysteresis.plain_exception(make("ncl_th23s1_1", 2, [1, 1, 1], variant="smtncl1")) is None
+
+
 @pytest.mark.parametrize("seen", ["x", "z", "1"])
 def test_unknown_or_wrong_output_is_a_miss(seen):
     order = hysteresis.Order(1, ("+A", "+B", "-A", "-B"))
@@ -297,9 +381,19 @@ def test_first_miss_is_the_lowest_order_then_step(misses):
     ([hysteresis.RISING, hysteresis.RISING], "first miss on a rising step; 2 misses on rising steps"),
     ([hysteresis.RESET_STEP], "first miss on a reset step; no miss on a rising step"),
     ([hysteresis.POWER_UP, hysteresis.RISING], "first miss at power-up; 1 miss on a rising step"),
+    ([hysteresis.SLEEP_STEP, hysteresis.FALLING_ASLEEP], "first miss on a sleep step; no miss on a rising step"),
+    ([hysteresis.FALLING_ASLEEP, hysteresis.RISING], "first miss on a falling step while asleep; 1 miss on a rising step"),
 ])
 def test_classification_lines(kinds, line):
     assert hysteresis.classify("ncl_th23_1", [miss(1, step, kind) for step, kind in enumerate(kinds)]) == f"ncl_th23_1: {line}"
+
+
+def test_sleep_step_kinds():
+    steps = ("+A", "+B", "-A", "+A", "+SLEEP", "-A", "-B", "-SLEEP")
+    kinds = [hysteresis.step_kind(TH23S, steps, index) for index in range(len(steps) + 1)]
+    assert kinds == [hysteresis.POWER_UP, hysteresis.RISING, hysteresis.RISING, hysteresis.FALLING_HELD,
+                     hysteresis.RISING, hysteresis.SLEEP_STEP, hysteresis.FALLING_ASLEEP,
+                     hysteresis.FALLING_ASLEEP, hysteresis.SLEEP_STEP]
 
 
 def test_step_kinds():
@@ -365,6 +459,98 @@ def test_config_without_library_cells_fails():
         hysteresis.library_cells(BROKEN / "no_library.toml")
     result = cli("--config", BROKEN / "no_library.toml")
     assert result.returncode == 1 and "cannot run" in result.stdout
+
+
+# the sleep cell
+
+def sleep_cases(tmp_path, edit):
+    lines = (CASES / "ncl_th23s_1.txt").read_text().splitlines()
+    path = tmp_path / "ncl_th23s_1.txt"
+    path.write_text("\n".join(edit(lines)) + "\n")
+    return path
+
+
+def garble(text, new):
+    def edit(lines):
+        return [new if line == text else line for line in lines]
+    return edit
+
+
+def keep(test):
+    def edit(lines):
+        return [line for line in lines if not line[:1].isdigit() or test(line)]
+    return edit
+
+
+@pytest.mark.parametrize("edit,message", [
+    (garble("57 +A +B +SLEEP -A -B -SLEEP", "57 +A +B SLEEP+ -A -B -SLEEP"), r"ncl_th23s_1.txt:62: cannot parse"),
+    (garble("57 +A +B +SLEEP -A -B -SLEEP", "57 +A +B +SLEEP +SLEEP -A -B"), r"ncl_th23s_1.txt:62: \+SLEEP changes nothing"),
+    (garble("pins A B C SLEEP", "pins A B C"), r"ncl_th23s_1.txt:5: pins A B C, ncl_th23s_1 has A B C SLEEP"),
+    (keep(lambda line: "SLEEP" not in line), r"no order of ncl_th23s_1 changes SLEEP"),
+    (keep(lambda line: "SLEEP" in line), r"every order of ncl_th23s_1 changes SLEEP, none stays awake"),
+    (lambda lines: [], r"ncl_th23s_1.txt: no orders"),
+])
+def test_bad_sleep_case_file_fails(edit, message, tmp_path):
+    cases = sleep_cases(tmp_path, edit)
+    with pytest.raises(hysteresis.HysteresisError, match=message):
+        hysteresis.run_cell(TH23S, NETLISTS / "th23s_sleep_strapped_low.spice", cases, tmp_path / "run")
+
+
+def test_missing_sleep_case_file_fails(tmp_path):
+    with pytest.raises(hysteresis.HysteresisError, match="no case file"):
+        hysteresis.run_cell(TH23S, NETLISTS / "th23s_sleep_strapped_low.spice", tmp_path / "ncl_th23s_1.txt", tmp_path / "run")
+    shutil.copy(NETLISTS / "th23s_sleep_strapped_low.spice", tmp_path / "ncl_th23s_1.spice")
+    result = cli("--extracted", tmp_path, "--cases", tmp_path, "--out", tmp_path / "out", "ncl_th23s_1")
+    assert result.returncode == 1
+    assert "ncl_th23s_1: cannot run: no case file" in result.stdout
+
+
+def misses_of(result, steps):
+    number = next(order.number for order in hysteresis.read_cases(CASES / "ncl_th23s_1.txt", TH23S) if order.steps == steps)
+    return [(miss.step, miss.kind, miss.output) for miss in result.misses if miss.order == number]
+
+
+def test_sleep_cell_on_its_extracted_netlist(tmp_path):
+    netlist = built("build/extracted/ncl_th23s_1.spice")
+    result = run(TH23S, netlist, tmp_path)
+    assert result.misses == []
+    assert (result.orders, result.changes) == (104, 644)
+    assert result.outside_plain == (48, 52, PLAIN_REASON)
+    lines = hysteresis.report(result).splitlines()
+    assert lines[0] == "ncl_th23s_1: 104 orders, 644 input changes checked, 0 misses"
+    assert lines[2] == f"ncl_th23s_1: 48 of 52 awake orders outside the plain hysteresis rule, not misses ({PLAIN_REASON})"
+
+
+def test_x_dropping_before_sleep_misses(tmp_path):
+    result = run(TH23S, NETLISTS / "th23s_output_sleep_on_a.spice", tmp_path)
+    assert misses_of(result, ("+B", "+C", "+A", "+SLEEP", "-A", "-B", "-C", "-SLEEP")) == [(3, hysteresis.RISING, "0")]
+    assert misses_of(result, ("+B", "+C", "+SLEEP", "-C", "-B", "-SLEEP")) == []
+    assert result.outside_plain == (4, 52, PLAIN_REASON)
+
+
+def test_x_staying_high_after_sleep_misses(tmp_path):
+    result = run(TH23S, NETLISTS / "th23s_sleep_strapped_low.spice", tmp_path)
+    assert misses_of(result, ("+A", "+B", "+SLEEP", "-A", "-B", "-SLEEP")) == [(3, hysteresis.SLEEP_STEP, "1")]
+    assert misses_of(result, ("+A", "+B", "+C", "+SLEEP", "-A", "-B", "-C", "-SLEEP")) == [
+        (4, hysteresis.SLEEP_STEP, "1"), (5, hysteresis.FALLING_ASLEEP, "1")]
+    assert misses_of(result, ("+A", "+SLEEP", "-A", "-SLEEP")) == []
+    assert all(miss.order > 52 for miss in result.misses)
+    assert result.outside_plain == (48, 52, PLAIN_REASON)
+    assert hysteresis.classify("ncl_th23s_1", result.misses) == "ncl_th23s_1: first miss on a sleep step; no miss on a rising step"
+
+
+@pytest.mark.parametrize("steps", SLEEP_SPICE_ORDERS)
+def test_ngspice_agrees_with_switch_level_on_the_sleep_cell(steps, tmp_path):
+    netlist = built("build/extracted/ncl_th23s_1.spice")
+    entry = library()["ncl_th23s_1"]
+    order = next(order for order in hysteresis.read_cases(CASES / "ncl_th23s_1.txt", entry) if order.steps == steps)
+    model = switchlevel.read(netlist, entry.name)
+    samples, _ = hysteresis.simulate(entry, model, [order], tmp_path / "switch", netlist)
+    switch = [samples[order.number, index][0] for index in range(len(steps) + 1)]
+    levels, volts = hysteresis.spice_levels(entry, netlist, steps, SPICE_CORNER, tmp_path / "spice")
+    assert switch == hysteresis.expected_outputs(entry, steps)
+    assert switch != hysteresis.expected_outputs(entry, steps, hysteresis.PLAIN_RULE) or "+SLEEP" in steps
+    assert levels == switch, volts
 
 
 # the library on its extracted netlists

@@ -185,8 +185,8 @@ def write_verilog(module, chosen, header):
 
 
 PLACE_PROCEDURE = r"""
-proc sampler_place { groups gap_sites margin_sites } {
-  # gap_sites: the sites left after each copy
+proc sampler_place { groups gap_sites margin_sites offsets } {
+  # gap_sites: the sites left after each copy; offsets: sites after which the track offset repeats
   set block [ord::get_db_block]
   set rows [lsort -command {apply {{a b} {
     expr {[lindex [$a getOrigin] 1] - [lindex [$b getOrigin] 1]}
@@ -251,7 +251,11 @@ proc sampler_place { groups gap_sites margin_sites } {
       if { $row eq "" } {
         utl::error FLW 804 "sampler: the $orientation rows are full at [lindex $names 0]"
       }
+      # a copy that moves to the next row keeps the track offset it would have had
+      set wanted $cursor($orientation)
       set cursor($orientation) [sampler_row_start $row 0 $site_width $margin_sites]
+      set period [expr {$offsets * $site_width}]
+      incr cursor($orientation) [expr {($wanted - $cursor($orientation)) % $period}]
       if { $cursor($orientation) + $width > $limit } {
         utl::error FLW 805 "sampler: a row is narrower than the group of [lindex $names 0]"
       }
@@ -305,7 +309,7 @@ def write_place_tcl(chosen, header, gap_sites, margin_sites):
         + PLACE_PROCEDURE
         + "\nsampler_place {\n"
         + "\n".join(lines)
-        + f"\n}} {gap_sites} {margin_sites}\n"
+        + f"\n}} {gap_sites} {margin_sites} {TRACK_OFFSETS}\n"
     )
 
 

@@ -21,6 +21,7 @@ every cell beside sg13g2_and2_1 and sg13g2_or2_1 characterised the same way.
 | ncl_th22r_1 | TH22, reset to NULL | static | A B RESET_B | X | built |
 | ncl_th23_1 | TH23 | static | A B C | X | built |
 | ncl_th34w2_1 | TH34w2, A has weight 2 | static | A B C D | X | built |
+| ncl_th23s_1 | TH23 | SMTNCL, sleep | A B C SLEEP | X | built |
 
 The other cells of the first release are listed in `signoff/pending` with the
 reason each is open.
@@ -31,9 +32,21 @@ Icarus Verilog model of tranif switches with plain wires for the internal
 nodes, drives every input-arrival order of tests/cases/hysteresis (written by
 `python3 -m ncl.orders`), and checks the output after every input change: it
 asserts when the weighted count first reaches the threshold and deasserts only
-once every input is low, or while RESET_B is low. A floating node reads z and
-the output x, which counts as a miss. Known misses are listed in
-tests/cases/hysteresis/misses.txt and on signoff/pending; the list is empty.
+once every input is low, or while RESET_B is low. A sleep cell is driven with
+every arrival order while awake, then SLEEP, then the inputs falling in every
+order while asleep, and its output must fall only on SLEEP. Its awake
+partial-NULL orders are checked against its function, which has no state
+while awake. A floating node reads z and the output x, which counts as a miss.
+Known misses are listed in tests/cases/hysteresis/misses.txt and on
+signoff/pending; the list is empty.
+
+The switch level cannot see the internal node of a sleep cell float behind its
+output header, so `python3 -m ncl.sleep_check ncl_th23s_1` raises SLEEP with
+DATA at the inputs in ngspice at slow_1p08V_125C and requires the output low,
+the internal node high and the supply current bounded. The leakage study
+(doc/leakage.rst, `make leakage`) sets the devices that stand in for the
+high-Vt devices of the MTNCL gates and measures each sleep cell asleep and
+awake beside its static gate.
 
 ## Set-up
 
@@ -72,8 +85,8 @@ open items.
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | flow/ | OpenROAD-flow-scripts configurations of the blocks |
 | tests/ | pytest tests; inputs in tests/cases, planted faults in tests/faults |
-| benches/ | hand-written ngspice decks that cross-check the characteriser |
-| doc/ | template, design review, CI budget and datasheets |
+| benches/ | hand-written ngspice decks that cross-check the characteriser and measure device leakage |
+| doc/ | template, design review, leakage study, CI budget and datasheets |
 
 Built files (GDS, extracted netlists, routed blocks) go to `build/` and are
 never committed. `make update-views` copies freshly built views over the
