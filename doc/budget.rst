@@ -10,8 +10,8 @@ Measured run
 ------------
 
 The figures below come from ``bash .ci/run`` with an empty HOME on a fresh
-clone of commit 3a64f9b on this 8-core machine (the characteriser ran with
-``--jobs 8``). The whole run took 25.7 minutes of wall time and 68.8 CPU
+clone of commit f99aff8 on this 8-core machine (the characteriser ran with
+``--jobs 8``). The whole run took 17.0 minutes of wall time and 65.8 CPU
 minutes, of which the stages took:
 
 .. list-table::
@@ -22,29 +22,30 @@ minutes, of which the stages took:
      - wall, min
      - CPU, min
    * - 1-library
-     - ``make``: layouts and views of three cells, ``signoff extract`` of
+     - ``make``: layouts and views of four cells, ``signoff extract`` of
        them and of sg13g2_and2_1 and sg13g2_or2_1, characterisation of the
-       five at two corners, Liberty tables, Verilog delays, datasheets
-     - 13.4
-     - 30.3
+       six at two corners, Liberty tables, Verilog delays, datasheets
+     - 9.7
+     - 45.0
    * - 1-block
-     - sampler_core, 42 instances, through OpenROAD-flow-scripts
-     - 5.2
-     - 23.9
+     - sampler_core, 56 instances, through OpenROAD-flow-scripts
+     - 2.3
+     - 10.8
    * - 1-signoff
-     - ``signoff run signoff/ncl_core.toml`` with its three planted faults
-     - 4.8
-     - 12.2
+     - ``signoff run signoff/ncl_core.toml`` with its four planted faults
+     - 3.1
+     - 7.9
    * - 4-tests
-     - pytest, with the hysteresis testbench
-     - 2.0
-     - 2.1
+     - pytest, with the hysteresis testbench, the leakage study at typical
+       and the R3 sleep bench
+     - 1.7
+     - 1.8
 
-The same characterisation took about half the CPU time in the run of commit
-c696d99 (ncl_th22r_1 at typ: 76.6 s there, 160.8 s here), although the code
-and the ngspice runs are the same. This machine shares its cores, so a CPU
-figure can move by a factor of 2 between runs. The counts of runs and rounds
-below do not move.
+The run of commit 3a64f9b, with three cells, took 25.7 minutes and 68.8 CPU
+minutes. Its characterisation took about twice the CPU time of the same runs
+in the run of commit c696d99, although the code and the ngspice runs were the
+same. This machine shares its cores, so a CPU figure can move by a factor of
+2 between runs. The counts of runs and rounds below do not move.
 
 Generation
 ~~~~~~~~~~
@@ -52,7 +53,8 @@ Generation
 The generator stops a cell after 700 router rounds over all its tries, so
 a cell that cannot route ends in a few minutes with the tries, the rounds
 and the widths it reached. The planted faults rebuild the cell they break in
-signoff's copy of the project.
+signoff's copy of the project. The fault builds' CPU times are from their
+build logs in that run.
 
 .. list-table::
    :header-rows: 1
@@ -66,32 +68,42 @@ signoff's copy of the project.
      - 4.32
      - 1
      - 11
-     - 2.2
+     - 0.9
    * - ncl_th23_1
      - 5.76
      - 1
      - 32
-     - 11.9
+     - 6.7
    * - ncl_th34w2_1
      - 7.68
      - 13
      - 261
-     - 151.4
+     - 69.9
+   * - ncl_th23s_1
+     - 6.72
+     - 9
+     - 165
+     - 20.2
    * - fault th23_no_hold1_feedback (ncl_th23_1)
      - 5.76
      - 1
      - 32
-     - 9.0
+     - 4.3
    * - fault th34w2_weight_swap (ncl_th34w2_1)
      - 8.16
      - 21
      - 588
-     - 231.9
+     - 148.2
    * - fault th34w2_weight_swap_hysteresis (ncl_th34w2_1)
      - 8.16
      - 21
      - 588
-     - 242.0
+     - 151.0
+   * - fault th23s_no_keeper (ncl_th23s_1)
+     - 6.72
+     - 9
+     - 165
+     - 16.7
 
 The weight-swapped ncl_th34w2_1 routes after 588 of its 700 rounds. Its
 rounds are a count and do not change from run to run, but a change to the
@@ -110,46 +122,56 @@ Characterisation
      - ngspice runs per corner
    * - ncl_th22r_1
      - 3
-     - 160.8
-     - 184.7
-     - 17
+     - 95.9
+     - 134.2
+     - 35
    * - ncl_th23_1
      - 3
-     - 152.8
-     - 206.0
-     - 18
+     - 129.9
+     - 145.5
+     - 36
    * - ncl_th34w2_1
      - 4
-     - 366.6
-     - 406.4
-     - 32
+     - 231.2
+     - 221.5
+     - 56
+   * - ncl_th23s_1
+     - 4
+     - 622.8
+     - 906.9
+     - 113
    * - sg13g2_and2_1
      - 2
-     - 37.6
-     - 44.4
-     - 9
+     - 26.2
+     - 31.1
+     - 21
    * - sg13g2_or2_1
      - 2
-     - 35.0
-     - 38.0
-     - 9
+     - 20.5
+     - 22.3
+     - 21
 
-One ngspice process runs the whole 7 by 7 table of an input pin, with both
-output edges in each transient, so a cell costs about one process per input
-pin and corner, plus one for the side-state search of each pin, one for the
-loaded search point and one operating point for each stable state. Per input
-pin at both corners this run measured 115 CPU s for ncl_th22r_1, 120 s for
-ncl_th23_1 and 193 s for ncl_th34w2_1, which has more side states to search
-for each arc and 23 stable states for its leakage.
+Each input pin's 7 by 7 table, with both output edges in each transient, is
+split into one ngspice process per worker, so a cell costs about eight
+processes per input pin and corner and pass, plus one for the side-state
+search of each pin, one for the loaded search point and one operating point
+for each stable state. Per input pin at both corners this run measured 77 CPU
+s for ncl_th22r_1, 92 s for ncl_th23_1, 113 s for ncl_th34w2_1 and 382 s for
+ncl_th23s_1. The sleep cell costs three to four times a static one. Its
+tables bend enough for both refinement passes, each of which simulates the
+whole grid again with the added points (92 table processes per corner
+against 28 for ncl_th34w2_1, which needs none), and every setup step that
+switches X waits for the slow X rise under the header.
 
 Routed block
 ~~~~~~~~~~~~
 
-Of the 23.9 CPU minutes of sampler_core, 21.1 are the detailed router's pin
-access analysis, which runs once before global routing (10.2 minutes) and
-again before detailed routing (10.8 minutes). The sampler places each cell
-at seven track offsets in two orientations, so every instance is unique and
-gets its own analysis.
+sampler_core took 10.8 CPU minutes for 56 instances, against 23.9 for 42 in
+the run of 3a64f9b, where 21.1 minutes were the detailed router's pin access.
+Since the LEF pins take their Metal2 jumpers (design review S8), the pin
+access of the detailed router took 4.6 CPU minutes. The sampler places each
+cell at seven track offsets in two orientations, so every instance is unique
+and gets its own analysis.
 
 Projection for the twelve cells
 -------------------------------
@@ -160,38 +182,41 @@ Projection for the twelve cells
    * - work
      - CPU, min
      - basis
-   * - characterisation of twelve cells
-     - 114
-     - 49 input pins and outputs counted over the twelve cells (ncl_dregs_1
-       twice for its two outputs), at 140 CPU s for a pin at both corners,
-       between the 115 and 193 measured
+   * - characterisation of the seven static cells and the MUTEX
+     - 49
+     - 28 input pins and outputs (ncl_mutex_1 twice for its two outputs) at
+       105 CPU s for a pin at both corners, between the 77 and 113 measured
+   * - characterisation of the four sleep cells
+     - 134
+     - 21 input pins and outputs (ncl_dregs_1 twice for its two outputs) at
+       the 382 CPU s measured for ncl_th23s_1
    * - characterisation of the two kit cells
-     - 2.6
+     - 1.7
      - measured
    * - layouts, views and extraction
      - 12
-     - 2.8 measured for three cells; four more cells with four or five
-       inputs at about 150 s each
+     - 1.6 measured for four cells; eight more cells, five of them with four
+       or five inputs, at up to 150 s each
    * - sampler_core and sampler_full
-     - 120
-     - 23.9 measured for 42 instances; sampler_full places each of twelve
-       cells 14 times, and the pin access grows with the unique instances
+     - 45
+     - 10.8 measured for 56 instances; sampler_full places each of twelve
+       cells 14 times, three times as many unique instances
    * - adder builds, fill and density deck
      - 20
      - not measured yet
    * - sign-off of the three configurations, with the adder benches and the
        planted faults
      - 45
-     - 12.2 measured for ncl_core with three faults; the adder benches are
+     - 7.9 measured for ncl_core with four faults; the adder benches are
        not measured yet
    * - tests
      - 3
-     - 2.1 measured
+     - 1.8 measured
    * - total
-     - about 317
+     - about 310
      -
 
-The projection is about three times the budget of 105 CPU minutes. The two
-largest parts are the characterisation, which must become at least 5 times
-cheaper, and the pin access of the sampler blocks. This is an open item in
-signoff/pending.
+The projection is about three times the budget of 105 CPU minutes. The
+characterisation is now about 60 % of it, and the sleep cells about three
+quarters of that. It must become at least 5 times cheaper, which is an open
+item in signoff/pending.
