@@ -10,7 +10,8 @@ Findings M1 onwards are those of the review of the Metal2 jumpers in cell
 wiring, and H1 onwards those of the hysteresis testbench, the planted faults
 and the generator changes that came with ncl_th34w2_1. Findings S1 onwards are
 those of the review of ncl_th23s_1, the first sleep cell, and of the leakage
-study that chose its devices.
+study that chose its devices, and D1 onwards those found while the register
+bit ncl_dregs_1 was prepared on its pre-layout schematic.
 
 Plan
 ----
@@ -399,6 +400,29 @@ the rows after them are weaknesses found while the work was done.
        reason.
      - the generator sweep over the NCL gate set that comes with the PCell
        library
+   * - W9
+     - The register bit ncl_dregs_1 (29 devices: two SMTNCL1 TH22 rails over
+       one foot, one SLEEP inverter) did not route in 56 tries, 8
+       placements at each of 7 widths from 9.60 to 12.48 um. The tries were
+       given up after 10 to 15 rounds with 206 to 341 contested points.
+       Probes outside CI did not route it either: without the early
+       give-up and with horizontal Metal2 at 1.5 or 3 times the cost of
+       Metal1 instead of 12 (134 to 429 points after 18 to 41 rounds), nor
+       smaller variants with one header for both rails and single keepers
+       (26 devices), and with a shared KI device as well (25 devices, also
+       at 40 placements per width, 280 tries).
+     - high
+     - The networks of a register bit come in groups (rail 0, the shared
+       foot and SLEEP inverter, rail 1), and the generator places them group
+       by group, side by side, so that each rail's own nets stay within its
+       columns. Such a cell has 2,000 router rounds. ncl_dregs_1 then routed
+       at 13.44 um (28 sites, 50.80 um²) at try 53 after 1,657 rounds and
+       1,117 CPU s, and passed ``signoff run --only drc,lvs,lef,original``
+       on a scratch configuration. It is not in the library yet, because its
+       generation, its R2 fault's rebuild and its characterisation would
+       take CI past its hour (signoff/pending).
+     - ``tests/test_networks.py`` (groups kept apart in the columns, the
+       larger budget); the scratch run in this row
 
 SMTNCL TH23 and its leakage study
 ---------------------------------
@@ -524,3 +548,51 @@ its first sign-off S11.
      - A setup step that switches the output waits the window of the
        cell's slowest arc at that load.
      - ``tests/test_characterise.py``; signoff arcs at both corners
+
+Register bit before its layout
+------------------------------
+
+ncl_dregs_1 is not yet in the library. Its networks, function model, Liberty
+statetable, Verilog model, two-output characterisation, R2 bench and
+dual-rail arrival orders were built and tested on a pre-layout schematic
+(tests/cases/register/ncl_dregs_1.prelayout.spice, written by
+``python3 -m ncl.prelayout``). The engineers who built them found the
+following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - With the output-gated PMOS of rail 0 replaced by a wire, KI falling
+       with D0 high drops Q0 to 0 V at every corner, with no lasting supply
+       current (10.4 nA at slow) and a peak of 42 uA at slow during the
+       fight. Q0 also drops when D0 falls first with KI still high.
+     - high
+     - None needed in the cell, which has the device. The R2 bench requires
+       Qr held above 0.9 VDD and a bounded current; the switch-level orders
+       see the short as x on Q0.
+     - ``tests/test_register_check.py`` with
+       tests/faults/dregs_hold_gate_shorted.patch on the pre-layout
+       schematic; ``tests/test_hysteresis.py`` (8 misses on the shorted copy)
+   * - D2
+     - With the output-gated PMOS deleted instead (an open), the held state
+       is clean DC, as T1 says, but N0 then has no driver while awake at
+       NULL, and in ngspice it rises to 1.255 V when D0 rises after wake.
+     - medium
+     - None needed in the cell. The open is not the R2 fault; the
+       switch-level orders catch it (87 misses).
+     - ``tests/test_hysteresis.py`` on the hand-edited copy
+   * - D3
+     - The R2 fault written as a network patch changes the placement, and
+       the patched register did not route in 56 tries and 1767 of its 2000
+       rounds.
+     - medium
+     - The library's R2 fault must be a short drawn after routing, as fault
+       (a) deletes its device after placement. It comes with the cell.
+     - signoff/pending (ncl_dregs_1)

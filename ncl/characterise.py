@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import entries, function, spice
+from . import entries, function, spice, switchlevel
 
 SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
@@ -39,42 +39,64 @@ class CharacteriseError(RuntimeError):
 
 @dataclass(frozen=True)
 class Behaviour:
-    """What a cell does, from the function path: next stored state and the output it drives."""
+    """What a cell does, from the function path: next stored state and the level of each output.
+
+    A state is an int whose bit r holds the r-th stored value, and nodes names the netlist node
+    that holds the complement of each bit. No group of pins in exclusive (the two rails of a
+    dual-rail signal) is ever high twice, and legal() refuses the vectors and states that are.
+    """
 
     name: str
     inputs: tuple
-    output: str
+    outputs: tuple
     ports: tuple
     stateful: bool
     rule: object
     drive: object
     start: dict
+    states: tuple = (0, 1)
+    nodes: tuple = ()
+    exclusive: tuple = ()
 
     def next(self, vector, state):
         return self.rule(vector, state)
 
     def out(self, state):
-        return self.drive(state)
+        """{output: level} in a state."""
+        return dict(self.drive(state))
+
+    def legal(self, vector, state):
+        levels = {**vector, **self.out(state)}
+        return all(sum(levels[pin] for pin in group) <= 1 for group in self.exclusive)
 
 
 def behaviour(name, cells_path="cells.toml"):
     if name in KIT_CELLS:
         inputs, output, logic = KIT_CELLS[name]
-        return Behaviour(name, inputs, output, (output,) + inputs + ("VDD", "VSS"), False,
-                         lambda vector, state: logic(vector), lambda state: state, {pin: 0 for pin in inputs})
+        return Behaviour(name, inputs, (output,), (output,) + inputs + ("VDD", "VSS"), False,
+                         lambda vector, state: logic(vector), lambda state: {output: state}, {pin: 0 for pin in inputs})
     entry = entries.load_one(name, cells_path)
     start = {pin: 0 for pin in entry.pins}
     if entry.has_reset:
         start["RESET_B"] = 1
+    outputs = tuple(entry.outputs)
+    nodes, exclusive = ("N",), ()
+    if entry.kind == "dreg":
+        # the generator names rail r's internal node N<r>, and a rail pair is never high together
+        nodes = tuple(f"N{bit}" for bit in range(len(outputs)))
+        exclusive = (tuple(data for data, _ in entries.DREG_RAILS), outputs)
     return Behaviour(
         name,
         tuple(entry.pins),
-        entry.output,
+        outputs,
         tuple(entry.ports),
         function.is_stateful(entry),
         lambda vector, state: function.next_state(entry, vector, state),
-        lambda state: function.output(entry, state),
+        lambda state: function.outputs(entry, state),
         start,
+        tuple(range(2 ** len(outputs))),
+        nodes,
+        exclusive,
     )
 
 
@@ -93,10 +115,13 @@ def settle(cell, vector, state):
 
 
 def stable_states(cell):
+    """Every legal (vector, state) that the vector holds."""
     found = []
     for values in itertools.product((0, 1), repeat=len(cell.inputs)):
         vector = dict(zip(cell.inputs, values))
-        for state in (0, 1):
+        for state in cell.states:
+            if not cell.legal(vector, state):
+                continue
             if cell.next(vector, state) == state and (cell.stateful or state == cell.next(vector, 0)):
                 found.append((vector, state))
     return found
@@ -107,7 +132,7 @@ def start_state(cell):
 
 
 def path_to(cell, vector, state, target_vector, target_state):
-    """Input vectors, one input changing at a time, that lead from one stable state to another."""
+    """Legal input vectors, one input changing at a time, that lead from one stable state to another."""
     begin = key(vector, state)
     goal = key(target_vector, target_state)
     queue = deque([(dict(vector), state)])
@@ -125,7 +150,7 @@ def path_to(cell, vector, state, target_vector, target_state):
             changed = dict(current, **{pin: 1 - current[pin]})
             after = settle(cell, changed, current_state)
             node = key(changed, after)
-            if node not in parent:
+            if node not in parent and cell.legal(changed, after):
                 parent[node] = key(current, current_state)
                 queue.append((changed, after))
     raise CharacteriseError(f"{cell.name}: {target_vector} with state {target_state} cannot be reached")
@@ -133,9 +158,12 @@ def path_to(cell, vector, state, target_vector, target_state):
 
 @dataclass(frozen=True)
 class Arc:
+    """An edge on pin and the output it switches; a quiet edge (output None) only has its pin charge measured."""
+
     pin: str
     input_edge: str
-    output_edge: str
+    output: object
+    output_edge: object
     side: tuple          # ((pin, value), ...) of the other inputs before the edge
     state: int           # stored state before the edge
 
@@ -148,28 +176,65 @@ class Arc:
         return " ".join(f"{pin}={value}" for pin, value in sorted(self.before().items()))
 
 
-def arcs(cell):
-    """Every side state in which an edge on a pin switches the output, per pin and edge."""
-    found = {}
+def flips(cell):
+    """(vector, state, pin, state after) of every legal edge from a stable state."""
     for vector, state in stable_states(cell):
         for pin in cell.inputs:
-            edge = "rise" if vector[pin] == 0 else "fall"
             after_vector = dict(vector, **{pin: 1 - vector[pin]})
             after = settle(cell, after_vector, state)
-            before_out, after_out = cell.out(state), cell.out(after)
-            if before_out == after_out:
+            if cell.legal(after_vector, after):
+                yield vector, state, pin, after
+
+
+def side_of(vector, pin):
+    return tuple(sorted((name, value) for name, value in vector.items() if name != pin))
+
+
+def arcs(cell):
+    """Every side state in which an edge on a pin switches an output, per pin, edge and output."""
+    found = {}
+    for vector, state, pin, after in flips(cell):
+        edge = "rise" if vector[pin] == 0 else "fall"
+        before_out, after_out = cell.out(state), cell.out(after)
+        for output in cell.outputs:
+            if before_out[output] == after_out[output]:
                 continue
-            side = tuple(sorted((name, value) for name, value in vector.items() if name != pin))
-            output_edge = "rise" if after_out > before_out else "fall"
-            found.setdefault((pin, edge), []).append(Arc(pin, edge, output_edge, side, state))
+            output_edge = "rise" if after_out[output] > before_out[output] else "fall"
+            arc = Arc(pin, edge, output, output_edge, side_of(vector, pin), state)
+            found.setdefault((pin, edge, output), []).append(arc)
     return found
 
 
+def quiet_edges(cell, found):
+    """One edge for each pin edge that switches no output anywhere, from the first stable state that allows it.
+
+    Such an edge has no table, but the pin still loads its driver, so its charge is measured.
+    """
+    switching = {(pin, edge) for pin, edge, _ in found}
+    quiet = {}
+    for vector, state, pin, after in flips(cell):
+        edge = "rise" if vector[pin] == 0 else "fall"
+        if (pin, edge) not in switching and (pin, edge) not in quiet and cell.out(after) == cell.out(state):
+            quiet[(pin, edge)] = Arc(pin, edge, None, None, side_of(vector, pin), state)
+    return [quiet[pin_edge] for pin_edge in sorted(quiet)]
+
+
+def rising_outputs(cell, arc):
+    """Outputs that an arc's edge raises; each one's load charge is taken off the edge's energy."""
+    after_vector = dict(arc.before(), **{arc.pin: 1 - arc.before()[arc.pin]})
+    before_out, after_out = cell.out(arc.state), cell.out(settle(cell, after_vector, arc.state))
+    return [output for output in cell.outputs if after_out[output] > before_out[output]]
+
+
 def slowest(measured):
-    """The arc of the longest delay among (arc, delay) pairs; equal delays go to the later label."""
+    """The arc of the longest delay among (arc, delay) pairs; equal delays go to the later label, then state."""
     if not measured:
         raise CharacteriseError("no side state was measured")
-    return max(measured, key=lambda item: (item[1], item[0].label()))[0]
+    return max(measured, key=lambda item: (item[1], item[0].label(), item[0].state))[0]
+
+
+def arc_key(arc):
+    return arc.pin, arc.input_edge, arc.output
 
 
 def bend(index, values):
@@ -237,7 +302,7 @@ class Sequence:
         return start
 
     def reach(self, vector, state, settle_ns=SETUP_GAP_NS):
-        """Setup steps; one that switches the output waits settle_ns, one that does not only a short gap."""
+        """Setup steps; one that switches an output waits settle_ns, one that does not only a short gap."""
         for step in path_to(self.cell, self.vector, self.state, vector, state):
             (pin,) = [name for name in step if step[name] != self.vector[name]]
             before = self.cell.out(self.state)
@@ -277,6 +342,10 @@ def window_ns(slew_ns, load_pf, corner, scale, estimate=None):
     return (1.5 * slew_ns / 0.6 + 2.0 * estimate(load_pf) + 0.3) * scale
 
 
+def figures_of(arc):
+    return ("pin",) if arc.output is None else ("delay", "slew", "charge", "pin")
+
+
 def linear(first, second):
     """Delay plus transition against load, through two measured points."""
     (load_a, value_a), (load_b, value_b) = first, second
@@ -286,6 +355,28 @@ def linear(first, second):
 
 def deck_head(cell, netlist, corner, title):
     return spice.deck_head(title, corner, netlist, cell.name, cell.ports)
+
+
+def per_output(cell, name, output):
+    """A deck name that one output has for itself; a cell of one output keeps the bare name of its earlier decks."""
+    return name if len(cell.outputs) == 1 else f"{name}_{output.lower()}"
+
+
+def check_netlist(cell, netlist):
+    """The subckt must take the deck's ports in order, and hold the node of every stored bit."""
+    try:
+        model = switchlevel.read(netlist, cell.name)
+    except switchlevel.NetlistError as error:
+        raise CharacteriseError(f"{cell.name}: {error}") from None
+    if [port.lower() for port in model.ports] != [port.lower() for port in cell.ports]:
+        raise CharacteriseError(f"{netlist}: subckt {cell.name} has ports {' '.join(model.ports)}, "
+                                f"the decks connect {' '.join(cell.ports)}")
+    if cell.stateful:
+        nets = {net.lower() for net in model.nets}
+        missing = [node for node in cell.nodes if node.lower() not in nets]
+        if missing:
+            raise CharacteriseError(f"{netlist}: subckt {cell.name} has no node {', '.join(missing)} "
+                                    f"to set the stored state on")
 
 
 @dataclass
@@ -324,26 +415,30 @@ class Characteriser:
         first_sequence = jobs[0][1]
         lines = deck_head(self.cell, self.netlist, self.corner, f"{name} at {self.corner.name}")
         lines += first_sequence.sources()
-        out = self.cell.output.lower()
-        lines += [f"cload {out} 0 1f", f".option {OPTIONS} abstol={vdd * 1e-9:.3g}", ".control"]
+        loads = [(per_output(self.cell, "cload", output), output.lower()) for output in self.cell.outputs]
+        lines += [f"{load} {out} 0 1f" for load, out in loads]
+        lines += [f".option {OPTIONS} abstol={vdd * 1e-9:.3g}", ".control"]
         expected = []
         for index, (load_pf, sequence, marks) in enumerate(jobs):
             if index:
                 lines += sequence.alters()
-            lines.append(f"alter cload = {load_pf * 1e-12:.6g}")
+            lines += [f"alter {load} = {load_pf * 1e-12:.6g}" for load, _ in loads]
             stop = sequence.time
             lines.append(f"tran {MAX_STEP_PS}p {stop:.6g} 0 {MAX_STEP_PS}p")
             for mark_index, (arc, start, end, window_end) in enumerate(marks):
                 tag = f"{index}_{mark_index}"
                 lines += self.measure_lines(tag, arc, start, end, window_end)
-                expected += [f"delay_{tag}", f"slew_{tag}", f"charge_{tag}", f"pin_{tag}"]
+                expected += [f"{figure}_{tag}" for figure in figures_of(arc)]
             lines.append("destroy all")
         lines += ["quit", ".endc", ".end"]
         return "\n".join(lines) + "\n", expected
 
     def measure_lines(self, tag, arc, start, end, stop):
+        pin = arc.pin.lower()
+        if arc.output is None:
+            return [f"meas tran pin_{tag} integ i(v{pin}) from={start:.6g} to={end:.6g}"]
         vdd = self.corner.vdd
-        pin, out = arc.pin.lower(), self.cell.output.lower()
+        out = arc.output.lower()
         half, low, high = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
         first, second = (low, high) if arc.output_edge == "rise" else (high, low)
         after = f"td={start:.6g}"
@@ -393,63 +488,71 @@ class Characteriser:
             row = []
             for mark_index, (arc, start, end, stop) in enumerate(marks):
                 tag = f"{index}_{mark_index}"
+                if arc.output is None:
+                    row.append(Point(points[index][0], load_pf, pin_charge_pc=figures[f"pin_{tag}"] * 1e12))
+                    continue
                 delay = figures[f"delay_{tag}"]
                 transition = figures[f"slew_{tag}"]
                 if delay <= 0 or transition <= 0:
                     raise CharacteriseError(f"{self.cell.name} {name}: delay {delay} or transition {transition} is not positive")
                 supplied = -figures[f"charge_{tag}"] * self.corner.vdd
-                load_energy = load_pf * 1e-12 * self.corner.vdd ** 2 if arc.output_edge == "rise" else 0.0
+                load_energy = len(rising_outputs(self.cell, arc)) * load_pf * 1e-12 * self.corner.vdd ** 2
                 row.append(Point(points[index][0], load_pf, delay * 1e9, transition * 1e9,
                                  (supplied - load_energy) * 1e12, figures[f"pin_{tag}"] * 1e12))
             results.append(row)
         return results
 
     def slowest_sides(self, found):
-        """The side state of each pin and edge with the longest delay at one grid point.
+        """The side state of each pin, edge and output with the longest delay at one grid point.
 
         The chosen arcs are then run at the largest load too, so that each table
         point gets a window sized to its arc's delay and transition.
         """
-        pins = sorted({pin for pin, _ in found})
+        pins = sorted({pin for pin, _, _ in found})
 
         def search_pin(pin):
-            candidates = [arc for edge in ("rise", "fall") for arc in found.get((pin, edge), [])]
+            candidates = [arc for edge in ("rise", "fall") for output in self.cell.outputs
+                          for arc in found.get((pin, edge, output), [])]
             rows = self.simulate(f"side_{pin}", [[arc] for arc in candidates], [SEARCH_POINT] * len(candidates))
             return [(arc, row[0]) for arc, row in zip(candidates, rows)]
 
         search = {}
         for measured in self.pool(search_pin, pins):
             for arc, point in measured:
-                search.setdefault((arc.pin, arc.input_edge), []).append((arc, point))
-        chosen = {pin_edge: slowest([(arc, point.delay_ns) for arc, point in measured]) for pin_edge, measured in search.items()}
+                search.setdefault(arc_key(arc), []).append((arc, point))
+        chosen = {key: slowest([(arc, point.delay_ns) for arc, point in measured]) for key, measured in search.items()}
 
-        arcs_chosen = [chosen[pin_edge] for pin_edge in sorted(chosen)]
+        arcs_chosen = [chosen[key] for key in sorted(chosen)]
         heavy = (SEARCH_POINT[0], self.loads[-1])
         rows = self.simulate("side_loaded", [[arc] for arc in arcs_chosen], [heavy] * len(arcs_chosen))
         for arc, row in zip(arcs_chosen, rows):
-            light = next(point for candidate, point in search[(arc.pin, arc.input_edge)] if candidate is arc)
+            light = next(point for candidate, point in search[arc_key(arc)] if candidate is arc)
             self.estimates[arc] = linear((SEARCH_POINT[1], light.delay_ns + light.transition_ns),
                                          (heavy[1], row[0].delay_ns + row[0].transition_ns))
-        delays = {pin_edge: [(arc, point.delay_ns) for arc, point in measured] for pin_edge, measured in search.items()}
+        delays = {key: [(arc, point.delay_ns) for arc, point in measured] for key, measured in search.items()}
         return chosen, delays
 
     def pool(self, work, items):
         with ThreadPoolExecutor(max_workers=max(1, self.jobs)) as executor:
             return list(executor.map(work, items))
 
-    def tables(self, chosen):
-        """Both edges of each pin in one transient per grid point.
+    def tables(self, chosen, quiet=()):
+        """Every chosen arc and quiet edge of a pin in one transient per grid point, keyed by arc_key.
 
         Each pin's points are split into as many decks as there are workers, because
         the decks of a sleep pin run about three times as long as the others and
         one deck per pin left most workers idle. Every point is its own transient,
         so the split does not change a figure.
         """
-        pins = sorted({pin for pin, _ in chosen})
+        measured = list(chosen.values()) + list(quiet)
+        pins = sorted({arc.pin for arc in measured})
         points = [(slew, load) for slew in self.slews for load in self.loads]
         size = -(-len(points) // max(1, self.jobs))
         pieces = [(pin, start) for pin in pins for start in range(0, len(points), size)]
-        orders = {pin: [chosen[(pin, edge)] for edge in ("rise", "fall") if (pin, edge) in chosen] for pin in pins}
+        order = [(edge, output) for edge in ("rise", "fall") for output in self.cell.outputs]
+        orders = {pin: sorted((arc for arc in chosen.values() if arc.pin == pin),
+                              key=lambda arc: order.index((arc.input_edge, arc.output)))
+                  + [arc for arc in quiet if arc.pin == pin] for pin in pins}
 
         def one(piece):
             pin, start = piece
@@ -466,11 +569,11 @@ class Characteriser:
                 grid = [[None] * len(self.loads) for _ in self.slews]
                 for index, row in enumerate(rows[pin]):
                     grid[index // len(self.loads)][index % len(self.loads)] = row[position]
-                found[(pin, arc.input_edge)] = (arc, grid)
+                found[arc_key(arc)] = (arc, grid)
         return found
 
     def leakage(self):
-        """Supply current of every stable state, by operating point with the stored node set."""
+        """Supply current of every stable state, by operating point with the outputs and stored nodes set."""
         states = stable_states(self.cell)
         vdd = self.corner.vdd
         results = []
@@ -478,49 +581,64 @@ class Characteriser:
             lines = deck_head(self.cell, self.netlist, self.corner, f"leakage {index} at {self.corner.name}")
             for pin in self.cell.inputs:
                 lines.append(f"v{pin.lower()} {pin.lower()} 0 {vector[pin] * vdd:g}")
-            out = self.cell.output.lower()
-            level = self.cell.out(state) * vdd
-            lines.append(f".nodeset v({out})={level:g}")
+            levels = self.cell.out(state)
+            for output in self.cell.outputs:
+                lines.append(f".nodeset v({output.lower()})={levels[output] * vdd:g}")
             if self.cell.stateful:
-                lines.append(f".nodeset v(xdut.n)={vdd - state * vdd:g}")
+                for bit, node in enumerate(self.cell.nodes):
+                    lines.append(f".nodeset v(xdut.{node.lower()})={vdd - ((state >> bit) & 1) * vdd:g}")
             # gate current drawn through a high input is leakage too, so every source counts
             total = " + ".join([f"-i(vvdd) * {vdd:g}"] + [f"-i(v{pin.lower()}) * {vdd:g}" for pin in self.cell.inputs if vector[pin]])
+            names = {output: per_output(self.cell, "level", output) for output in self.cell.outputs}
             lines += [f".option {OPTIONS} abstol=1e-15", ".control", "op",
-                      "let supply = -i(vvdd)", f"let total = {total}", f"let level = v({out})",
-                      "print supply total level", "quit", ".endc", ".end"]
+                      "let supply = -i(vvdd)", f"let total = {total}"]
+            lines += [f"let {names[output]} = v({output.lower()})" for output in self.cell.outputs]
+            lines += [f"print supply total {' '.join(names.values())}", "quit", ".endc", ".end"]
             name = f"leak_{index}"
-            figures = self.run("\n".join(lines) + "\n", name, ["supply", "total", "level"])
-            output_level = figures["level"]
-            if abs(output_level - level) > 0.1 * vdd:
-                raise CharacteriseError(f"{self.cell.name}: state {vector} {state} settled at {output_level:.3f} V")
-            results.append({"inputs": vector, "state": state, "output": self.cell.out(state),
+            figures = self.run("\n".join(lines) + "\n", name, ["supply", "total", *names.values()])
+            for output in self.cell.outputs:
+                found = figures[names[output]]
+                if abs(found - levels[output] * vdd) > 0.1 * vdd:
+                    raise CharacteriseError(f"{self.cell.name}: state {vector} {state} settled with {output} "
+                                            f"at {found:.3f} V")
+            results.append({"inputs": vector, "state": state, "outputs": levels,
                             "current_na": figures["supply"] * 1e9, "power_pw": figures["total"] * 1e12})
         return results
 
     def characterise(self):
         started = time.time()
         clock = os.times()
+        check_netlist(self.cell, self.netlist)
         found = arcs(self.cell)
         if not found:
             raise CharacteriseError(f"{self.cell.name}: no arc")
+        quiet = quiet_edges(self.cell, found)
         chosen, search = self.slowest_sides(found)
-        tables = self.tables(chosen)
+        measured = self.tables(chosen, quiet)
         for _ in range(REFINEMENTS):
-            grids = [[[getattr(point, name) for point in row] for row in grid]
-                     for _, grid in tables.values() for name in ("delay_ns", "transition_ns")]
+            grids = [[[getattr(point, name) for point in row] for row in grid] for arc, grid in measured.values()
+                     if arc.output is not None for name in ("delay_ns", "transition_ns")]
             add_slews, add_loads = refinements(self.slews, self.loads, grids)
             if not add_slews and not add_loads:
                 break
             self.slews = tuple(sorted(set(self.slews) | set(add_slews)))
             self.loads = tuple(sorted(set(self.loads) | set(add_loads)))
-            tables = self.tables(chosen)
+            measured = self.tables(chosen, quiet)
+        tables = {key: item for key, item in measured.items() if item[0].output is not None}
         leakage = self.leakage()
+
+        # a pin edge that several outputs follow is averaged over all of their tables
+        charges = {}
+        for arc, grid in measured.values():
+            charge = [abs(point.pin_charge_pc) for row in grid for point in row]
+            charges.setdefault((arc.pin, arc.input_edge), []).append(charge)
         capacitance = {}
-        for (pin, edge), (arc, grid) in tables.items():
-            charges = [abs(point.pin_charge_pc) for row in grid for point in row]
+        for (pin, edge), grids in charges.items():
+            values = [charge for grid in grids for charge in grid]
             entry = capacitance.setdefault(pin, {})
-            entry[edge] = sum(charges) / len(charges) / self.corner.vdd
-            entry.setdefault("range", []).extend([min(charges) / self.corner.vdd, max(charges) / self.corner.vdd])
+            entry[edge] = sum(values) / len(values) / self.corner.vdd
+            for grid in grids:
+                entry.setdefault("range", []).extend([min(grid) / self.corner.vdd, max(grid) / self.corner.vdd])
         result = {
             "cell": self.cell.name,
             "corner": self.corner.name,
@@ -538,14 +656,15 @@ class Characteriser:
             "cpu_seconds": round(sum(os.times()[2:4]) - sum(clock[2:4]), 1),
             "wall_seconds": round(time.time() - started, 1),
         }
-        for (pin, edge), measured in sorted(search.items()):
-            for arc, delay in measured:
-                result["side_search"].append({"pin": pin, "input_edge": edge, "from": arc.label(),
-                                              "state": arc.state, "delay_ns": delay, "chosen": arc is chosen[(pin, edge)]})
-        for (pin, edge), (arc, grid) in sorted(tables.items()):
+        for (pin, edge, output), candidates in sorted(search.items()):
+            for arc, delay in candidates:
+                result["side_search"].append({"pin": pin, "input_edge": edge, "output": output, "from": arc.label(),
+                                              "state": arc.state, "delay_ns": delay,
+                                              "chosen": arc is chosen[(pin, edge, output)]})
+        for (pin, edge, output), (arc, grid) in sorted(tables.items()):
             result["arcs"].append({
                 "pin": pin,
-                "output": self.cell.output,
+                "output": output,
                 "input_edge": edge,
                 "output_edge": arc.output_edge,
                 "from": arc.label(),

@@ -65,10 +65,10 @@ def worst_over_table(run, arc):
 
 
 def worst_input(run, pins, output_edge):
-    """The slowest arc to one output edge at the stated point, over the given input pins."""
+    """The slowest arc to one output edge at the stated point, over the given input pins and every output."""
     candidates = [arc for arc in run.arcs if arc.pin in pins and arc.output_edge == output_edge]
     if not candidates:
-        raise DatasheetError(f"{run.path}: no arc from {', '.join(pins)} to {run.output} {output_edge}")
+        raise DatasheetError(f"{run.path}: no arc from {', '.join(pins)} to {' or '.join(run.outputs)} {output_edge}")
     arc = max(candidates, key=lambda item: delay_at_point(run, item))
     return arc, delay_at_point(run, arc)
 
@@ -78,9 +78,13 @@ def largest_pin(run, pins):
     return pin, run.capacitance_pf[pin].value
 
 
+def levels_name(run, levels):
+    return " ".join(f"{output}={levels[output]}" for output in run.outputs)
+
+
 def state_name(run, item):
     inputs = " ".join(f"{pin}={item.inputs[pin]}" for pin in sorted(item.inputs))
-    return f"{inputs}, {run.output}={item.output}"
+    return f"{inputs}, {levels_name(run, item.outputs)}"
 
 
 def leakage_summary(run):
@@ -113,6 +117,36 @@ def static_counterpart(entry, cells_path="cells.toml"):
     raise DatasheetError(f"{entry.name}: {cells_path} has no static gate of the same function to compare its sleep with")
 
 
+def register_null_leakage(run, pins, asleep):
+    """Leakage (pW) of the one state with pins and every output low, awake or asleep."""
+    found = [item for item in run.leakage
+             if not any(item.inputs[pin] for pin in pins) and not any(item.outputs.values())
+             and item.inputs["SLEEP"] == int(asleep)]
+    if len(found) != 1:
+        raise DatasheetError(f"{run.path}: {len(found)} leakage states at NULL {'asleep' if asleep else 'awake'}, "
+                             f"expected one")
+    return found[0].power_pw
+
+
+def highest_asleep(run):
+    """The asleep state of the highest leakage, as (name, power_pw)."""
+    states = [(state_name(run, item), item.power_pw) for item in run.leakage if item.inputs.get("SLEEP") == 1]
+    if not states:
+        raise DatasheetError(f"{run.path}: no leakage state asleep")
+    return max(states, key=lambda state: state[1])
+
+
+def register_sleep_rows(runs, pins):
+    """Per corner: asleep at NULL, the highest asleep state, awake at NULL, and asleep over awake at NULL."""
+    rows = []
+    for corner in CORNERS:
+        asleep = register_null_leakage(runs[corner], pins, True)
+        awake = register_null_leakage(runs[corner], pins, False)
+        name, highest = highest_asleep(runs[corner])
+        rows.append([corner, f"{asleep:.1f}", f"{highest:.1f}", name, f"{awake:.1f}", f"{asleep / awake:.2f}"])
+    return rows
+
+
 def sleep_rows(ours, static, pins):
     """Per corner: asleep and awake at NULL, the static gate at NULL, and asleep over static."""
     rows = []
@@ -130,15 +164,20 @@ def data_pins(cell, cells_path="cells.toml"):
     return entries.load_one(cell, cells_path).inputs
 
 
-def headline(ours, reference, pins, reference_pins):
-    """Ratios of one cell to the reference kit cell at the same corner."""
+def source_name(run, arc):
+    """The slowest input of a ratio, and for a cell of several outputs the output it drives."""
+    return arc.pin if len(run.outputs) == 1 else f"{arc.pin} to {arc.output}"
+
+
+def headline(ours, reference, pins, reference_pins, edges=records.EDGES):
+    """Ratios of one cell to the reference kit cell at the same corner, for the given output edges."""
     if ours.corner != reference.corner:
         raise DatasheetError(f"{ours.path} and {reference.path} are at different corners")
     result = {}
-    for edge in records.EDGES:
+    for edge in edges:
         arc, delay = worst_input(ours, pins, edge)
         _, reference_delay = worst_input(reference, reference_pins, edge)
-        result[f"delay_{edge}"] = (delay / reference_delay, arc.pin)
+        result[f"delay_{edge}"] = (delay / reference_delay, source_name(ours, arc))
     pin, capacitance = largest_pin(ours, pins)
     _, reference_capacitance = largest_pin(reference, reference_pins)
     result["capacitance"] = (capacitance / reference_capacitance, pin)
@@ -186,6 +225,27 @@ def function_sentence(entry):
             f"{active} once {condition}, {release}{tail}.")
 
 
+def register_sentence(entry):
+    rails = [f"{output} rises once {data} and {entries.DREG_ACKNOWLEDGE} are both high"
+             for data, output in entries.DREG_RAILS]
+    datas = spoken(data for data, _ in entries.DREG_RAILS)
+    outputs = spoken(entry.outputs)
+    return (f"{entry.name} is a dual-rail register bit of two {function.STRUCTURES[entry.variant]} "
+            f"{function.gate_name(entry)} gates that share SLEEP. {spoken(rails)}, and each stays high until "
+            f"SLEEP is asserted, while SLEEP high forces {outputs} low (NULL). {datas} are the two rails of one "
+            f"input and are never high together.")
+
+
+def register_pin_rows(entry):
+    rows = [[data, "input", f"data, rail {rail}"] for rail, (data, _) in enumerate(entries.DREG_RAILS)]
+    rows.append([entries.DREG_ACKNOWLEDGE, "input", "acknowledge, sets either rail with its data input"])
+    rows.append(["SLEEP", "input", "sleep, active high, forces NULL"])
+    rows += [[output, "output", f"rail {rail}"] for rail, (_, output) in enumerate(entries.DREG_RAILS)]
+    rows.append(["VDD", "supply", "power"])
+    rows.append(["VSS", "supply", "ground"])
+    return rows
+
+
 def pin_rows(entry):
     rows = []
     for pin, weight in zip(entry.inputs, entry.weights):
@@ -220,12 +280,18 @@ def heading(text, mark):
 
 
 def arc_name(run, arc):
-    return f"{arc.pin} {arc.input_edge} to {run.output} {arc.output_edge}"
+    return f"{arc.pin} {arc.input_edge} to {arc.output} {arc.output_edge}"
+
+
+def arc_start(run, arc):
+    """The inputs before the edge, and for a cell of several outputs their levels too."""
+    return arc.side if len(run.outputs) == 1 else f"{arc.side}, {levels_name(run, arc.levels)}"
 
 
 def ordered_arcs(run, pins):
     order = {pin: index for index, pin in enumerate(pins)}
-    return sorted(run.arcs, key=lambda arc: (order.get(arc.pin, len(order)), arc.pin, records.EDGES.index(arc.input_edge)))
+    return sorted(run.arcs, key=lambda arc: (order.get(arc.pin, len(order)), arc.pin, records.EDGES.index(arc.input_edge),
+                                             run.outputs.index(arc.output)))
 
 
 def corner_section(corner, runs, pin_orders):
@@ -237,7 +303,7 @@ def corner_section(corner, runs, pin_orders):
     for run in runs:
         for arc in ordered_arcs(run, pin_orders[run.cell]):
             worst, slew, load = worst_over_table(run, arc)
-            rows.append([run.cell, arc_name(run, arc), arc.side, f"{delay_at_point(run, arc):.4f}",
+            rows.append([run.cell, arc_name(run, arc), arc_start(run, arc), f"{delay_at_point(run, arc):.4f}",
                          f"{worst:.4f}", f"{slew:g} ns, {load:g} pF"])
     lines += list_table(["cell", "arc", "inputs before the edge", "delay (ns)", "worst (ns)", "worst at"], rows)
     lines += run_notes(runs)
@@ -262,8 +328,15 @@ def corner_section(corner, runs, pin_orders):
     return lines
 
 
+def ratio_cells(ratios, names):
+    """Each ratio to two places, with the pin or arc it came from in parentheses."""
+    return [f"{ratios[name][0]:.2f}" + (f" ({ratios[name][1]})" if ratios[name][1] else "") for name in names]
+
+
 def page(entry, area, lef_path, runs, cells_path="cells.toml"):
     """The datasheet text; runs maps (cell, corner) to the record of the cell and both kit cells."""
+    if entry.kind == "dreg":
+        return register_page(entry, area, lef_path, runs, cells_path)
     cell = entry.name
     pins = entry.inputs
     reference_pins = data_pins(REFERENCE, cells_path)
@@ -271,14 +344,7 @@ def page(entry, area, lef_path, runs, cells_path="cells.toml"):
     for kit in KIT_CELLS:
         pin_orders[kit] = data_pins(kit, cells_path)
 
-    lines = [f".. generated by {GENERATOR} from {cells_path}, {lef_path} and the characteriser's JSON files; do not edit", ""]
-    lines += heading(cell, "=")
-    lines += [function_sentence(entry), ""]
-    lines += [f"The cell occupies {area} um² (SIZE in ``{lef_path}``).", ""]
-
-    lines += heading("Pins", "-")
-    lines += list_table(["pin", "direction", "use"], pin_rows(entry))
-
+    lines = page_head(entry, area, lef_path, cells_path, function_sentence(entry), pin_rows(entry))
     lines += heading(f"Against {REFERENCE}", "-")
     lines += [
         f"Each figure is the ratio of {cell} to {REFERENCE} ({KIT_BEHAVIOUR[REFERENCE]}) at the same corner, "
@@ -293,21 +359,13 @@ def page(entry, area, lef_path, runs, cells_path="cells.toml"):
     for corner in CORNERS:
         ours, reference = runs[(cell, corner)], runs[(REFERENCE, corner)]
         ratios = headline(ours, reference, pins, reference_pins)
-        rows.append([corner] + [f"{ratios[name][0]:.2f}" + (f" ({ratios[name][1]})" if ratios[name][1] else "")
-                                for name in ("delay_rise", "delay_fall", "capacitance", "leakage")])
+        rows.append([corner] + ratio_cells(ratios, ("delay_rise", "delay_fall", "capacitance", "leakage")))
         used += [ours, reference]
     lines += list_table(["corner", f"delay, {entry.output} rise", f"delay, {entry.output} fall",
                          "input capacitance", "mean leakage"], rows)
     lines += run_notes(used)
 
-    lines += [
-        f"The tables below give each corner's figures beside {KIT_CELLS[0]} ({KIT_BEHAVIOUR[KIT_CELLS[0]]}) and "
-        f"{KIT_CELLS[1]} ({KIT_BEHAVIOUR[KIT_CELLS[1]]}). A delay runs from the input's 50 % point to the "
-        f"output's 50 % point at input slew {POINT_SLEW_NS:g} ns and load {POINT_LOAD_PF:g} pF, with the side "
-        f"state that the characteriser found slowest. The worst delay is the largest entry of the arc's table. "
-        f"A pin's capacitance is the geometric mean of the lowest and highest value over the table.",
-        "",
-    ]
+    lines += corner_note()
     if entry.has_sleep:
         static = static_counterpart(entry, cells_path)
         lines += heading("Sleep", "-")
@@ -322,6 +380,31 @@ def page(entry, area, lef_path, runs, cells_path="cells.toml"):
         lines += list_table(["corner", "asleep (pW)", "awake (pW)", f"{static.name} (pW)", "asleep to static"], rows)
         lines += run_notes([runs[(name, corner)] for name in (cell, static.name) for corner in CORNERS])
 
+    return page_end(lines, cell, runs, pin_orders)
+
+
+def page_head(entry, area, lef_path, cells_path, sentence, pins):
+    lines = [f".. generated by {GENERATOR} from {cells_path}, {lef_path} and the characteriser's JSON files; do not edit", ""]
+    lines += heading(entry.name, "=")
+    lines += [sentence, ""]
+    lines += [f"The cell occupies {area} um² (SIZE in ``{lef_path}``).", ""]
+    lines += heading("Pins", "-")
+    lines += list_table(["pin", "direction", "use"], pins)
+    return lines
+
+
+def corner_note():
+    return [
+        f"The tables below give each corner's figures beside {KIT_CELLS[0]} ({KIT_BEHAVIOUR[KIT_CELLS[0]]}) and "
+        f"{KIT_CELLS[1]} ({KIT_BEHAVIOUR[KIT_CELLS[1]]}). A delay runs from the input's 50 % point to the "
+        f"output's 50 % point at input slew {POINT_SLEW_NS:g} ns and load {POINT_LOAD_PF:g} pF, with the side "
+        f"state that the characteriser found slowest. The worst delay is the largest entry of the arc's table. "
+        f"A pin's capacitance is the geometric mean of the lowest and highest value over the table.",
+        "",
+    ]
+
+
+def page_end(lines, cell, runs, pin_orders):
     for corner in CORNERS:
         lines += corner_section(corner, [runs[(name, corner)] for name in (cell,) + KIT_CELLS], pin_orders)
     while lines and not lines[-1]:
@@ -329,13 +412,61 @@ def page(entry, area, lef_path, runs, cells_path="cells.toml"):
     return "\n".join(lines) + "\n"
 
 
+def register_page(entry, area, lef_path, runs, cells_path="cells.toml"):
+    """A register bit's page: each rail's TH22 set against the reference, and its sleep."""
+    cell = entry.name
+    pins = entry.inputs
+    reference_pins = data_pins(REFERENCE, cells_path)
+    pin_orders = {cell: entry.pins}
+    for kit in KIT_CELLS:
+        pin_orders[kit] = data_pins(kit, cells_path)
+    outputs = spoken(entry.outputs)
+
+    lines = page_head(entry, area, lef_path, cells_path, register_sentence(entry), register_pin_rows(entry))
+    lines += heading(f"Against {REFERENCE}", "-")
+    lines += [
+        f"Each rail sets as a TH22 of its data input and {entries.DREG_ACKNOWLEDGE}, which is the "
+        f"{KIT_BEHAVIOUR[REFERENCE]} of {REFERENCE}. Each figure is the ratio of {cell} to {REFERENCE} at the same "
+        f"corner, both characterised by the same code on their extracted netlists. The delay is taken at input slew {POINT_SLEW_NS:g} ns and load "
+        f"{POINT_LOAD_PF:g} pF from the slowest of {spoken(pins)} to a rising {' or '.join(entry.outputs)}, against "
+        f"the slowest input of {REFERENCE} to a rising X, and the arc is named in parentheses. {outputs} fall only "
+        f"on SLEEP, and {REFERENCE} has no such pin, so there is no fall ratio. The capacitance is that of "
+        f"the largest of {spoken(pins)}, and the leakage is the mean over every stable state. SLEEP is left out of "
+        f"the ratios and listed in the tables below.",
+        "",
+    ]
+    rows, used = [], []
+    for corner in CORNERS:
+        ours, reference = runs[(cell, corner)], runs[(REFERENCE, corner)]
+        ratios = headline(ours, reference, pins, reference_pins, ("rise",))
+        rows.append([corner] + ratio_cells(ratios, ("delay_rise", "capacitance", "leakage")))
+        used += [ours, reference]
+    lines += list_table(["corner", f"delay, {' or '.join(entry.outputs)} rise", "input capacitance", "mean leakage"], rows)
+    lines += run_notes(used)
+    lines += corner_note()
+
+    lines += heading("Sleep", "-")
+    lines += [
+        f"SLEEP high forces {outputs} low and cuts both set networks from VSS, while a keeper holds each rail's "
+        f"internal node high. {SLEEP_RULES[entry.variant]} The table gives the leakage at NULL ({spoken(pins)} low) "
+        f"asleep and awake, and the asleep state of the highest leakage, from the characterised leakage states.",
+        "",
+    ]
+    rows = register_sleep_rows({corner: runs[(cell, corner)] for corner in CORNERS}, pins)
+    lines += list_table(["corner", "asleep at NULL (pW)", "highest asleep (pW)", "highest asleep state",
+                         "awake at NULL (pW)", "asleep to awake"], rows)
+    lines += run_notes([runs[(cell, corner)] for corner in CORNERS])
+    return page_end(lines, cell, runs, pin_orders)
+
+
 def build(cell, folder, lef_dir="lef", cells_path="cells.toml"):
     entry = entries.load_one(cell, cells_path)
-    function.require_threshold(entry)
+    if entry.kind != "dreg":
+        function.require_threshold(entry)
     area = lef_area(cell, lef_dir)
     runs = {}
     compared = (cell,) + KIT_CELLS
-    if entry.has_sleep:
+    if entry.has_sleep and entry.kind != "dreg":
         compared += (static_counterpart(entry, cells_path).name,)
     for name in compared:
         for corner in CORNERS:

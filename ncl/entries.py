@@ -8,6 +8,10 @@ RESETS = ("none", "null")
 INPUT_NAMES = ("A", "B", "C", "D")
 MAX_INPUTS = 4
 
+# the register bit: two rails, each a TH22 of its data input and KI
+DREG_RAILS = (("D0", "Q0"), ("D1", "Q1"))
+DREG_ACKNOWLEDGE = "KI"
+
 FIELDS = {
     "name": str,
     "kind": str,
@@ -42,11 +46,21 @@ class Entry:
 
     @property
     def inputs(self):
+        if self.kind == "dreg":
+            return tuple(data for data, _ in DREG_RAILS) + (DREG_ACKNOWLEDGE,)
         return INPUT_NAMES[: self.n]
 
     @property
+    def outputs(self):
+        if self.kind == "dreg":
+            return tuple(output for _, output in DREG_RAILS)
+        return ("Y" if self.inverted else "X",)
+
+    @property
     def output(self):
-        return "Y" if self.inverted else "X"
+        if len(self.outputs) != 1:
+            raise EntryError(self.name, "kind", f"a {self.kind} cell has outputs {', '.join(self.outputs)}, not one")
+        return self.outputs[0]
 
     @property
     def has_reset(self):
@@ -67,7 +81,7 @@ class Entry:
 
     @property
     def ports(self):
-        return [self.output] + self.pins + ["VDD", "VSS"]
+        return list(self.outputs) + self.pins + ["VDD", "VSS"]
 
 
 def check_entry(raw, position):
@@ -108,6 +122,8 @@ def check_entry(raw, position):
         raise EntryError(label, "m", f"threshold {m} is above the weight sum {sum(weights)}")
     if raw["drive"] < 1:
         raise EntryError(label, "drive", f"drive {raw['drive']} is below 1")
+    if raw["kind"] == "dreg":
+        check_register(label, raw)
     return Entry(
         name=raw["name"],
         kind=raw["kind"],
@@ -119,6 +135,19 @@ def check_entry(raw, position):
         inverted=raw["inverted"],
         drive=raw["drive"],
     )
+
+
+def check_register(label, raw):
+    """A register bit is two SMTNCL1 TH22 rails with a shared sleep; nothing else is drawn."""
+    for key, wanted in (("m", 2), ("n", 2), ("weights", [1, 1])):
+        if raw[key] != wanted:
+            raise EntryError(label, key, f"a dreg cell is a TH22 per rail: m = 2, n = 2, weights = [1, 1], not {key} = {raw[key]}")
+    if raw["variant"] != "smtncl1":
+        raise EntryError(label, "variant", f"a dreg cell is smtncl1, not {raw['variant']}")
+    if raw["reset"] != "none":
+        raise EntryError(label, "reset", "a dreg cell has no reset")
+    if raw["inverted"]:
+        raise EntryError(label, "inverted", "a dreg cell has no inverted output")
 
 
 def parse(text, source="cells.toml"):

@@ -1,6 +1,10 @@
+import dataclasses
 import itertools
 
+from .entries import DREG_ACKNOWLEDGE, DREG_RAILS
+
 NODE = "IQ"
+MODELLED = ("thmn", "dreg")
 STRUCTURES = {
     "static": "static",
     "smtncl": "SMTNCL",
@@ -19,9 +23,43 @@ class FunctionError(ValueError):
         super().__init__(f"{entry}: {message}")
 
 
+def require_model(entry):
+    if entry.kind not in MODELLED:
+        raise FunctionError(entry.name, f"kind '{entry.kind}' has no function model yet "
+                                        f"(only {' and '.join(MODELLED)} are built)")
+
+
 def require_threshold(entry):
+    require_model(entry)
     if entry.kind != "thmn":
-        raise FunctionError(entry.name, f"kind '{entry.kind}' has no function model yet (only thmn is built)")
+        raise FunctionError(entry.name, f"kind '{entry.kind}' is not a single threshold gate (only thmn is handled here)")
+
+
+def nodes(entry):
+    """Internal state nodes, node r held in bit r of a state."""
+    require_model(entry)
+    if entry.kind == "dreg":
+        return tuple(f"{NODE}{number}" for number in range(len(DREG_RAILS)))
+    return (NODE,)
+
+
+def states(entry):
+    return tuple(range(2 ** len(nodes(entry))))
+
+
+def rail_gate(entry):
+    """The threshold gate of one register rail: its data input and KI, as inputs A and B."""
+    require_model(entry)
+    if entry.kind != "dreg":
+        raise FunctionError(entry.name, f"kind '{entry.kind}' has no rails")
+    return dataclasses.replace(entry, kind="thmn")
+
+
+def rail_terms(entry, data):
+    """Set terms of the rail fed by data, in the register's pin names."""
+    gate = rail_gate(entry)
+    names = dict(zip(gate.inputs, (data, DREG_ACKNOWLEDGE)))
+    return [tuple(names[pin] for pin in term) for term in set_terms(gate)]
 
 
 def gate_name(entry):
@@ -31,7 +69,11 @@ def gate_name(entry):
 
 
 def describe(entry):
-    require_threshold(entry)
+    require_model(entry)
+    if entry.kind == "dreg":
+        rails = " and ".join(f"{data} with {DREG_ACKNOWLEDGE} sets {output}" for data, output in DREG_RAILS)
+        gate = f"{STRUCTURES[entry.variant]} {gate_name(rail_gate(entry))}"
+        return f"dual-rail register bit, one {gate} per rail ({rails}), {RELEASES[entry.variant]}, SLEEP high forces NULL"
     parts = [f"{STRUCTURES[entry.variant]} {gate_name(entry)}", RELEASES[entry.variant]]
     if entry.has_reset:
         parts.append("RESET_B low forces NULL")
@@ -43,8 +85,8 @@ def describe(entry):
 
 
 def is_stateful(entry):
-    require_threshold(entry)
-    return entry.variant != "smtncl"
+    require_model(entry)
+    return entry.kind == "dreg" or entry.variant != "smtncl"
 
 
 def set_terms(entry):
@@ -83,11 +125,21 @@ def threshold_met(entry, values):
     return count >= entry.m
 
 
+def check_state(entry, state):
+    known = states(entry)
+    if state not in known:
+        expected = "0 or 1" if len(known) == 2 else f"0 to {known[-1]}"
+        raise FunctionError(entry.name, f"state {state!r}, expected {expected}")
+    return int(state)
+
+
 def next_state(entry, inputs, state):
-    require_threshold(entry)
+    """The state after inputs settle; for a dreg bit r holds rail r (Q0 is bit 0)."""
+    require_model(entry)
     values = read_inputs(entry, inputs)
-    if state not in (0, 1):
-        raise FunctionError(entry.name, f"state {state!r}, expected 0 or 1")
+    state = check_state(entry, state)
+    if entry.kind == "dreg":
+        return _register_next(entry, values, state)
 
     if entry.has_reset and not values["RESET_B"]:
         return 0
@@ -104,11 +156,44 @@ def next_state(entry, inputs, state):
     return int(state)
 
 
+def _register_next(entry, values, state):
+    gate = rail_gate(entry)
+    after = 0
+    for bit, (data, _) in enumerate(DREG_RAILS):
+        inputs = dict(zip(gate.inputs, (values[data], values[DREG_ACKNOWLEDGE])), SLEEP=values["SLEEP"])
+        after |= next_state(gate, inputs, (state >> bit) & 1) << bit
+    return after
+
+
 def output(entry, state):
     require_threshold(entry)
-    if state not in (0, 1):
-        raise FunctionError(entry.name, f"state {state!r}, expected 0 or 1")
-    return 1 - state if entry.inverted else int(state)
+    state = check_state(entry, state)
+    return 1 - state if entry.inverted else state
+
+
+def outputs(entry, state):
+    """Every output pin's level in a state."""
+    require_model(entry)
+    if entry.kind == "dreg":
+        state = check_state(entry, state)
+        return {output: (state >> bit) & 1 for bit, (_, output) in enumerate(DREG_RAILS)}
+    return {entry.output: output(entry, state)}
+
+
+def related_pins(entry, pin):
+    """Inputs whose change alone can move output pin, in entry.pins order."""
+    if pin not in entry.outputs:
+        raise FunctionError(entry.name, f"no output {pin}")
+    related = []
+    for candidate in entry.pins:
+        for vector in itertools.product((0, 1), repeat=len(entry.pins)):
+            inputs = dict(zip(entry.pins, vector))
+            flipped = dict(inputs, **{candidate: 1 - inputs[candidate]})
+            if any(outputs(entry, next_state(entry, inputs, state))[pin] !=
+                   outputs(entry, next_state(entry, flipped, state))[pin] for state in states(entry)):
+                related.append(candidate)
+                break
+    return related
 
 
 # liberty statetable
@@ -131,30 +216,46 @@ def _merge(cubes):
     return cubes
 
 
+def _node_symbol(entry, inputs, bit):
+    """The next-state symbol of one node, L, H or N, which exists only while the node depends on no other."""
+    seen = {0: set(), 1: set()}
+    for state in states(entry):
+        seen[(state >> bit) & 1].add((next_state(entry, inputs, state) >> bit) & 1)
+    if len(seen[0]) != 1 or len(seen[1]) != 1:
+        raise FunctionError(entry.name, f"{nodes(entry)[bit]} depends on another node at {inputs}")
+    after = (seen[0].pop(), seen[1].pop())
+    if after[0] == after[1]:
+        return "H" if after[0] else "L"
+    if after == (0, 1):
+        return "N"
+    raise FunctionError(entry.name, f"{nodes(entry)[bit]} inverts at {inputs}")
+
+
 def statetable(entry):
-    """Rows (input symbols, current symbol, next symbol) over entry.pins, in Liberty's L H - N."""
-    require_threshold(entry)
+    """Rows (input symbols, current symbols, next symbols) over entry.pins and nodes(entry), in Liberty's L H - N."""
+    names = nodes(entry)
     cubes = {}
     for vector in itertools.product((0, 1), repeat=len(entry.pins)):
         inputs = dict(zip(entry.pins, vector))
-        after = (next_state(entry, inputs, 0), next_state(entry, inputs, 1))
-        if after[0] == after[1]:
-            symbol = "H" if after[0] else "L"
-        elif after == (0, 1):
-            symbol = "N"
-        else:
-            raise FunctionError(entry.name, f"state inverts at {inputs}")
-        cubes[tuple("H" if value else "L" for value in vector)] = symbol
+        after = tuple(_node_symbol(entry, inputs, bit) for bit in range(len(names)))
+        cubes[tuple("H" if value else "L" for value in vector)] = after
     _merge(cubes)
 
     order = {"L": 0, "H": 1, "N": 2}
-    rows = sorted(cubes.items(), key=lambda row: (order[row[1]], -row[0].count("-"), row[0]))
-    return [(cube, "-", after) for cube, after in rows]
+    rows = sorted(cubes.items(), key=lambda row: (tuple(order[symbol] for symbol in row[1]), -row[0].count("-"), row[0]))
+    return [(cube, ("-",) * len(names), after) for cube, after in rows]
 
 
 def state_function(entry):
     require_threshold(entry)
     return f"!{NODE}" if entry.inverted else NODE
+
+
+def state_functions(entry):
+    """Each output pin's state_function."""
+    if entry.kind == "dreg":
+        return dict(zip((output for _, output in DREG_RAILS), nodes(entry)))
+    return {entry.output: state_function(entry)}
 
 
 def liberty_set(entry):
@@ -182,6 +283,10 @@ def liberty_function(entry):
 
 def verilog_set(entry):
     return " | ".join(" & ".join(term) for term in set_terms(entry))
+
+
+def verilog_rail_set(entry, data):
+    return " | ".join(" & ".join(term) for term in rail_terms(entry, data))
 
 
 def verilog_clear(entry):

@@ -27,6 +27,7 @@ from pathlib import Path
 
 from . import entries, function, spice, switchlevel
 from .blocks import sampler
+from .entries import DREG_ACKNOWLEDGE, DREG_RAILS
 
 STEP_TIME = 50
 QUIET = 25
@@ -51,7 +52,7 @@ PLACES = {
 }
 
 ORDER_LINE = re.compile(r"(\d+)((?:\s+[+-]\S+)*)\s*$")
-SAMPLE_LINE = re.compile(r"sample (\d+) (\d+) ([01xz]+) ([01xz]) (\d+)$")
+SAMPLE_LINE = re.compile(r"sample (\d+) (\d+) ([01xz]+) ([01xz]+) (\d+)$")
 END_MARKER = "end of orders"
 FINAL_MARKER = "final time reached"
 
@@ -113,11 +114,27 @@ def smtncl_next(entry, values, state):
     return int(weight_high(entry, values) >= entry.m)
 
 
+def register_next(entry, values, state):
+    """Bit r holds rail r: SLEEP clears it, Dr with KI sets it, and otherwise it holds."""
+    after = 0
+    for bit, (data, _) in enumerate(DREG_RAILS):
+        if values["SLEEP"]:
+            level = 0
+        elif values[data] and values[DREG_ACKNOWLEDGE]:
+            level = 1
+        else:
+            level = (state >> bit) & 1
+        after |= level << bit
+    return after
+
+
 RULES = {"static": static_next, "smtncl": smtncl_next}
 PLAIN_RULE = static_next
 
 
 def rule(entry):
+    if entry.kind == "dreg":
+        return register_next
     if entry.kind != "thmn":
         raise HysteresisError(f"{entry.name}: kind {entry.kind} has no hysteresis rule")
     if entry.variant not in RULES:
@@ -129,6 +146,10 @@ def start(entry):
     values = {pin: 0 for pin in entry.pins}
     if entry.has_reset:
         values["RESET_B"] = 1
+
+    # a register bit holds at NULL while awake, so only sleep gives it a known state at power-up
+    if entry.kind == "dreg":
+        values["SLEEP"] = 1
     return values
 
 
@@ -148,8 +169,19 @@ def walk(entry, steps, next_state=None):
     return states
 
 
+def output_text(entry, state):
+    """The outputs of a state as the bench prints them, in entry.outputs order."""
+    if entry.kind == "dreg":
+        return "".join(str((state >> bit) & 1) for bit in range(len(entry.outputs)))
+    return str(state ^ int(entry.inverted))
+
+
+def output_label(entry, text):
+    return " ".join(f"{pin}={level}" for pin, level in zip(entry.outputs, text))
+
+
 def expected_outputs(entry, steps, next_state=None):
-    return [str(state ^ int(entry.inverted)) for _, state in walk(entry, steps, next_state)]
+    return [output_text(entry, state) for _, state in walk(entry, steps, next_state)]
 
 
 def step_kind(entry, steps, index):
@@ -235,10 +267,10 @@ def read_listed(path):
 # bench
 
 def check_ports(entry, model, source):
-    pins = {pin.lower() for pin in [entry.output, *entry.pins]}
+    pins = {pin.lower() for pin in [*entry.outputs, *entry.pins]}
     found = {port.lower() for port in model.signals}
     if found != pins:
-        raise HysteresisError(f"{source}: ports {' '.join(model.signals)}, {entry.name} has {entry.output} {' '.join(entry.pins)}")
+        raise HysteresisError(f"{source}: ports {' '.join(model.signals)}, {entry.name} has {' '.join(entry.outputs)} {' '.join(entry.pins)}")
 
 
 def final_time(orders):
@@ -253,16 +285,17 @@ def bench(entry, model, orders):
         prefix = f"o{order.number}"
         drive = {pin: f"{prefix}_{pin}" for pin in entry.pins}
         net = {pin: f"{prefix}_{pin}_net" for pin in entry.pins}
-        net[entry.output] = f"{prefix}_{entry.output}"
+        net.update({output: f"{prefix}_{output}" for output in entry.outputs})
         values = start(entry)
         connections = ", ".join(f".{switchlevel.identifier(spelling[pin.lower()])}({net[pin]})" for pin in net)
         shown = ", ".join(net[pin] for pin in entry.pins)
-        sample = f'$display("sample {order.number} {{step}} {"%b" * len(entry.pins)} %b %0t", {shown}, ' \
-                 f'{net[entry.output]}, $time - {prefix}.{switchlevel.CHANGE_TIME});'
+        outputs = ", ".join(net[output] for output in entry.outputs)
+        sample = f'$display("sample {order.number} {{step}} {"%b" * len(entry.pins)} {"%b" * len(entry.outputs)} %0t", ' \
+                 f'{shown}, {outputs}, $time - {prefix}.{switchlevel.CHANGE_TIME});'
         lines += [
             f"  reg {', '.join(f'{drive[pin]} = {values[pin]}' for pin in entry.pins)};",
             f"  wire {', '.join(f'{net[pin]} = {drive[pin]}' for pin in entry.pins)};",
-            f"  wire {net[entry.output]};",
+            f"  wire {outputs};",
             f"  {model.cell} {prefix} ({connections});",
             "  initial begin",
             f"    #{STEP_TIME} {sample.format(step=0)}",
@@ -314,6 +347,8 @@ def parse_samples(text, entry, orders):
         key = (int(match[1]), int(match[2]))
         if key in samples:
             raise HysteresisError(f"order {key[0]} step {key[1]} sampled twice")
+        if len(match[4]) != len(entry.outputs):
+            raise HysteresisError(f"order {key[0]} step {key[1]}: {len(match[4])} outputs sampled, {entry.name} has {len(entry.outputs)}")
         samples[key] = (match[3], match[4], int(match[5]))
     if not ended:
         raise HysteresisError("vvp did not print its end marker")
@@ -357,12 +392,12 @@ def judge(entry, orders, samples):
             output, quiet = samples[order.number, index]
             if output == expected and quiet >= QUIET:
                 continue
-            seen = f"{entry.output}={output}"
+            seen = output_label(entry, output)
             if quiet < QUIET:
                 seen += f", not settled: a node changed at unit {STEP_TIME - quiet} of {STEP_TIME}"
             step = order.steps[index - 1] if index else ""
             kind = step_kind(entry, order.steps, index)
-            misses.append(Miss(order.number, index, step, kind, f"{entry.output}={expected}", seen, output))
+            misses.append(Miss(order.number, index, step, kind, output_label(entry, expected), seen, output))
     return misses
 
 
@@ -391,12 +426,25 @@ def outside_plain_rule(entry, orders, samples, misses):
 
 def check_coverage(entry, orders, cases):
     """A cell with SLEEP needs orders that sleep and orders that stay awake, or half its rule goes unchecked."""
+    if entry.kind == "dreg":
+        check_register_coverage(entry, orders, cases)
+        return
     if not entry.has_sleep:
         return
     if not any(sleeps(order) for order in orders):
         raise HysteresisError(f"{cases}: no order of {entry.name} changes SLEEP")
     if all(sleeps(order) for order in orders):
         raise HysteresisError(f"{cases}: every order of {entry.name} changes SLEEP, none stays awake")
+
+
+def check_register_coverage(entry, orders, cases):
+    """A register bit powers up asleep, so every order changes SLEEP; it needs orders in which an input falls
+    while awake (its hold) and orders that assert SLEEP again after waking (its release)."""
+    kinds = {step_kind(entry, order.steps, index) for order in orders for index in range(1, len(order.steps) + 1)}
+    if not kinds & {FALLING_HELD, FALLING_NULL}:
+        raise HysteresisError(f"{cases}: no order of {entry.name} lets an input fall while awake")
+    if not any("+SLEEP" in order.steps for order in orders):
+        raise HysteresisError(f"{cases}: no order of {entry.name} asserts SLEEP after power-up")
 
 
 def run_cell(entry, netlist, cases, folder):

@@ -80,7 +80,7 @@ def write(layout, entry, circuit):
                 pieces.insert(polygon)
         if pieces.is_empty():
             raise LefError(f"{entry.name}: no Metal1 under the label of {port}")
-        direction, use = DIRECTIONS.get(port, ("OUTPUT" if port == entry.output else "INPUT", "SIGNAL"))
+        direction, use = DIRECTIONS.get(port, ("OUTPUT" if port in entry.outputs else "INPUT", "SIGNAL"))
 
         # a signal's Metal2 jumpers and the Metal1 beyond them belong to the pin, because as
         # an obstruction they keep the block's router at spacing from its own net

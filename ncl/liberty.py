@@ -364,10 +364,10 @@ class Templates:
 
 
 def leakage_when(entry, values, state):
-    """Inputs and output level; the output names the stored state, which OpenSTA accepts here."""
+    """Inputs and every output's level; the outputs name the stored state, which OpenSTA accepts here."""
+    levels = function.outputs(entry, state)
     terms = [pin if values[pin] else f"!{pin}" for pin in entry.pins]
-    output = entry.output if function.output(entry, state) else f"!{entry.output}"
-    return "&".join(terms + [output])
+    return "&".join(terms + [output if levels[output] else f"!{output}" for output in entry.outputs])
 
 
 def characterised_data(entry, record, templates):
@@ -385,29 +385,32 @@ def characterised_data(entry, record, templates):
             "fall_capacitance": capacitance.fall,
         }}
 
-    # a record holds one arc per pin and output edge, so both arcs of a pin have the same sense
-    arcs = {(arc.pin, arc.output_edge): arc for arc in record.arcs}
-    senses = {arc.pin: "positive_unate" if arc.input_edge == arc.output_edge else "negative_unate"
+    # a record holds one arc per pin, output and output edge, so both arcs of a pin to an output have one sense
+    arcs = {(arc.pin, arc.output, arc.output_edge): arc for arc in record.arcs}
+    senses = {(arc.pin, arc.output): "positive_unate" if arc.input_edge == arc.output_edge else "negative_unate"
               for arc in record.arcs}
-    timings, powers = [], []
-    for pin in entry.pins:
-        timing = Group("timing").add("related_pin", pin)
-        timing.add("timing_sense", Bare(senses[pin]))
-        timing.add("timing_type", Bare("combinational"))
-        internal = Group("internal_power").add("related_pin", pin)
-        for edge in records.EDGES:
-            arc = arcs.get((pin, edge))
-            if arc is None:
+    for output in entry.outputs:
+        timings, powers = [], []
+        for pin in entry.pins:
+            if (pin, output) not in senses:
                 continue
-            timing.append(table_group(f"cell_{edge}", delay, slews, loads, arc.delay_ns))
-            timing.append(table_group(f"{edge}_transition", delay, slews, loads, arc.transition_ns))
-            internal.append(table_group(f"{edge}_power", power, slews, loads, arc.energy_pj))
-        timings.append(timing)
-        powers.append(internal)
-    pins[entry.output] = {
-        "attributes": {"min_capacitance": loads[0], "max_capacitance": loads[-1]},
-        "groups": timings + powers,
-    }
+            timing = Group("timing").add("related_pin", pin)
+            timing.add("timing_sense", Bare(senses[(pin, output)]))
+            timing.add("timing_type", Bare("combinational"))
+            internal = Group("internal_power").add("related_pin", pin)
+            for edge in records.EDGES:
+                arc = arcs.get((pin, output, edge))
+                if arc is None:
+                    continue
+                timing.append(table_group(f"cell_{edge}", delay, slews, loads, arc.delay_ns))
+                timing.append(table_group(f"{edge}_transition", delay, slews, loads, arc.transition_ns))
+                internal.append(table_group(f"{edge}_power", power, slews, loads, arc.energy_pj))
+            timings.append(timing)
+            powers.append(internal)
+        pins[output] = {
+            "attributes": {"min_capacitance": loads[0], "max_capacitance": loads[-1]},
+            "groups": timings + powers,
+        }
 
     leakages = []
     for item in record.leakage:
@@ -440,7 +443,7 @@ def cell_group(entry, area, data=None):
     """One cell; data may hold characterised attributes and groups of the cell and of each pin."""
     data = data or {}
     pins = data.get("pins", {})
-    unknown = sorted(set(pins) - set(entry.pins) - {entry.output})
+    unknown = sorted(set(pins) - set(entry.pins) - set(entry.outputs))
     if unknown:
         raise LibertyError(f"{entry.name}: characterised data for unknown pin {', '.join(unknown)}")
 
@@ -454,18 +457,21 @@ def cell_group(entry, area, data=None):
     cell.append(Group("pg_pin", "VSS").add("pg_type", Bare("primary_ground")).add("voltage_name", "VSS"))
 
     if function.is_stateful(entry):
-        rows = [f"{' '.join(symbols)} : {current} : {after}" for symbols, current, after in function.statetable(entry)]
-        table = Group("statetable", f'"{" ".join(entry.pins)}", "{function.NODE}"')
+        nodes = function.nodes(entry)
+        rows = [" : ".join(" ".join(symbols) for symbols in row) for row in function.statetable(entry)]
+        table = Group("statetable", f'"{" ".join(entry.pins)}", "{" ".join(nodes)}"')
         table.add("table", Bare('"' + (",\\\n" + TABLE_INDENT).join(rows) + '"'))
         cell.append(table)
-        cell.append(Group("pin", function.NODE).add("direction", "internal").add("internal_node", function.NODE))
-        logic = ("state_function", function.state_function(entry))
+        for node in nodes:
+            cell.append(Group("pin", node).add("direction", "internal").add("internal_node", node))
+        logic = {output: ("state_function", text) for output, text in function.state_functions(entry).items()}
     else:
-        logic = ("function", function.liberty_function(entry))
+        logic = {entry.output: ("function", function.liberty_function(entry))}
 
     for name in entry.pins:
         cell.append(_pin(name, "input", pins.get(name, {})))
-    cell.append(_pin(entry.output, "output", pins.get(entry.output, {}), logic))
+    for name in entry.outputs:
+        cell.append(_pin(name, "output", pins.get(name, {}), logic[name]))
     return cell
 
 
@@ -522,7 +528,7 @@ def main(argv=None):
     areas, data, templates = {}, {}, Templates()
     for entry in entry_list:
         try:
-            function.require_threshold(entry)
+            function.require_model(entry)
             areas[entry.name] = lef_area(entry.name, args.lef)
             if args.characterised:
                 record = records.load(args.characterised, entry.name, args.corner, args.cells)

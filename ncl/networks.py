@@ -3,7 +3,7 @@
 import itertools
 from dataclasses import dataclass, field
 
-from .entries import Entry
+from .entries import DREG_ACKNOWLEDGE, DREG_RAILS, Entry
 
 LENGTH = 0.13
 
@@ -26,6 +26,7 @@ WIDTHS = {
     ("p", "sleep_inverter"): 0.42,
     ("n", "sleep_pull_down"): 0.36,
     ("p", "header"): 1.12,
+    ("p", "hold_gate"): 0.42,
 }
 
 # the leakage study's choice for SMTNCL (doc/leakage.rst): a header PMOS above the
@@ -149,7 +150,8 @@ class Networks:
     """The N-side and P-side trees of each stage, between a rail and an output node."""
 
     entry: Entry
-    stages: list  # (output node, input node, pull-down tree, pull-up tree)
+    stages: list  # (output node, pull-down tree, pull-up tree[, bottom node by polarity])
+    groups: list = None  # stage outputs placed side by side, left to right
 
 
 def require_built(entry, variants):
@@ -161,8 +163,8 @@ def require_built(entry, variants):
         raise NetworkError(f"{entry.name}: inverted outputs have no generator yet")
 
 
-def output_fingers(entry):
-    return [Leaf("N", "inverter") for _ in range(FINGERS * entry.drive)]
+def output_fingers(entry, node="N"):
+    return [Leaf(node, "inverter") for _ in range(FINGERS * entry.drive)]
 
 
 def stack(gate, role):
@@ -201,6 +203,13 @@ def static_networks(entry):
     return Networks(entry, stages)
 
 
+def sleep_output(entry, node, output):
+    """Output stage of a sleep gate: inverter under the header, and a pull-down on SLEEP."""
+    fingers = output_fingers(entry, node)
+    return (output, parallel(*fingers, Leaf("SLEEP", "sleep_pull_down")),
+            series(parallel(*fingers), Leaf("SLEEP", "header"), fixed=True))
+
+
 def smtncl_networks(entry, header=None):
     """SMTNCL: set gated at its foot by SLEEP_B, hold0 its exact complement, N kept high and X pulled low in sleep."""
     require_built(entry, ("smtncl",))
@@ -213,20 +222,47 @@ def smtncl_networks(entry, header=None):
     # N must not float in sleep with DATA at the inputs, so a keeper holds it high
     pull_down = series(set_tree, stack("SLEEP_B", "gating"), fixed=True)
     pull_up = parallel(hold0, stack("SLEEP_B", "keeper"))
-    fingers = output_fingers(entry)
-    out_down = parallel(*fingers, Leaf("SLEEP", "sleep_pull_down"))
-    out_up = parallel(*fingers)
-    if header:
-        out_up = series(out_up, Leaf("SLEEP", "header"), fixed=True)
+    output = sleep_output(entry, "N", entry.output)
+    if not header:
+        output = (entry.output, output[1], parallel(*output_fingers(entry)))
     stages = [
         ("SLEEP_B", Leaf("SLEEP", "sleep_inverter"), stack("SLEEP", "sleep_inverter")),
         ("N", pull_down, pull_up),
-        (entry.output, out_down, out_up),
+        output,
     ]
     return Networks(entry, stages)
 
 
+FOOT = "FOOT"
+
+
+def register_networks(entry):
+    """Two SMTNCL1 TH22 rails of D and KI over one shared foot, with one SLEEP inverter.
+
+    Each rail holds its output through a partial NULL with a feedback NMOS beside set, and
+    the output-gated PMOS in series with hold0 keeps hold0 and that feedback from both
+    conducting when KI falls with D still high.
+    """
+    if entry.kind != "dreg" or entry.variant != "smtncl1" or entry.inverted or entry.has_reset:
+        raise NetworkError(f"{entry.name}: a register bit is an SMTNCL1 dreg with no reset and no inversion")
+    stages = [("SLEEP_B", Leaf("SLEEP", "sleep_inverter"), stack("SLEEP", "sleep_inverter"))]
+    outputs = []
+    for index, (data, output) in enumerate(DREG_RAILS):
+        node = f"N{index}"
+        set_tree = series(Leaf(data, "set"), Leaf(DREG_ACKNOWLEDGE, "set"))
+        hold0 = dual(set_tree, "hold0")
+        pull_down = parallel(set_tree, Leaf(output, "feedback"))
+        pull_up = parallel(series(hold0, Leaf(output, "hold_gate"), fixed=True), stack("SLEEP_B", "keeper"))
+        stages.append((node, pull_down, pull_up, {"n": FOOT}))
+        outputs.append(sleep_output(entry, node, output))
+    stages.append((FOOT, stack("SLEEP_B", "gating"), None))
+    groups = [["N0", "Q0"], ["SLEEP_B", FOOT], ["N1", "Q1"]]
+    return Networks(entry, stages + outputs, groups)
+
+
 def build(entry):
+    if entry.kind == "dreg":
+        return register_networks(entry)
     if entry.variant == "smtncl":
         return smtncl_networks(entry)
     return static_networks(entry)

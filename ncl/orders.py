@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from . import entries
+from .entries import DREG_ACKNOWLEDGE, DREG_RAILS
 from .hysteresis import RULES, HysteresisError, walk
 
 COMMAND = "python3 -m ncl.orders"
@@ -46,7 +47,36 @@ def sleep_orders(entry):
         yield rise + ("+SLEEP",) + fall + ("-SLEEP",)
 
 
+def register_groups():
+    """Every set of inputs that may be high together: one data input or KI or both, never both data inputs."""
+    groups = []
+    for data, _ in DREG_RAILS:
+        for size in range(3):
+            for group in itertools.combinations((data, DREG_ACKNOWLEDGE), size):
+                if group not in groups:
+                    groups.append(group)
+    return groups
+
+
+def register_orders(entry):
+    """From power-up asleep: wake, every group rising in every order, then falling in every order, first while
+    awake with SLEEP asserted at NULL after it, then while asleep; SLEEP is released at NULL."""
+    listed = []
+    for asleep in (False, True):
+        for group in register_groups():
+            for rise in itertools.permutations(group):
+                for fall in itertools.permutations(group):
+                    rising = ("-SLEEP",) + tuple(f"+{pin}" for pin in rise)
+                    falling = tuple(f"-{pin}" for pin in fall)
+                    steps = rising + ("+SLEEP",) + falling + ("-SLEEP",) if asleep else rising + falling + ("+SLEEP", "-SLEEP")
+                    if steps not in listed:
+                        listed.append(steps)
+    return listed
+
+
 def orders(entry):
+    if entry.kind == "dreg":
+        return register_orders(entry)
     if entry.kind != "thmn":
         raise HysteresisError(f"{entry.name}: kind {entry.kind} has no input orders")
     if entry.has_sleep and entry.variant not in RULES:
@@ -60,6 +90,8 @@ def orders(entry):
 
 
 def start_line(entry):
+    if entry.kind == "dreg":
+        return f"# each order starts at power-up with {', '.join(entry.inputs[:-1])} and {entry.inputs[-1]} low and SLEEP high;"
     if not entry.has_sleep:
         return "# each order starts at power-up with the data inputs low and RESET_B high;"
     held = " and RESET_B high" if entry.has_reset else ""
@@ -81,7 +113,7 @@ def case_text(entry, source):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
-    parser.add_argument("cells", nargs="*", metavar="CELL", help="cells to write; every thmn entry by default")
+    parser.add_argument("cells", nargs="*", metavar="CELL", help="cells to write; every thmn and dreg entry by default")
     parser.add_argument("--entries", default="cells.toml")
     parser.add_argument("--out", default="tests/cases/hysteresis")
     args = parser.parse_args(argv)
@@ -100,7 +132,7 @@ def main(argv=None):
     if errors or unknown:
         return 1
 
-    chosen = [named[cell] for cell in args.cells] or [entry for entry in loaded if entry.kind == "thmn"]
+    chosen = [named[cell] for cell in args.cells] or [entry for entry in loaded if entry.kind in ("thmn", "dreg")]
     Path(args.out).mkdir(parents=True, exist_ok=True)
     for entry in chosen:
         try:

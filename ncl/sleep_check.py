@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import spice, switchlevel
+from . import spice
 
 DATA_AT_NS = 1.0
 SLEEP_AT_NS = 4.0
@@ -42,26 +42,6 @@ HEADLINES = {
     "supply_current": "the supply current in sleep is over its bound",
     "x_woken": "X does not come back high after sleep with DATA at the inputs",
 }
-
-
-def ports_of(netlist, cell):
-    """The ports of subckt cell, in the netlist's order."""
-    try:
-        lines = switchlevel.logical_lines(netlist)
-    except switchlevel.NetlistError as error:
-        raise spice.SpiceError(str(error)) from None
-    found = []
-    for _, text in lines:
-        tokens = text.split()
-        if [token.lower() for token in tokens[:2]] == [".subckt", cell.lower()]:
-            found.append(tokens[2:])
-    if len(found) != 1:
-        raise spice.SpiceError(f"{netlist}: {'no' if not found else 'more than one'} subckt {cell}")
-    ports = found[0]
-    missing = [port for port in REQUIRED_PORTS if port.lower() not in {name.lower() for name in ports}]
-    if missing:
-        raise spice.SpiceError(f"{netlist}: subckt {cell} has no port {', '.join(missing)}")
-    return ports
 
 
 def pulse(start, stop, vdd):
@@ -105,7 +85,7 @@ def check(netlist, cell, corner_name, folder):
     corner = spice.corner(corner_name)
     if not Path(netlist).is_file():
         raise spice.SpiceError(f"no extracted netlist {netlist}")
-    ports = ports_of(netlist, cell)
+    ports = spice.subckt_ports(netlist, cell, REQUIRED_PORTS)
     output = spice.run(deck(netlist, cell, corner, ports), folder, "sleep")
     measured = spice.figures(output, [name for name, *_ in PROBES])
 

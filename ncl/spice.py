@@ -7,6 +7,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import switchlevel
 from .template import kit_root
 
 CORNERS = {
@@ -104,3 +105,23 @@ def figures(text, expected):
     if missing:
         raise SpiceError(f"figures missing from the run: {', '.join(missing)}")
     return found
+
+
+def subckt_ports(netlist, cell, required):
+    """The ports of subckt cell, in the netlist's order; each required port must be there."""
+    try:
+        lines = switchlevel.logical_lines(netlist)
+    except switchlevel.NetlistError as error:
+        raise SpiceError(str(error)) from None
+    found = []
+    for _, text in lines:
+        tokens = text.split()
+        if [token.lower() for token in tokens[:2]] == [".subckt", cell.lower()]:
+            found.append(tokens[2:])
+    if len(found) != 1:
+        raise SpiceError(f"{netlist}: {'no' if not found else 'more than one'} subckt {cell}")
+    ports = found[0]
+    missing = [port for port in required if port.lower() not in {name.lower() for name in ports}]
+    if missing:
+        raise SpiceError(f"{netlist}: subckt {cell} has no port {', '.join(missing)}")
+    return ports

@@ -39,6 +39,25 @@ def _state_block(entry):
     return lines
 
 
+def _register_block(entry):
+    nodes = function.nodes(entry)
+    lines = [f"\treg {', '.join(nodes)};"]
+
+    # one always block a rail, each without a final else, so a rail holds until SLEEP
+    for node, (data, _) in zip(nodes, cells.DREG_RAILS):
+        lines += [
+            "",
+            "\talways @*",
+            "\t\tif (SLEEP)",
+            f"\t\t\t{node} = 1'b0;",
+            f"\t\telse if ({function.verilog_rail_set(entry, data)})",
+            f"\t\t\t{node} = 1'b1;",
+        ]
+    lines.append("")
+    lines += [f"\tbuf ({output}, {node});" for node, (_, output) in zip(nodes, cells.DREG_RAILS)]
+    return lines
+
+
 def _function_block(entry):
     factors = []
     if entry.has_reset:
@@ -55,7 +74,7 @@ def _function_block(entry):
 
 def model(entry, specify=None, source=None):
     """Behavioural model of one cell, with specify lines taken from the Liberty file named by source."""
-    function.require_threshold(entry)
+    function.require_model(entry)
     ports = [port for port in entry.ports if port not in ("VDD", "VSS")]
     sources = f"cells.toml and {source}" if source else "cells.toml"
     lines = [
@@ -65,12 +84,14 @@ def model(entry, specify=None, source=None):
         f"// {entry.name}: {function.describe(entry)}",
         f"module {entry.name} ({', '.join(ports)});",
         "",
-        f"\toutput {entry.output};",
+        f"\toutput {', '.join(entry.outputs)};",
         f"\tinput {', '.join(entry.pins)};",
         "",
         "\t// function",
     ]
-    if function.is_stateful(entry):
+    if entry.kind == "dreg":
+        lines += _register_block(entry)
+    elif function.is_stateful(entry):
         lines += _state_block(entry)
     else:
         lines += _function_block(entry)
@@ -122,35 +143,46 @@ def table_entry(table, label):
 
 
 def specify_lines(library, entry, source):
-    """(PIN => OUT) = (rise, fall); for each input, from the cell's timing groups in a parsed Liberty file."""
+    """(PIN => OUT) = (rise, fall); for each output and each input that can move it, from the cell's timing
+    groups in a parsed Liberty file."""
     cells_found = [group for group in liberty.groups_of(library, "cell") if group.name == entry.name]
     if len(cells_found) != 1:
         raise VerilogError(f"{entry.name}: {len(cells_found)} cell groups in {source}, expected 1")
-    pins = [group for group in liberty.groups_of(cells_found[0], "pin") if group.name == entry.output]
-    if len(pins) != 1:
-        raise VerilogError(f"{entry.name}: {len(pins)} groups for pin {entry.output} in {source}, expected 1")
 
+    lines = []
+    for output in entry.outputs:
+        pins = [group for group in liberty.groups_of(cells_found[0], "pin") if group.name == output]
+        if len(pins) != 1:
+            raise VerilogError(f"{entry.name}: {len(pins)} groups for pin {output} in {source}, expected 1")
+        lines += _output_lines(entry, output, pins[0], source)
+    return lines
+
+
+def _output_lines(entry, output, group, source):
+    related = function.related_pins(entry, output)
     timings = {}
-    for timing in liberty.groups_of(pins[0], "timing"):
+    for timing in liberty.groups_of(group, "timing"):
         pin = liberty.attribute_of(timing, "related_pin")
         if pin not in entry.pins:
-            raise VerilogError(f"{entry.name}: timing from {pin!r} in {source}, which is no input")
+            raise VerilogError(f"{entry.name}: timing from {pin!r} to {output} in {source}, which is no input")
+        if pin not in related:
+            raise VerilogError(f"{entry.name}: timing from {pin} to {output} in {source}, which {pin} cannot move")
         if pin in timings:
-            raise VerilogError(f"{entry.name}: two timing groups from {pin} in {source}")
+            raise VerilogError(f"{entry.name}: two timing groups from {pin} to {output} in {source}")
         timings[pin] = timing
 
     lines = []
-    for pin in entry.pins:
+    for pin in related:
         if pin not in timings:
-            raise VerilogError(f"{entry.name}: no timing group from {pin} in {source}")
+            raise VerilogError(f"{entry.name}: no timing group from {pin} to {output} in {source}")
         delays = []
         for kind in ("cell_rise", "cell_fall"):
             tables = liberty.groups_of(timings[pin], kind)
-            label = f"{entry.name}: {kind} from {pin} in {source}"
+            label = f"{entry.name}: {kind} from {pin} to {output} in {source}"
             if len(tables) != 1:
                 raise VerilogError(f"{label}: {len(tables)} tables, expected 1")
             delays.append(table_entry(tables[0], label))
-        lines.append(f"({pin} => {entry.output}) = ({delays[0]}, {delays[1]});")
+        lines.append(f"({pin} => {output}) = ({delays[0]}, {delays[1]});")
     return lines
 
 
@@ -171,7 +203,7 @@ def write(entry_list, out, liberty_path=None):
     written, errors = [], []
     for entry in entry_list:
         try:
-            function.require_threshold(entry)
+            function.require_model(entry)
             if library is None:
                 text = model(entry)
             else:

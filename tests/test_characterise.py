@@ -1,3 +1,7 @@
+import json
+import re
+from pathlib import Path
+
 import pytest
 
 from conftest import built
@@ -7,7 +11,7 @@ CELL = "ncl_th23_1"
 
 
 def arc(side):
-    return characterise.Arc("A", "rise", "rise", tuple(sorted(side.items())), 0)
+    return characterise.Arc("A", "rise", "X", "rise", tuple(sorted(side.items())), 0)
 
 
 def test_slowest_side_is_chosen_in_either_order():
@@ -23,8 +27,8 @@ def test_no_side_state_fails():
 
 def test_arcs_of_a_threshold_gate():
     found = characterise.arcs(characterise.behaviour(CELL))
-    assert sorted(arc.label() for arc in found[("A", "rise")]) == ["A=0 B=0 C=1", "A=0 B=1 C=0"]
-    (fall,) = found[("A", "fall")]
+    assert sorted(arc.label() for arc in found[("A", "rise", "X")]) == ["A=0 B=0 C=1", "A=0 B=1 C=0"]
+    (fall,) = found[("A", "fall", "X")]
     assert fall.label() == "A=1 B=0 C=0" and fall.state == 1 and fall.output_edge == "fall"
 
 
@@ -53,7 +57,7 @@ def test_grid_edges_are_simulated(tmp_path):
     netlist = built(f"build/extracted/{CELL}.spice")
     runner = characterise.Characteriser(characterise.behaviour(CELL), netlist, "typ_1p20V_25C", tmp_path, 2,
                                         slews=(0.0186, 2.5074), loads=(0.001, 0.3))
-    chosen = {("A", "rise"): arc({"B": 1, "C": 0})}
+    chosen = {("A", "rise", "X"): arc({"B": 1, "C": 0})}
     (_, grid), = runner.tables(chosen).values()
     assert [[point.slew_ns for point in row] for row in grid] == [[0.0186, 0.0186], [2.5074, 2.5074]]
     assert grid[0][0].delay_ns < grid[1][1].delay_ns
@@ -147,8 +151,313 @@ def test_setup_without_an_estimate_keeps_the_arc_window(tmp_path):
 def test_a_switching_setup_step_waits_the_setup_time():
     cell = characterise.behaviour(CELL)
     quick, slow = characterise.Sequence(cell, 1.2), characterise.Sequence(cell, 1.2)
-    measured = characterise.Arc("A", "fall", "fall", (("B", 0), ("C", 0)), 1)
+    measured = characterise.Arc("A", "fall", "X", "fall", (("B", 0), ("C", 0)), 1)
     quick.edge(measured, 0.1, 1.0)
     slow.edge(measured, 0.1, 1.0, setup_ns=9.0)
     # A rises first and switches X, so it waits the 2 ns floor in one and 9 ns in the other
     assert slow.marks[0][1] - quick.marks[0][1] == pytest.approx(7.0e-9)
+
+
+# two outputs
+
+REGISTER_CASES = Path(__file__).resolve().parent / "cases" / "dreg"
+REGISTER_PINS = ("D0", "D1", "KI", "SLEEP")
+REGISTER_PORTS = ("Q0", "Q1") + REGISTER_PINS + ("VDD", "VSS")
+
+
+def register_next(vector, state):
+    after = 0
+    for bit, data in enumerate(("D0", "D1")):
+        if vector["SLEEP"]:
+            level = 0
+        elif vector[data] and vector["KI"]:
+            level = 1
+        else:
+            level = (state >> bit) & 1
+        after |= level << bit
+    return after
+
+
+def register(exclusive=(("D0", "D1"), ("Q0", "Q1"))):
+    """A register bit as the function path describes it: rail r in state bit r, set by Dr and KI, cleared by SLEEP."""
+    return characterise.Behaviour("fake_dregs_1", REGISTER_PINS, ("Q0", "Q1"), REGISTER_PORTS, True, register_next,
+                                  lambda state: {"Q0": state & 1, "Q1": (state >> 1) & 1},
+                                  {pin: 0 for pin in REGISTER_PINS}, (0, 1, 2, 3), ("N0", "N1"), exclusive)
+
+
+def legal(vector, state):
+    return not (vector["D0"] and vector["D1"]) and state != 3
+
+
+def labels(found, key):
+    return sorted((arc.label(), arc.state, arc.output_edge) for arc in found.get(key, []))
+
+
+def test_an_edge_on_ki_switches_the_output_of_the_rail_whose_data_is_high():
+    found = characterise.arcs(register())
+    assert labels(found, ("KI", "rise", "Q0")) == [("D0=1 D1=0 KI=0 SLEEP=0", 0, "rise")]
+    assert labels(found, ("KI", "rise", "Q1")) == [("D0=0 D1=1 KI=0 SLEEP=0", 0, "rise")]
+    assert not [key for key in found if key[:2] == ("KI", "fall")]
+
+
+def test_register_arcs_per_pin_edge_and_output():
+    found = characterise.arcs(register())
+    assert sorted(found) == [("D0", "rise", "Q0"), ("D1", "rise", "Q1"), ("KI", "rise", "Q0"), ("KI", "rise", "Q1"),
+                             ("SLEEP", "fall", "Q0"), ("SLEEP", "fall", "Q1"), ("SLEEP", "rise", "Q0"),
+                             ("SLEEP", "rise", "Q1")]
+    assert all(arc.output == key[2] for key, arcs in found.items() for arc in arcs)
+    # SLEEP clears a held rail from every legal side state, and never from both rails at once
+    assert [state for _, state, _ in labels(found, ("SLEEP", "rise", "Q0"))] == [1] * 5
+    assert [edge for _, _, edge in labels(found, ("SLEEP", "rise", "Q1"))] == ["fall"] * 5
+    assert labels(found, ("SLEEP", "fall", "Q1")) == [("D0=0 D1=1 KI=1 SLEEP=1", 0, "rise")]
+
+
+def test_no_illegal_vector_is_used():
+    cell = register()
+    states = characterise.stable_states(cell)
+    assert len(states) == 20 and all(legal(vector, state) for vector, state in states)
+    for arcs in characterise.arcs(cell).values():
+        for arc in arcs:
+            after = dict(arc.before(), **{arc.pin: 1 - arc.before()[arc.pin]})
+            assert legal(arc.before(), arc.state)
+            assert legal(after, characterise.settle(cell, after, arc.state))
+    for vector, state in states:
+        start = characterise.start_state(cell)
+        current = dict(cell.start)
+        for step in characterise.path_to(cell, cell.start, start, vector, state):
+            start = characterise.settle(cell, step, start)
+            assert legal(step, start), (vector, state, step)
+            current = step
+        assert (current, start) == (vector, state)
+
+
+def test_without_the_rule_a_register_has_illegal_arcs():
+    found = characterise.arcs(register(exclusive=()))
+    assert ("D0=0 D1=1 KI=1 SLEEP=0", 2, "rise") in labels(found, ("D0", "rise", "Q0"))
+    assert len(characterise.stable_states(register(exclusive=()))) > 20
+
+
+def test_every_setup_step_of_a_register_table_is_legal():
+    cell = register()
+    chosen = [arcs[0] for _, arcs in sorted(characterise.arcs(cell).items())]
+    sequence = characterise.Sequence(cell, 1.2)
+    for arc in chosen + characterise.quiet_edges(cell, characterise.arcs(cell)):
+        sequence.edge(arc, 0.1, 1.0)
+    # the sources, sampled at every corner of their waveforms, never hold both rails high
+    times = sorted({time for points in sequence.points.values() for time, _ in points})
+    for time in times:
+        levels = {}
+        for pin, points in sequence.points.items():
+            before = [level for at, level in points if at <= time]
+            levels[pin] = before[-1]
+        assert not (levels["D0"] and levels["D1"]), time
+
+
+def test_quiet_edges_are_the_pin_edges_that_switch_nothing():
+    cell = register()
+    quiet = characterise.quiet_edges(cell, characterise.arcs(cell))
+    assert [(arc.pin, arc.input_edge, arc.output, arc.label(), arc.state) for arc in quiet] == [
+        ("D0", "fall", None, "D0=1 D1=0 KI=0 SLEEP=0", 0),
+        ("D1", "fall", None, "D0=0 D1=1 KI=0 SLEEP=0", 0),
+        ("KI", "fall", None, "D0=0 D1=0 KI=1 SLEEP=0", 0),
+    ]
+    assert characterise.quiet_edges(characterise.behaviour(CELL), characterise.arcs(characterise.behaviour(CELL))) == []
+
+
+def test_rising_outputs_of_an_edge():
+    cell = register()
+    found = characterise.arcs(cell)
+    assert characterise.rising_outputs(cell, found[("KI", "rise", "Q1")][0]) == ["Q1"]
+    assert characterise.rising_outputs(cell, found[("SLEEP", "rise", "Q0")][0]) == []
+    both = characterise.Arc("SLEEP", "fall", "Q0", "rise", (("D0", 1), ("D1", 1), ("KI", 1)), 0)
+    assert characterise.rising_outputs(register(exclusive=()), both) == ["Q0", "Q1"]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_slowest_of_equal_delays_and_labels_goes_to_the_later_state(order):
+    side = (("D0", 0), ("D1", 0), ("KI", 0))
+    arcs = [characterise.Arc("SLEEP", "rise", "Q0", "fall", side, state) for state in (1, 3)]
+    assert characterise.slowest([(arcs[index], 0.2) for index in order]).state == 3
+
+
+def test_the_real_register_behaves_as_the_fake():
+    real = characterise.behaviour("ncl_dregs_1", REGISTER_CASES / "cells.toml")
+    fake = register()
+    assert (real.inputs, real.outputs, real.ports, real.nodes) == (REGISTER_PINS, ("Q0", "Q1"), REGISTER_PORTS,
+                                                                   ("N0", "N1"))
+    assert characterise.stable_states(real) == characterise.stable_states(fake)
+    assert ({key: labels(characterise.arcs(real), key) for key in characterise.arcs(real)}
+            == {key: labels(characterise.arcs(fake), key) for key in characterise.arcs(fake)})
+
+
+# two outputs without a simulator
+
+def offline(cell, tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* no devices are simulated here\n")
+    return characterise.Characteriser(cell, netlist, "typ_1p20V_25C", tmp_path, 1, slews=(0.0186, 0.174),
+                                      loads=(0.001, 0.3))
+
+
+def delays_by(table):
+    """A simulate() that gives each arc the delay that table holds for its key and label."""
+    def simulate(name, chosen_per_job, points):
+        return [[characterise.Point(slew, load, table[(characterise.arc_key(arc), arc.label())], 0.1, 0.01, 0.002)
+                 for arc in chosen] for (slew, load), chosen in zip(points, chosen_per_job)]
+    return simulate
+
+
+@pytest.mark.parametrize("slow_state", [1, 2])
+def test_slowest_side_is_chosen_per_output(tmp_path, slow_state):
+    cell = register()
+    found = characterise.arcs(cell)
+    runner = offline(cell, tmp_path)
+    table = {}
+    for key, arcs in found.items():
+        for number, arc in enumerate(arcs):
+            table[(key, arc.label())] = 0.1 + 0.01 * number
+    # the slowest SLEEP rise side differs between the outputs, once first in the search and once last
+    sides = {1: "D0=0 D1=0 KI=0 SLEEP=0", 2: "D0=1 D1=0 KI=0 SLEEP=0"}
+    table[(("SLEEP", "rise", "Q0"), sides[slow_state])] = 0.9
+    table[(("SLEEP", "rise", "Q1"), sides[3 - slow_state])] = 0.8
+    runner.simulate = delays_by(table)
+    chosen, search = runner.slowest_sides(found)
+    assert sorted(chosen) == sorted(found)
+    assert chosen[("SLEEP", "rise", "Q0")].label() == sides[slow_state]
+    assert chosen[("SLEEP", "rise", "Q1")].label() == sides[3 - slow_state]
+    assert chosen[("SLEEP", "rise", "Q1")].output == "Q1"
+    assert len(search[("SLEEP", "rise", "Q0")]) == 5
+
+
+def test_register_deck_loads_and_measures_each_output(tmp_path):
+    cell = register()
+    found = characterise.arcs(cell)
+    runner = offline(cell, tmp_path)
+    ki = [found[("KI", "rise", "Q0")][0], found[("KI", "rise", "Q1")][0]]
+    quiet = [arc for arc in characterise.quiet_edges(cell, found) if arc.pin == "KI"]
+    sequence, marks = runner.sequence(ki + quiet, 0.174, 0.039, 1.0)
+    deck, expected = runner.transient_deck("table_KI", [(0.039, sequence, marks)])
+    assert "cload_q0 q0 0 1f\ncload_q1 q1 0 1f\n" in deck
+    assert "alter cload_q0 = 3.9e-14\nalter cload_q1 = 3.9e-14\n" in deck
+    assert "targ v(q0) val=0.6 rise=1" in deck.split("delay_0_1")[0]
+    assert "targ v(q1) val=0.6 rise=1" in deck.split("delay_0_1")[1]
+    assert expected == [f"{figure}_0_{mark}" for mark in (0, 1) for figure in ("delay", "slew", "charge", "pin")] + [
+        "pin_0_2"]
+    assert "delay_0_2" not in deck and "meas tran pin_0_2 integ i(vki)" in deck
+
+
+def test_single_output_deck_keeps_its_names(tmp_path):
+    runner = offline(characterise.behaviour(CELL), tmp_path)
+    sequence, marks = runner.sequence([arc({"B": 1, "C": 0})], 0.174, 0.039, 1.0)
+    deck, _ = runner.transient_deck("table_A", [(0.039, sequence, marks)])
+    assert "cload x 0 1f\n" in deck and "alter cload = 3.9e-14\n" in deck and "v(x)" in deck
+
+
+def leakage_runs(runner, wrong=None):
+    """Stand-in for ngspice on the leakage decks: each output settles where its nodeset puts it."""
+    decks = []
+
+    def run(deck, name, expected):
+        decks.append(deck)
+        figures = {"supply": 1e-10, "total": 1.2e-10}
+        for line in deck.splitlines():
+            if line.startswith(".nodeset v(q"):
+                output, level = line[len(".nodeset v("):].split(")=")
+                figures[f"level_{output}"] = float(level)
+        if wrong:
+            figures[wrong] = 0.6
+        assert sorted(figures) == sorted(expected)
+        return figures
+    runner.run = run
+    return decks
+
+
+def test_register_leakage_sets_every_output_and_node(tmp_path):
+    cell = register()
+    runner = offline(cell, tmp_path)
+    decks = leakage_runs(runner)
+    results = runner.leakage()
+    assert len(results) == len(decks) == 20
+    held = [deck for deck, item in zip(decks, results) if item["state"] == 2 and item["inputs"]["KI"] == 0
+            and not item["inputs"]["D0"] and not item["inputs"]["D1"]]
+    assert len(held) == 1
+    assert ".nodeset v(q0)=0\n.nodeset v(q1)=1.2\n.nodeset v(xdut.n0)=1.2\n.nodeset v(xdut.n1)=0\n" in held[0]
+    assert "print supply total level_q0 level_q1" in held[0]
+    assert all(item["outputs"] == cell.out(item["state"]) for item in results)
+
+
+def test_register_leakage_checks_each_output(tmp_path):
+    runner = offline(register(), tmp_path)
+    leakage_runs(runner, wrong="level_q1")
+    with pytest.raises(characterise.CharacteriseError, match="settled with Q1 at 0.600 V"):
+        runner.leakage()
+
+
+def test_register_record_from_stand_in_runs(tmp_path, monkeypatch):
+    """characterise() of the register with stand-in tables and leakage, read back by the record reader."""
+    from ncl import records
+    cell = characterise.behaviour("ncl_dregs_1", REGISTER_CASES / "cells.toml")
+    runner = offline(cell, tmp_path)
+    monkeypatch.setattr(characterise, "check_netlist", lambda cell, netlist: None)
+    found = characterise.arcs(cell)
+    runner.slowest_sides = lambda found: ({key: arcs[0] for key, arcs in found.items()},
+                                          {key: [(arcs[0], 0.2)] for key, arcs in found.items()})
+    charges = {("KI", "rise", "Q0"): 0.004, ("KI", "rise", "Q1"): 0.006, ("KI", "fall", None): 0.003}
+
+    def tables(chosen, quiet=()):
+        measured = {}
+        for arc in list(chosen.values()) + list(quiet):
+            charge = charges.get(characterise.arc_key(arc), 0.005) * 1.2
+            grid = [[characterise.Point(slew, load, 0.1 + slew + load, 0.05 + slew, 0.001, charge)
+                     for load in runner.loads] for slew in runner.slews]
+            measured[characterise.arc_key(arc)] = (arc, grid)
+        return measured
+    runner.tables = tables
+    leakage_runs(runner)
+    result = runner.characterise()
+
+    assert [(arc["pin"], arc["input_edge"], arc["output"]) for arc in result["arcs"]] == sorted(found)
+    assert result["capacitance_pf"]["KI"]["rise"] == pytest.approx(0.005)
+    assert result["capacitance_pf"]["KI"]["fall"] == pytest.approx(0.003)
+    assert result["capacitance_pf"]["KI"]["range"] == pytest.approx([0.003, 0.006])
+    assert {item["output"] for item in result["side_search"]} == {"Q0", "Q1"}
+    path = tmp_path / "records" / "ncl_dregs_1.typ_1p20V_25C.json"
+    path.parent.mkdir()
+    path.write_text(json.dumps(result))
+    record = records.load(path.parent, "ncl_dregs_1", "typ_1p20V_25C", REGISTER_CASES / "cells.toml")
+    assert record.outputs == ("Q0", "Q1") and len(record.leakage) == 20
+
+
+# netlist ports and nodes
+
+def test_extracted_netlist_passes_the_check():
+    characterise.check_netlist(characterise.behaviour(CELL), built(f"build/extracted/{CELL}.spice"))
+
+
+@pytest.mark.parametrize("ports, nodes, message", [
+    ("Q0 Q1 D0 D1 KI SLEEP VDD VSS", "n0 n1", None),
+    ("Q1 Q0 D0 D1 KI SLEEP VDD VSS", "n0 n1", "has ports Q1 Q0 D0 D1 KI SLEEP VDD VSS, the decks connect Q0 Q1"),
+    ("Q0 Q1 D0 D1 KI VDD VSS", "n0 n1", "has ports Q0 Q1 D0 D1 KI VDD VSS"),
+    ("Q0 Q1 D0 D1 KI SLEEP VDD VSS", "n0 nx", "has no node N1 to set the stored state on"),
+    ("Q0 Q1 D0 D1 KI SLEEP VDD VSS", "na nb", "has no node N0, N1"),
+])
+def test_register_netlist_must_match_the_decks(tmp_path, ports, nodes, message):
+    first, second = nodes.split()
+    netlist = tmp_path / "register.spice"
+    netlist.write_text(f".subckt fake_dregs_1 {ports}\n"
+                       f"X0 {first} D0 VSS VSS sg13_lv_nmos w=0.64u l=0.13u\n"
+                       f"X1 Q0 {first} VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n"
+                       f"X2 {second} D1 VSS VSS sg13_lv_nmos w=0.64u l=0.13u\n"
+                       f"X3 Q1 {second} VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n.ends\n")
+    if message is None:
+        characterise.check_netlist(register(), netlist)
+    else:
+        with pytest.raises(characterise.CharacteriseError, match=re.escape(message)):
+            characterise.check_netlist(register(), netlist)
+
+
+def test_unreadable_netlist_fails_the_check(tmp_path):
+    netlist = tmp_path / "garbled.spice"
+    netlist.write_text(f".subckt {CELL} X A B C VDD VSS\nXbroken A B\n")
+    with pytest.raises(characterise.CharacteriseError, match=f"{CELL}: .*subckt {CELL} has no .ends"):
+        characterise.check_netlist(characterise.behaviour(CELL), netlist)

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -190,3 +191,134 @@ def test_sleep_cell_without_a_static_counterpart_fails(tmp_path):
     entry = datasheet.entries.load_one("ncl_th23_1", cells)
     with pytest.raises(DatasheetError, match="no static gate"):
         datasheet.static_counterpart(entry, cells)
+
+
+# register bit
+
+REGISTER = CASES.parent / "dreg"
+REGISTER_CELLS = REGISTER / "cells.toml"
+
+
+def register_runs(tmp_path):
+    """The register's made-up records beside the kit cells' of tests/cases/datasheet/runs."""
+    folder = tmp_path / "runs"
+    folder.mkdir()
+    for source in list((CASES / "runs").glob("sg13g2_*.json")) + list((REGISTER / "runs").glob("*.json")):
+        (folder / source.name).write_bytes(source.read_bytes())
+    return folder
+
+
+def register_page(tmp_path):
+    folder = register_runs(tmp_path)
+    result = subprocess.run([sys.executable, "-m", "ncl.datasheet", "--characterised", str(folder), "--out",
+                             str(tmp_path / "out"), "--cells", str(REGISTER_CELLS), "--lef", str(REGISTER / "lef"),
+                             "ncl_dregs_1"], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    return folder, (tmp_path / "out" / "ncl_dregs_1.rst").read_text()
+
+
+def rows_after(text, marker, count):
+    rest = text.split(marker, 1)[1]
+    return [line.strip()[2:] for line in rest.splitlines()[:count]]
+
+
+def test_register_page_compares_each_rail_set_with_and2(tmp_path):
+    folder, text = register_page(tmp_path)
+    runs = {corner: datasheet.load_run(folder, "ncl_dregs_1", corner, REGISTER_CELLS) for corner in (TYP, SLOW)}
+    means = {corner: datasheet.leakage_summary(run)[0] for corner, run in runs.items()}
+    assert "   * - corner\n     - delay, Q0 or Q1 rise\n     - input capacitance\n     - mean leakage\n" in text
+    assert rows_after(text, "   * - typ_1p20V_25C\n", 3) == [
+        f"{0.27 / 0.16:.2f} (KI to Q1)", f"{0.0042 / 0.0025:.2f} (KI)", f"{means[TYP] / 105.0:.2f}"]
+    assert rows_after(text, "   * - slow_1p08V_125C\n", 3) == [
+        f"{0.60 / 0.25:.2f} (D0 to Q0)", f"{0.0045 / 0.0024:.2f} (D1)", f"{means[SLOW] / 625.0:.2f}"]
+
+
+def test_register_page_gives_the_asleep_leakage(tmp_path):
+    _, text = register_page(tmp_path)
+    sleep = text.split("Sleep\n-----\n", 1)[1].split("typ_1p20V_25C (tt", 1)[0]
+    assert rows_after(sleep, "   * - typ_1p20V_25C\n", 5) == [
+        "50.0", "95.0", "D0=1 D1=0 KI=1 SLEEP=1, Q0=0 Q1=0", "120.0", f"{50.0 / 120.0:.2f}"]
+    assert rows_after(sleep, "   * - slow_1p08V_125C\n", 5) == [
+        "300.0", "700.0", "D0=1 D1=0 KI=1 SLEEP=1, Q0=0 Q1=0", "800.0", f"{300.0 / 800.0:.2f}"]
+
+
+def test_register_page_lists_every_arc_with_its_output(tmp_path):
+    _, text = register_page(tmp_path)
+    typical = text.split("typ_1p20V_25C (tt, 1.20 V, 25 C)", 1)[1].split("Input capacitance", 1)[0]
+    names = re.findall(r"^     - (\w+ \w+ to Q\d \w+)$", typical, re.M)
+    assert names == ["D0 rise to Q0 rise", "D1 rise to Q1 rise", "KI rise to Q0 rise", "KI rise to Q1 rise",
+                     "SLEEP rise to Q0 fall", "SLEEP rise to Q1 fall", "SLEEP fall to Q0 rise", "SLEEP fall to Q1 rise"]
+    assert "     - D0=0 D1=0 KI=0 SLEEP=0, Q0=0 Q1=1\n" in typical
+
+
+def point_run(delays, outputs=("Q0", "Q1")):
+    arcs = [SimpleNamespace(pin=pin, output=output, output_edge="rise", delay_ns=((delay,),))
+            for (pin, output), delay in delays]
+    return SimpleNamespace(path="r.json", slews_ns=(datasheet.POINT_SLEW_NS,), loads_pf=(datasheet.POINT_LOAD_PF,),
+                           arcs=arcs, outputs=outputs)
+
+
+@pytest.mark.parametrize("delays, slowest", [
+    ({("KI", "Q0"): 0.25, ("KI", "Q1"): 0.27}, ("KI", "Q1")),
+    ({("KI", "Q0"): 0.27, ("KI", "Q1"): 0.25}, ("KI", "Q0")),
+])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_input_looks_over_both_outputs(delays, slowest, reverse):
+    items = list(delays.items())
+    run = point_run(reversed(items) if reverse else items)
+    arc, delay = datasheet.worst_input(run, ("D0", "D1", "KI"), "rise")
+    assert (arc.pin, arc.output) == slowest and delay == max(delays.values())
+    assert datasheet.source_name(run, arc) == f"{slowest[0]} to {slowest[1]}"
+
+
+def test_worst_input_without_a_rising_arc_names_both_outputs():
+    with pytest.raises(DatasheetError, match="no arc from D0, D1, KI to Q0 or Q1 fall"):
+        datasheet.worst_input(point_run([(("KI", "Q0"), 0.2)]), ("D0", "D1", "KI"), "fall")
+
+
+def register_item(inputs, outputs, power):
+    return SimpleNamespace(inputs=inputs, outputs=outputs, power_pw=power)
+
+
+def register_leakage(asleep, other):
+    low = {"Q0": 0, "Q1": 0}
+    return SimpleNamespace(path="r.json", outputs=("Q0", "Q1"), leakage=[
+        register_item({"D0": 0, "D1": 0, "KI": 0, "SLEEP": 1}, low, asleep),
+        register_item({"D0": 0, "D1": 1, "KI": 1, "SLEEP": 1}, low, other),
+        register_item({"D0": 0, "D1": 0, "KI": 0, "SLEEP": 0}, low, 70.0),
+        register_item({"D0": 0, "D1": 0, "KI": 0, "SLEEP": 0}, {"Q0": 1, "Q1": 0}, 999.0),
+    ])
+
+
+@pytest.mark.parametrize("asleep, other, highest", [
+    (30.0, 40.0, ("D0=0 D1=1 KI=1 SLEEP=1, Q0=0 Q1=0", 40.0)),
+    (40.0, 30.0, ("D0=0 D1=0 KI=0 SLEEP=1, Q0=0 Q1=0", 40.0)),
+])
+def test_register_asleep_leakage(asleep, other, highest):
+    run = register_leakage(asleep, other)
+    assert datasheet.register_null_leakage(run, ("D0", "D1", "KI"), True) == asleep
+    assert datasheet.register_null_leakage(run, ("D0", "D1", "KI"), False) == 70.0
+    assert datasheet.highest_asleep(run) == highest
+
+
+@pytest.mark.parametrize("items", [[], [register_item({"D0": 0, "D1": 0, "KI": 0, "SLEEP": 1}, {"Q0": 0, "Q1": 0}, 1.0)] * 2])
+def test_register_null_leakage_needs_exactly_one_state(items):
+    with pytest.raises(DatasheetError, match="leakage states at NULL asleep, expected one"):
+        datasheet.register_null_leakage(SimpleNamespace(path="r.json", leakage=items), ("D0", "D1", "KI"), True)
+
+
+def test_register_without_an_asleep_state_fails():
+    run = SimpleNamespace(path="r.json", outputs=("Q0", "Q1"), leakage=[
+        register_item({"D0": 0, "D1": 0, "KI": 0, "SLEEP": 0}, {"Q0": 0, "Q1": 0}, 1.0)])
+    with pytest.raises(DatasheetError, match="no leakage state asleep"):
+        datasheet.highest_asleep(run)
+
+
+def test_register_page_without_its_slow_run_fails(tmp_path):
+    folder = register_runs(tmp_path)
+    (folder / f"ncl_dregs_1.{SLOW}.json").unlink()
+    result = subprocess.run([sys.executable, "-m", "ncl.datasheet", "--characterised", str(folder), "--out",
+                             str(tmp_path / "out"), "--cells", str(REGISTER_CELLS), "--lef", str(REGISTER / "lef"),
+                             "ncl_dregs_1"], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1 and "characterisation missing" in result.stderr
+    assert not (tmp_path / "out").exists()

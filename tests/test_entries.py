@@ -25,6 +25,14 @@ BAD = [
     ("inverted_integer.toml", "ncl_test_2", "inverted"),
     ("weights_short.toml", "ncl_test_2", "weights"),
     ("duplicate_name.toml", "ncl_test_1", "name"),
+    ("dreg_m_one.toml", "ncl_test_2", "m"),
+    ("dreg_m_three.toml", "ncl_test_2", "m"),
+    ("dreg_n_three.toml", "ncl_test_2", "n"),
+    ("dreg_weight_two.toml", "ncl_test_2", "weights"),
+    ("dreg_variant_static.toml", "ncl_test_2", "variant"),
+    ("dreg_variant_smtncl.toml", "ncl_test_2", "variant"),
+    ("dreg_reset_null.toml", "ncl_test_2", "reset"),
+    ("dreg_inverted.toml", "ncl_test_2", "inverted"),
 ]
 
 GOOD = [
@@ -91,6 +99,21 @@ def test_wrong_type_says_why(case, field, words):
         check_entry(raw, 1)
     assert_names(caught.value, "ncl_test_2", field)
     assert words in str(caught.value)
+
+
+@pytest.mark.parametrize("case, words", [
+    ("dreg_m_one.toml", "a dreg cell is a TH22 per rail: m = 2, n = 2, weights = [1, 1], not m = 1"),
+    ("dreg_m_three.toml", "threshold 3 is above the weight sum 2"),
+    ("dreg_n_three.toml", "a dreg cell is a TH22 per rail: m = 2, n = 2, weights = [1, 1], not n = 3"),
+    ("dreg_weight_two.toml", "a dreg cell is a TH22 per rail: m = 2, n = 2, weights = [1, 1], not weights = [2, 1]"),
+    ("dreg_variant_static.toml", "a dreg cell is smtncl1, not static"),
+    ("dreg_variant_smtncl.toml", "a dreg cell is smtncl1, not smtncl"),
+    ("dreg_reset_null.toml", "a dreg cell has no reset"),
+    ("dreg_inverted.toml", "a dreg cell has no inverted output"),
+])
+def test_bad_register_says_why(case, words):
+    _, error = single_error(case)
+    assert str(error).endswith(words)
 
 
 def test_garbled_file():

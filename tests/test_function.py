@@ -1,9 +1,10 @@
 import itertools
+import re
 
 import pytest
 
 from ncl import function
-from ncl.entries import check_entry
+from ncl.entries import EntryError, check_entry
 
 
 def make(name, m, weights, variant="static", reset="none", inverted=False, kind="thmn"):
@@ -161,13 +162,16 @@ def test_set_terms_with_the_threshold_above_the_input_count():
 
 
 def table_next(rows, values, state, pins):
+    """The next state that the one matching row gives, node r in bit r."""
+    bits = [(state >> bit) & 1 for bit in range(len(rows[0][1]))]
     matches = []
     for symbols, current, after in rows:
         if all(symbol == "-" or symbol == "LH"[values[pin]] for symbol, pin in zip(symbols, pins)):
-            if current == "-" or current == "LH"[state]:
+            if all(symbol == "-" or symbol == "LH"[level] for symbol, level in zip(current, bits)):
                 matches.append(after)
     assert len(matches) == 1, (values, state, matches)
-    return {"L": 0, "H": 1, "N": state}[matches[0]]
+    levels = [{"L": 0, "H": 1, "N": level}[symbol] for symbol, level in zip(matches[0], bits)]
+    return sum(level << bit for bit, level in enumerate(levels))
 
 
 @pytest.mark.parametrize("key", ENTRIES)
@@ -176,7 +180,7 @@ def test_statetable_agrees_with_next_state(key):
     rows = function.statetable(entry)
     for symbols, current, after in rows:
         assert len(symbols) == len(entry.pins)
-        assert set(symbols) <= {"L", "H", "-"} and current == "-" and after in "LHN"
+        assert set(symbols) <= {"L", "H", "-"} and current == ("-",) and len(after) == 1 and after[0] in "LHN"
     for values in vectors(entry):
         for state in (0, 1):
             assert table_next(rows, values, state, entry.pins) == function.next_state(entry, values, state)
@@ -201,13 +205,15 @@ def test_state_function():
     assert function.state_function(make("ncl_th22ri_1", 2, [1, 1], reset="null", inverted=True)) == "!IQ"
 
 
-@pytest.mark.parametrize("kind", ["dreg", "mutex"])
-def test_kinds_not_built_name_the_entry(kind):
-    entry = make(f"ncl_{kind}_1", 2, [1, 1], kind=kind)
+def test_kind_not_built_names_the_entry():
+    entry = make("ncl_mutex_1", 2, [1, 1], kind="mutex")
     for call in (lambda: function.next_state(entry, {"A": 0, "B": 0}, 0),
                  lambda: function.output(entry, 0),
+                 lambda: function.outputs(entry, 0),
+                 lambda: function.is_stateful(entry),
+                 lambda: function.describe(entry),
                  lambda: function.statetable(entry)):
-        with pytest.raises(function.FunctionError, match=f"ncl_{kind}_1.*{kind}"):
+        with pytest.raises(function.FunctionError, match="ncl_mutex_1: kind 'mutex' has no function model yet"):
             call()
 
 
@@ -221,3 +227,125 @@ def test_bad_inputs_fail():
         function.next_state(entry, {"A": 1, "B": 2, "C": 0}, 0)
     with pytest.raises(function.FunctionError, match="state"):
         function.next_state(entry, {"A": 1, "B": 0, "C": 0}, None)
+
+
+# dual-rail register bit
+
+DREG = check_entry(dict(name="ncl_dregs_1", kind="dreg", m=2, n=2, weights=[1, 1], variant="smtncl1",
+                        reset="none", inverted=False, drive=1), 0)
+
+
+def register_reference(values, state):
+    after = 0
+    for bit, data in enumerate(("D0", "D1")):
+        if values["SLEEP"]:
+            level = 0
+        elif values[data] and values["KI"]:
+            level = 1
+        else:
+            level = (state >> bit) & 1
+        after |= level << bit
+    return after
+
+
+def register(**levels):
+    values = {"D0": 0, "D1": 0, "KI": 0, "SLEEP": 0}
+    values.update(levels)
+    return values
+
+
+def test_register_matches_the_rail_rule_everywhere():
+    assert DREG.pins == ["D0", "D1", "KI", "SLEEP"]
+    for values in vectors(DREG):
+        for state in range(4):
+            assert function.next_state(DREG, values, state) == register_reference(values, state), (values, state)
+
+
+@pytest.mark.parametrize("name, start, steps, expected", [
+    ("rail 0 sets", 0, [register(D0=1), register(D0=1, KI=1)], [0, 1]),
+    ("rail 1 sets", 0, [register(KI=1), register(D1=1, KI=1)], [0, 2]),
+    ("rail 0 holds through KI falling", 0, [register(D0=1, KI=1), register(D0=1), register()], [1, 1, 1]),
+    ("rail 1 holds through D1 falling", 0, [register(D1=1, KI=1), register(KI=1), register()], [2, 2, 2]),
+    ("rail 0 released by SLEEP", 1, [register(SLEEP=1), register(KI=1), register(D0=1)], [0, 0, 0]),
+    ("rail 1 released by SLEEP with its set inputs high", 2, [register(D1=1, KI=1, SLEEP=1), register()], [0, 0]),
+    ("both D high sets both rails", 0, [register(D0=1, D1=1), register(D0=1, D1=1, KI=1)], [0, 3]),
+    ("one rail sets, the other holds", 2, [register(D0=1, KI=1)], [3]),
+    ("stored rail 0 stays while rail 1 is offered", 1, [register(D1=1), register()], [1, 1]),
+])
+def test_register_sequences(name, start, steps, expected):
+    assert run(DREG, steps, start) == expected, name
+
+
+def test_register_outputs_and_description():
+    assert [function.outputs(DREG, state) for state in range(4)] == [
+        {"Q0": 0, "Q1": 0}, {"Q0": 1, "Q1": 0}, {"Q0": 0, "Q1": 1}, {"Q0": 1, "Q1": 1}]
+    assert function.outputs(ENTRIES["th22r"], 1) == {"X": 1}
+    assert function.outputs(make("ncl_th22ri_1", 2, [1, 1], reset="null", inverted=True), 1) == {"Y": 0}
+    assert function.is_stateful(DREG)
+    assert function.nodes(DREG) == ("IQ0", "IQ1") and function.nodes(ENTRIES["th23"]) == ("IQ",)
+    assert function.states(DREG) == (0, 1, 2, 3) and function.states(ENTRIES["th23"]) == (0, 1)
+    assert function.state_functions(DREG) == {"Q0": "IQ0", "Q1": "IQ1"}
+    assert function.describe(DREG) == ("dual-rail register bit, one SMTNCL1 TH22 per rail "
+                                       "(D0 with KI sets Q0 and D1 with KI sets Q1), held until SLEEP, SLEEP high forces NULL")
+    assert function.verilog_rail_set(DREG, "D1") == "D1 & KI"
+
+
+def test_register_related_pins():
+    assert function.related_pins(DREG, "Q0") == ["D0", "KI", "SLEEP"]
+    assert function.related_pins(DREG, "Q1") == ["D1", "KI", "SLEEP"]
+    assert function.related_pins(ENTRIES["th22r"], "X") == ["A", "B", "RESET_B"]
+    with pytest.raises(function.FunctionError, match="no output X"):
+        function.related_pins(DREG, "X")
+
+
+@pytest.mark.parametrize("state, message", [(4, "state 4, expected 0 to 3"), (-1, "state -1, expected 0 to 3"),
+                                            (None, "state None, expected 0 to 3")])
+def test_register_state_out_of_range_fails(state, message):
+    with pytest.raises(function.FunctionError, match=re.escape(message)):
+        function.next_state(DREG, register(), state)
+    with pytest.raises(function.FunctionError, match=re.escape(message)):
+        function.outputs(DREG, state)
+    assert function.next_state(DREG, register(), 3) == 3
+
+
+def test_register_bad_inputs_fail():
+    with pytest.raises(function.FunctionError, match="no value for KI"):
+        function.next_state(DREG, {"D0": 1, "D1": 0, "SLEEP": 0}, 0)
+    with pytest.raises(function.FunctionError, match="no pin A"):
+        function.next_state(DREG, dict(register(), A=1), 0)
+    with pytest.raises(function.FunctionError, match="D1 = 2"):
+        function.next_state(DREG, register(D1=2), 0)
+
+
+def test_register_has_no_single_output():
+    with pytest.raises(EntryError, match="outputs Q0, Q1, not one"):
+        DREG.output
+    with pytest.raises(function.FunctionError, match="ncl_dregs_1: kind 'dreg' is not a single threshold gate"):
+        function.output(DREG, 1)
+    with pytest.raises(function.FunctionError, match="ncl_dregs_1: SMTNCL1 holds state and has no plain function"):
+        function.liberty_function(DREG)
+
+
+def test_register_statetable():
+    rows = function.statetable(DREG)
+    assert [" : ".join(" ".join(part) for part in row) for row in rows] == [
+        "- - - H : - - : L L",
+        "H H H L : - - : H H",
+        "H L H L : - - : H N",
+        "L H H L : - - : N H",
+        "- - L L : - - : N N",
+        "L L H L : - - : N N",
+    ]
+    for values in vectors(DREG):
+        for state in range(4):
+            assert table_next(rows, values, state, DREG.pins) == function.next_state(DREG, values, state), (values, state)
+
+
+@pytest.mark.parametrize("fault, message", [
+    (lambda state: state ^ 1 if state & 2 else state, "IQ0 depends on another node"),
+    (lambda state: state ^ 2, "IQ1 inverts"),
+])
+def test_statetable_refuses_a_node_it_cannot_write(fault, message, monkeypatch):
+    monkeypatch.setattr(function, "next_state", lambda entry, inputs, state: fault(state))
+    with pytest.raises(function.FunctionError, match=f"ncl_dregs_1: {message}"):
+        function.statetable(DREG)

@@ -51,22 +51,26 @@ def cell_blocks(text):
 
 
 def parse_statetable(block):
-    head = re.search(r'statetable \("([^"]*)", "(\w+)"\) \{\s*table : "(.*?)";', block, re.S)
-    pins = head.group(1).split()
+    """Input pins, node names and rows (input symbols, current symbols, next symbols) of a cell's statetable."""
+    head = re.search(r'statetable \("([^"]*)", "([\w ]+)"\) \{\s*table : "(.*?)";', block, re.S)
+    pins, nodes = head.group(1).split(), head.group(2).split()
     rows = []
     for row in head.group(3).replace("\\\n", " ").split(","):
         inputs, current, after = (part.split() for part in row.split(":"))
-        assert len(inputs) == len(pins) and len(current) == 1 and len(after) == 1, row
-        rows.append((inputs, current[0], after[0]))
-    return pins, head.group(2), rows
+        assert len(inputs) == len(pins) and len(current) == len(after) == len(nodes), row
+        rows.append((inputs, current, after))
+    return pins, " ".join(nodes), rows
 
 
 def table_next(rows, pins, values, state):
+    """The next state that the one matching row gives, node r in bit r."""
+    bits = [(state >> bit) & 1 for bit in range(len(rows[0][1]))]
     matches = [after for inputs, current, after in rows
                if all(symbol in ("-", "LH"[values[pin]]) for symbol, pin in zip(inputs, pins))
-               and current in ("-", "LH"[state])]
+               and all(symbol in ("-", "LH"[level]) for symbol, level in zip(current, bits))]
     assert len(matches) == 1, (values, state, matches)
-    return {"L": 0, "H": 1, "N": state}[matches[0]]
+    levels = [{"L": 0, "H": 1, "N": level}[symbol] for symbol, level in zip(matches[0], bits)]
+    return sum(level << bit for bit, level in enumerate(levels))
 
 
 def test_area_from_lef():
@@ -163,9 +167,9 @@ def test_garbled_lef_fails_and_writes_nothing(tmp_path):
 
 
 def test_kind_not_built_fails(tmp_path):
-    result, out = write_library(tmp_path, CORNERS[0], cells=CASES / "cells_with_dreg.toml")
+    result, out = write_library(tmp_path, CORNERS[0], cells=CASES / "cells_with_mutex.toml")
     assert result.returncode == 1
-    assert "ncl_dregs_1" in result.stderr and "dreg" in result.stderr
+    assert "ncl_mutex_1: kind 'mutex' has no function model yet" in result.stderr
     assert not out.exists()
 
 
@@ -406,3 +410,204 @@ def test_read_library_fails_on_a_cut_file(characterised_library):
         liberty.read_library(characterised_library[: characterised_library.index("  cell (ncl_th23_1)")], "cut.lib")
     with pytest.raises(liberty.LibertyError, match="does not start with a library group"):
         liberty.read_library("cell (x) { }", "cell.lib")
+
+
+# dual-rail register bit
+
+DREG = entries.load_one("ncl_dregs_1", CASES / "dreg.toml")
+
+REGISTER_STATETABLE = '''    statetable ("D0 D1 KI SLEEP", "IQ0 IQ1") {
+      table : "- - - H : - - : L L,\\
+               H H H L : - - : H H,\\
+               H L H L : - - : H N,\\
+               L H H L : - - : N H,\\
+               - - L L : - - : N N,\\
+               L L H L : - - : N N";
+    }
+'''
+
+
+@pytest.fixture(scope="module")
+def register_library(tmp_path_factory):
+    result, out = write_library(tmp_path_factory.mktemp("dreg"), TYPICAL, cells=CASES / "dreg.toml")
+    assert result.returncode == 0, result.stderr
+    return out
+
+
+def opensta(folder, library):
+    """OpenSTA's exit code, the number of cells it read (None without the report line) and its complaints."""
+    script = folder / "read.tcl"
+    script.write_text(f'read_liberty "{library}"\nputs "CELLS [llength [get_lib_cells */*]]"\n')
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True, timeout=60)
+    said = result.stdout + result.stderr
+    cells = re.search(r"^CELLS (\d+)$", said, re.M)
+    return result.returncode, int(cells.group(1)) if cells else None, re.findall(r"(?im)^\[?(?:warning|error).*", said)
+
+
+def yosys(library):
+    result = subprocess.run(["yosys", "-q", "-p", f'read_liberty -lib "{library}"'], capture_output=True, text=True,
+                            timeout=60)
+    return result.returncode, (result.stdout + result.stderr).strip()
+
+
+def test_register_statetable_agrees_with_next_state(register_library):
+    text = register_library.read_text()
+    block = cell_blocks(text)["ncl_dregs_1"]
+    assert REGISTER_STATETABLE in block
+    pins, nodes, rows = parse_statetable(block)
+    assert pins == DREG.pins and nodes == "IQ0 IQ1"
+    for values in (dict(zip(pins, vector)) for vector in itertools.product((0, 1), repeat=len(pins))):
+        for state in range(4):
+            assert table_next(rows, pins, values, state) == function.next_state(DREG, values, state), (values, state)
+
+
+def test_register_pins(register_library):
+    block = cell_blocks(register_library.read_text())["ncl_dregs_1"]
+    assert "area : 36.2880;" in block
+    pins = re.findall(r"^\s*pin \((\w+)\) \{(.*?)\}", block, re.S | re.M)
+    assert [name for name, _ in pins] == ["IQ0", "IQ1", "D0", "D1", "KI", "SLEEP", "Q0", "Q1"]
+    bodies = dict(pins)
+    for node in ("IQ0", "IQ1"):
+        assert bodies[node].split() == ["direction", ":", '"internal";', "internal_node", ":", f'"{node}";']
+    for pin in DREG.pins:
+        assert 'direction : "input";' in bodies[pin] and "state_function" not in bodies[pin]
+    for output, node in (("Q0", "IQ0"), ("Q1", "IQ1")):
+        assert 'direction : "output";' in bodies[output]
+        assert f'state_function : "{node}";' in bodies[output]
+        assert "related_power_pin : VDD;" in bodies[output] and "related_ground_pin : VSS;" in bodies[output]
+    assert not re.search(r"^\s*function :", block, re.M)
+
+
+def test_register_characterised_data_goes_to_each_output():
+    data = {"pins": {
+        "KI": {"attributes": {"capacitance": 0.0031}},
+        "Q0": {"attributes": {"max_capacitance": 0.108},
+               "groups": [liberty.Group("timing").add("related_pin", "D0")]},
+        "Q1": {"attributes": {"max_capacitance": 0.109},
+               "groups": [liberty.Group("timing").add("related_pin", "D1")]},
+    }}
+    library = liberty.read_library("\n".join(liberty.Group("library", "t").append(
+        liberty.cell_group(DREG, Decimal("36.2880"), data)).render()), "dreg.lib")
+    [cell] = liberty.groups_of(library, "cell")
+    pins = {pin.name: pin for pin in liberty.groups_of(cell, "pin")}
+    assert liberty.attribute_of(pins["KI"], "capacitance") == "0.0031"
+    for output, data_pin, limit in (("Q0", "D0", "0.108"), ("Q1", "D1", "0.109")):
+        assert liberty.attribute_of(pins[output], "max_capacitance") == limit
+        [timing] = liberty.groups_of(pins[output], "timing")
+        assert liberty.attribute_of(timing, "related_pin") == data_pin
+        assert liberty.attribute_of(pins[output], "state_function") == "I" + output
+
+    with pytest.raises(liberty.LibertyError, match="ncl_dregs_1: characterised data for unknown pin X"):
+        liberty.cell_group(DREG, Decimal("1"), {"pins": {"X": {}}})
+
+
+def test_opensta_and_yosys_read_the_register_cleanly(register_library, tmp_path):
+    assert opensta(tmp_path, register_library) == (0, 1, [])
+    assert yosys(register_library) == (0, "")
+
+
+def test_opensta_and_yosys_read_the_register_next_to_the_gates(tmp_path):
+    kit = liberty.kit_header(TYPICAL)
+    every = ENTRIES + [DREG]
+    path = tmp_path / "every.lib"
+    path.write_text(liberty.library_text(every, TYPICAL, {entry.name: Decimal("1.0000") for entry in every}, kit))
+    assert opensta(tmp_path, path) == (0, len(every), [])
+    assert yosys(path) == (0, "")
+
+
+@pytest.mark.parametrize("row, broken, complaint", [
+    ("H H H L : - - : H H", "H H H L : - : H H", "table row has 1 current values but 2 are required"),
+    ("L H H L : - - : N H", "L H H L : - - : N Q", "table internal value 'Q' not recognized"),
+    ("L L H L : - - : N N", "L L H L : - - : N", "table row has 1 next values but 2 are required"),
+])
+def test_opensta_complains_of_a_broken_register_row(row, broken, complaint, register_library, tmp_path):
+    text = register_library.read_text()
+    assert row in text
+    path = tmp_path / "broken.lib"
+    path.write_text(text.replace(row, broken))
+    code, cells, said = opensta(tmp_path, path)
+    assert len(said) == 1 and complaint in said[0], said
+
+
+def test_cut_register_library_fails_in_both_readers(register_library, tmp_path):
+    path = tmp_path / "cut.lib"
+    text = register_library.read_text()
+    path.write_text(text[:text.index("    pin (Q1)")])
+    code, cells, said = opensta(tmp_path, path)
+    assert said and "syntax error" in said[0]
+    code, said = yosys(path)
+    assert code != 0 and "Unexpected end of file" in said
+
+
+# characterised data of two outputs
+
+REGISTER_CASES = ROOT / "tests" / "cases" / "dreg"
+REGISTER_ENTRY = entries.load_one("ncl_dregs_1", REGISTER_CASES / "cells.toml")
+
+
+def register_data():
+    record = records.load(REGISTER_CASES / "runs", "ncl_dregs_1", TYPICAL, REGISTER_CASES / "cells.toml")
+    return record, liberty.characterised_data(REGISTER_ENTRY, record, liberty.Templates())
+
+
+@pytest.mark.parametrize("values, state, when", [
+    ({"D0": 0, "D1": 0, "KI": 0, "SLEEP": 1}, 0, "!D0&!D1&!KI&SLEEP&!Q0&!Q1"),
+    ({"D0": 1, "D1": 0, "KI": 1, "SLEEP": 0}, 1, "D0&!D1&KI&!SLEEP&Q0&!Q1"),
+    ({"D0": 0, "D1": 0, "KI": 1, "SLEEP": 0}, 2, "!D0&!D1&KI&!SLEEP&!Q0&Q1"),
+])
+def test_register_leakage_when_names_both_outputs(values, state, when):
+    assert liberty.leakage_when(REGISTER_ENTRY, values, state) == when
+
+
+def test_single_output_leakage_when_is_unchanged():
+    assert liberty.leakage_when(TH23, {"A": 1, "B": 0, "C": 0}, 1) == "A&!B&!C&X"
+
+
+def test_register_timing_goes_to_each_output_from_its_own_arcs():
+    record, data = register_data()
+    assert list(data["pins"]) == ["D0", "D1", "KI", "SLEEP", "Q0", "Q1"]
+    related = {"Q0": ["D0", "KI", "SLEEP"], "Q1": ["D1", "KI", "SLEEP"]}
+    for output in ("Q0", "Q1"):
+        groups = data["pins"][output]["groups"]
+        timings = [group for group in groups if group.kind == "timing"]
+        powers = [group for group in groups if group.kind == "internal_power"]
+        assert [liberty.attribute_of(group, "related_pin") for group in timings] == related[output]
+        assert [liberty.attribute_of(group, "related_pin") for group in powers] == related[output]
+        senses = [liberty.attribute_of(group, "timing_sense") for group in timings]
+        assert senses == ["positive_unate", "positive_unate", "negative_unate"]
+        for timing, power in zip(timings, powers):
+            pin = liberty.attribute_of(timing, "related_pin")
+            arcs = [arc for arc in record.arcs if (arc.pin, arc.output) == (pin, output)]
+            assert [group.kind for group in liberty.groups_of(timing, "cell_rise") + liberty.groups_of(timing, "cell_fall")] \
+                == [f"cell_{arc.output_edge}" for arc in sorted(arcs, key=lambda arc: arc.output_edge, reverse=True)]
+            for arc in arcs:
+                [delay] = liberty.groups_of(timing, f"cell_{arc.output_edge}")
+                [energy] = liberty.groups_of(power, f"{arc.output_edge}_power")
+                assert table_numbers(delay) == [list(row) for row in arc.delay_ns], (pin, output)
+                assert table_numbers(energy) == [list(row) for row in arc.energy_pj], (pin, output)
+
+
+def test_register_leakage_states_name_both_outputs_and_sleep():
+    record, data = register_data()
+    whens = [liberty.attribute_of(group, "when") for group in data["groups"]]
+    assert len(whens) == len(set(whens)) == len(record.leakage) == 20
+    for when in whens:
+        terms = {term.lstrip("!") for term in when.split("&")}
+        assert {"SLEEP", "Q0", "Q1"} <= terms and not ("D0" in when.split("&") and "D1" in when.split("&"))
+    assert data["attributes"]["cell_leakage_power"] == pytest.approx(
+        sum(item.power_pw for item in record.leakage) / 20)
+
+
+def test_opensta_reads_the_register_timing(tmp_path):
+    result, out = write_library(tmp_path, TYPICAL, cells=REGISTER_CASES / "cells.toml", lef=REGISTER_CASES / "lef",
+                                characterised=REGISTER_CASES / "runs")
+    assert result.returncode == 0, result.stderr
+    script = tmp_path / "arcs.tcl"
+    script.write_text(f'read_liberty "{out}"\nreport_lib_cell ncl_sg13g2_{TYPICAL}/ncl_dregs_1\n')
+    report = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                            timeout=60)
+    said = report.stdout + report.stderr
+    assert report.returncode == 0 and not re.search(r"(?im)^\[?(warning|error)", said), said
+    arcs = re.findall(r"^ (\w+) -> (\w+)$", said, re.M)
+    assert arcs == [("D0", "Q0"), ("KI", "Q0"), ("SLEEP", "Q0"), ("D1", "Q1"), ("KI", "Q1"), ("SLEEP", "Q1")]

@@ -228,3 +228,137 @@ def test_unusable_record_fails(change, message, tmp_path):
 
 def test_record_error_is_a_value_error():
     assert issubclass(records.RecordError, ValueError)
+
+
+# two outputs
+
+REGISTER = CASES / "dreg"
+REGISTER_CELLS = REGISTER / "cells.toml"
+
+
+def register_record(corner=TYP):
+    return json.loads((REGISTER / "runs" / f"ncl_dregs_1.{corner}.json").read_text())
+
+
+def register_fails(folder, message):
+    path = folder / f"ncl_dregs_1.{TYP}.json"
+    with pytest.raises(records.RecordError, match=re.escape(f"{path}: {message}")):
+        records.load(folder, "ncl_dregs_1", TYP, REGISTER_CELLS)
+
+
+@pytest.mark.parametrize("corner", [TYP, SLOW])
+def test_register_record_gives_both_outputs(corner):
+    record = records.load(REGISTER / "runs", "ncl_dregs_1", corner, REGISTER_CELLS)
+    assert record.pins == ("D0", "D1", "KI", "SLEEP") and record.outputs == ("Q0", "Q1")
+    assert [(arc.pin, arc.input_edge, arc.output) for arc in record.arcs] == [
+        ("D0", "rise", "Q0"), ("D1", "rise", "Q1"), ("KI", "rise", "Q0"), ("KI", "rise", "Q1"),
+        ("SLEEP", "fall", "Q0"), ("SLEEP", "fall", "Q1"), ("SLEEP", "rise", "Q0"), ("SLEEP", "rise", "Q1")]
+    held = [arc for arc in record.arcs if (arc.pin, arc.input_edge, arc.output) == ("SLEEP", "rise", "Q1")]
+    assert held[0].state == 2 and held[0].levels == {"Q0": 0, "Q1": 1}
+    assert len(record.leakage) == 20
+    assert all(item.outputs == {"Q0": item.state & 1, "Q1": item.state >> 1} for item in record.leakage)
+    assert all(not (item.inputs["D0"] and item.inputs["D1"]) and item.state != 3 for item in record.leakage)
+
+
+def test_register_record_has_no_single_output():
+    record = records.load(REGISTER / "runs", "ncl_dregs_1", TYP, REGISTER_CELLS)
+    with pytest.raises(records.RecordError, match="ncl_dregs_1 has outputs Q0 and Q1, not one"):
+        record.output
+    with pytest.raises(records.RecordError, match="a leakage state has outputs Q0 and Q1, not one"):
+        record.leakage[0].output
+
+
+def test_single_output_record_reads_in_either_leakage_form(tmp_path):
+    record = good()
+    for item in record["leakage"]:
+        item["outputs"] = {"X": item.pop("output")}
+    new = records.load(written(tmp_path, record), "ncl_th23_1", TYP, CELLS)
+    old = records.load(LIBERTY / "good", "ncl_th23_1", TYP, CELLS)
+    assert new.leakage == old.leakage and new.output == old.output == "X"
+    assert all(item.output == item.state for item in new.leakage)
+
+
+def _arc(number, key, value):
+    return _set(["arcs", number, key], value)
+
+
+def _copy(number, key, value):
+    def change(record):
+        record["arcs"].append(dict(record["arcs"][number], **{key: value}))
+    return change
+
+
+def _legacy(number):
+    def change(record):
+        item = record["leakage"][number]
+        item["output"] = item.pop("outputs")["Q0"]
+    return change
+
+
+@pytest.mark.parametrize("change, message", [
+    (_set(["arcs", 3, "output"], None), "arc 4 has no output"),
+    (_arc(3, "output", "Q2"), "arc KI rise drives 'Q2', the outputs are Q0 and Q1"),
+    (_drop(["arcs", 3]), "no arc from KI rise to Q1"),
+    (_arc(2, "output", "Q1"), "arc KI rise to Q1: a second arc from KI rise to Q1"),
+    (_arc(0, "output", "Q1"), "no arc from D0 rise to Q0"),
+    (_copy(0, "output", "Q1"), "arc D0 rise to Q1 does not switch its output in the function path"),
+    (_arc(3, "from", "D0=0 D1=1 KI"),
+     "arc KI rise to Q1 starts from 'D0=0 D1=1 KI' state 0, which is no legal stable state of the function path"),
+    (_arc(3, "from", "D0=0 D1=1 KI=0 SLEEP=0 X=1"), "arc KI rise to Q1 starts from 'D0=0 D1=1 KI=0 SLEEP=0 X=1' state 0"),
+    # unstable, and both rails high at the inputs and at the outputs
+    (_arc(3, "from", "D0=0 D1=1 KI=1 SLEEP=0"), "arc KI rise to Q1 starts from 'D0=0 D1=1 KI=1 SLEEP=0' state 0, which"),
+    (_arc(0, "from", "D0=1 D1=1 KI=1 SLEEP=0"),
+     "arc D0 rise to Q0 starts from 'D0=1 D1=1 KI=1 SLEEP=0' state 0, which is no legal stable state"),
+    (_arc(7, "state", 3), "arc SLEEP rise to Q1 starts from 'D0=0 D1=0 KI=0 SLEEP=0' state 3, which is no legal"),
+    (_arc(7, "state", 4), "arc SLEEP rise to Q1 starts from state 4, not 0 to 3"),
+    (_arc(7, "state", True), "arc SLEEP rise to Q1 starts from state True, not 0 to 3"),
+    (_arc(7, "delay_ns", [[0.1]]), "arc SLEEP rise to Q1 delay_ns has 1 rows of 1 points"),
+    (_arc(4, "output_edge", "fall"), "arc SLEEP rise to Q0: a second arc to Q0 fall"),
+])
+def test_garbled_register_arc_fails(change, message, tmp_path):
+    record = register_record()
+    assert [(arc["pin"], arc["output"]) for arc in record["arcs"]][:4] == [("D0", "Q0"), ("D1", "Q1"), ("KI", "Q0"),
+                                                                          ("KI", "Q1")]
+    change(record)
+    register_fails(written(tmp_path, record, "ncl_dregs_1"), message)
+
+
+def _leak(number, key, value):
+    return _set(["leakage", number, key], value)
+
+
+@pytest.mark.parametrize("change, message", [
+    (_leak(1, "outputs", None), "leakage state D0=0 D1=0 KI=0 SLEEP=0 state=1 has no outputs"),
+    (_legacy(1), "leakage state D0=0 D1=0 KI=0 SLEEP=0 state=1 has no outputs"),
+    (_leak(1, "outputs", {"Q0": 1}), "leakage state D0=0 D1=0 KI=0 SLEEP=0 state=1 gives outputs {'Q0': 1}, "
+                                      "the cell has Q0 and Q1"),
+    (_leak(1, "outputs", [1, 0]), "leakage state D0=0 D1=0 KI=0 SLEEP=0 state=1 gives outputs [1, 0], the cell has Q0 "
+                                  "and Q1"),
+    (_leak(1, "outputs", {"Q0": 0, "Q1": 1}), "leakage state D0=0 D1=0 KI=0 SLEEP=0 state=1 gives Q0=0 Q1=1, "
+                                               "the function path Q0=1 Q1=0"),
+    (_leak(1, "outputs", {"Q0": True, "Q1": 0}), "leakage state D0=0 D1=0 KI=0 SLEEP=0 state=1 gives Q0=True Q1=0, "
+                                                  "the function path Q0=1 Q1=0"),
+    (_leak(1, "state", 4), "leakage state 2 is not a 0/1 value for each of D0, D1, KI, SLEEP and a state of 0 to 3"),
+    (_drop(["leakage", 2]), "no leakage for stable state D0=0 D1=0 KI=0 SLEEP=0 state=2"),
+])
+def test_garbled_register_leakage_fails(change, message, tmp_path):
+    record = register_record()
+    assert (record["leakage"][1]["inputs"], record["leakage"][1]["state"]) == (
+        {"D0": 0, "D1": 0, "KI": 0, "SLEEP": 0}, 1)
+    change(record)
+    register_fails(written(tmp_path, record, "ncl_dregs_1"), message)
+
+
+def test_leakage_of_both_rails_high_is_not_stable(tmp_path):
+    record = register_record()
+    item = dict(record["leakage"][1], state=3, outputs={"Q0": 1, "Q1": 1})
+    record["leakage"].append(item)
+    register_fails(written(tmp_path, record, "ncl_dregs_1"),
+                   "leakage state D0=0 D1=0 KI=0 SLEEP=0 state=3 is not stable")
+
+
+def test_single_output_arc_with_a_garbled_side_fails(tmp_path):
+    record = good()
+    record["arcs"][5]["from"] = "A=1 B=1 C=0"
+    fails(written(tmp_path, record), "arc C rise starts from 'A=1 B=1 C=0' state 0, which is no legal stable state of "
+                                     "the function path")

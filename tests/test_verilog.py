@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import random
+
 import pytest
 
 from ncl import entries, function, liberty, verilog
@@ -44,49 +46,53 @@ def preset(entry, state):
     return values
 
 
-def bench_for(entry):
-    """Drives each input vector from both states and counts mismatches with next_state."""
-    pins = entry.pins
-    out = entry.output
-    width = len(pins)
+def presets(entry, state):
+    """Vectors that leave the cell in state from any state."""
+    if entry.kind == "dreg":
+        clear = dict.fromkeys(entry.pins, 0) | {"SLEEP": 1}
+        offer = {data: (state >> bit) & 1 for bit, (data, _) in enumerate(entries.DREG_RAILS)}
+        steps = [clear, clear | offer | {entries.DREG_ACKNOWLEDGE: 1, "SLEEP": 0}]
+    else:
+        steps = [preset(entry, state)]
+    for start in function.states(entry):
+        for values in steps:
+            start = function.next_state(entry, values, start)
+        assert start == state, (entry.name, state)
+    return steps
+
+
+def bench(entry, checks):
+    """Applies each check's vectors 1 ns apart, then compares the outputs with the check's state."""
+    pins, outs = entry.pins, entry.outputs
+    width = len(outs)
     lines = [
         "`timescale 1ns/10ps",
         "module tb;",
         f"\treg {', '.join(pins)};",
-        f"\twire {out};",
+        f"\twire {', '.join(outs)};",
         "\tinteger checked = 0, failed = 0;",
         "",
-        f"\t{entry.name} dut ({', '.join(f'.{pin}({pin})' for pin in [out] + pins)});",
+        f"\t{entry.name} dut ({', '.join(f'.{pin}({pin})' for pin in list(outs) + pins)});",
         "",
-        "\ttask check_output(input value, input string label);",
+        f"\ttask check_output(input [{width - 1}:0] value, input string label);",
         "\t\tbegin",
         "\t\t\tchecked = checked + 1;",
-        f"\t\t\tif ({out} !== value) begin",
+        f"\t\t\tif ({{{', '.join(outs)}}} !== value) begin",
         "\t\t\t\tfailed = failed + 1;",
-        f'\t\t\t\t$display("FAIL %s: {out}=%b, expected %b", label, {out}, value);',
+        f'\t\t\t\t$display("FAIL %s: {",".join(outs)}=%b, expected %b", label, {{{", ".join(outs)}}}, value);',
         "\t\t\tend",
         "\t\tend",
         "\tendtask",
         "",
         "\tinitial begin",
     ]
-
-    def apply(values):
-        bits = "".join(str(values[pin]) for pin in pins)
-        return f"\t\t{{{', '.join(pins)}}} = {width}'b{bits};"
-
-    count = 0
-    for state in (0, 1):
-        start = preset(entry, state)
-        for vector in itertools.product((0, 1), repeat=width):
-            values = dict(zip(pins, vector))
-            after = function.next_state(entry, values, state)
-            label = f"state {state} {' '.join(f'{pin}={values[pin]}' for pin in pins)}"
-            lines.append(apply(start))
-            lines.append(f'\t\t#1 check_output({function.output(entry, state)}, "preset {state}");')
-            lines.append(apply(values))
-            lines.append(f'\t\t#1 check_output({function.output(entry, after)}, "{label}");')
-            count += 2
+    for vectors, state, label in checks:
+        for values in vectors:
+            bits = "".join(str(values[pin]) for pin in pins)
+            lines.append(f"\t\t{{{', '.join(pins)}}} = {len(pins)}'b{bits};")
+            lines.append("\t\t#1;")
+        levels = function.outputs(entry, state)
+        lines.append(f'\t\tcheck_output({width}\'b{"".join(str(levels[out]) for out in outs)}, "{label}");')
     lines += [
         '\t\t$display("checked %0d failed %0d", checked, failed);',
         "\t\t$finish;",
@@ -94,7 +100,46 @@ def bench_for(entry):
         "endmodule",
         "",
     ]
-    return "\n".join(lines), count
+    return "\n".join(lines), len(checks)
+
+
+def bench_for(entry):
+    """Drives each input vector from every state and counts mismatches with next_state."""
+    checks = []
+    for state in function.states(entry):
+        for vector in itertools.product((0, 1), repeat=len(entry.pins)):
+            values = dict(zip(entry.pins, vector))
+            label = f"state {state} {' '.join(f'{pin}={values[pin]}' for pin in entry.pins)}"
+            checks.append((presets(entry, state), state, f"preset {state}"))
+            checks.append(([values], function.next_state(entry, values, state), label))
+    return bench(entry, checks)
+
+
+def sequence(entry, count, seed):
+    """Checks for one unbroken run of random vectors from state 0, each state from next_state."""
+    choose = random.Random(seed)
+    state = 0
+    checks = [(presets(entry, state), state, "preset 0")]
+    for step in range(count):
+        values = {pin: choose.randint(0, 1) for pin in entry.pins}
+        # sleep a quarter of the time, so that stored values last over several steps
+        if "SLEEP" in values:
+            values["SLEEP"] = int(choose.random() < 0.25)
+        state = function.next_state(entry, values, state)
+        checks.append(([values], state, f"step {step}"))
+    return checks
+
+
+def simulate(tmp_path, model, bench_text, specify=False):
+    path = tmp_path / "tb.v"
+    path.write_text(bench_text)
+    flags = ["-gspecify"] if specify else []
+    compiled = subprocess.run(["iverilog", "-g2012", *flags, "-o", str(tmp_path / "sim"), str(model), str(path)],
+                              capture_output=True, text=True, timeout=30)
+    assert compiled.returncode == 0 and compiled.stderr == "", compiled.stderr
+    result = subprocess.run(["vvp", "-n", str(tmp_path / "sim")], capture_output=True, text=True, timeout=30)
+    assert result.returncode == 0, result.stderr
+    return result.stdout
 
 
 @pytest.mark.parametrize("entry", ENTRIES, ids=lambda entry: entry.name)
@@ -102,20 +147,12 @@ def test_model_agrees_with_next_state(entry, tmp_path):
     model = tmp_path / f"{entry.name}.v"
     model.write_text(verilog.model(entry))
     bench_text, count = bench_for(entry)
-    bench = tmp_path / "tb.v"
-    bench.write_text(bench_text)
+    stdout = simulate(tmp_path, model, bench_text)
 
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "sim"), str(model), str(bench)],
-                              capture_output=True, text=True, timeout=30)
-    assert compiled.returncode == 0, compiled.stderr
-    assert compiled.stderr == ""
-    result = subprocess.run(["vvp", "-n", str(tmp_path / "sim")], capture_output=True, text=True, timeout=30)
-    assert result.returncode == 0, result.stderr
-
-    summary = re.search(r"checked (\d+) failed (\d+)", result.stdout)
-    assert summary, result.stdout
+    summary = re.search(r"checked (\d+) failed (\d+)", stdout)
+    assert summary, stdout
     assert int(summary.group(1)) == count
-    assert int(summary.group(2)) == 0, result.stdout
+    assert int(summary.group(2)) == 0, stdout
 
 
 def test_model_layout():
@@ -150,10 +187,10 @@ def test_cli_writes_every_entry(tmp_path):
 
 def test_cli_fails_on_a_kind_not_built(tmp_path):
     out = tmp_path / "verilog"
-    result = subprocess.run([sys.executable, "-m", "ncl.verilog", "--cells", str(CASES / "cells_with_dreg.toml"),
+    result = subprocess.run([sys.executable, "-m", "ncl.verilog", "--cells", str(CASES / "cells_with_mutex.toml"),
                              "--out", str(out)], cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode == 1
-    assert "ncl_dregs_1" in result.stderr and "dreg" in result.stderr
+    assert "ncl_mutex_1: kind 'mutex' has no function model yet" in result.stderr
     assert [path.name for path in out.glob("*.v")] == ["ncl_th23_1.v"]
 
 
@@ -247,21 +284,16 @@ def test_model_with_specify_still_agrees_with_next_state(name, typical_liberty, 
     model = out / f"{name}.v"
     assert "specify" in model.read_text()
     bench_text, count = bench_for(entry)
-    bench = tmp_path / "tb.v"
-    bench.write_text(bench_text)
-    compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "sim"), str(model), str(bench)],
-                              capture_output=True, text=True, timeout=30)
-    assert compiled.returncode == 0 and compiled.stderr == "", compiled.stderr
-    result = subprocess.run(["vvp", "-n", str(tmp_path / "sim")], capture_output=True, text=True, timeout=30)
-    assert re.search(rf"checked {count} failed 0", result.stdout), result.stdout
+    stdout = simulate(tmp_path, model, bench_text, specify=True)
+    assert re.search(rf"checked {count} failed 0", stdout), stdout
 
 
 def test_liberty_without_timing_fails(tmp_path):
     plain = write_liberty(tmp_path, characterised=False)
     result, out = write_models(tmp_path, plain, characterised=False)
     assert result.returncode == 1
-    assert f"ncl_th22r_1: no timing group from A in {plain}" in result.stderr
-    assert f"ncl_th23_1: no timing group from A in {plain}" in result.stderr
+    assert f"ncl_th22r_1: no timing group from A to X in {plain}" in result.stderr
+    assert f"ncl_th23_1: no timing group from A to X in {plain}" in result.stderr
     assert not list(out.glob("*.v"))
 
 
@@ -309,3 +341,120 @@ def test_table_entry_picks_the_stated_point():
 def test_unusable_table_entry_fails(values, message):
     with pytest.raises(verilog.VerilogError, match=re.escape(message)):
         verilog.table_entry(one_table(values), "t")
+
+
+# dual-rail register bit
+
+DREG = entries.load_one("ncl_dregs_1", CASES / "dreg.toml")
+
+
+def test_register_model_layout():
+    text = verilog.model(DREG)
+    assert re.search(r"^module ncl_dregs_1 \(Q0, Q1, D0, D1, KI, SLEEP\);$", text, re.M)
+    assert "\toutput Q0, Q1;\n\tinput D0, D1, KI, SLEEP;\n" in text
+    assert "\treg IQ0, IQ1;\n" in text
+    for node, data, output in (("IQ0", "D0", "Q0"), ("IQ1", "D1", "Q1")):
+        block = (f"\talways @*\n\t\tif (SLEEP)\n\t\t\t{node} = 1'b0;\n"
+                 f"\t\telse if ({data} & KI)\n\t\t\t{node} = 1'b1;\n\n")
+        assert block in text
+        assert f"\tbuf ({output}, {node});" in text
+    assert "else\n" not in text and "specify" not in text
+    assert "// ncl_dregs_1: dual-rail register bit, one SMTNCL1 TH22 per rail" in text
+
+
+def test_register_model_agrees_with_next_state_everywhere(tmp_path):
+    model = tmp_path / "ncl_dregs_1.v"
+    model.write_text(verilog.model(DREG))
+    bench_text, count = bench_for(DREG)
+    assert count == 2 * 4 * 16
+    assert re.search(rf"checked {count} failed 0", simulate(tmp_path, model, bench_text))
+
+
+def test_register_model_agrees_with_next_state_over_a_sequence(tmp_path):
+    model = tmp_path / "ncl_dregs_1.v"
+    model.write_text(verilog.model(DREG))
+    checks = sequence(DREG, 400, seed=1)
+    assert {state for _, state, _ in checks} == {0, 1, 2, 3}
+    bench_text, count = bench(DREG, checks)
+    assert re.search(rf"checked {count} failed 0", simulate(tmp_path, model, bench_text))
+
+
+@pytest.mark.parametrize("fault", [
+    ("\t\telse if (D0 & KI)\n\t\t\tIQ0 = 1'b1;\n", "\t\telse if (D0 & KI)\n\t\t\tIQ0 = 1'b1;\n\t\telse\n\t\t\tIQ0 = 1'b0;\n"),
+    ("\tbuf (Q0, IQ0);\n\tbuf (Q1, IQ1);", "\tbuf (Q0, IQ1);\n\tbuf (Q1, IQ0);"),
+    ("else if (D1 & KI)", "else if (D1)"),
+])
+def test_bench_catches_a_wrong_register_model(fault, tmp_path):
+    text = verilog.model(DREG)
+    assert fault[0] in text
+    model = tmp_path / "ncl_dregs_1.v"
+    model.write_text(text.replace(fault[0], fault[1]))
+    bench_text, count = bench_for(DREG)
+    summary = re.search(r"checked (\d+) failed (\d+)", simulate(tmp_path, model, bench_text))
+    assert int(summary.group(1)) == count and int(summary.group(2)) > 0
+
+
+def register_timing(output, pin, rise, fall):
+    timing = liberty.Group("timing").add("related_pin", pin)
+    for kind, delay in (("cell_rise", rise), ("cell_fall", fall)):
+        timing.append(liberty.table_group(kind, "TIMING_DELAY_2x2", [0.0186, 0.0966], [0.001, 0.0234],
+                                          [[0.01, 0.02], [0.03, delay]]))
+    return timing
+
+
+# distinct delays for every arc, so that a line taken from the wrong output or pin shows
+REGISTER_DELAYS = {
+    "Q0": {"D0": (0.101, 0.102), "KI": (0.111, 0.112), "SLEEP": (0.121, 0.122)},
+    "Q1": {"D1": (0.201, 0.202), "KI": (0.211, 0.212), "SLEEP": (0.221, 0.222)},
+}
+
+
+def register_library(delays):
+    data = {"pins": {output: {"groups": [register_timing(output, pin, *pair) for pin, pair in arcs.items()]}
+                     for output, arcs in delays.items()}}
+    kit = liberty.kit_header(TYPICAL)
+    text = liberty.library_text([DREG], TYPICAL, {DREG.name: "36.288"}, kit, {DREG.name: data})
+    return liberty.read_library(text, "dreg.lib")
+
+
+def test_register_specify_lines_cover_both_outputs():
+    lines = verilog.specify_lines(register_library(REGISTER_DELAYS), DREG, "dreg.lib")
+    assert lines == [
+        "(D0 => Q0) = (0.101, 0.102);",
+        "(KI => Q0) = (0.111, 0.112);",
+        "(SLEEP => Q0) = (0.121, 0.122);",
+        "(D1 => Q1) = (0.201, 0.202);",
+        "(KI => Q1) = (0.211, 0.212);",
+        "(SLEEP => Q1) = (0.221, 0.222);",
+    ]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda delays: delays["Q1"].pop("KI"), "ncl_dregs_1: no timing group from KI to Q1 in dreg.lib"),
+    (lambda delays: delays["Q0"].pop("SLEEP"), "ncl_dregs_1: no timing group from SLEEP to Q0 in dreg.lib"),
+    (lambda delays: delays["Q0"].update(D1=(0.3, 0.3)), "timing from D1 to Q0 in dreg.lib, which D1 cannot move"),
+    (lambda delays: delays.pop("Q1"), "ncl_dregs_1: no timing group from D1 to Q1 in dreg.lib"),
+])
+def test_register_timing_that_does_not_fit_fails(change, message):
+    delays = {output: dict(arcs) for output, arcs in REGISTER_DELAYS.items()}
+    change(delays)
+    with pytest.raises(verilog.VerilogError, match=re.escape(message)):
+        verilog.specify_lines(register_library(delays), DREG, "dreg.lib")
+
+
+def test_register_model_with_specify_still_agrees(tmp_path):
+    specify = verilog.specify_lines(register_library(REGISTER_DELAYS), DREG, "dreg.lib")
+    model = tmp_path / "ncl_dregs_1.v"
+    text = verilog.model(DREG, specify, "dreg.lib")
+    assert "\t\t(SLEEP => Q1) = (0.221, 0.222);\n\tendspecify" in text
+    model.write_text(text)
+    bench_text, count = bench(DREG, sequence(DREG, 200, seed=2))
+    assert re.search(rf"checked {count} failed 0", simulate(tmp_path, model, bench_text, specify=True))
+
+
+def test_cli_writes_the_register(tmp_path):
+    out = tmp_path / "verilog"
+    result = subprocess.run([sys.executable, "-m", "ncl.verilog", "--cells", str(CASES / "dreg.toml"), "--out", str(out)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert (out / "ncl_dregs_1.v").read_text() == verilog.model(DREG)

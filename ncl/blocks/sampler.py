@@ -131,7 +131,7 @@ def lef_pins(lef_paths, cell):
 
 def cell_pins(name, lefs, cells_toml):
     entry = cell_entries.load_one(name, cells_toml)
-    inputs, outputs = list(entry.pins), [entry.output]
+    inputs, outputs = list(entry.pins), list(entry.outputs)
     wanted = {pin: "INPUT" for pin in inputs} | {pin: "OUTPUT" for pin in outputs}
     drawn = lef_pins(lefs, name)
     if drawn != wanted:

@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from .. import template as kit_template
+from .. import networks
 from ..networks import Circuit
 from . import place, route
 from .geometry import PITCH, Rect, Shape
@@ -126,7 +127,7 @@ class Builder:
             rows = list(range(PMOS_FIRST_CONTACT, high - margin + 1, CONTACT_PITCH))
         if not rows:
             raise LayoutError(f"{self.entry.name}: a {height} nm device has no room for a contact")
-        if net in FULL_COLUMN_NETS or net == self.entry.output:
+        if net in FULL_COLUMN_NETS or net in self.entry.outputs:
             return rows
         return rows[:1]
 
@@ -236,7 +237,7 @@ class Builder:
         self.frame()
         self.rows()
         self.gates()
-        pins = list(self.entry.pins) + [self.entry.output]
+        pins = list(self.entry.pins) + list(self.entry.outputs)
         problem = route.Problem(
             width=self.width,
             rows=WIRE_ROWS,
@@ -254,9 +255,17 @@ class Builder:
 # a 4-input cell needs about 260 router rounds over 13 tries; the budget stops a
 # network that cannot route after a few minutes instead of trying every width
 ROUND_BUDGET = 700
+# a register bit placed group by group routed only at its widest width, after 1657 rounds
+GROUPED_ROUND_BUDGET = 2000
 
 
-def generate(entry, max_placements=8, max_extra_sites=6, round_budget=ROUND_BUDGET):
+def budget_of(entry):
+    return GROUPED_ROUND_BUDGET if networks.build(entry).groups else ROUND_BUDGET
+
+
+def generate(entry, max_placements=8, max_extra_sites=6, round_budget=None):
+    if round_budget is None:
+        round_budget = budget_of(entry)
     placements = place.candidates(entry, site_nm())
     spent, tries, widths, errors = 0, 0, set(), []
     for extra in range(max_extra_sites + 1):

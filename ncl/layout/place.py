@@ -23,23 +23,26 @@ class PlaceError(RuntimeError):
     pass
 
 
-def realise(entry, nets_by_stage, polarity):
+def realise(entry, nets_by_stage, polarity, first_node=1):
     """Every flattening of one polarity's trees, as lists of device tuples."""
-    rail = RAILS[polarity]
     per_stage = []
-    for output, pull_down, pull_up in nets_by_stage:
+    for output, pull_down, pull_up, *bottoms in nets_by_stage:
         tree = pull_down if polarity == "n" else pull_up
-        per_stage.append([(output, variant) for variant in networks.orderings(tree)])
+        if tree is None:
+            continue
+        # a stage may end on a shared node (a register's foot) instead of the rail
+        bottom = (bottoms[0] if bottoms else {}).get(polarity, RAILS[polarity])
+        per_stage.append([(output, bottom, variant) for variant in networks.orderings(tree)])
     variants = []
     for combination in itertools.product(*per_stage):
-        counter = itertools.count(1)
+        counter = itertools.count(first_node)
 
         def namer(kind):
             return f"{'nn' if kind == 'n' else 'pn'}{next(counter)}"
 
         devices = []
-        for output, tree in combination:
-            devices.extend(networks.flatten(tree, output, rail, polarity, namer))
+        for output, bottom, tree in combination:
+            devices.extend(networks.flatten(tree, output, bottom, polarity, namer))
         variants.append(devices)
     return variants
 
@@ -277,11 +280,17 @@ def density(columns, n_option, p_option):
 def candidates(entry, site_nm, limit_pairs=200):
     """Placements, narrowest first, then with the fewest nets over any point."""
     built = networks.build(entry)
-    keep = {entry.output, "N", "VDD", "VSS"} | set(entry.pins)
+    if built.groups:
+        return grouped(entry, built, site_nm, limit_pairs)
+    return placements_of(entry, built.stages, site_nm, limit_pairs)
+
+
+def placements_of(entry, stages, site_nm, limit_pairs, first_node=1, shared=()):
+    keep = {"N", "VDD", "VSS"} | set(entry.outputs) | set(entry.pins) | {stage[0] for stage in stages} | set(shared)
     options = {}
     for polarity in ("n", "p"):
         found = []
-        for devices in realise(entry, built.stages, polarity):
+        for devices in realise(entry, stages, polarity, first_node):
             free = free_nodes(devices, keep)
             for cost, segments in trails(devices, free, lambda device: device_width(entry, device)):
                 found.append((cost, devices, segments, free))
@@ -329,3 +338,54 @@ def candidates(entry, site_nm, limit_pairs=200):
         if len(placements) >= limit_pairs:
             break
     return placements
+
+
+# a cell whose networks come in groups (the rails of a register bit) is placed group by
+# group, side by side, so that each group's own nets stay within its columns
+GROUP_CHOICES = 3
+NODES_PER_GROUP = 20
+
+
+def joined(entry, parts, site_nm):
+    """One placement from placements of groups, left to right, a segment break apart."""
+    n_devices, p_devices, n_segments, p_segments, n_free, p_free, columns = [], [], [], [], set(), set(), []
+    cost_n = cost_p = 0
+    offset = 0
+    for last, n_option, p_option, part_columns in parts:
+        n_base, p_base = len(n_devices), len(p_devices)
+        start = offset - part_columns[0][0] if columns else 0
+        for x, n_index, p_index in part_columns:
+            columns.append((x + start, None if n_index is None else n_index + n_base,
+                            None if p_index is None else p_index + p_base))
+        for base, option, devices, segments in ((n_base, n_option, n_devices, n_segments),
+                                                 (p_base, p_option, p_devices, p_segments)):
+            devices.extend(option[1])
+            for segment in option[2]:
+                segments.append([item + base if position % 2 else item for position, item in enumerate(segment)])
+        n_free |= n_option[3]
+        p_free |= p_option[3]
+        cost_n += n_option[0]
+        cost_p += p_option[0]
+        offset = columns[-1][0] + BREAK
+    last = columns[-1][0]
+    return (last, (cost_n, n_devices, n_segments, n_free), (cost_p, p_devices, p_segments, p_free), columns)
+
+
+def grouped(entry, built, site_nm, limit_pairs):
+    by_name = {}
+    for stage in built.stages:
+        by_name.setdefault(stage[0], []).append(stage)
+    choices = []
+    for index, names in enumerate(built.groups):
+        stages = [stage for name in names for stage in by_name[name]]
+        found = placements_of(entry, stages, site_nm, limit_pairs, first_node=1 + NODES_PER_GROUP * index,
+                              shared={stage[0] for stage in built.stages})
+        choices.append(found[:GROUP_CHOICES])
+    placements = [joined(entry, parts, site_nm) for parts in itertools.product(*choices)]
+
+    def rank(placement):
+        last, n_option, p_option, columns = placement
+        sites = -(-(last * PITCH + EDGE_NM) // site_nm)
+        return (sites, density(columns, n_option, p_option), last)
+
+    return sorted(placements, key=rank)[:limit_pairs]

@@ -12,12 +12,12 @@ inverted = false
 drive = 1
 
 [[cell]]
-name = "ncl_dregs_1"
-kind = "dreg"
+name = "ncl_mutex_1"
+kind = "mutex"
 m = 2
 n = 2
 weights = [1, 1]
-variant = "smtncl1"
+variant = "static"
 reset = "none"
 inverted = false
 drive = 1
