@@ -163,6 +163,16 @@ whole grid again with the added points (92 table processes per corner
 against 28 for ncl_th34w2_1, which needs none), and every setup step that
 switches X waits for the slow X rise under the header.
 
+ncl_dregs_1 joined the library after that run. Its characterisation, run
+alone on this machine with ``python3 -m ncl.characterise --cell ncl_dregs_1
+--jobs 8`` at each corner, took 3364.4 CPU s at typ_1p20V_25C and 3276.5 CPU
+s at slow_1p08V_125C, 117 ngspice runs each, 601 and 569 s of wall time. That
+is 830 CPU s for each of its four input pins and two outputs at both corners,
+twice the sleep gate's figure, and more than the other five cells together.
+Its generation took 51.8 CPU s (try 5, 137 rounds), and ``signoff run
+signoff/ncl_core.toml`` with its R2 fault took 240 s for the five faults
+against 163 s for four.
+
 Routed block
 ~~~~~~~~~~~~
 
@@ -187,18 +197,18 @@ Projection for the twelve cells
      - 28 input pins and outputs (ncl_mutex_1 twice for its two outputs) at
        105 CPU s for a pin at both corners, between the 77 and 113 measured
    * - characterisation of the four sleep cells
-     - 134
-     - 21 input pins and outputs (ncl_dregs_1 twice for its two outputs) at
-       the 382 CPU s measured for ncl_th23s_1
+     - 194
+     - ncl_th23s_1 (25.5) and ncl_dregs_1 (110.7) measured; ncl_th23s1_1
+       and ncl_th34w2s1_1, 9 input pins, at the 382 CPU s of ncl_th23s_1
    * - characterisation of the two kit cells
      - 1.7
      - measured
    * - layouts, views and extraction
-     - 12
-     - 1.6 measured for four cells; eight more cells, five of them with four
-       or five inputs, at up to 150 s each
+     - 13
+     - 2.5 measured for five cells; seven more cells, four of them with
+       four or five inputs, at up to 150 s each
    * - sampler_core and sampler_full
-     - 45
+     - 50
      - 10.8 measured for 56 instances; sampler_full places each of twelve
        cells 14 times, three times as many unique instances
    * - adder builds, fill and density deck
@@ -210,13 +220,13 @@ Projection for the twelve cells
      - 7.9 measured for ncl_core with four faults; the adder benches are
        not measured yet
    * - tests
-     - 3
-     - 1.8 measured
+     - 4
+     - 1.8 measured with four cells
    * - total
-     - about 310
+     - about 380
      -
 
-The projection is about three times the budget of 105 CPU minutes. The
-characterisation is now about 60 % of it, and the sleep cells about three
-quarters of that. It must become at least 5 times cheaper, which is an open
-item in signoff/pending.
+The projection is about three and a half times the budget of 105 CPU
+minutes. The characterisation is now about two thirds of it, and the sleep
+cells four fifths of that. It must become at least 5 times cheaper, which is
+an open item in signoff/pending.

@@ -44,8 +44,11 @@ Plan
      - high
      - The output-gated PMOS in series with hold0, as the MTNCL paper
        (section 3.1) adds two devices.
-     - to come with ncl_dregs_1: the hysteresis testbench's KI-first NULL
-       orders and a DC bench of the contention state at slow
+     - ``python3 -m ncl.register_check`` on the extracted ncl_dregs_1 at slow
+       (KI low with Dr high: Qr held above 0.9 VDD, the other rail low, the
+       supply current under 100 nA) and the [[fault]]
+       dregs_hold_gate_shorted, which must fail it; the hysteresis
+       testbench's KI-first NULL orders
    * - R3
      - In SMTNCL and SMTNCL1, DATA arriving while asleep turns hold0 off with
        the foot off, so N floats; raising SLEEP with the set inputs high left
@@ -139,12 +142,12 @@ budget. The reviewer worked cases with its own Icarus and ngspice decks.
      - Each planted fault says whether it is an open or a short. The TH23
        feedback NMOS is deleted as an open (it leaves the schematic and its
        channel leaves the diffusion, and the hold1 devices keep their own
-       node). The R2 fault will replace the PMOS by a wire.
+       node). The R2 fault replaces the PMOS by a wire (D3).
      - the [[fault]] th23_no_hold1_feedback, whose command requires the first
        miss on a falling step with an input still high and no miss on a
        rising step; ``tests/test_faults.py`` checks the device count, the
-       node and the cut diffusion of the patched cell; the R2 fault comes
-       with ncl_dregs_1
+       node and the cut diffusion of the patched cell; the [[fault]]
+       dregs_hold_gate_shorted
    * - T2
      - With an output-stage sleep header, deleting the R3 keeper is
        invisible: X stays at 2.6 uV with 18.8 nA at slow, while N sits at
@@ -415,14 +418,12 @@ the rows after them are weaknesses found while the work was done.
      - The networks of a register bit come in groups (rail 0, the shared
        foot and SLEEP inverter, rail 1), and the generator places them group
        by group, side by side, so that each rail's own nets stay within its
-       columns. Such a cell has 2,000 router rounds. ncl_dregs_1 then routed
-       at 13.44 um (28 sites, 50.80 um²) at try 53 after 1,657 rounds and
-       1,117 CPU s, and passed ``signoff run --only drc,lvs,lef,original``
-       on a scratch configuration. It is not in the library yet, because its
-       generation, its R2 fault's rebuild and its characterisation would
-       take CI past its hour (signoff/pending).
+       columns. ncl_dregs_1 then routed at 13.44 um (28 sites, 50.80 um²),
+       first at try 53 after 1,657 rounds and 1,117 CPU s, all spent on
+       narrower widths. Such a cell now starts with six spare sites and has
+       2,000 rounds, and routes at try 5 after 137 rounds (52 CPU s).
      - ``tests/test_networks.py`` (groups kept apart in the columns, the
-       larger budget); the scratch run in this row
+       budget); signoff drc, lvs, lef and routed on ncl_dregs_1
 
 SMTNCL TH23 and its leakage study
 ---------------------------------
@@ -552,12 +553,12 @@ its first sign-off S11.
 Register bit before its layout
 ------------------------------
 
-ncl_dregs_1 is not yet in the library. Its networks, function model, Liberty
-statetable, Verilog model, two-output characterisation, R2 bench and
-dual-rail arrival orders were built and tested on a pre-layout schematic
+ncl_dregs_1's networks, function model, Liberty statetable, Verilog model,
+two-output characterisation, R2 bench and dual-rail arrival orders were first
+built and tested on a pre-layout schematic
 (tests/cases/register/ncl_dregs_1.prelayout.spice, written by
-``python3 -m ncl.prelayout``). The engineers who built them found the
-following.
+``python3 -m ncl.prelayout``), before the cell routed. The engineers who built
+them found the following.
 
 .. list-table::
    :header-rows: 1
@@ -593,6 +594,8 @@ following.
        the patched register did not route in 56 tries and 1767 of its 2000
        rounds.
      - medium
-     - The library's R2 fault must be a short drawn after routing, as fault
-       (a) deletes its device after placement. It comes with the cell.
-     - signoff/pending (ncl_dregs_1)
+     - The library's R2 fault is a short drawn after routing: the device stays
+       as a dummy with both ends on VDD, joined by a Metal1 bar over its gate,
+       so the placement and wiring are those of the clean cell.
+     - the [[fault]] dregs_hold_gate_shorted, whose command is the R2 bench;
+       ``tests/test_faults.py``

@@ -79,6 +79,10 @@ def behaviour(name, cells_path="cells.toml"):
     start = {pin: 0 for pin in entry.pins}
     if entry.has_reset:
         start["RESET_B"] = 1
+    # a sleep cell that holds its output at NULL is bistable there while awake, so it
+    # powers up asleep, where the operating point has one solution
+    if entry.has_sleep and function.is_stateful(entry):
+        start["SLEEP"] = 1
     outputs = tuple(entry.outputs)
     nodes, exclusive = ("N",), ()
     if entry.kind == "dreg":

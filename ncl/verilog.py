@@ -179,10 +179,18 @@ def _output_lines(entry, output, group, source):
         for kind in ("cell_rise", "cell_fall"):
             tables = liberty.groups_of(timings[pin], kind)
             label = f"{entry.name}: {kind} from {pin} to {output} in {source}"
-            if len(tables) != 1:
+            if len(tables) > 1:
                 raise VerilogError(f"{label}: {len(tables)} tables, expected 1")
-            delays.append(table_entry(tables[0], label))
-        lines.append(f"({pin} => {output}) = ({delays[0]}, {delays[1]});")
+            delays.append(table_entry(tables[0], label) if tables else None)
+        if None not in delays:
+            lines.append(f"({pin} => {output}) = ({delays[0]}, {delays[1]});")
+            continue
+
+        # an input that moves its output one way only (a register's D rises Q) has one table
+        (delay,) = [value for value in delays if value is not None] or [None]
+        if delay is None:
+            raise VerilogError(f"{entry.name}: no cell_rise or cell_fall from {pin} to {output} in {source}")
+        lines.append(f"({pin} => {output}) = {delay};")
     return lines
 
 

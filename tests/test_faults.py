@@ -158,3 +158,35 @@ def test_keeper_fault_leaves_other_cells_alone(project_copy):
     made = subprocess.run([sys.executable, "-m", "ncl.generate", "--out", "build", "ncl_th23_1"], cwd=project_copy, capture_output=True, text=True)
     assert made.returncode == 0, made.stderr
     assert (project_copy / "build/gds/ncl_th23_1.gds").read_bytes() == built("build/gds/ncl_th23_1.gds").read_bytes()
+
+
+def test_hold_gate_is_shorted_after_routing(project_copy):
+    apply_patch(project_copy, "tests/faults/dregs_hold_gate_shorted_drawn.patch")
+    made = subprocess.run([sys.executable, "-m", "ncl.generate", "--out", "build", "ncl_dregs_1"], cwd=project_copy, capture_output=True, text=True)
+    assert made.returncode == 0, made.stderr
+
+    # each output-gated PMOS keeps its place with both ends on VDD, and hold0 now meets VDD
+    before = schematic_devices(ROOT / "spice/ncl_dregs_1.spice")
+    after = schematic_devices(project_copy / "build/spice/ncl_dregs_1.spice")
+    assert len(after) == len(before)
+    changed = [(old, new) for old, new in zip(before, after) if old != new]
+    shorted = [new for _, new in changed if new[2] in ("Q0", "Q1") and new[1] == new[3] == "VDD"]
+    assert len(shorted) == 2
+    (inner_0,), (inner_1,) = ({old[1]} - {"VDD"} for old, new in changed if new in shorted)
+    assert not any(inner in (device[1], device[3]) for device in after for inner in (inner_0, inner_1))
+
+    # the same devices and wiring, with one Metal1 bar added over each shorted gate
+    clean, patched = built("build/gds/ncl_dregs_1.gds"), project_copy / "build/gds/ncl_dregs_1.gds"
+    for number in (1, 5, 6, 10, 19):
+        assert (layer(clean, number) ^ layer(patched, number)).is_empty(), number
+    added = layer(patched, 8) - layer(clean, 8)
+    assert (layer(clean, 8) - layer(patched, 8)).is_empty()
+    import klayout.db as db
+    assert not added.is_empty() and all(not (layer(clean, 5) & db.Region(piece)).is_empty() for piece in added.each())
+
+
+def test_hold_gate_fault_leaves_other_cells_alone(project_copy):
+    apply_patch(project_copy, "tests/faults/dregs_hold_gate_shorted_drawn.patch")
+    made = subprocess.run([sys.executable, "-m", "ncl.generate", "--out", "build", "ncl_th23s_1"], cwd=project_copy, capture_output=True, text=True)
+    assert made.returncode == 0, made.stderr
+    assert (project_copy / "build/gds/ncl_th23s_1.gds").read_bytes() == built("build/gds/ncl_th23s_1.gds").read_bytes()

@@ -397,6 +397,8 @@ def test_bench_catches_a_wrong_register_model(fault, tmp_path):
 def register_timing(output, pin, rise, fall):
     timing = liberty.Group("timing").add("related_pin", pin)
     for kind, delay in (("cell_rise", rise), ("cell_fall", fall)):
+        if delay is None:
+            continue
         timing.append(liberty.table_group(kind, "TIMING_DELAY_2x2", [0.0186, 0.0966], [0.001, 0.0234],
                                           [[0.01, 0.02], [0.03, delay]]))
     return timing
@@ -439,6 +441,20 @@ def test_register_timing_that_does_not_fit_fails(change, message):
     delays = {output: dict(arcs) for output, arcs in REGISTER_DELAYS.items()}
     change(delays)
     with pytest.raises(verilog.VerilogError, match=re.escape(message)):
+        verilog.specify_lines(register_library(delays), DREG, "dreg.lib")
+
+
+@pytest.mark.parametrize("pair, line", [((0.101, None), "(D0 => Q0) = 0.101;"), ((None, 0.102), "(D0 => Q0) = 0.102;")])
+def test_an_input_that_moves_its_output_one_way_has_one_delay(pair, line):
+    delays = {output: dict(arcs) for output, arcs in REGISTER_DELAYS.items()}
+    delays["Q0"]["D0"] = pair
+    assert verilog.specify_lines(register_library(delays), DREG, "dreg.lib")[0] == line
+
+
+def test_a_timing_group_with_no_delay_table_fails():
+    delays = {output: dict(arcs) for output, arcs in REGISTER_DELAYS.items()}
+    delays["Q1"]["KI"] = (None, None)
+    with pytest.raises(verilog.VerilogError, match="no cell_rise or cell_fall from KI to Q1"):
         verilog.specify_lines(register_library(delays), DREG, "dreg.lib")
 
 

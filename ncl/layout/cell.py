@@ -255,12 +255,20 @@ class Builder:
 # a 4-input cell needs about 260 router rounds over 13 tries; the budget stops a
 # network that cannot route after a few minutes instead of trying every width
 ROUND_BUDGET = 700
-# a register bit placed group by group routed only at its widest width, after 1657 rounds
+# a cell placed group by group starts with spare sites: the register bit routed only
+# with six, after 1657 rounds spent on narrower widths
 GROUPED_ROUND_BUDGET = 2000
+GROUPED_SPARE_SITES = 6
 
 
 def budget_of(entry):
     return GROUPED_ROUND_BUDGET if networks.build(entry).groups else ROUND_BUDGET
+
+
+def spare_sites(entry, max_extra_sites):
+    if networks.build(entry).groups:
+        return range(GROUPED_SPARE_SITES, GROUPED_SPARE_SITES + max_extra_sites + 1)
+    return range(max_extra_sites + 1)
 
 
 def generate(entry, max_placements=8, max_extra_sites=6, round_budget=None):
@@ -268,7 +276,7 @@ def generate(entry, max_placements=8, max_extra_sites=6, round_budget=None):
         round_budget = budget_of(entry)
     placements = place.candidates(entry, site_nm())
     spent, tries, widths, errors = 0, 0, set(), []
-    for extra in range(max_extra_sites + 1):
+    for extra in spare_sites(entry, max_extra_sites):
         for placement in placements[:max_placements]:
             if spent >= round_budget:
                 break

@@ -22,6 +22,7 @@ every cell beside sg13g2_and2_1 and sg13g2_or2_1 characterised the same way.
 | ncl_th23_1 | TH23 | static | A B C | X | built |
 | ncl_th34w2_1 | TH34w2, A has weight 2 | static | A B C D | X | built |
 | ncl_th23s_1 | TH23 | SMTNCL, sleep | A B C SLEEP | X | built |
+| ncl_dregs_1 | dual-rail register bit, two SMTNCL1 TH22 rails with shared sleep devices | SMTNCL1, sleep | D0 D1 KI SLEEP | Q0 Q1 | built |
 
 The other cells of the first release are listed in `signoff/pending` with the
 reason each is open.
@@ -39,6 +40,12 @@ partial-NULL orders are checked against its function, which has no state
 while awake. A floating node reads z and the output x, which counts as a miss.
 Known misses are listed in tests/cases/hysteresis/misses.txt and on
 signoff/pending; the list is empty.
+
+The register bit is driven with the legal dual-rail orders (D0 or D1, never
+both, with KI), and Q0 and Q1 must hold through a partial NULL, fall only on
+SLEEP and never be high together. `python3 -m ncl.register_check` holds each
+rail at slow with KI low and its data input still high, where a missing
+output-gated PMOS would let hold0 fight the feedback.
 
 The switch level cannot see the internal node of a sleep cell float behind its
 output header, so `python3 -m ncl.sleep_check ncl_th23s_1` raises SLEEP with
