@@ -8,8 +8,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import entries, networks, schematic, spice
-from .layout import place
+from . import entries, networks, prelayout, schematic, spice
 from .template import TemplateError, kit_root
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -46,7 +45,7 @@ EDGE_START_NS = 0.5
 STOP_NS = 3.0
 HEADER_WIDTHS = (None, networks.WIDTHS[("p", "header")], 2 * networks.WIDTHS[("p", "header")])
 
-MODELS = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
+MODELS = schematic.MODELS
 WIDTH = re.compile(r"\bw=([\d.]+)u\b", re.I)
 
 
@@ -291,13 +290,8 @@ def device_widths(text, cell):
 
 def circuit_of(entry, header=None, header_width=None):
     """The pre-layout circuit of the generator's networks, in its first device order."""
-    if entry.variant == "smtncl":
-        built = networks.smtncl_networks(entry, header=header)
-    else:
-        built = networks.build(entry)
-    n_devices = place.realise(entry, built.stages, "n")[0]
-    p_devices = place.realise(entry, built.stages, "p")[0]
-    circuit, _ = place.to_circuit(entry, n_devices, p_devices)
+    built = networks.smtncl_networks(entry, header=header) if entry.variant == "smtncl" else networks.build(entry)
+    circuit = prelayout.circuit(entry, built)
     if header_width is not None:
         circuit.devices = [dataclasses.replace(device, width=header_width) if device.role == "header" else device
                            for device in circuit.devices]
