@@ -112,66 +112,8 @@ router can move it past the budget.
 Characterisation
 ~~~~~~~~~~~~~~~~
 
-.. list-table::
-   :header-rows: 1
-
-   * - cell
-     - input pins
-     - typ_1p20V_25C, CPU s
-     - slow_1p08V_125C, CPU s
-     - ngspice runs per corner
-   * - ncl_th22r_1
-     - 3
-     - 95.9
-     - 134.2
-     - 35
-   * - ncl_th23_1
-     - 3
-     - 129.9
-     - 145.5
-     - 36
-   * - ncl_th34w2_1
-     - 4
-     - 231.2
-     - 221.5
-     - 56
-   * - ncl_th23s_1
-     - 4
-     - 622.8
-     - 906.9
-     - 113
-   * - sg13g2_and2_1
-     - 2
-     - 26.2
-     - 31.1
-     - 21
-   * - sg13g2_or2_1
-     - 2
-     - 20.5
-     - 22.3
-     - 21
-
-Each input pin's 7 by 7 table, with both output edges in each transient, is
-split into one ngspice process per worker, so a cell costs about eight
-processes per input pin and corner and pass, plus one for the side-state
-search of each pin, one for the loaded search point and one operating point
-for each stable state. Per input pin at both corners this run measured 77 CPU
-s for ncl_th22r_1, 92 s for ncl_th23_1, 113 s for ncl_th34w2_1 and 382 s for
-ncl_th23s_1. The sleep cell costs three to four times a static one. Its
-tables bend enough for both refinement passes, each of which simulates the
-whole grid again with the added points (92 table processes per corner
-against 28 for ncl_th34w2_1, which needs none), and every setup step that
-switches X waits for the slow X rise under the header.
-
-ncl_dregs_1 joined the library after that run. Its characterisation, run
-alone on this machine with ``python3 -m ncl.characterise --cell ncl_dregs_1
---jobs 8`` at each corner, took 3364.4 CPU s at typ_1p20V_25C and 3276.5 CPU
-s at slow_1p08V_125C, 117 ngspice runs each, 601 and 569 s of wall time. That
-is 830 CPU s for each of its four input pins and two outputs at both corners,
-twice the sleep gate's figure, and more than the other five cells together.
-Its generation took 51.8 CPU s (try 5, 137 rounds), and ``signoff run
-signoff/ncl_core.toml`` with its R2 fault took 240 s for the five faults
-against 163 s for four.
+The characterisation figures of this run are in the next section, which
+measured the characteriser before and after it was made cheaper.
 
 Routed block
 ~~~~~~~~~~~~
@@ -183,6 +125,240 @@ access of the detailed router took 4.6 CPU minutes. The sampler places each
 cell at seven track offsets in two orientations, so every instance is unique
 and gets its own analysis.
 
+Characterisation before and after
+---------------------------------
+
+The characteriser of commit 2ac123a cost about 830 CPU s per input pin and
+output of ncl_dregs_1 at both corners, which projected the release far over
+the budget. It now spends its time points where the edges are:
+
+- Each transient runs ``tran 10p STOP 0 100p``. The truncation error control
+  (``trtol=0.15``) sets the step through an edge, about 1 to 3 ps, and the
+  100 ps bound only covers the quiet stretches between edges, where the
+  5 ps bound of 2ac123a placed most of the time points.
+- Each table point is simulated once. A refinement pass that adds a slew or a
+  load runs only the points that it adds, where 2ac123a ran the whole grid
+  again on each pass. A point's transient depends only on the point and on
+  its window scale, and a pin's points keep one scale (design review C3).
+- A pin's points go into decks of at least 12 points, so that ngspice's start
+  (about 0.2 s of reading the models) does not outweigh a deck.
+- Each load hangs from a zero-volt meter, and the charge that the rising
+  loads take is integrated on the same time points as the supply's and taken
+  off the supplied energy (design review C2).
+- The step check runs every arc once more with a 5 ps bound at three points
+  (the search point, the smallest slew with the largest load and the largest
+  slew with the smallest load), and the run fails where a figure differs by
+  more than 1 % and more than 1 ps of delay, 2 ps of transition, 0.1 fJ of
+  energy or 0.02 fC of pin charge. Each record keeps the figures it compared.
+
+Both characterisers ran on the same extracted netlists, one cell and corner
+after the other on this 8-core machine with ``--jobs 8``: first the
+characteriser of 2ac123a and, for each cell and corner right after it, the
+new one without the step check at three points, the metered loads and the
+kept window scales (design review C1 to C3); then the new one as committed.
+Other work shared the machine, and its load average moved between 4 and 12.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - 2ac123a, CPU s
+     - runs
+     - first new, CPU s
+     - committed, CPU s
+     - runs
+     - ratio, committed
+   * - ncl_th22r_1
+     - typ
+     - 88.6
+     - 35
+     - 32.5
+     - 38.2
+     - 29
+     - 2.3
+   * - ncl_th22r_1
+     - slow
+     - 106.5
+     - 35
+     - 37.2
+     - 36.8
+     - 29
+     - 2.9
+   * - ncl_th23_1
+     - typ
+     - 107.2
+     - 36
+     - 41.8
+     - 41.7
+     - 30
+     - 2.6
+   * - ncl_th23_1
+     - slow
+     - 142.8
+     - 36
+     - 51.6
+     - 50.8
+     - 30
+     - 2.8
+   * - ncl_th34w2_1
+     - typ
+     - 262.6
+     - 56
+     - 95.0
+     - 100.7
+     - 48
+     - 2.6
+   * - ncl_th34w2_1
+     - slow
+     - 291.8
+     - 56
+     - 96.9
+     - 100.0
+     - 48
+     - 2.9
+   * - ncl_th23s_1
+     - typ
+     - 916.9
+     - 113
+     - 111.8
+     - 115.0
+     - 53
+     - 8.0
+   * - ncl_th23s_1
+     - slow
+     - 926.1
+     - 113
+     - 91.9
+     - 110.8
+     - 53
+     - 8.4
+   * - ncl_dregs_1
+     - typ
+     - 3345.7
+     - 117
+     - 435.6
+     - 490.3
+     - 65
+     - 6.8
+   * - ncl_dregs_1
+     - slow
+     - 3098.6
+     - 117
+     - 326.8
+     - 387.5
+     - 57
+     - 8.0
+   * - sg13g2_and2_1
+     - typ
+     - 21.1
+     - 21
+     - 9.8
+     - 11.9
+     - 17
+     - 1.8
+   * - sg13g2_and2_1
+     - slow
+     - 25.3
+     - 21
+     - 9.7
+     - 12.1
+     - 17
+     - 2.1
+   * - sg13g2_or2_1
+     - typ
+     - 19.7
+     - 21
+     - 7.3
+     - 9.6
+     - 17
+     - 2.1
+   * - sg13g2_or2_1
+     - slow
+     - 23.1
+     - 21
+     - 6.3
+     - 10.4
+     - 17
+     - 2.2
+   * - all
+     -
+     - 9376.0
+     - 798
+     - 1354.2
+     - 1515.8
+     - 542
+     - 6.2
+
+Over the seven cells at both corners the characteriser is 6.2 times cheaper
+in CPU. The two sleep cells, which were four fifths of the cost, are 6.8 to
+8.4 times cheaper, since their tables bend enough for both refinement passes
+and 2ac123a ran their whole grids three times. The static cells are 2.3 to
+3.0 times and the kit cells 1.8 to 2.2 times cheaper, short of 5. In their
+tables half of the edges are setup edges (a TH22 rises on its second input,
+so each measured edge needs the other input moved first), and each edge
+costs about 100 time points under ``trtol=0.15`` with either bound. Loosening
+``trtol`` to 1 saved 20 to 35 % of a deck at the cost of up to 2.6 ps of
+delay, and starting each edge from an operating point with the output held,
+instead of setup edges, saved about 10 % of ncl_th23_1 at typical while it
+moved a transition by 8.6 %, so neither was taken.
+
+At every common point of the fourteen records, the committed tables agree
+with those of 2ac123a within 1.5 ps of delay (0.26 %) and 4.8 ps of
+transition (0.56 %), with the same refined grids. Rising energies at the
+smallest slew and 300 fF moved by up to 7.7 % (3 % in the static cells),
+because the metered load no longer counts against the cell the part of
+C·VDD² that had not reached the load when the window closed.
+
+Adder bench stand-in
+--------------------
+
+The adder is not built yet, so its bench cost was measured on a stand-in of
+its size (``python3 -m ncl.standin``). The sleep build of the three-stage
+4-bit pipeline holds 1264 devices (``python3 -m ncl.standin --bill``): 42
+register rails, 8 carry TH23 and 8 sum TH34w2 gates with sleep, 21 TH12, 6
+completion gates and 3 Ko gates, the undrawn ones counted from the
+generator's networks. A DATA and a NULL wave through the slowest stage take
+4.15 ns at typical from the committed Liberty tables, so 50 operand pairs take
+207.7 ns. The stand-in is three rings of extracted library cells (1263
+devices in 79 cells) that keep switching for the whole run, each ring a
+stage's wave with side cells hung on its nodes up to the adder's device
+count, and one transient of it runs with the characteriser's options.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - simulated, ns
+     - maximum step
+     - CPU s
+     - time points, accepted and rejected
+   * - typ_1p20V_25C
+     - 207.7
+     - 5 ps
+     - 3578.7
+     - 90444 and 34599
+   * - slow_1p08V_125C
+     - 321.1
+     - 5 ps
+     - 3089.9
+     - 88138 and 22042
+   * - slow_1p08V_125C
+     - 321.1
+     - 100 ps
+     - 3179.2
+     - 85517 and 33154
+
+The 5 ps runs are ``python3 -m ncl.standin --corner CORNER --step capped``,
+one at a time; the 100 ps run is the same deck with ``tran 10p STOP 0 100p``,
+run beside another. Each of the nine nodes that the stand-in watches rose 35
+to 38 times, so it kept switching to the end. Its steps average 2.3 ps at typical
+and 3.6 ps at slow, set by the edges that are always under way somewhere in
+1263 devices, so the bound on the step does not matter: one transient of
+the adder's size over 50 operand pairs costs 52 to 60 CPU minutes at either
+corner, and each run of the adder bench at typical and slow about 111.
+
+
 Projection for the twelve cells
 -------------------------------
 
@@ -193,40 +369,54 @@ Projection for the twelve cells
      - CPU, min
      - basis
    * - characterisation of the seven static cells and the MUTEX
-     - 49
-     - 28 input pins and outputs (ncl_mutex_1 twice for its two outputs) at
-       105 CPU s for a pin at both corners, between the 77 and 113 measured
+     - 18
+     - ncl_th22r_1, ncl_th23_1 and ncl_th34w2_1 measured (6.1); ncl_th33_1,
+       ncl_th44_1, ncl_th24_1, ncl_th22ri_1 and ncl_mutex_1 (twice for its
+       two outputs), 18 input pins and outputs at 40 CPU s for both corners,
+       between the 25 and 50 measured
    * - characterisation of the four sleep cells
-     - 194
-     - ncl_th23s_1 (25.5) and ncl_dregs_1 (110.7) measured; ncl_th23s1_1
-       and ncl_th34w2s1_1, 9 input pins, at the 382 CPU s of ncl_th23s_1
+     - 35
+     - ncl_th23s_1 (3.8) and ncl_dregs_1 (14.6) measured; ncl_th23s1_1 and
+       ncl_th34w2s1_1, 9 input pins, at the 110 CPU s of a pin and output of
+       ncl_dregs_1, since their rails hold state
    * - characterisation of the two kit cells
-     - 1.7
+     - 0.7
      - measured
    * - layouts, views and extraction
      - 13
-     - 2.5 measured for five cells; seven more cells, four of them with
-       four or five inputs, at up to 150 s each
+     - 2.5 measured for five cells; seven more cells, four of them with four
+       or five inputs, at up to 150 s each
    * - sampler_core and sampler_full
-     - 50
-     - 10.8 measured for 56 instances; sampler_full places each of twelve
-       cells 14 times, three times as many unique instances
+     - 55
+     - 16.2 measured for sampler_core's 70 instances in the run of 520466e;
+       sampler_full places each of twelve cells 14 times, 2.4 times as many
    * - adder builds, fill and density deck
      - 20
      - not measured yet
-   * - sign-off of the three configurations, with the adder benches and the
-       planted faults
-     - 45
-     - 7.9 measured for ncl_core with four faults; the adder benches are
-       not measured yet
+   * - sign-off of ncl_core and ncl_sg13g2 with their planted faults
+     - 35
+     - 10.2 measured for ncl_core with five faults in the run of 520466e;
+       ncl_sg13g2 at 2.4 times that
+   * - sign-off of the adder, without its benches
+     - 10
+     - DRC and LVS of two blocks, not measured yet
+   * - the adder benches
+     - 111
+     - the sum bench on the sleep build at typical and slow, at the
+       stand-in's 59.6 and 51.5 CPU minutes; the idle bench and the fast
+       corner not counted
    * - tests
-     - 4
-     - 1.8 measured with four cells
+     - 6.5
+     - 6.5 measured (390 s of one process, of which 187 s place the five
+       cells in KLayout through the library)
    * - total
-     - about 380
+     - about 305
      -
 
-The projection is about three and a half times the budget of 105 CPU
-minutes. The characterisation is now about two thirds of it, and the sleep
-cells four fifths of that. It must become at least 5 times cheaper, which is
+The projection is about 305 CPU minutes, 200 over the budget of 105 and
+2.9 times it. Characterisation is now 54 of it, against about 245 in the
+projection of 2ac123a. The largest parts are the adder's sum bench, where a
+transient of the adder's size costs about an hour of CPU at each corner
+whatever its step bound, the routed blocks and the sign-off. Without the
+adder benches the projection is about 193, 1.8 times the budget. The miss is
 an open item in signoff/pending.

@@ -599,3 +599,144 @@ them found the following.
        so the placement and wiring are those of the clean cell.
      - the [[fault]] dregs_hold_gate_shorted, whose command is the R2 bench;
        ``tests/test_faults.py``
+
+Characterisation inside the budget
+----------------------------------
+
+The characteriser was made cheaper by a 100 ps maximum step in place of
+5 ps, by running each table point once (a refinement pass runs only the
+points that it adds) and by fewer, larger decks. A reviewer who had no part
+in the change tried to break it with stand-in runs and with 100 ps against
+5 ps runs of whole 7 by 7 grids of ncl_th23s_1 and ncl_dregs_1 at slow and
+fast. It found delay within 0.20 % (1.42 ps) and transition within 1.0 %
+(4.7 ps) everywhere, and the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - With a 2000 ps maximum step, ncl_th23s_1 at slow characterised
+       without error, its B rise energy at 2.5074 ns and 300 fF 27 % low
+       against a 5 ps run, because the step check compared only the search
+       point, where the energy was 1.9 % off and passed on the check's
+       0.5 fJ floor.
+     - high
+     - The step check runs the search point and the two far corners of the
+       grid (smallest slew with largest load, largest slew with smallest
+       load), and its energy floor is 0.1 fJ, under 4 % of the smallest
+       energy in the library's tables.
+     - ``tests/test_characterise.py`` (a figure off at each of the three
+       points fails)
+   * - C2
+     - At the 100 ps step, energy ran up to 6.7 % low against 5 ps at fast
+       (ncl_th23s_1 B rise, 0.6408 ns and 108 fF). The energy was the
+       supplied energy less C·VDD², a small difference of two large numbers,
+       and the supply's integral carried the step's error.
+     - medium
+     - Each load hangs from a zero-volt meter, and the charge that the
+       rising loads take is integrated on the same time points as the
+       supply's and taken off. The worst energy difference of ncl_th23s_1
+       at slow against 5 ps fell from 1.6 % at the search point alone to
+       0.19 % over the three check points.
+     - the step check in every characterisation run; ``tests/test_characterise.py``
+       (the deck measures each rising load)
+   * - C3
+     - A deck whose measure failed once ran again at twice the window, and a
+       refinement pass then mixed its points with new points at the normal
+       window: ncl_th23s_1's A rise energy at 18.6 ps and 300 fF was 5.95 %
+       above a fresh point. The normal window also lost 6.0 % of the energy
+       at 300 fF, since the output had not settled when the integral ended.
+     - medium
+     - Each point keeps the window scale it ran at; when a deck widens, the
+       pin's points at a smaller scale run again at the wider one. The
+       metered load (C2) takes off only the charge that the load took within
+       the window, so a short window no longer counts the unsettled part of
+       C·VDD² against the cell.
+     - ``tests/test_characterise.py`` (points of a pin run again at the
+       wider scale of a later deck)
+   * - C4
+     - The step check zipped a pin's arcs with the reference figures, so a
+       run that returned fewer figures than arcs compared 3 of 6 arcs and
+       passed.
+     - high
+     - The counts must match, and the arcs of the step check must be those
+       of the tables.
+     - ``tests/test_characterise.py``
+   * - C5
+     - ``agreement()`` accepted a figure that is not a number.
+     - low (ngspice output is already refused when not finite)
+     - A figure that is not finite fails.
+     - ``tests/test_characterise.py``
+
+PCell library
+-------------
+
+A reviewer who had no part in the PCell library tried to break its
+parameters, its single drawing path, the build's determinism, the
+registering script and the router changes that came with it. Two builds gave
+byte-identical GDS, LEF and schematics whatever the order of the cells or the
+number of workers, the GDS of ncl_th22r_1 equalled that of the generator
+before the PCell, a drawing never leaked between entries, the new
+``gap_fills`` check gave the fills of the old one on 6,000 random layouts
+(seed 1), and the kit's DRC passed on eight cells drawn through the library.
+It found the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - In one KLayout session, THmn placed with m = 2 and then m = 2.0 drew
+       the second from the first's variant, although the entry check refuses
+       2.0; in the other order the legal m = 2 was refused. KLayout keeps
+       one variant for parameter values that compare equal.
+     - low (a script or editor session that mixes the two; the build passes
+       integers and fails loudly on a refusal)
+     - None yet: KLayout's variant cache is keyed by value before the
+       PCell sees the parameters.
+     - not covered
+   * - P2
+     - With an empty cell name, weights 12,1 and 1,2 (TH22) both gave the
+       name ncl_th22w12_1 for two different gates.
+     - medium
+     - When a weight has two digits, the name spells every weight, kept
+       apart by x (ncl_th22w12x1_1).
+     - ``tests/test_pcell.py``
+   * - P3
+     - An entry named THmn failed in the build with "cells THmn$1 left after
+       flattening", and an entry with an empty name failed there too.
+     - medium
+     - The flat copy goes into a layout of its own, and the entry check
+       refuses a name that is not a letter followed by letters, digits or _.
+     - ``tests/test_pcell.py``, ``tests/test_entries.py``
+   * - P4
+     - The weights text was read otherwise than the array of a cells.toml
+       entry: 1,1,1, was refused, and 02,1,1 and Arabic-Indic digits were
+       accepted.
+     - low
+     - The text is read as a TOML array, as in cells.toml; text that is no
+       array is refused as no list.
+     - ``tests/test_pcell.py``
+   * - P5
+     - A parameter that the PCell does not declare (inverted or reset for
+       the register bit, or any other name) was ignored.
+     - medium
+     - Unknown parameters are refused with the field named.
+     - ``tests/test_pcell.py``
+   * - P6
+     - An SMTNCL gate with reset null passed the entry check, and only the
+       generator refused it.
+     - low
+     - The entry check refuses reset for smtncl and smtncl1 gates.
+     - ``tests/test_entries.py``, ``tests/test_pcell.py``

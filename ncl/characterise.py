@@ -3,6 +3,7 @@
 import argparse
 import itertools
 import json
+import math
 import os
 import sys
 import time
@@ -19,7 +20,18 @@ SEARCH_POINT = (0.174, 0.039)
 SETUP_EDGE_NS = 0.05
 SETUP_GAP_NS = 2.0
 QUIET_GAP_NS = 1.0
-MAX_STEP_PS = 5
+# the truncation error control (trtol) sets the step through an edge; the maximum step only
+# bounds the quiet stretches between edges, where a 5 ps bound cost most of the time points
+PRINT_STEP_PS = 10
+MAX_STEP_PS = 100
+# the step check runs each chosen arc once more at REFERENCE_STEP_PS at the search point;
+# the tables' figure there must agree within STEP_CHECK_RELATIVE or STEP_CHECK_ABSOLUTE
+REFERENCE_STEP_PS = 5
+STEP_CHECK_RELATIVE = 0.01
+STEP_CHECK_ABSOLUTE = {"delay_ns": 0.001, "transition_ns": 0.002, "energy_pj": 0.0001, "pin_charge_pc": 0.00002}
+# points of one pin go into decks of at least this many, so that ngspice's start does not
+# outweigh a deck of short transients
+MIN_DECK_POINTS = 12
 LEAK_SETTLE_NS = 20.0
 WINDOW_RETRIES = 2
 # a midpoint is added where straight interpolation between two grid points may miss by
@@ -346,8 +358,39 @@ def window_ns(slew_ns, load_pf, corner, scale, estimate=None):
     return (1.5 * slew_ns / 0.6 + 2.0 * estimate(load_pf) + 0.3) * scale
 
 
-def figures_of(arc):
-    return ("pin",) if arc.output is None else ("delay", "slew", "charge", "pin")
+def figures_of(cell, arc, tag):
+    """The names of the figures that one measured edge prints."""
+    if arc.output is None:
+        return [f"pin_{tag}"]
+    return ([f"{figure}_{tag}" for figure in ("delay", "slew", "charge", "pin")]
+            + [f"load_{tag}_{output.lower()}" for output in rising_outputs(cell, arc)])
+
+
+def meter(cell, out):
+    """The zero-volt source that a load hangs from."""
+    return per_output(cell, "vmeter", out.upper())
+
+
+def agreement(arc, name, table, reference):
+    """One figure of the tables against the same transient at the reference step; too far apart fails."""
+    if not (math.isfinite(table) and math.isfinite(reference)):
+        raise CharacteriseError(f"{arc.pin} {arc.input_edge} {arc.output or 'quiet'}: {name} {table} against {reference}")
+    differ = abs(table - reference)
+    if differ > STEP_CHECK_ABSOLUTE[name] and differ > STEP_CHECK_RELATIVE * abs(reference):
+        raise CharacteriseError(f"{arc.pin} {arc.input_edge} {arc.output or 'quiet'}: {name} {table:.6g} at a "
+                                f"{MAX_STEP_PS} ps step against {reference:.6g} at {REFERENCE_STEP_PS} ps, beyond "
+                                f"{STEP_CHECK_RELATIVE:.0%} and {STEP_CHECK_ABSOLUTE[name]:g}")
+    return {"pin": arc.pin, "input_edge": arc.input_edge, "output": arc.output, "figure": name,
+            "table": table, "reference": reference}
+
+
+def tran_line(stop, max_step_ps=MAX_STEP_PS):
+    """The transient of one job: from zero to stop seconds, no step longer than max_step_ps."""
+    if not stop > 0:
+        raise CharacteriseError(f"a transient must end after zero, not at {stop}")
+    if not max_step_ps > 0:
+        raise CharacteriseError(f"the maximum step must be above zero, not {max_step_ps} ps")
+    return f"tran {min(PRINT_STEP_PS, max_step_ps):g}p {stop:.6g} 0 {max_step_ps:g}p"
 
 
 def linear(first, second):
@@ -391,6 +434,8 @@ class Point:
     transition_ns: float = 0.0
     energy_pj: float = 0.0
     pin_charge_pc: float = 0.0
+    # the window scale that the point's deck ran at (window_ns)
+    scale: float = 1.0
 
 
 class Characteriser:
@@ -407,20 +452,26 @@ class Characteriser:
         self.slews = tuple(slews)
         self.loads = tuple(loads)
         self.runs = 0
+        # (a pin's arcs in run order, (slew, load)) -> that point's row of Points
+        self.done = {}
+        self.passes = 0
 
     def run(self, deck, name, expected):
         output = spice.run(deck, self.work / name, name)
         self.runs += 1
         return spice.figures(output, expected)
 
-    def transient_deck(self, name, jobs):
+    def transient_deck(self, name, jobs, max_step_ps=None):
         """One deck that runs a transient per job; a job is (load, sequence, marks)."""
+        max_step_ps = MAX_STEP_PS if max_step_ps is None else max_step_ps
         vdd = self.corner.vdd
         first_sequence = jobs[0][1]
         lines = deck_head(self.cell, self.netlist, self.corner, f"{name} at {self.corner.name}")
         lines += first_sequence.sources()
         loads = [(per_output(self.cell, "cload", output), output.lower()) for output in self.cell.outputs]
-        lines += [f"{load} {out} 0 1f" for load, out in loads]
+        # each load hangs from a meter, so that the charge it takes is measured on the same time points as the supply's
+        for load, out in loads:
+            lines += [f"{load} {out}_load 0 1f", f"{meter(self.cell, out)} {out} {out}_load 0"]
         lines += [f".option {OPTIONS} abstol={vdd * 1e-9:.3g}", ".control"]
         expected = []
         for index, (load_pf, sequence, marks) in enumerate(jobs):
@@ -428,11 +479,11 @@ class Characteriser:
                 lines += sequence.alters()
             lines += [f"alter {load} = {load_pf * 1e-12:.6g}" for load, _ in loads]
             stop = sequence.time
-            lines.append(f"tran {MAX_STEP_PS}p {stop:.6g} 0 {MAX_STEP_PS}p")
+            lines.append(tran_line(stop, max_step_ps))
             for mark_index, (arc, start, end, window_end) in enumerate(marks):
                 tag = f"{index}_{mark_index}"
                 lines += self.measure_lines(tag, arc, start, end, window_end)
-                expected += [f"{figure}_{tag}" for figure in figures_of(arc)]
+                expected += figures_of(self.cell, arc, tag)
             lines.append("destroy all")
         lines += ["quit", ".endc", ".end"]
         return "\n".join(lines) + "\n", expected
@@ -453,7 +504,8 @@ class Characteriser:
             f"targ v({out}) val={second:.6g} {arc.output_edge}=1 {after}",
             f"meas tran charge_{tag} integ i(vvdd) from={start:.6g} to={stop:.6g}",
             f"meas tran pin_{tag} integ i(v{pin}) from={start:.6g} to={end:.6g}",
-        ]
+        ] + [f"meas tran load_{tag}_{output.lower()} integ i({meter(self.cell, output.lower())}) from={start:.6g} to={stop:.6g}"
+             for output in rising_outputs(self.cell, arc)]
 
     def sequence(self, chosen, slew_ns, load_pf, scale):
         sequence = Sequence(self.cell, self.corner.vdd)
@@ -472,15 +524,21 @@ class Characteriser:
         return max((window_ns(slew, load_pf, self.corner, scale, estimate) for estimate in self.estimates.values()),
                    default=0.0)
 
-    def simulate(self, name, chosen_per_job, points):
-        """Delay, transition, energy and pin charge of each arc at each point; windows widen on a failed measure."""
-        for attempt in range(WINDOW_RETRIES + 1):
+    def simulate(self, name, chosen_per_job, points, max_step_ps=None, first_scale=1.0):
+        """Delay, transition, energy and pin charge of each arc at each point; windows widen on a failed measure.
+
+        The windows start at first_scale and double on each retry, up to 2 ** WINDOW_RETRIES.
+        """
+        first = round(math.log2(first_scale))
+        if first_scale != 2.0 ** first or not 0 <= first <= WINDOW_RETRIES:
+            raise CharacteriseError(f"a window scale of {first_scale} is not a power of 2 up to {2 ** WINDOW_RETRIES}")
+        for attempt in range(first, WINDOW_RETRIES + 1):
             scale = 2.0 ** attempt
             jobs = []
             for (slew_ns, load_pf), chosen in zip(points, chosen_per_job):
                 sequence, marks = self.sequence(chosen, slew_ns, load_pf, scale)
                 jobs.append((load_pf, sequence, marks))
-            deck, expected = self.transient_deck(name, jobs)
+            deck, expected = self.transient_deck(name, jobs, max_step_ps)
             try:
                 figures = self.run(deck, name, expected)
                 break
@@ -493,16 +551,17 @@ class Characteriser:
             for mark_index, (arc, start, end, stop) in enumerate(marks):
                 tag = f"{index}_{mark_index}"
                 if arc.output is None:
-                    row.append(Point(points[index][0], load_pf, pin_charge_pc=figures[f"pin_{tag}"] * 1e12))
+                    row.append(Point(points[index][0], load_pf, pin_charge_pc=figures[f"pin_{tag}"] * 1e12, scale=scale))
                     continue
                 delay = figures[f"delay_{tag}"]
                 transition = figures[f"slew_{tag}"]
                 if delay <= 0 or transition <= 0:
                     raise CharacteriseError(f"{self.cell.name} {name}: delay {delay} or transition {transition} is not positive")
                 supplied = -figures[f"charge_{tag}"] * self.corner.vdd
-                load_energy = len(rising_outputs(self.cell, arc)) * load_pf * 1e-12 * self.corner.vdd ** 2
+                # the charge that the rising loads took, from their meters over the same window
+                load_energy = sum(figures[f"load_{tag}_{output.lower()}"] for output in rising_outputs(self.cell, arc)) * self.corner.vdd
                 row.append(Point(points[index][0], load_pf, delay * 1e9, transition * 1e9,
-                                 (supplied - load_energy) * 1e12, figures[f"pin_{tag}"] * 1e12))
+                                 (supplied - load_energy) * 1e12, figures[f"pin_{tag}"] * 1e12, scale))
             results.append(row)
         return results
 
@@ -540,41 +599,104 @@ class Characteriser:
         with ThreadPoolExecutor(max_workers=max(1, self.jobs)) as executor:
             return list(executor.map(work, items))
 
+    def orders(self, chosen, quiet=()):
+        """The arcs of each pin in the order that one transient runs them: rise, then fall, then quiet edges."""
+        pins = sorted({arc.pin for arc in list(chosen.values()) + list(quiet)})
+        order = [(edge, output) for edge in ("rise", "fall") for output in self.cell.outputs]
+        return {pin: tuple(sorted((arc for arc in chosen.values() if arc.pin == pin),
+                                  key=lambda arc: order.index((arc.input_edge, arc.output)))
+                           + [arc for arc in quiet if arc.pin == pin]) for pin in pins}
+
     def tables(self, chosen, quiet=()):
         """Every chosen arc and quiet edge of a pin in one transient per grid point, keyed by arc_key.
 
-        Each pin's points are split into as many decks as there are workers, because
-        the decks of a sleep pin run about three times as long as the others and
-        one deck per pin left most workers idle. Every point is its own transient,
-        so the split does not change a figure.
+        A point is simulated once. A refinement pass only runs the points that it adds,
+        since every point is its own transient whose sequence depends only on the point
+        and the window scale. Each pin's points keep one scale: when a deck had to widen
+        its windows, the pin's points at a smaller scale run again at the wider one. Each
+        pin's new points are split into decks for the workers, each of at least
+        MIN_DECK_POINTS points.
         """
-        measured = list(chosen.values()) + list(quiet)
-        pins = sorted({arc.pin for arc in measured})
+        orders = self.orders(chosen, quiet)
         points = [(slew, load) for slew in self.slews for load in self.loads]
-        size = -(-len(points) // max(1, self.jobs))
-        pieces = [(pin, start) for pin in pins for start in range(0, len(points), size)]
-        order = [(edge, output) for edge in ("rise", "fall") for output in self.cell.outputs]
-        orders = {pin: sorted((arc for arc in chosen.values() if arc.pin == pin),
-                              key=lambda arc: order.index((arc.input_edge, arc.output)))
-                  + [arc for arc in quiet if arc.pin == pin] for pin in pins}
-
-        def one(piece):
-            pin, start = piece
-            part = points[start:start + size]
-            name = f"table_{pin}" if size >= len(points) else f"table_{pin}_{start // size}"
-            return pin, start, self.simulate(name, [orders[pin]] * len(part), part)
-
-        rows = {pin: [None] * len(points) for pin in pins}
-        for pin, start, results in self.pool(one, pieces):
-            rows[pin][start:start + len(results)] = results
+        for _ in range(WINDOW_RETRIES + 1):
+            pieces = []
+            for pin, arcs_run in orders.items():
+                scale = self.scale_of(arcs_run)
+                new = [point for point in points
+                       if (arcs_run, point) not in self.done or self.done[(arcs_run, point)][0].scale < scale]
+                if new:
+                    count = max(1, min(self.jobs, len(new) // MIN_DECK_POINTS))
+                    pieces += [(pin, new[index::count], scale) for index in range(count)]
+            if not pieces:
+                break
+            self.passes += 1
+            self.run_pieces(orders, pieces)
+        else:
+            raise CharacteriseError(f"{self.cell.name}: the window scales of a pin's points did not settle")
         found = {}
-        for pin in pins:
-            for position, arc in enumerate(orders[pin]):
-                grid = [[None] * len(self.loads) for _ in self.slews]
-                for index, row in enumerate(rows[pin]):
-                    grid[index // len(self.loads)][index % len(self.loads)] = row[position]
+        for pin, arcs_run in orders.items():
+            for position, arc in enumerate(arcs_run):
+                grid = [[self.done[(arcs_run, (slew, load))][position] for load in self.loads] for slew in self.slews]
                 found[arc_key(arc)] = (arc, grid)
         return found
+
+    def scale_of(self, arcs_run):
+        """The widest window scale among a pin's simulated points."""
+        return max((row[0].scale for (key, _), row in self.done.items() if key == arcs_run), default=1.0)
+
+    def run_pieces(self, orders, pieces):
+        def one(numbered):
+            index, (pin, part, scale) = numbered
+            name = f"table_{pin}_{self.passes}_{index}"
+            return pin, part, self.simulate(name, [orders[pin]] * len(part), part, first_scale=scale)
+
+        for pin, part, results in self.pool(one, list(enumerate(pieces))):
+            if len(results) != len(part):
+                raise CharacteriseError(f"{self.cell.name} {pin}: {len(results)} results for {len(part)} points")
+            for point, row in zip(part, results):
+                self.done[(orders[pin], point)] = row
+
+    def step_points(self):
+        """The search point and the two far corners of the grid, where the step check runs."""
+        slew, load = SEARCH_POINT
+        if slew not in self.slews or load not in self.loads:
+            raise CharacteriseError(f"the search point {SEARCH_POINT} is not a point of the tables")
+        return [SEARCH_POINT, (self.slews[0], self.loads[-1]), (self.slews[-1], self.loads[0])]
+
+    def step_check(self, chosen, quiet, measured):
+        """Every arc of the tables once more at three points with REFERENCE_STEP_PS.
+
+        The run repeats the table's transients at step_points() with the shorter maximum
+        step and the pin's window scale, and each figure must agree within
+        STEP_CHECK_RELATIVE or STEP_CHECK_ABSOLUTE.
+        """
+        points = self.step_points()
+        orders = self.orders(chosen, quiet)
+        missing = sorted(set(map(arc_key, (arc for arcs_run in orders.values() for arc in arcs_run))) ^ set(measured),
+                         key=str)
+        if missing:
+            raise CharacteriseError(f"{self.cell.name}: the step check and the tables differ in arcs {missing}")
+
+        def one(pin):
+            scale = self.scale_of(orders[pin])
+            return pin, self.simulate(f"step_{pin}", [orders[pin]] * len(points), points, REFERENCE_STEP_PS, scale)
+
+        compared = []
+        for pin, rows in self.pool(one, sorted(orders)):
+            if len(rows) != len(points):
+                raise CharacteriseError(f"{self.cell.name} {pin}: {len(rows)} step check results for {len(points)} points")
+            for (slew, load), reference in zip(points, rows):
+                if len(reference) != len(orders[pin]):
+                    raise CharacteriseError(f"{self.cell.name} {pin}: {len(reference)} step check figures for "
+                                            f"{len(orders[pin])} arcs")
+                for arc, point in zip(orders[pin], reference):
+                    table = measured[arc_key(arc)][1][self.slews.index(slew)][self.loads.index(load)]
+                    names = ("pin_charge_pc",) if arc.output is None else ("delay_ns", "transition_ns", "energy_pj", "pin_charge_pc")
+                    for name in names:
+                        found = agreement(arc, name, getattr(table, name), getattr(point, name))
+                        compared.append(dict(found, slew_ns=slew, load_pf=load))
+        return compared
 
     def leakage(self):
         """Supply current of every stable state, by operating point with the outputs and stored nodes set."""
@@ -629,6 +751,7 @@ class Characteriser:
             self.loads = tuple(sorted(set(self.loads) | set(add_loads)))
             measured = self.tables(chosen, quiet)
         tables = {key: item for key, item in measured.items() if item[0].output is not None}
+        step_check = self.step_check(chosen, quiet, measured)
         leakage = self.leakage()
 
         # a pin edge that several outputs follow is averaged over all of their tables
@@ -656,6 +779,7 @@ class Characteriser:
             "side_search": [],
             "capacitance_pf": {},
             "leakage": leakage,
+            "step_check": step_check,
             "ngspice_runs": self.runs,
             "cpu_seconds": round(sum(os.times()[2:4]) - sum(clock[2:4]), 1),
             "wall_seconds": round(time.time() - started, 1),

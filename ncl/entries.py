@@ -1,3 +1,4 @@
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,6 +8,7 @@ VARIANTS = ("static", "smtncl", "smtncl1")
 RESETS = ("none", "null")
 INPUT_NAMES = ("A", "B", "C", "D")
 MAX_INPUTS = 4
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 # the register bit: two rails, each a TH22 of its data input and KI
 DREG_RAILS = (("D0", "Q0"), ("D1", "Q1"))
@@ -26,10 +28,10 @@ FIELDS = {
 
 
 class EntryError(ValueError):
-    def __init__(self, entry, field_name, message):
+    def __init__(self, entry, field_name, message, source="cells.toml"):
         self.entry = entry
         self.field = field_name
-        super().__init__(f"cells.toml: entry '{entry}', field '{field_name}': {message}")
+        super().__init__(f"{source}: entry '{entry}', field '{field_name}': {message}")
 
 
 @dataclass(frozen=True)
@@ -84,46 +86,51 @@ class Entry:
         return list(self.outputs) + self.pins + ["VDD", "VSS"]
 
 
-def check_entry(raw, position):
+def check_entry(raw, position, source="cells.toml"):
+    """An entry from a table of cells.toml or from the parameters of a PCell, which names itself as source."""
     label = raw.get("name") if isinstance(raw.get("name"), str) else f"#{position + 1}"
     for key, kind in FIELDS.items():
         if key not in raw:
-            raise EntryError(label, key, "missing")
+            raise EntryError(label, key, "missing", source)
         value = raw[key]
         if kind is int and (isinstance(value, bool) or not isinstance(value, int)):
-            raise EntryError(label, key, f"must be an integer, not {value!r}")
+            raise EntryError(label, key, f"must be an integer, not {value!r}", source)
         if not isinstance(value, kind):
-            raise EntryError(label, key, f"must be {kind.__name__}, not {value!r}")
+            raise EntryError(label, key, f"must be {kind.__name__}, not {value!r}", source)
     unknown = sorted(set(raw) - set(FIELDS))
     if unknown:
-        raise EntryError(label, unknown[0], "unknown field")
+        raise EntryError(label, unknown[0], "unknown field", source)
 
+    if not NAME.fullmatch(raw["name"]):
+        raise EntryError(label, "name", f"'{raw['name']}' is not a cell name (a letter, then letters, digits or _)", source)
     if raw["kind"] not in KINDS:
-        raise EntryError(label, "kind", f"unknown kind '{raw['kind']}' (known: {', '.join(KINDS)})")
+        raise EntryError(label, "kind", f"unknown kind '{raw['kind']}' (known: {', '.join(KINDS)})", source)
     if raw["variant"] not in VARIANTS:
-        raise EntryError(label, "variant", f"unknown variant '{raw['variant']}' (known: {', '.join(VARIANTS)})")
+        raise EntryError(label, "variant", f"unknown variant '{raw['variant']}' (known: {', '.join(VARIANTS)})", source)
     if raw["reset"] not in RESETS:
-        raise EntryError(label, "reset", f"unknown reset '{raw['reset']}' (known: {', '.join(RESETS)})")
+        raise EntryError(label, "reset", f"unknown reset '{raw['reset']}' (known: {', '.join(RESETS)})", source)
     n, m, weights = raw["n"], raw["m"], raw["weights"]
     if n < 1 or n > MAX_INPUTS:
-        raise EntryError(label, "n", f"{n} inputs, the limit is 1 to {MAX_INPUTS}")
+        raise EntryError(label, "n", f"{n} inputs, the limit is 1 to {MAX_INPUTS}", source)
     if m < 1:
-        raise EntryError(label, "m", f"threshold {m} is below 1")
+        raise EntryError(label, "m", f"threshold {m} is below 1", source)
     if len(weights) != n:
-        raise EntryError(label, "weights", f"{len(weights)} weights for {n} inputs")
+        raise EntryError(label, "weights", f"{len(weights)} weights for {n} inputs", source)
     for weight in weights:
         if isinstance(weight, bool) or not isinstance(weight, int):
-            raise EntryError(label, "weights", f"weight {weight!r} is not an integer")
+            raise EntryError(label, "weights", f"weight {weight!r} is not an integer", source)
         if weight < 1:
-            raise EntryError(label, "weights", f"weight {weight} is below 1")
+            raise EntryError(label, "weights", f"weight {weight} is below 1", source)
 
     # the bound is the weight sum, not n: TH54w22 is a valid gate
     if m > sum(weights):
-        raise EntryError(label, "m", f"threshold {m} is above the weight sum {sum(weights)}")
+        raise EntryError(label, "m", f"threshold {m} is above the weight sum {sum(weights)}", source)
     if raw["drive"] < 1:
-        raise EntryError(label, "drive", f"drive {raw['drive']} is below 1")
+        raise EntryError(label, "drive", f"drive {raw['drive']} is below 1", source)
     if raw["kind"] == "dreg":
-        check_register(label, raw)
+        check_register(label, raw, source)
+    if raw["reset"] == "null" and raw["variant"] in ("smtncl", "smtncl1"):
+        raise EntryError(label, "reset", f"a {raw['variant']} gate has no reset input", source)
     return Entry(
         name=raw["name"],
         kind=raw["kind"],
@@ -137,17 +144,17 @@ def check_entry(raw, position):
     )
 
 
-def check_register(label, raw):
+def check_register(label, raw, source):
     """A register bit is two SMTNCL1 TH22 rails with a shared sleep; nothing else is drawn."""
     for key, wanted in (("m", 2), ("n", 2), ("weights", [1, 1])):
         if raw[key] != wanted:
-            raise EntryError(label, key, f"a dreg cell is a TH22 per rail: m = 2, n = 2, weights = [1, 1], not {key} = {raw[key]}")
+            raise EntryError(label, key, f"a dreg cell is a TH22 per rail: m = 2, n = 2, weights = [1, 1], not {key} = {raw[key]}", source)
     if raw["variant"] != "smtncl1":
-        raise EntryError(label, "variant", f"a dreg cell is smtncl1, not {raw['variant']}")
+        raise EntryError(label, "variant", f"a dreg cell is smtncl1, not {raw['variant']}", source)
     if raw["reset"] != "none":
-        raise EntryError(label, "reset", "a dreg cell has no reset")
+        raise EntryError(label, "reset", "a dreg cell has no reset", source)
     if raw["inverted"]:
-        raise EntryError(label, "inverted", "a dreg cell has no inverted output")
+        raise EntryError(label, "inverted", "a dreg cell has no inverted output", source)
 
 
 def parse(text, source="cells.toml"):

@@ -1,4 +1,4 @@
-"""Command line of the implementation path: schematic, layout and abstract of each cell."""
+"""Command line of the implementation path: schematic, layout and abstract of each cell, drawn through its PCell."""
 
 import argparse
 import json
@@ -11,14 +11,12 @@ from pathlib import Path
 import klayout.db as db
 
 from . import entries as cell_entries
-from . import lef, schematic
-from .layout import cell
+from . import lef, pcell, schematic
 
 
 def build_one(entry, out):
     started = time.process_time()
-    drawn = cell.generate(entry)
-    layout = cell.to_klayout(drawn)
+    layout, drawn = pcell.instantiate(entry)
     options = db.SaveLayoutOptions()
     options.gds2_write_timestamps = False
     for folder in ("gds", "spice", "lef", "layout"):

@@ -1,4 +1,5 @@
 import json
+import math
 import re
 from pathlib import Path
 
@@ -337,12 +338,15 @@ def test_register_deck_loads_and_measures_each_output(tmp_path):
     quiet = [arc for arc in characterise.quiet_edges(cell, found) if arc.pin == "KI"]
     sequence, marks = runner.sequence(ki + quiet, 0.174, 0.039, 1.0)
     deck, expected = runner.transient_deck("table_KI", [(0.039, sequence, marks)])
-    assert "cload_q0 q0 0 1f\ncload_q1 q1 0 1f\n" in deck
+    assert "cload_q0 q0_load 0 1f\nvmeter_q0 q0 q0_load 0\ncload_q1 q1_load 0 1f\nvmeter_q1 q1 q1_load 0\n" in deck
     assert "alter cload_q0 = 3.9e-14\nalter cload_q1 = 3.9e-14\n" in deck
     assert "targ v(q0) val=0.6 rise=1" in deck.split("delay_0_1")[0]
     assert "targ v(q1) val=0.6 rise=1" in deck.split("delay_0_1")[1]
     assert expected == [f"{figure}_0_{mark}" for mark in (0, 1) for figure in ("delay", "slew", "charge", "pin")] + [
-        "pin_0_2"]
+        "load_0_0_q0", "load_0_1_q1", "pin_0_2"] or expected == [
+        "delay_0_0", "slew_0_0", "charge_0_0", "pin_0_0", "load_0_0_q0",
+        "delay_0_1", "slew_0_1", "charge_0_1", "pin_0_1", "load_0_1_q1", "pin_0_2"]
+    assert "meas tran load_0_0_q0 integ i(vmeter_q0)" in deck and "load_0_0_q1" not in deck
     assert "delay_0_2" not in deck and "meas tran pin_0_2 integ i(vki)" in deck
 
 
@@ -350,7 +354,7 @@ def test_single_output_deck_keeps_its_names(tmp_path):
     runner = offline(characterise.behaviour(CELL), tmp_path)
     sequence, marks = runner.sequence([arc({"B": 1, "C": 0})], 0.174, 0.039, 1.0)
     deck, _ = runner.transient_deck("table_A", [(0.039, sequence, marks)])
-    assert "cload x 0 1f\n" in deck and "alter cload = 3.9e-14\n" in deck and "v(x)" in deck
+    assert "cload x_load 0 1f\nvmeter x x_load 0\n" in deck and "alter cload = 3.9e-14\n" in deck and "v(x)" in deck
 
 
 def leakage_runs(runner, wrong=None):
@@ -413,6 +417,7 @@ def test_register_record_from_stand_in_runs(tmp_path, monkeypatch):
             measured[characterise.arc_key(arc)] = (arc, grid)
         return measured
     runner.tables = tables
+    runner.step_check = lambda chosen, quiet, measured: []
     leakage_runs(runner)
     result = runner.characterise()
 
@@ -461,3 +466,186 @@ def test_unreadable_netlist_fails_the_check(tmp_path):
     netlist.write_text(f".subckt {CELL} X A B C VDD VSS\nXbroken A B\n")
     with pytest.raises(characterise.CharacteriseError, match=f"{CELL}: .*subckt {CELL} has no .ends"):
         characterise.check_netlist(characterise.behaviour(CELL), netlist)
+
+
+# step and reuse rules
+
+@pytest.mark.parametrize("stop,step,message", [(0.0, 100, "after zero"), (-1e-9, 100, "after zero"),
+                                               (1e-9, 0, "above zero")])
+def test_bad_transient_fails(stop, step, message):
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        characterise.tran_line(stop, step)
+
+
+def test_transient_prints_no_coarser_than_its_step():
+    assert characterise.tran_line(5e-9, 100) == "tran 10p 5e-09 0 100p"
+    assert characterise.tran_line(5e-9, 5) == "tran 5p 5e-09 0 5p"
+
+
+@pytest.mark.parametrize("table,reference", [(1.0, 1.0 + 0.0102), (1.0 + 0.0102, 1.0)])
+def test_step_check_just_past_the_limit_fails_in_either_order(table, reference):
+    with pytest.raises(characterise.CharacteriseError, match="delay_ns"):
+        characterise.agreement(arc({"B": 1, "C": 0}), "delay_ns", table, reference)
+
+
+@pytest.mark.parametrize("table,reference", [(1.0, 1.0098), (1.0098, 1.0), (0.01, 0.0109), (0.0109, 0.01)])
+def test_step_check_within_either_limit_passes(table, reference):
+    found = characterise.agreement(arc({"B": 1, "C": 0}), "delay_ns", table, reference)
+    assert found["table"] == table and found["reference"] == reference
+
+
+@pytest.mark.parametrize("table,reference", [(0.01, 0.0111), (0.0111, 0.01)])
+def test_step_check_past_the_absolute_limit_of_a_small_figure_fails(table, reference):
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.agreement(arc({"B": 1, "C": 0}), "delay_ns", table, reference)
+
+
+def recording(runner, delay=0.2, widen=()):
+    """A simulate() that records the decks it is asked for and gives each point a delay from its place.
+
+    A deck that holds a point of widen runs at twice the scale it is asked for, as after a failed measure.
+    """
+    asked = []
+
+    def simulate(name, chosen_per_job, points, max_step_ps=None, first_scale=1.0):
+        scale = first_scale * (2 if set(points) & set(widen) else 1)
+        asked.append((name, list(points), max_step_ps, scale))
+        return [[characterise.Point(slew, load, delay + slew + 10 * load, 0.1, 0.01, 0.002, scale) for _ in chosen]
+                for (slew, load), chosen in zip(points, chosen_per_job)]
+    runner.simulate = simulate
+    return asked
+
+
+def asked_points(asked):
+    return sorted(point for _, points, _, _ in asked for point in points)
+
+
+def test_a_refinement_runs_only_the_points_it_adds(tmp_path):
+    runner = offline(characterise.behaviour(CELL), tmp_path)
+    asked = recording(runner)
+    chosen = {("A", "rise", "X"): arc({"B": 1, "C": 0})}
+    first = runner.tables(chosen)
+    assert asked_points(asked) == [(0.0186, 0.001), (0.0186, 0.3), (0.174, 0.001), (0.174, 0.3)]
+    asked.clear()
+    runner.loads = (0.001, 0.1, 0.3)
+    (_, grid), = runner.tables(chosen).values()
+    assert asked_points(asked) == [(0.0186, 0.1), (0.174, 0.1)]
+    assert [[(point.slew_ns, point.load_pf) for point in row] for row in grid] == [
+        [(0.0186, 0.001), (0.0186, 0.1), (0.0186, 0.3)], [(0.174, 0.001), (0.174, 0.1), (0.174, 0.3)]]
+    assert grid[0][0] is first[("A", "rise", "X")][1][0][0]
+
+
+def test_points_of_a_pin_run_again_at_the_wider_scale_of_a_later_deck(tmp_path):
+    runner = offline(characterise.behaviour(CELL), tmp_path)
+    asked = recording(runner)
+    chosen = {("A", "rise", "X"): arc({"B": 1, "C": 0})}
+    runner.tables(chosen)
+    asked.clear()
+    recording(runner, widen=[(0.0186, 0.1)])
+    runner.loads = (0.001, 0.1, 0.3)
+    asked = []
+    inner = runner.simulate
+
+    def simulate(name, chosen_per_job, points, max_step_ps=None, first_scale=1.0):
+        rows = inner(name, chosen_per_job, points, max_step_ps, first_scale)
+        asked.append((sorted(points), rows[0][0].scale))
+        return rows
+    runner.simulate = simulate
+    (_, grid), = runner.tables(chosen).values()
+    assert asked == [([(0.0186, 0.1), (0.174, 0.1)], 2.0),
+                     ([(0.0186, 0.001), (0.0186, 0.3), (0.174, 0.001), (0.174, 0.3)], 2.0)]
+    assert {point.scale for row in grid for point in row} == {2.0}
+
+
+def test_a_point_missing_from_a_run_fails(tmp_path):
+    runner = offline(characterise.behaviour(CELL), tmp_path)
+    runner.simulate = lambda name, chosen_per_job, points, max_step_ps=None, first_scale=1.0: [
+        [characterise.Point(slew, load, 0.2, 0.1, 0.01, 0.002) for _ in chosen]
+        for (slew, load), chosen in list(zip(points, chosen_per_job))[1:]]
+    with pytest.raises(characterise.CharacteriseError, match="3 results for 4 points"):
+        runner.tables({("A", "rise", "X"): arc({"B": 1, "C": 0})})
+
+
+@pytest.mark.parametrize("scale", [0.5, 3.0, 2.0 ** (characterise.WINDOW_RETRIES + 1)])
+def test_a_window_scale_off_the_retries_fails(tmp_path, scale):
+    runner = offline(characterise.behaviour(CELL), tmp_path)
+    with pytest.raises(characterise.CharacteriseError, match="not a power of 2"):
+        runner.simulate("scale", [[arc({"B": 1, "C": 0})]], [(0.174, 0.039)], first_scale=scale)
+
+
+@pytest.mark.parametrize("points,decks", [(characterise.MIN_DECK_POINTS * 2 - 1, 1), (characterise.MIN_DECK_POINTS * 2, 2)])
+def test_decks_hold_at_least_the_least_number_of_points(tmp_path, points, decks):
+    runner = offline(characterise.behaviour(CELL), tmp_path)
+    runner.jobs = 8
+    runner.slews, runner.loads = (0.1,), tuple(0.001 * (index + 1) for index in range(points))
+    asked = recording(runner)
+    runner.tables({("A", "rise", "X"): arc({"B": 1, "C": 0})})
+    assert sorted(len(points) for _, points, _, _ in asked) == {1: [points], 2: [points // 2] * 2}[decks]
+
+
+def checked_runner(tmp_path):
+    runner = offline(characterise.behaviour(CELL), tmp_path)
+    runner.loads = (0.001, characterise.SEARCH_POINT[1], 0.3)
+    asked = recording(runner)
+    chosen = {("A", "rise", "X"): arc({"B": 1, "C": 0})}
+    return runner, asked, chosen, runner.tables(chosen)
+
+
+def test_step_check_runs_three_points_at_the_reference_step(tmp_path):
+    runner, asked, chosen, measured = checked_runner(tmp_path)
+    asked.clear()
+    compared = runner.step_check(chosen, (), measured)
+    assert [(points, step) for _, points, step, _ in asked] == [
+        ([characterise.SEARCH_POINT, (0.0186, 0.3), (0.174, 0.001)], characterise.REFERENCE_STEP_PS)]
+    assert {item["figure"] for item in compared} == {"delay_ns", "transition_ns", "energy_pj", "pin_charge_pc"}
+    assert len(compared) == 3 * 4
+
+
+@pytest.mark.parametrize("off", [characterise.SEARCH_POINT, (0.0186, 0.3), (0.174, 0.001)])
+def test_step_check_fails_on_a_table_off_its_reference_at_any_of_its_points(tmp_path, off):
+    runner, asked, chosen, measured = checked_runner(tmp_path)
+    inner = runner.simulate
+
+    def simulate(name, chosen_per_job, points, max_step_ps=None, first_scale=1.0):
+        rows = inner(name, chosen_per_job, points, max_step_ps, first_scale)
+        position = points.index(off)
+        rows[position][0].delay_ns *= 1.02
+        return rows
+    runner.simulate = simulate
+    with pytest.raises(characterise.CharacteriseError, match="delay_ns .* at a 100 ps step against"):
+        runner.step_check(chosen, (), measured)
+
+
+def test_step_check_with_an_arc_short_fails(tmp_path):
+    runner, asked, chosen, measured = checked_runner(tmp_path)
+    runner.simulate = lambda name, chosen_per_job, points, max_step_ps=None, first_scale=1.0: [[] for _ in points]
+    with pytest.raises(characterise.CharacteriseError, match="0 step check figures for 1 arcs"):
+        runner.step_check(chosen, (), measured)
+
+
+def test_step_check_of_other_arcs_than_the_tables_fails(tmp_path):
+    runner, asked, chosen, measured = checked_runner(tmp_path)
+    other = {("B", "rise", "X"): characterise.Arc("B", "rise", "X", "rise", (("A", 1), ("C", 0)), 0)}
+    with pytest.raises(characterise.CharacteriseError, match="differ in arcs"):
+        runner.step_check({**chosen, **other}, (), measured)
+
+
+@pytest.mark.parametrize("table,reference", [(math.nan, 0.2), (0.2, math.nan), (math.inf, 0.2)])
+def test_step_check_refuses_a_figure_that_is_not_a_number(table, reference):
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.agreement(arc({"B": 1, "C": 0}), "delay_ns", table, reference)
+
+
+def test_step_check_needs_the_search_point_in_the_tables(tmp_path):
+    runner = offline(characterise.behaviour(CELL), tmp_path)
+    with pytest.raises(characterise.CharacteriseError, match="not a point of the tables"):
+        runner.step_check({}, (), {})
+
+
+def test_step_check_fails_on_garbled_ngspice_output(tmp_path, monkeypatch):
+    runner, asked, chosen, measured = checked_runner(tmp_path)
+    del runner.simulate
+    monkeypatch.setattr(characterise, "WINDOW_RETRIES", 0)
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name="run": "delay_0_0 = 2.1e-10\nslew_0_0 = garbled\n")
+    with pytest.raises(characterise.CharacteriseError, match="missing"):
+        runner.step_check(chosen, (), measured)

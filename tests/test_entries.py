@@ -177,3 +177,25 @@ def test_cli_check_accepts_good_file(tmp_path):
 
     assert result.returncode == 0, result.stderr
     assert list(out.iterdir()) == []
+
+
+def raw_entry(**changes):
+    raw = dict(name="ncl_test_1", kind="thmn", m=2, n=2, weights=[1, 1], variant="static", reset="none", inverted=False, drive=1)
+    raw.update(changes)
+    return raw
+
+
+@pytest.mark.parametrize("name", ["", "2fast", "ncl th23", "ncl-th23"])
+def test_a_name_that_is_no_cell_name_is_refused(name):
+    with pytest.raises(EntryError, match="field 'name': .* is not a cell name"):
+        check_entry(raw_entry(name=name), 0)
+
+
+@pytest.mark.parametrize("variant", ["smtncl", "smtncl1"])
+def test_a_sleep_gate_with_reset_is_refused(variant):
+    with pytest.raises(EntryError, match=f"field 'reset': a {variant} gate has no reset input"):
+        check_entry(raw_entry(variant=variant, reset="null"), 0)
+
+
+def test_a_static_gate_with_reset_is_legal():
+    assert check_entry(raw_entry(reset="null"), 0).has_reset

@@ -59,6 +59,15 @@ def test_a_grouped_cell_gets_the_larger_round_budget():
     assert cell.budget_of(entries.load_one("ncl_th23_1", Path(__file__).resolve().parents[1] / "cells.toml")) == cell.ROUND_BUDGET
 
 
+@pytest.mark.parametrize("drive,budget_name,last_extra", [(1, "ROUND_BUDGET", 6), (2, "GROUPED_ROUND_BUDGET", 10), (3, "GROUPED_ROUND_BUDGET", 14)])
+def test_a_stronger_drive_tries_wider_cells_with_the_larger_budget(drive, budget_name, last_extra):
+    from ncl.layout import cell
+    gate = entries.Entry(**{**entries.load_one("ncl_th23_1", Path(__file__).resolve().parents[1] / "cells.toml").__dict__,
+                            "name": f"ncl_th23_{drive}", "drive": drive})
+    assert cell.budget_of(gate) == getattr(cell, budget_name)
+    assert list(cell.spare_sites(gate, 6)) == list(range(last_extra + 1))
+
+
 def test_register_is_placed_rail_by_rail():
     assert networks.build(register()).groups == [["N0", "Q0"], ["SLEEP_B", networks.FOOT], ["N1", "Q1"]]
 

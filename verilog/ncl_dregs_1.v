@@ -28,12 +28,12 @@ module ncl_dregs_1 (Q0, Q1, D0, D1, KI, SLEEP);
 	// timing
 	// cell_rise and cell_fall at slew 0.0966 ns, load 0.0234 pF
 	specify
-		(D0 => Q0) = 0.306001;
-		(KI => Q0) = 0.318264;
-		(SLEEP => Q0) = (0.552234, 0.185989);
-		(D1 => Q1) = 0.302285;
-		(KI => Q1) = 0.316395;
-		(SLEEP => Q1) = (0.541243, 0.187698);
+		(D0 => Q0) = 0.306052;
+		(KI => Q0) = 0.318405;
+		(SLEEP => Q0) = (0.552442, 0.185945);
+		(D1 => Q1) = 0.302326;
+		(KI => Q1) = 0.316504;
+		(SLEEP => Q1) = (0.541398, 0.187655);
 	endspecify
 
 endmodule

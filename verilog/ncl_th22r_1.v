@@ -23,9 +23,9 @@ module ncl_th22r_1 (X, A, B, RESET_B);
 	// timing
 	// cell_rise and cell_fall at slew 0.0966 ns, load 0.0234 pF
 	specify
-		(A => X) = (0.192224, 0.216581);
-		(B => X) = (0.20559, 0.213482);
-		(RESET_B => X) = (0.206922, 0.233606);
+		(A => X) = (0.192211, 0.216693);
+		(B => X) = (0.205604, 0.213468);
+		(RESET_B => X) = (0.206962, 0.233629);
 	endspecify
 
 endmodule

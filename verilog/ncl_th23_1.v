@@ -21,9 +21,9 @@ module ncl_th23_1 (X, A, B, C);
 	// timing
 	// cell_rise and cell_fall at slew 0.0966 ns, load 0.0234 pF
 	specify
-		(A => X) = (0.202928, 0.263399);
-		(B => X) = (0.218319, 0.291177);
-		(C => X) = (0.211503, 0.278625);
+		(A => X) = (0.202963, 0.26342);
+		(B => X) = (0.218322, 0.291312);
+		(C => X) = (0.211572, 0.278722);
 	endspecify
 
 endmodule

@@ -13,10 +13,10 @@ module ncl_th23s_1 (X, A, B, C, SLEEP);
 	// timing
 	// cell_rise and cell_fall at slew 0.0966 ns, load 0.0234 pF
 	specify
-		(A => X) = (0.286333, 0.283171);
-		(B => X) = (0.302565, 0.359516);
-		(C => X) = (0.302198, 0.354634);
-		(SLEEP => X) = (0.473528, 0.175936);
+		(A => X) = (0.28643, 0.283246);
+		(B => X) = (0.3027, 0.359636);
+		(C => X) = (0.302336, 0.354817);
+		(SLEEP => X) = (0.473669, 0.175908);
 	endspecify
 
 endmodule

@@ -261,14 +261,20 @@ GROUPED_ROUND_BUDGET = 2000
 GROUPED_SPARE_SITES = 6
 
 
+# each drive step above 1 widens the output stage, and the widths tried reach this many
+# sites further: ncl_th23_2 routed only at seven spare sites, after 1000 rounds spent on
+# narrower widths
+DRIVE_SPARE_SITES = 4
+
+
 def budget_of(entry):
-    return GROUPED_ROUND_BUDGET if networks.build(entry).groups else ROUND_BUDGET
+    return GROUPED_ROUND_BUDGET if networks.build(entry).groups or entry.drive > 1 else ROUND_BUDGET
 
 
 def spare_sites(entry, max_extra_sites):
     if networks.build(entry).groups:
         return range(GROUPED_SPARE_SITES, GROUPED_SPARE_SITES + max_extra_sites + 1)
-    return range(max_extra_sites + 1)
+    return range(max_extra_sites + DRIVE_SPARE_SITES * (entry.drive - 1) + 1)
 
 
 def generate(entry, max_placements=8, max_extra_sites=6, round_budget=None):

@@ -55,6 +55,7 @@ VIAS = (
     Via("via1", "metal1", "metal2", 95, 220, (145, 145), 12.0),
 )
 POLY_TO_ACTIV = 70
+GRID = 5
 HISTORY_COST = 1.0
 BEND_COST = 2.0
 GROWTH = 1.3
@@ -602,6 +603,17 @@ def gap_fills(shapes, layer, space):
     def legal(net, rect):
         return clear(rect, shapes, layer) and all(shape.net == net or shape.rect.distance(rect) >= space for shape in ours + added)
 
+    # narrow spots of a net, by its count of shapes, since each check merges the whole net
+    narrow = {}
+
+    def necked(net, option):
+        rects = by_net[net] + [shape.rect for shape in added if shape.net == net]
+        if covered(rects, option):
+            return False
+        if (net, len(rects)) not in narrow:
+            narrow[net, len(rects)] = narrow_spots(rects, width)
+        return narrow_spots(rects + list(option), width) > narrow[net, len(rects)]
+
     by_net = {}
     for shape in ours:
         by_net.setdefault(shape.net, []).append(shape.rect)
@@ -633,7 +645,7 @@ def gap_fills(shapes, layer, space):
                 span = (min(first.left, second.left), max(first.right, second.right))
                 options = [(Rect(left, low, right, high),), (Rect(span[0], low, span[1], high),)]
             for option in options:
-                if all(legal(net, rect) for rect in option) and not necks(by_net[net] + [shape.rect for shape in added if shape.net == net], option, width):
+                if all(legal(net, rect) for rect in option) and not necked(net, option):
                     added.extend(Shape(layer, net, rect) for rect in option)
                     break
             else:
@@ -641,10 +653,20 @@ def gap_fills(shapes, layer, space):
     return added, failed
 
 
-def necks(rects, fill, width):
-    """A fill whose joins with the net's shapes are narrower than the layer's width (Gat.a, M1.a)."""
-    before = klayout_region(rects).width_check(width).count()
-    return klayout_region(rects + list(fill)).width_check(width).count() > before
+def covered(rects, fill):
+    """Whether each piece of a fill lies inside one shape, which a long wire of squares makes common.
+
+    Such a fill leaves the merged net as it is, so it can make no neck.
+    """
+    return all(
+        any(rect.left <= piece.left and rect.bottom <= piece.bottom and piece.right <= rect.right and piece.top <= rect.top for rect in rects)
+        for piece in fill
+    )
+
+
+def narrow_spots(rects, width):
+    """Places narrower than the layer's width (Gat.a, M1.a); a fill must not add to them."""
+    return klayout_region(rects).width_check(width).count()
 
 
 def width_spots(shapes, layer, width):
@@ -670,12 +692,21 @@ def notch_fills(shapes, layer, space):
         region = klayout_region([shape.rect for shape in ours if shape.net == net])
         boxes = {pair.bbox() for check in (region.notch_check, region.space_check) for pair in check(space).each()}
         for box in sorted(boxes, key=lambda box: (box.left, box.bottom, box.right, box.top)):
-            rect = Rect(box.left, box.bottom, box.right, box.top)
+            rect = on_grid(Rect(box.left, box.bottom, box.right, box.top))
             if clear(rect, shapes, layer) and all(shape.net == net or shape.rect.distance(rect) >= space for shape in ours + added):
                 added.append(Shape(layer, net, rect))
             else:
                 failed.append((rect, rect))
     return added, failed
+
+
+def on_grid(rect):
+    """The rectangle grown out to the kit's 5 nm grid.
+
+    A check clips the edges near a corner by Euclidian distance, which can leave a
+    notch's box off the grid (Offgrid rules).
+    """
+    return Rect(rect.left // GRID * GRID, rect.bottom // GRID * GRID, -(-rect.right // GRID) * GRID, -(-rect.top // GRID) * GRID)
 
 
 def widened(low, high, width):

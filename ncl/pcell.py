@@ -1,0 +1,212 @@
+"""The generator as the KLayout PCell library ncl_sg13g2, for the build and for the layout editor."""
+
+import tomllib
+
+import klayout.db as db
+
+from . import entries
+from .layout.cell import generate, to_klayout
+
+LIBRARY = "ncl_sg13g2"
+PCELLS = {"thmn": "THmn", "dreg": "DREG"}
+VARIANT_SUFFIXES = {"static": "", "smtncl": "s", "smtncl1": "s1"}
+GATE_PARAMETERS = ("m", "n", "weights", "drive", "variant", "reset", "inverted", "entry_name")
+REGISTER_PARAMETERS = ("drive", "entry_name")
+
+# each entry's drawing, or the error that stopped it, kept for the life of the process,
+# so that the build writes the schematic of the very circuit whose shapes the PCell drew
+drawings = {}
+
+
+class PCellError(RuntimeError):
+    pass
+
+
+def weights_of(value, n):
+    """Weights from comma-separated text, read as the array of a cells.toml entry. Empty text weighs every input 1.
+
+    Text that is no TOML array comes back as it is, and the entry check refuses it as no list.
+    """
+    if not isinstance(value, str):
+        return value
+    if not value.strip():
+        return [1] * n if isinstance(n, int) and not isinstance(n, bool) and n > 0 else []
+    try:
+        return tomllib.loads(f"weights = [{value}]")["weights"]
+    except tomllib.TOMLDecodeError:
+        return value
+
+
+def derived_name(kind, m, n, weights, variant, reset, inverted, drive):
+    """The library's name for a parameter set (ncl_th34w2_1). Weights that are not first-heaviest are all spelt out."""
+    if kind == "dreg":
+        return f"ncl_dregs_{drive}"
+    heavy = ""
+    if isinstance(weights, (list, tuple)) and all(isinstance(weight, int) for weight in weights):
+        ordered = list(weights) == sorted(weights, reverse=True) and min(weights, default=1) >= 1
+        if not ordered or any(weight > 1 for weight in weights):
+            if any(weight > 9 for weight in weights):
+                # every weight, kept apart, so that 12,1 and 1,2 do not read alike
+                heavy = "w" + "x".join(str(weight) for weight in weights)
+            else:
+                heavy = "w" + "".join(str(weight) for weight in weights if weight > 1 or not ordered)
+    reset_suffix = "r" if reset == "null" else ""
+    inverted_suffix = "i" if inverted is True else ""
+    return f"ncl_th{m}{n}{heavy}{reset_suffix}{inverted_suffix}{VARIANT_SUFFIXES.get(variant, '')}_{drive}"
+
+
+def entry_of(kind, parameters):
+    """The entry of a PCell's parameters, through the check of cells.toml."""
+    if kind not in PCELLS:
+        raise PCellError(f"{LIBRARY} has no PCell for kind '{kind}'")
+    known = REGISTER_PARAMETERS if kind == "dreg" else GATE_PARAMETERS
+    unknown = sorted(set(parameters) - set(known))
+    if unknown:
+        raise entries.EntryError(parameters.get("entry_name") or PCELLS[kind], unknown[0],
+                                 f"unknown parameter (known: {', '.join(known)})", f"{LIBRARY}.{PCELLS[kind]}")
+    if kind == "dreg":
+        raw = dict(m=2, n=2, weights=[1, 1], variant="smtncl1", reset="none", inverted=False)
+    else:
+        raw = {key: parameters[key] for key in ("m", "n", "variant", "reset", "inverted") if key in parameters}
+        if "weights" in parameters:
+            raw["weights"] = weights_of(parameters["weights"], raw.get("n"))
+    raw["kind"] = kind
+    if "drive" in parameters:
+        raw["drive"] = parameters["drive"]
+    fields = [raw.get(key) for key in ("m", "n", "weights", "variant", "reset", "inverted", "drive")]
+    raw["name"] = parameters.get("entry_name") or derived_name(kind, *fields)
+    return entries.check_entry(raw, 0, source=f"{LIBRARY}.{PCELLS[kind]}")
+
+
+def parameters_of(entry):
+    if entry.kind not in PCELLS:
+        raise PCellError(f"{entry.name}: {LIBRARY} has no PCell for kind '{entry.kind}'")
+    if entry.kind == "dreg":
+        return {"drive": entry.drive, "entry_name": entry.name}
+    return {
+        "m": entry.m,
+        "n": entry.n,
+        "weights": ",".join(str(weight) for weight in entry.weights),
+        "drive": entry.drive,
+        "variant": entry.variant,
+        "reset": entry.reset,
+        "inverted": entry.inverted,
+        "entry_name": entry.name,
+    }
+
+
+def draw(entry):
+    if entry not in drawings:
+        try:
+            drawings[entry] = generate(entry)
+        except Exception as error:
+            drawings[entry] = error
+    found = drawings[entry]
+    if isinstance(found, Exception):
+        raise found
+    return found
+
+
+def copy_drawing(drawn, layout, target):
+    source = to_klayout(drawn)
+    top = source.top_cell()
+    for index in source.layer_indexes():
+        target.shapes(layout.layer(source.get_info(index))).insert(top.shapes(index))
+
+
+class Declaration(db.PCellDeclarationHelper):
+    kind = None
+    names = ()
+
+    def values(self):
+        return {name: getattr(self, name) for name in self.names}
+
+    def display_text_impl(self):
+        try:
+            return entry_of(self.kind, self.values()).name
+        except entries.EntryError as error:
+            return f"{PCELLS[self.kind]}: {error}"
+
+    def produce_impl(self):
+        copy_drawing(draw(entry_of(self.kind, self.values())), self.layout, self.cell)
+
+
+class Gate(Declaration):
+    kind = "thmn"
+    names = GATE_PARAMETERS
+
+    def __init__(self):
+        super().__init__()
+        self.param("m", self.TypeInt, "Threshold m", default=2)
+        self.param("n", self.TypeInt, "Inputs n", default=2)
+        self.param("weights", self.TypeString, "Weights, comma-separated (empty: all 1)", default="")
+        self.param("drive", self.TypeInt, "Drive", default=1)
+        self.param("variant", self.TypeString, "Variant", default="static",
+                   choices=[(variant, variant) for variant in entries.VARIANTS])
+        self.param("reset", self.TypeString, "Reset", default="none", choices=[(reset, reset) for reset in entries.RESETS])
+        self.param("inverted", self.TypeBoolean, "Inverted output", default=False)
+        self.param("entry_name", self.TypeString, "Cell name (empty: derived)", default="")
+
+
+class Register(Declaration):
+    kind = "dreg"
+    names = REGISTER_PARAMETERS
+
+    def __init__(self):
+        super().__init__()
+        self.param("drive", self.TypeInt, "Drive", default=1)
+        self.param("entry_name", self.TypeString, "Cell name (empty: derived)", default="")
+
+
+class Library(db.Library):
+    def __init__(self):
+        self.description = "NULL Convention Logic cells for SG13G2"
+        self.layout().register_pcell(PCELLS["thmn"], Gate())
+        self.layout().register_pcell(PCELLS["dreg"], Register())
+        self.register(LIBRARY)
+
+
+registered = None
+
+
+def register():
+    global registered
+    if registered is None:
+        registered = Library()
+    return registered
+
+
+def refusals(layout, variant):
+    """The messages that KLayout keeps on the error layer of a PCell variant that raised."""
+    return [shape.text.string for shape in variant.shapes(layout.error_layer()).each() if shape.is_text()]
+
+
+def instantiate(entry):
+    """The entry drawn through its PCell and flattened into a cell of its own name, with the drawing behind it."""
+    register()
+    parameters = parameters_of(entry)
+    if entry_of(entry.kind, parameters) != entry:
+        raise PCellError(f"{entry.name}: the PCell parameters {parameters} do not give back the entry")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    variant = layout.create_cell(PCELLS[entry.kind], LIBRARY, parameters)
+    if variant is None:
+        raise PCellError(f"{entry.name}: library {LIBRARY} has no PCell {PCELLS[entry.kind]}")
+    drawn = drawings.get(entry)
+    if isinstance(drawn, Exception):
+        raise drawn
+    if drawn is None:
+        raise PCellError(f"{entry.name}: the PCell {LIBRARY}.{PCELLS[entry.kind]} drew nothing")
+    refused = refusals(layout, variant)
+    if refused:
+        raise PCellError(f"{entry.name}: the PCell reports {refused[0]}")
+
+    # the flat copy goes into a layout of its own, so that an entry may bear the name of a PCell
+    flat = db.Layout()
+    flat.dbu = layout.dbu
+    top = flat.create_cell(entry.name)
+    top.copy_tree(variant)
+    left = [each.name for each in flat.each_cell()]
+    if left != [entry.name]:
+        raise PCellError(f"{entry.name}: cells {', '.join(left)} left after flattening")
+    return flat, drawn

@@ -82,18 +82,71 @@ CI installs the Python packages into `.venv` first (.ci/run) and then runs
 `make check`, which prints the wall and CPU time of each stage and the list of
 open items.
 
+## PCell library
+
+The generator is also the KLayout PCell library ncl_sg13g2 (ncl/pcell.py).
+Its PCell THmn draws a threshold gate from its parameters, and DREG draws the
+register bit. The build places every entry of `cells.toml` through its PCell,
+flattens it into a cell named after the entry, and writes the GDS, the LEF
+and the schematic from that one drawing.
+
+| parameter | PCell | values |
+|---|---|---|
+| m | THmn | threshold, 1 to the weight sum |
+| n | THmn | inputs, 1 to 4 |
+| weights | THmn | comma-separated integers of at least 1, first input first (2,1,1,1), or empty for all 1 |
+| drive | THmn, DREG | output inverter fingers, 1 or more |
+| variant | THmn | static, smtncl or smtncl1 |
+| reset | THmn | none, or null for RESET_B |
+| inverted | THmn | inverted output Y |
+| entry_name | THmn, DREG | cell name, or empty for the library's name (ncl_th34w2_1) |
+
+Drive 2 doubles the output inverter's fingers. A cell of a drive above 1 tries
+widths up to four sites further for each drive step, within a budget of 2000
+router rounds: ncl_th22r_2 routes at 5.28 um and ncl_th23_2 at 9.6 um, and
+both passed `signoff run --only drc,lvs,lef` on a scratch configuration, run once outside CI.
+No drive-2 cell is in the library yet.
+
+The parameters pass the same check as an entry of `cells.toml`. A set that
+the check refuses, or that the generator cannot draw, gives an empty cell that
+carries the message as a text on KLayout's error layer. A drawing takes from
+about one CPU second (ncl_th22r_1) to about 90 (ncl_th34w2_1 in `make views`),
+and the editor waits for it.
+
+To use the library in the KLayout editor, start KLayout with PDK_ROOT set and
+the registering script, from any folder:
+
+    klayout -e -rm /path/to/ncl_sg13g2/klayout/ncl_sg13g2.py
+
+or link that script into `~/.klayout/pymacros/`, where it runs at every
+start. The script puts the repository on KLayout's Python path and registers
+the library. KLayout 0.30.8 on this machine embeds Python 3.13 with tomllib
+and numpy, which the generator needs. THmn and DREG are then found under the
+library ncl_sg13g2 when an instance is placed. Both ways were run in batch
+mode (`klayout -b -rm ...` in tests/test_pcell.py, and the link with
+`klayout -zz`), but not in the editor's window, as this machine has no
+display.
+
+`python3 -m ncl.sweep` draws every static threshold gate of the NCL gate set
+with up to four inputs through THmn and writes doc/pcell_sweep.rst. It runs
+outside CI, in about 10 minutes with four workers. In its last run 13 of the
+24 gates routed. The 11 that stop are all four-input gates (TH24, TH34,
+TH24w2, TH44w2, TH34w22, TH44w22, TH54w22, TH34w32, TH54w32, TH44w322 and
+TH54w322), so not every legal parameter set draws yet.
+
 ## Layout
 
 | folder | contents |
 |---|---|
-| ncl/ | generator: entries, networks, placement and routing, views; characteriser; hysteresis testbench |
+| ncl/ | generator: entries, networks, placement and routing, views, PCell library; characteriser; hysteresis testbench |
+| klayout/ | script that registers the PCell library in KLayout |
 | ncl/blocks/ | generators of the routed blocks |
 | spice/, lef/, verilog/, lib/ | committed views, written by the generator |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | flow/ | OpenROAD-flow-scripts configurations of the blocks |
 | tests/ | pytest tests; inputs in tests/cases, planted faults in tests/faults |
 | benches/ | hand-written ngspice decks that cross-check the characteriser and measure device leakage |
-| doc/ | template, design review, leakage study, CI budget and datasheets |
+| doc/ | template, design review, leakage study, CI budget, PCell sweep and datasheets |
 
 Built files (GDS, extracted netlists, routed blocks) go to `build/` and are
 never committed. `make update-views` copies freshly built views over the
