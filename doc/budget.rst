@@ -10,9 +10,10 @@ Measured run
 ------------
 
 The figures below come from ``bash .ci/run`` with an empty HOME on a fresh
-clone of commit f99aff8 on this 8-core machine (the characteriser ran with
-``--jobs 8``). The whole run took 17.0 minutes of wall time and 65.8 CPU
-minutes, of which the stages took:
+clone of commit 6681bf1 on this 8-core machine (the characteriser ran with
+``--jobs 8``), while two single-thread ngspice runs of the adder stand-in
+shared the machine. The stages took 20.1 minutes of wall time and 59.2 CPU
+minutes:
 
 .. list-table::
    :header-rows: 1
@@ -22,39 +23,38 @@ minutes, of which the stages took:
      - wall, min
      - CPU, min
    * - 1-library
-     - ``make``: layouts and views of four cells, ``signoff extract`` of
-       them and of sg13g2_and2_1 and sg13g2_or2_1, characterisation of the
-       six at two corners, Liberty tables, Verilog delays, datasheets
-     - 9.7
-     - 45.0
+     - ``make``: layouts and views of five cells drawn through the PCell
+       library, ``signoff extract`` of them and of sg13g2_and2_1 and
+       sg13g2_or2_1, characterisation of the seven at two corners, Liberty
+       tables, Verilog delays, datasheets
+     - 7.0
+     - 24.5
    * - 1-block
-     - sampler_core, 56 instances, through OpenROAD-flow-scripts
-     - 2.3
-     - 10.8
+     - sampler_core, 70 instances, through OpenROAD-flow-scripts
+     - 4.2
+     - 19.1
    * - 1-signoff
-     - ``signoff run signoff/ncl_core.toml`` with its four planted faults
+     - ``signoff run signoff/ncl_core.toml`` with its five planted faults
      - 3.1
-     - 7.9
+     - 9.7
    * - 4-tests
-     - pytest, with the hysteresis testbench, the leakage study at typical
-       and the R3 sleep bench
-     - 1.7
-     - 1.8
+     - pytest, with the hysteresis testbench, the leakage study at typical,
+       the R3 and R2 benches and the five cells placed in KLayout through
+       the library
+     - 5.8
+     - 5.9
 
-The run of commit 3a64f9b, with three cells, took 25.7 minutes and 68.8 CPU
-minutes. Its characterisation took about twice the CPU time of the same runs
-in the run of commit c696d99, although the code and the ngspice runs were the
-same. This machine shares its cores, so a CPU figure can move by a factor of
-2 between runs. The counts of runs and rounds below do not move.
+The run of commit 520466e, with the characteriser of before this section's
+change, took 38.3 minutes and 181 CPU minutes, 150.9 of them in 1-library.
 
 Generation
 ~~~~~~~~~~
 
-The generator stops a cell after 700 router rounds over all its tries, so
-a cell that cannot route ends in a few minutes with the tries, the rounds
-and the widths it reached. The planted faults rebuild the cell they break in
-signoff's copy of the project. The fault builds' CPU times are from their
-build logs in that run.
+The generator stops a cell after 700 router rounds over all its tries (2000
+for the register bit and for a drive above 1), so a cell that cannot route
+ends in a few minutes with the tries, the rounds and the widths it reached.
+The planted faults rebuild the cell they break in signoff's copy of the
+project. The fault builds' CPU times are from their build logs in that run.
 
 .. list-table::
    :header-rows: 1
@@ -68,42 +68,52 @@ build logs in that run.
      - 4.32
      - 1
      - 11
-     - 0.9
+     - 0.6
    * - ncl_th23_1
      - 5.76
      - 1
      - 32
-     - 6.7
+     - 4.1
    * - ncl_th34w2_1
      - 7.68
      - 13
      - 261
-     - 69.9
+     - 63.5
    * - ncl_th23s_1
      - 6.72
      - 9
      - 165
-     - 20.2
+     - 16.6
+   * - ncl_dregs_1
+     - 13.44
+     - 5
+     - 137
+     - 33.9
    * - fault th23_no_hold1_feedback (ncl_th23_1)
      - 5.76
      - 1
      - 32
-     - 4.3
+     - 5.1
    * - fault th34w2_weight_swap (ncl_th34w2_1)
      - 8.16
      - 21
      - 588
-     - 148.2
+     - 131.4
    * - fault th34w2_weight_swap_hysteresis (ncl_th34w2_1)
      - 8.16
      - 21
      - 588
-     - 151.0
+     - 137.0
    * - fault th23s_no_keeper (ncl_th23s_1)
      - 6.72
      - 9
      - 165
-     - 16.7
+     - 18.9
+   * - fault dregs_hold_gate_shorted (ncl_dregs_1)
+     - 13.44
+     - 5
+     - 137
+     - 41.7
 
 The weight-swapped ncl_th34w2_1 routes after 588 of its 700 rounds. Its
 rounds are a count and do not change from run to run, but a change to the
@@ -112,18 +122,16 @@ router can move it past the budget.
 Characterisation
 ~~~~~~~~~~~~~~~~
 
-The characterisation figures of this run are in the next section, which
-measured the characteriser before and after it was made cheaper.
+The seven cells at two corners took 1330.7 CPU s in this run (from the
+characteriser's own lines in the log), against 1515.8 in the committed run
+of the next section.
 
 Routed block
 ~~~~~~~~~~~~
 
-sampler_core took 10.8 CPU minutes for 56 instances, against 23.9 for 42 in
-the run of 3a64f9b, where 21.1 minutes were the detailed router's pin access.
-Since the LEF pins take their Metal2 jumpers (design review S8), the pin
-access of the detailed router took 4.6 CPU minutes. The sampler places each
-cell at seven track offsets in two orientations, so every instance is unique
-and gets its own analysis.
+sampler_core took 19.1 CPU minutes for 70 instances, against 16.2 in the
+run of 520466e. The sampler places each cell at seven track offsets in two
+orientations, so every instance is unique and gets its own analysis.
 
 Characterisation before and after
 ---------------------------------
@@ -319,8 +327,8 @@ its size (``python3 -m ncl.standin``). The sleep build of the three-stage
 register rails, 8 carry TH23 and 8 sum TH34w2 gates with sleep, 21 TH12, 6
 completion gates and 3 Ko gates, the undrawn ones counted from the
 generator's networks. A DATA and a NULL wave through the slowest stage take
-4.15 ns at typical from the committed Liberty tables, so 50 operand pairs take
-207.7 ns. The stand-in is three rings of extracted library cells (1263
+4.15 ns at typical and 6.41 ns at slow from the Liberty tables, so 50 operand
+pairs take 207.6 and 320.6 ns, and each run adds 0.5 ns of start. The stand-in is three rings of extracted library cells (1263
 devices in 79 cells) that keep switching for the whole run, each ring a
 stage's wave with side cells hung on its nodes up to the adder's device
 count, and one transient of it runs with the characteriser's options.
@@ -334,10 +342,15 @@ count, and one transient of it runs with the characteriser's options.
      - CPU s
      - time points, accepted and rejected
    * - typ_1p20V_25C
-     - 207.7
+     - 208.1
      - 5 ps
      - 3578.7
      - 90444 and 34599
+   * - typ_1p20V_25C
+     - 208.1
+     - 100 ps
+     - 3348.2
+     - 90320 and 34973
    * - slow_1p08V_125C
      - 321.1
      - 5 ps
@@ -350,8 +363,8 @@ count, and one transient of it runs with the characteriser's options.
      - 85517 and 33154
 
 The 5 ps runs are ``python3 -m ncl.standin --corner CORNER --step capped``,
-one at a time; the 100 ps run is the same deck with ``tran 10p STOP 0 100p``,
-run beside another. Each of the nine nodes that the stand-in watches rose 35
+one at a time; the 100 ps runs are the same decks with
+``tran 10p STOP 0 100p``, run beside each other. Each of the nine nodes that the stand-in watches rose 35
 to 38 times, so it kept switching to the end. Its steps average 2.3 ps at typical
 and 3.6 ps at slow, set by the edges that are always under way somewhere in
 1263 devices, so the bound on the step does not matter: one transient of
@@ -406,9 +419,9 @@ Projection for the twelve cells
        stand-in's 59.6 and 51.5 CPU minutes; the idle bench and the fast
        corner not counted
    * - tests
-     - 6.5
-     - 6.5 measured (390 s of one process, of which 187 s place the five
-       cells in KLayout through the library)
+     - 6
+     - 5.9 measured in the run above, about 3 of it for the five cells
+       placed in KLayout through the library
    * - total
      - about 305
      -
