@@ -24,8 +24,8 @@ QUIET_GAP_NS = 1.0
 # bounds the quiet stretches between edges, where a 5 ps bound cost most of the time points
 PRINT_STEP_PS = 10
 MAX_STEP_PS = 100
-# the step check runs each chosen arc once more at REFERENCE_STEP_PS at the search point;
-# the tables' figure there must agree within STEP_CHECK_RELATIVE or STEP_CHECK_ABSOLUTE
+# the step check runs each arc once more at REFERENCE_STEP_PS at three points of the grid
+# (step_points); the tables' figures there must agree within STEP_CHECK_RELATIVE or STEP_CHECK_ABSOLUTE
 REFERENCE_STEP_PS = 5
 STEP_CHECK_RELATIVE = 0.01
 STEP_CHECK_ABSOLUTE = {"delay_ns": 0.001, "transition_ns": 0.002, "energy_pj": 0.0001, "pin_charge_pc": 0.00002}
@@ -366,9 +366,9 @@ def figures_of(cell, arc, tag):
             + [f"load_{tag}_{output.lower()}" for output in rising_outputs(cell, arc)])
 
 
-def meter(cell, out):
-    """The zero-volt source that a load hangs from."""
-    return per_output(cell, "vmeter", out.upper())
+def meter(cell, output):
+    """The zero-volt source that an output's load hangs from."""
+    return per_output(cell, "vmeter", output)
 
 
 def agreement(arc, name, table, reference):
@@ -504,7 +504,7 @@ class Characteriser:
             f"targ v({out}) val={second:.6g} {arc.output_edge}=1 {after}",
             f"meas tran charge_{tag} integ i(vvdd) from={start:.6g} to={stop:.6g}",
             f"meas tran pin_{tag} integ i(v{pin}) from={start:.6g} to={end:.6g}",
-        ] + [f"meas tran load_{tag}_{output.lower()} integ i({meter(self.cell, output.lower())}) from={start:.6g} to={stop:.6g}"
+        ] + [f"meas tran load_{tag}_{output.lower()} integ i({meter(self.cell, output)}) from={start:.6g} to={stop:.6g}"
              for output in rising_outputs(self.cell, arc)]
 
     def sequence(self, chosen, slew_ns, load_pf, scale):
