@@ -5,7 +5,8 @@ Reviewers who had no part in a design try to break it with concrete failing
 cases before it is built. Each finding below names the failing case, its
 severity, the fix (or the reason for none) and the test or run that covers it
 now, or the part of the work that will add that test. Findings R1 to R9 are
-those of the review of the library's plan, T1 to T6 those of its second round.
+those of the review of the library's plan, T1 to T6 those of its second round
+and U1 to U5 those of its third.
 Findings M1 onwards are those of the review of the Metal2 jumpers in cell
 wiring, and H1 onwards those of the hysteresis testbench, the planted faults
 and the generator changes that came with ncl_th34w2_1. Findings S1 onwards are
@@ -32,11 +33,12 @@ Plan
      - high
      - A PMOS from VDD to N and an NMOS in the shared VSS leg of set and
        hold1, both gated by RESET_B.
-     - ``tests/test_reset.py`` on the extracted ncl_th22r_1 at typical and
-       slow (RESET_B low holds N high and X low with A and B high; RESET_B
-       high releases it), and the same test on a copy with the devices swapped
-       (tests/faults/th22r_reset_swapped.patch), which must fail; signoff
-       logic on ncl_th22r_1
+     - the reset_th22r rows of signoff spec on the extracted ncl_th22r_1 at
+       both corners (RESET_B low holds N high and X low with A and B high;
+       RESET_B high releases it); ``tests/test_reset.py`` runs the bench on a
+       copy with the devices swapped (tests/faults/th22r_reset_swapped.patch),
+       whose X and N figures must fall outside their rows; signoff logic on
+       ncl_th22r_1
    * - R2
      - SMTNCL1 with only the feedback NMOS: in ncl_dregs_1, KI falling while
        D is still 1 leaves hold0 and the feedback NMOS both on, so N goes to
@@ -44,11 +46,11 @@ Plan
      - high
      - The output-gated PMOS in series with hold0, as the MTNCL paper
        (section 3.1) adds two devices.
-     - ``python3 -m ncl.register_check`` on the extracted ncl_dregs_1 at slow
-       (KI low with Dr high: Qr held above 0.9 VDD, the other rail low, the
-       supply current under 100 nA) and the [[fault]]
-       dregs_hold_gate_shorted, which must fail it; the hysteresis
-       testbench's KI-first NULL orders
+     - the hold_dregs rows of signoff spec on the extracted ncl_dregs_1 at
+       both corners (KI falling with Dr high, and Dr falling with KI high:
+       Qr held above 0.9 VDD, the other rail low, the supply current under
+       100 nA) and the [[fault]] dregs_hold_gate_shorted, which fails
+       dregs_hold_ki_first; the hysteresis testbench's KI-first NULL orders
    * - R3
      - In SMTNCL and SMTNCL1, DATA arriving while asleep turns hold0 off with
        the foot off, so N floats; raising SLEEP with the set inputs high left
@@ -57,11 +59,13 @@ Plan
      - A keeper from VDD to N gated by the inverted SLEEP holds N high in
        sleep. It is two stacked minimum-length PMOS, the leakage study's
        substitute for a long device (doc/leakage.rst).
-     - ``python3 -m ncl.sleep_check`` on ncl_th23s_1 at slow (SLEEP raised
-       with A and B high: X below 10 % of VDD, N at or above 0.9 VDD, supply
-       current below 20 nA) in ``tests/test_sleep_check.py``, and the
-       [[fault]] th23s_no_keeper, which deletes the keeper and must fail it;
-       the hysteresis testbench's sleep orders; signoff logic at slow
+     - the sleep_th23s and sleep_dregs rows of signoff spec at both corners
+       (SLEEP raised with DATA at the inputs: the output below 10 % of VDD,
+       N, or N0 and N1, at or above 0.9 VDD, the supply current bounded from
+       20 ns to 50 ns after SLEEP), the [[fault]] th23s_no_keeper, which
+       fails th23s_sleep_n_held, and the [[fault]] dregs_no_keeper, which
+       fails dregs_sleep_n_held; the hysteresis testbench's sleep orders;
+       signoff logic at slow
    * - R4
      - One function per m, n and weights: SMTNCL drops X on a partial NULL
        while awake, SMTNCL1 holds X until sleep and the static gate until
@@ -156,10 +160,9 @@ budget. The reviewer worked cases with its own Icarus and ngspice decks.
      - If the leakage study keeps both the header and the keeper, the R3
        bench also requires N at or above 0.9 VDD after SLEEP. If it drops the
        keeper, the R3 fault shorts the header instead. The study kept both.
-     - the N figure of ``python3 -m ncl.sleep_check`` and the [[fault]]
-       th23s_no_keeper, which fails it with N at -0.205 V at slow while X
-       stays at 72.5 uV; the switch-level sleep orders do not see the
-       missing keeper, as this finding says
+     - the row th23s_sleep_n_held and the [[fault]] th23s_no_keeper, which
+       fails it with N at -20.0 % of VDD at typical; the switch-level sleep
+       orders do not see the missing keeper, as this finding says
    * - T3
      - An SMTNCL TH23 awake misses the plain hysteresis rule in 48 of 52
        orders, each once the count falls below the threshold, so listing
@@ -201,6 +204,95 @@ budget. The reviewer worked cases with its own Icarus and ngspice decks.
      - ``tests/test_layout.py`` (a budget one round short fails with the
        counts); the generation time of every cell and fault build in
        doc/budget.rst
+
+Plan, third round
+-----------------
+
+A third review of the plan covered the placer for four-input gates, the
+benches in signoff, the configurations and the budget. The reviewer worked
+cases with the project's network code, its own ngspice decks on the extracted
+ncl_dregs_1 and ncl_th22r_1, and ``signoff validate``. The locked limits were
+changed for every finding below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - The first five cells' acceptance ran in pytest in the last stage, so a
+       later stage that fails (then, a missing signoff/ncl_sg13g2.toml) stops
+       ``make check`` before it runs.
+     - high
+     - Each stage ends with the tests of its own part. Stage 1 builds the
+       five cells and sampler_core, signs them off and runs their tests, the
+       arrival orders among them, before any later stage starts.
+     - the order of ``.ci/stages`` (1-library, 1-block, 1-signoff, 1-tests),
+       printed in the CI log
+   * - U2
+     - The adder stage was budgeted at 60 CPU minutes, but the plan's own
+       figures give 90 to 140, and the release 200 to 250.
+     - medium
+     - The adder stage is restated at about 90 CPU minutes and the release
+       at about 215. The fast stretch row of the sum bench is dropped, and
+       the tolerance comparison is a bench of its own at slow only.
+     - the locked adder limits (no fast row; the adder_tolerance rows at
+       slow); doc/budget.rst; the rows stay on signoff/pending until the
+       adder is built
+   * - U3
+     - The adder's SMTNCL1 cells (ncl_th23s1_1, ncl_th34w2s1_1) were in no
+       configuration, so they would get no DRC, LVS, logic, Liberty,
+       abutment or sleep check, while ECII gives exactly these cells DATA
+       while asleep.
+     - high
+     - The release configuration lists every cell of cells.toml, its routed
+       block holds every cell, and the locked release limits hold sleep rows
+       for both cells.
+     - the sleep_th23s1 and sleep_th34w2s1 rows of the locked release
+       limits, on signoff/pending until the cells exist
+   * - U4
+     - A row that held every internal node at or above 0.9 VDD fails a
+       correct ncl_dregs_1: asleep with D0 and KI high the shared foot sits
+       at 68 % of VDD at typical and 67 % at slow. A supply row with no
+       window has no value: its mean was 13.9 nA to 25 ns and 1.15 nA to
+       2 us at slow.
+     - medium
+     - The rows name the node (N, or N0 and N1) and the window (20 ns to
+       50 ns after SLEEP rises).
+     - the sleep bench, which probes N, or N0 and N1, and averages the supply
+       over that window; ``tests/test_sleep_check.py`` checks the window; the
+       rows dregs_sleep_n_held and dregs_sleep_supply at both corners
+   * - U5
+     - Correct sums and switching counts saturate, so a second simulation
+       that compares them cannot catch a simulator tolerance that doubles a
+       handshake or wakes a stage early.
+     - medium
+     - The tolerance bench prints the time of every Ko, sleep and
+       register-output edge of the longest-carry pairs at both tolerances at
+       slow, and its rows require the same order and a shift within 5 %.
+     - the adder_tolerance rows of the locked adder limits, on
+       signoff/pending until the adder is built
+
+A random draw of 20 single-device faults (open, short, or a gate moved to
+another net) on the extracted ncl_dregs_1 (seed 20261224), each judged by the
+hysteresis testbench and then by the hold bench, left 7 uncaught. Three of
+them remove or mis-gate a keeper device of rail 1 (X17 or X19 of the
+extracted netlist opened, or the gate of X19 moved to n1), so N1 floats with
+SLEEP, D1 and KI high, where no bench looked. With the sleep bench on
+ncl_dregs_1, each of the three gives an n_asleep_pct outside its row at both
+corners: -22.5 % and -21.8 % of VDD for X17 opened, -22.4 % and -21.6 % for
+X19 opened, and 63.1 % and 57.8 % for the gate moved, at typical and slow
+(``python3 -m ncl.sleep_check ncl_dregs_1`` on hand-edited copies, run once
+outside CI). Of the other four, three short one device of a two-high leakage
+stack, which shows only in leakage, and one removes the sleep pull-down of
+Q1, which the keeper and the output inverter back up, so Q1 only falls
+slower. No bench catches these four. The same draw on ncl_th23s_1 (seed
+20261223) caught 15 of 20 at switch level and the other 5 with the sleep
+bench.
 
 Metal2 jumpers in cell wiring
 -----------------------------
@@ -510,7 +602,8 @@ its first sign-off S11.
      - low
      - None needed. The bound catches a crowbar path, and the N figure
        catches the missing keeper.
-     - ``tests/test_sleep_check.py``
+     - the rows th23s_sleep_supply and th23s_sleep_n_held, and the [[fault]]
+       th23s_no_keeper, which fails the second
    * - S8
      - sampler_core with ncl_th23s_1 did not route: detailed routing held 2
        to 7 Metal2 spacing violations for over 40 iterations, each between a
@@ -578,9 +671,12 @@ them found the following.
      - None needed in the cell, which has the device. The R2 bench requires
        Qr held above 0.9 VDD and a bounded current; the switch-level orders
        see the short as x on Q0.
-     - ``tests/test_register_check.py`` with
+     - the hold bench now runs both orders, and its rows
+       dregs_hold_ki_first and dregs_hold_d_first judge them at both corners;
+       ``tests/test_register_check.py`` with
        tests/faults/dregs_hold_gate_shorted.patch on the pre-layout
-       schematic; ``tests/test_hysteresis.py`` (8 misses on the shorted copy)
+       schematic, where both figures fall to 0 % of VDD at slow;
+       ``tests/test_hysteresis.py`` (8 misses on the shorted copy)
    * - D2
      - With the output-gated PMOS deleted instead (an open), the held state
        is clean DC, as T1 says, but N0 then has no driver while awake at
@@ -597,8 +693,8 @@ them found the following.
      - The library's R2 fault is a short drawn after routing: the device stays
        as a dummy with both ends on VDD, joined by a Metal1 bar over its gate,
        so the placement and wiring are those of the clean cell.
-     - the [[fault]] dregs_hold_gate_shorted, whose command is the R2 bench;
-       ``tests/test_faults.py``
+     - the [[fault]] dregs_hold_gate_shorted, which fails the row
+       dregs_hold_ki_first; ``tests/test_faults.py``
 
 Characterisation inside the budget
 ----------------------------------

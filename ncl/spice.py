@@ -1,9 +1,11 @@
 """ngspice runs on the kit's models: corner headers, run folders and printed figures."""
 
+import argparse
 import math
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -29,6 +31,7 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    header_file: str = ""
 
 
 def corner(name):
@@ -40,6 +43,8 @@ def corner(name):
 
 
 def header(corner_):
+    if corner_.header_file:
+        return f'.include "{corner_.header_file}"\n'
     models = kit_root() / "libs.tech" / "ngspice" / "models"
     lines = [f".lib {models / MODEL_FILE} mos_{corner_.process}", f".temp {corner_.temp:g}", f".param vdd={corner_.vdd:g}"]
     return "\n".join(lines) + "\n"
@@ -55,6 +60,77 @@ def deck_head(title, corner_, netlist, cell, ports):
         f"vvdd vdd 0 {corner_.vdd:g}",
         "vvss vss 0 0",
     ]
+
+
+def given_corner(name, vdd, header_file):
+    """A corner whose models, temperature and seed come from a header that signoff wrote ($SIGNOFF_HEADER)."""
+    path = Path(header_file)
+    if not path.is_file():
+        raise SpiceError(f"no header {header_file}")
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise SpiceError(f"supply {vdd} V is not a positive number")
+    return Corner(name, "", vdd, math.nan, str(path.resolve()))
+
+
+def add_bench_options(parser, work):
+    """The options of every bench command: a corner of its own, or the header, netlist and folder that signoff gives."""
+    parser.add_argument("--corner", default="typ_1p20V_25C", help=f"corner name; with no --header, one of {', '.join(CORNERS)}")
+    parser.add_argument("--header", help="models, temperature and seed to include in place of the corner's own ($SIGNOFF_HEADER)")
+    parser.add_argument("--vdd", type=float, help="supply in volts; needed with --header ($SIGNOFF_VDD)")
+    parser.add_argument("--netlist", help="netlist that holds the cell ($SIGNOFF_NETLIST); build/extracted/CELL.spice by default")
+    parser.add_argument("--work", help=f"run folder ($SIGNOFF_DIR); {work}/CELL/CORNER by default")
+    parser.set_defaults(default_work=work)
+
+
+def bench_setting(args, cell):
+    """The corner, netlist and run folder that the bench options give."""
+    if args.header:
+        if args.vdd is None:
+            raise SpiceError("--header needs --vdd")
+        corner_ = given_corner(args.corner, args.vdd, args.header)
+    else:
+        if args.vdd is not None:
+            raise SpiceError("--vdd goes only with --header")
+        corner_ = corner(args.corner)
+    netlist = Path(args.netlist or f"build/extracted/{cell}.spice")
+    if not netlist.is_file():
+        raise SpiceError(f"no netlist {netlist}")
+    return corner_, netlist, Path(args.work or Path(args.default_work) / cell / corner_.name)
+
+
+def steps(points, vdd, edge_ns):
+    """A PWL of steps: each (time ns, level 0 or 1) holds until the next, which it reaches after edge_ns."""
+    pieces = [f"0 {points[0][1] * vdd:g}"]
+    for (_, before), (time, level) in zip(points, points[1:]):
+        pieces.append(f"{time:g}n {before * vdd:g} {time + edge_ns:g}n {level * vdd:g}")
+    return f"pwl({' '.join(pieces)})"
+
+
+def window_measures(name, measure, node, windows):
+    """One ngspice measure of node per window (from ns, to ns), named name_0, name_1 and on."""
+    return [f"meas tran {name}_{index} {measure} {node} from={start:g}n to={stop:g}n" for index, (start, stop) in enumerate(windows)]
+
+
+def over_windows(measured, name, count, pick):
+    """The least or greatest (pick min or max) of the figures name_0 to name_{count - 1}."""
+    return pick(measured[f"{name}_{index}"] for index in range(count))
+
+
+def bench_main(argv, prog, description, work, measure):
+    """The command line of a bench: measure(netlist, cell, corner, folder) gives the figures that it prints."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
+    parser.add_argument("cell")
+    add_bench_options(parser, work)
+    args = parser.parse_args(argv)
+    try:
+        corner_, netlist, folder = bench_setting(args, args.cell)
+        figures = measure(netlist, args.cell, corner_, folder)
+    except SpiceError as error:
+        print(f"{args.cell}: cannot run: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 def spiceinit_lines():

@@ -1,5 +1,7 @@
+import math
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -36,3 +38,32 @@ def built(path):
     if not full.is_file():
         pytest.fail(f"{path} is missing: run make first")
     return full
+
+
+def locked_rows(bench, limits="signoff/ncl_core.limits.toml"):
+    """The locked spec rows of one bench, by the figure that each names."""
+    rows = tomllib.loads((ROOT / limits).read_text())["spec"]
+    return {row["figure"].split(".", 1)[1]: row for row in rows if row["figure"].split(".", 1)[0] == bench}
+
+
+def outside(row, value):
+    """Whether a figure lies outside its row's bounds."""
+    return value < row.get("min", -math.inf) or value > row.get("max", math.inf)
+
+
+def printed_figures(text):
+    """name = value lines, as a bench prints them; any other line fails."""
+    figures = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals and name not in figures, line
+        figures[name] = float(value)
+    return figures
+
+
+def levels(points):
+    """A PWL of steps for a stand-in cell: each (time ns, volts) holds until the next, with 10 ps edges."""
+    pieces = [f"0 {points[0][1]:g}"]
+    for (_, before), (time, value) in zip(points, points[1:]):
+        pieces.append(f"{time:g}n {before:g} {time + 0.01:g}n {value:g}")
+    return f"pwl({' '.join(pieces)})"

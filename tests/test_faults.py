@@ -55,16 +55,40 @@ def layer(path, number):
     return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(number, 0))).merged()
 
 
-def test_hold1_feedback_is_deleted_as_an_open(project_copy):
-    apply_patch(project_copy, "tests/faults/th23_no_hold1_feedback.patch")
-    made = subprocess.run([sys.executable, "-m", "ncl.generate", "--out", "build", "ncl_th23_1"], cwd=project_copy, capture_output=True, text=True)
+def rebuilt(project_copy, patch, cell):
+    """The cell rebuilt with a patch applied, and the schematic devices that the patch took out."""
+    apply_patch(project_copy, patch)
+    made = subprocess.run([sys.executable, "-m", "ncl.generate", "--out", "build", cell], cwd=project_copy, capture_output=True, text=True)
     assert made.returncode == 0, made.stderr
+    before = schematic_devices(ROOT / f"spice/{cell}.spice")
+    after = schematic_devices(project_copy / f"build/spice/{cell}.spice")
+    return after, [device for device in before if device not in after]
+
+
+def cut_channels(project_copy, cell):
+    """The diffusion that a patch cut out of a cell whose other layers it left alone."""
+    import klayout.db as db
+    clean, patched = built(f"build/gds/{cell}.gds"), project_copy / f"build/gds/{cell}.gds"
+    for number in (5, 6, 8, 10, 19):
+        assert (layer(clean, number) ^ layer(patched, number)).is_empty(), number
+    removed = layer(clean, 1) - layer(patched, 1)
+    assert (layer(patched, 1) - layer(clean, 1)).is_empty()
+    assert all(not (layer(clean, 5) & db.Region(piece)).is_empty() for piece in removed.each())
+    return removed, layer(patched, 1)
+
+
+def other_cell_unchanged(project_copy, patch, cell):
+    apply_patch(project_copy, patch)
+    made = subprocess.run([sys.executable, "-m", "ncl.generate", "--out", "build", cell], cwd=project_copy, capture_output=True, text=True)
+    assert made.returncode == 0, made.stderr
+    assert (project_copy / f"build/gds/{cell}.gds").read_bytes() == built(f"build/gds/{cell}.gds").read_bytes()
+
+
+def test_hold1_feedback_is_deleted_as_an_open(project_copy):
+    after, gone = rebuilt(project_copy, "tests/faults/th23_no_hold1_feedback.patch", "ncl_th23_1")
 
     # one NMOS gated by X is gone, and its node keeps only the hold1 devices
-    before = schematic_devices(ROOT / "spice/ncl_th23_1.spice")
-    after = schematic_devices(project_copy / "build/spice/ncl_th23_1.spice")
-    gone = [device for device in before if device not in after]
-    assert len(after) == len(before) - 1 and len(gone) == 1
+    assert len(gone) == 1
     (_, drain, gate, source, bulk) = gone[0]
     assert gate == "X" and bulk == "VSS"
     (inner,) = {drain, source} - {"N"}
@@ -72,21 +96,13 @@ def test_hold1_feedback_is_deleted_as_an_open(project_copy):
     assert len(touching) == 3 and all(device[2] in "ABC" and "VSS" in (device[1], device[3]) for device in touching)
 
     # the same wiring, with one gate's channel cut out of the diffusion
-    clean, patched = built("build/gds/ncl_th23_1.gds"), project_copy / "build/gds/ncl_th23_1.gds"
-    for number in (5, 6, 8, 10, 19):
-        assert (layer(clean, number) ^ layer(patched, number)).is_empty(), number
-    removed = layer(clean, 1) - layer(patched, 1)
-    assert removed.count() == 1 and (layer(patched, 1) - layer(clean, 1)).is_empty()
-    box = removed.bbox()
-    assert box.width() == 130 and box.height() == 360
-    assert not (layer(clean, 5) & removed).is_empty()
+    removed, _ = cut_channels(project_copy, "ncl_th23_1")
+    assert removed.count() == 1
+    assert removed.bbox().width() == 130 and removed.bbox().height() == 360
 
 
 def test_hold1_fault_leaves_other_cells_alone(project_copy):
-    apply_patch(project_copy, "tests/faults/th23_no_hold1_feedback.patch")
-    made = subprocess.run([sys.executable, "-m", "ncl.generate", "--out", "build", "ncl_th22r_1"], cwd=project_copy, capture_output=True, text=True)
-    assert made.returncode == 0, made.stderr
-    assert (project_copy / "build/gds/ncl_th22r_1.gds").read_bytes() == built("build/gds/ncl_th22r_1.gds").read_bytes()
+    other_cell_unchanged(project_copy, "tests/faults/th23_no_hold1_feedback.patch", "ncl_th22r_1")
 
 
 def test_weight_swap_moves_the_weight_to_b(clean, project_copy):
@@ -118,15 +134,10 @@ def test_weight_swap_keeps_the_function_path(clean, project_copy):
 
 
 def test_keeper_is_deleted_as_an_open(project_copy):
-    apply_patch(project_copy, "tests/faults/th23s_no_keeper.patch")
-    made = subprocess.run([sys.executable, "-m", "ncl.generate", "--out", "build", "ncl_th23s_1"], cwd=project_copy, capture_output=True, text=True)
-    assert made.returncode == 0, made.stderr
+    after, gone = rebuilt(project_copy, "tests/faults/th23s_no_keeper.patch", "ncl_th23s_1")
 
     # both keeper PMOS are gone: in series from N to VDD, gated by SLEEP_B, through a node nothing else touches
-    before = schematic_devices(ROOT / "spice/ncl_th23s_1.spice")
-    after = schematic_devices(project_copy / "build/spice/ncl_th23s_1.spice")
-    gone = [device for device in before if device not in after]
-    assert len(after) == len(before) - 2 and len(gone) == 2
+    assert len(gone) == 2
     assert all(gate == "SLEEP_B" and bulk == "VDD" for _, _, gate, _, bulk in gone)
     first, second = ({drain, source} for _, drain, _, source, _ in gone)
     (inner,) = first & second
@@ -134,30 +145,21 @@ def test_keeper_is_deleted_as_an_open(project_copy):
     assert not any(inner in (device[1], device[3]) for device in after)
 
     # N keeps only hold0 towards VDD
-    pull_up = lambda devices: [device for device in devices if device[4] == "VDD" and "N" in (device[1], device[3])]
-    assert len(pull_up(before)) == 3 and len(pull_up(after)) == 2
-    assert all(device[2] in "ABC" for device in pull_up(after))
+    pull_up = [device for device in after if device[4] == "VDD" and "N" in (device[1], device[3])]
+    assert len(pull_up) == 2 and all(device[2] in "ABC" for device in pull_up)
 
     # the same wiring, with the two channels cut out of the PMOS row and an island between them
-    clean, patched = built("build/gds/ncl_th23s_1.gds"), project_copy / "build/gds/ncl_th23s_1.gds"
-    for number in (5, 6, 8, 10, 19):
-        assert (layer(clean, number) ^ layer(patched, number)).is_empty(), number
     import klayout.db as db
-    diffusion = layer(patched, 1)
-    removed = layer(clean, 1) - diffusion
-    assert removed.count() == 2 and (diffusion - layer(clean, 1)).is_empty()
+    removed, diffusion = cut_channels(project_copy, "ncl_th23s_1")
+    assert removed.count() == 2
     cuts = [db.Region(cut) for cut in removed.each()]
     assert all(cut.bbox().width() == 130 and cut.bbox().height() == 420 for cut in cuts)
-    assert all(not (layer(clean, 5) & cut).is_empty() for cut in cuts)
     island = diffusion.interacting(cuts[0].sized(1)).interacting(cuts[1].sized(1))
-    assert island.count() == 1 and (island & layer(patched, 6)).is_empty()
+    assert island.count() == 1 and (island & layer(project_copy / "build/gds/ncl_th23s_1.gds", 6)).is_empty()
 
 
 def test_keeper_fault_leaves_other_cells_alone(project_copy):
-    apply_patch(project_copy, "tests/faults/th23s_no_keeper.patch")
-    made = subprocess.run([sys.executable, "-m", "ncl.generate", "--out", "build", "ncl_th23_1"], cwd=project_copy, capture_output=True, text=True)
-    assert made.returncode == 0, made.stderr
-    assert (project_copy / "build/gds/ncl_th23_1.gds").read_bytes() == built("build/gds/ncl_th23_1.gds").read_bytes()
+    other_cell_unchanged(project_copy, "tests/faults/th23s_no_keeper.patch", "ncl_th23_1")
 
 
 def test_hold_gate_is_shorted_after_routing(project_copy):
@@ -186,7 +188,26 @@ def test_hold_gate_is_shorted_after_routing(project_copy):
 
 
 def test_hold_gate_fault_leaves_other_cells_alone(project_copy):
-    apply_patch(project_copy, "tests/faults/dregs_hold_gate_shorted_drawn.patch")
-    made = subprocess.run([sys.executable, "-m", "ncl.generate", "--out", "build", "ncl_th23s_1"], cwd=project_copy, capture_output=True, text=True)
-    assert made.returncode == 0, made.stderr
-    assert (project_copy / "build/gds/ncl_th23s_1.gds").read_bytes() == built("build/gds/ncl_th23s_1.gds").read_bytes()
+    other_cell_unchanged(project_copy, "tests/faults/dregs_hold_gate_shorted_drawn.patch", "ncl_th23s_1")
+
+
+def test_register_keeper_of_rail_1_is_deleted_as_an_open(project_copy):
+    after, gone = rebuilt(project_copy, "tests/faults/dregs_no_keeper.patch", "ncl_dregs_1")
+
+    # only the keeper PMOS at N1 is gone; its partner keeps a node that nothing else touches
+    assert len(gone) == 1
+    (_, drain, gate, source, bulk) = gone[0]
+    assert gate == "SLEEP_B" and bulk == "VDD" and "N1" in (drain, source)
+    (inner,) = {drain, source} - {"N1"}
+    touching = [device for device in after if inner in (device[1], device[3])]
+    assert len(touching) == 1 and touching[0][2] == "SLEEP_B" and "VDD" in (touching[0][1], touching[0][3])
+    assert sum("N0" in (device[1], device[3]) and device[2] == "SLEEP_B" for device in after) == 1
+
+    # the same wiring, with one channel cut out of the PMOS row
+    removed, _ = cut_channels(project_copy, "ncl_dregs_1")
+    assert removed.count() == 1
+    assert removed.bbox().width() == 130 and removed.bbox().height() == 420
+
+
+def test_register_keeper_fault_leaves_other_cells_alone(project_copy):
+    other_cell_unchanged(project_copy, "tests/faults/dregs_no_keeper.patch", "ncl_th23s_1")

@@ -3,7 +3,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT, apply_patch
+from conftest import ROOT, apply_patch, locked_rows, outside, printed_figures
 from ncl import entries, prelayout, register_check, spice
 
 CELL = "ncl_dregs_1"
@@ -12,20 +12,9 @@ CASES = ROOT / "tests/cases/register"
 PRELAYOUT = CASES / "ncl_dregs_1.prelayout.spice"
 SHORTED = CASES / "ncl_dregs_1.hold_gate0_shorted.spice"
 REMOVED = CASES / "ncl_dregs_1.hold_gate0_removed.spice"
-SAYS = "ncl_dregs_1: Q0 does not hold with KI low and D0 high"
-VDD = 1.2
-HIGH = (1 - register_check.MARGIN) * VDD
-LOW = register_check.MARGIN * VDD
-BOUND = register_check.SUPPLY_BOUND_NA
-
-
-def all_good():
-    values = {"high": VDD, "low": 0.0, "current": 0.0, None: 0.0}
-    return {name: values[limit] for name, limit in register_check.LIMITS.items()}
-
-
-def names(failures):
-    return [failure.split(" ")[0] for failure in failures]
+ROWS = locked_rows("hold_dregs")
+PORTS = ["Q0", "Q1", "D0", "D1", "KI", "SLEEP", "VDD", "VSS"]
+SLOW = spice.corner("slow_1p08V_125C")
 
 
 def device_lines(path):
@@ -41,8 +30,12 @@ def hold_gate(lines, output):
     return found[0], drain
 
 
-def run_check(netlist, tmp_path, corner=register_check.CORNER):
-    return register_check.check(netlist, CELL, corner, tmp_path / "run")
+def measure(netlist, tmp_path, corner=SLOW):
+    return register_check.measure(netlist, CELL, corner, tmp_path / "run")
+
+
+def failing(figures):
+    return [name for name in ROWS if outside(ROWS[name], figures[name])]
 
 
 def command(*arguments):
@@ -99,48 +92,41 @@ def test_hand_edited_copies_follow_the_prelayout_netlist():
     assert sum(node in other.split() for other in removed) == 2
 
 
-# the bench on the pre-layout netlist
+# the deck
 
-def test_clean_prelayout_holds_both_rails(tmp_path):
-    measured, failures = run_check(PRELAYOUT, tmp_path)
-    assert failures == [], failures
-    vdd = spice.corner(register_check.CORNER).vdd
-    for rail in "01":
-        assert measured[f"q{rail}_held"] > 0.99 * vdd and measured[f"q{rail}_set"] > 0.99 * vdd
-        assert measured[f"n{rail}_held"] < 0.01 * vdd
-        assert 0 < measured[f"supply_current_d{rail}"] < BOUND / 5
-    assert measured["q0_low"] < 0.01 * vdd and measured["q1_low"] < 0.01 * vdd
+@pytest.mark.parametrize("rail,order,falling", [(0, "ki_first", "vki ki 0 pwl(0 0 4n 0 4.05n 1.2 6n 1.2 6.05n 0)"),
+                                               (1, "d_first", "vd1 d1 0 pwl(0 0 2n 0 2.05n 1.2 6n 1.2 6.05n 0)")])
+def test_deck_sets_the_rail_then_lets_one_input_fall(rail, order, falling):
+    text = register_check.deck(PRELAYOUT, CELL, spice.corner("typ_1p20V_25C"), PORTS, rail, order).splitlines()
+    assert "vsleep sleep 0 pwl(0 1.2 1n 1.2 1.05n 0)" in text
+    assert falling in text
+    assert f"vd{1 - rail} d{1 - rail} 0 0" in text
+    assert f"meas tran held min v(q{rail}) from=8.025n to=16n" in text
+    assert f"meas tran other max v(q{1 - rail}) from=8.025n to=16n" in text
+    assert "meas tran supply avg i(vvdd) from=14n to=16n" in text
 
 
-def test_shorted_hold_gate_drops_q0(tmp_path, capsys):
-    measured, failures = run_check(SHORTED, tmp_path)
-    assert names(failures) == ["q0_held"]
-    assert measured["n0_held"] > 0.9 * spice.corner(register_check.CORNER).vdd
-    assert register_check.main([str(SHORTED), "--work", str(tmp_path / "work")]) == 1
-    printed = capsys.readouterr().out.splitlines()
-    assert printed[0].startswith(SAYS + " (q0_held = 0.000 V, not above 0.972 V at slow_1p08V_125C)")
-    assert printed[1].startswith("ncl_dregs_1 slow_1p08V_125C: fail (q0_set ")
+# what it prints
+
+def test_prints_exactly_the_figures_of_its_rows(tmp_path, capsys):
+    assert register_check.main([CELL, "--netlist", str(PRELAYOUT), "--corner", SLOW.name, "--work", str(tmp_path / "work")]) == 0
+    figures = printed_figures(capsys.readouterr().out)
+    assert set(figures) == set(ROWS)
+    assert failing(figures) == []
+    assert (tmp_path / "work/rail1_d_first/hold.log").is_file()
+
+
+# the pre-layout schematic with its hold gate shorted or removed
+
+def test_shorted_hold_gate_drops_q0_in_both_orders(tmp_path):
+    assert failing(measure(SHORTED, tmp_path)) == ["q_held_ki_first_pct", "q_held_d_first_pct"]
 
 
 # an open hold gate leaves the held state clean; the bench cannot see that N0 then floats while
 # awake at NULL (the switch-level testbench does)
 def test_removed_hold_gate_leaves_the_held_state_clean(tmp_path):
-    measured, failures = run_check(REMOVED, tmp_path)
-    assert failures == []
-    assert measured["supply_current_d0"] < BOUND / 5
+    assert failing(measure(REMOVED, tmp_path)) == []
 
-
-@pytest.mark.parametrize("leak,fails", [(BOUND - 30, False), (BOUND + 10, True)])
-def test_supply_current_bound_on_a_leaking_copy(tmp_path, leak, fails):
-    text = PRELAYOUT.read_text().replace(".ends", f"ileak VDD VSS {leak:g}n\n.ends")
-    netlist = tmp_path / "leaking.spice"
-    netlist.write_text(text)
-    measured, failures = run_check(netlist, tmp_path)
-    assert measured["supply_current_d0"] == pytest.approx(leak, abs=15)
-    assert names(failures) == (["supply_current_d0", "supply_current_d1"] if fails else [])
-
-
-# the fault patch
 
 def test_shorted_hold_gate_patch_fails_the_bench(project_copy, tmp_path):
     apply_patch(project_copy, "tests/faults/dregs_hold_gate_shorted.patch")
@@ -151,115 +137,28 @@ def test_shorted_hold_gate_patch_fails_the_bench(project_copy, tmp_path):
     lines = device_lines(netlist)
     assert len(lines) == len(device_lines(PRELAYOUT)) - 2
     assert not [line for line in lines if line.split()[2] in ("Q0", "Q1") and line.split()[5] == "sg13_lv_pmos"]
-
-    checked = subprocess.run([sys.executable, "-m", "ncl.register_check", netlist, "--work", tmp_path / "work"],
-                             cwd=project_copy, capture_output=True, text=True)
-    assert checked.returncode == 1, checked.stdout + checked.stderr
-    printed = checked.stdout.splitlines()
-    assert printed[0].startswith(SAYS + " (")
-    assert printed[1].startswith("ncl_dregs_1: Q1 does not hold with KI low and D1 high (")
+    assert failing(measure(netlist, tmp_path)) == ["q_held_ki_first_pct", "q_held_d_first_pct"]
 
 
-# limits
+# the figures against a hand calculation
 
-def test_judge_passes_clean_levels():
-    assert register_check.judge(all_good(), VDD) == []
-
-
-PAST = [(name, value) for rail in "01" for name, value in (
-    (f"q{rail}_set", HIGH), (f"q{rail}_set", HIGH - 0.001),
-    (f"q{rail}_held", HIGH), (f"q{rail}_held", HIGH - 0.001),
-    (f"q{1 - int(rail)}_low", LOW), (f"q{1 - int(rail)}_low", LOW + 0.001),
-    (f"supply_current_d{rail}", BOUND), (f"supply_current_d{rail}", BOUND + 0.01),
-)]
-INSIDE = [(name, value) for rail in "01" for name, value in (
-    (f"q{rail}_set", HIGH + 0.001),
-    (f"q{rail}_held", HIGH + 0.001),
-    (f"q{1 - int(rail)}_low", LOW - 0.001),
-    (f"supply_current_d{rail}", BOUND - 0.01),
-    (f"n{rail}_held", VDD),
-)]
+def test_supply_current_of_a_leaking_copy(tmp_path):
+    clean = measure(PRELAYOUT, tmp_path / "clean")
+    netlist = tmp_path / "leaking.spice"
+    netlist.write_text(PRELAYOUT.read_text().replace(".ends", "ileak VDD VSS 50n\n.ends"))
+    leaking = measure(netlist, tmp_path / "leaking")
+    assert leaking["supply_na"] - clean["supply_na"] == pytest.approx(50.0, abs=0.5)
 
 
-@pytest.mark.parametrize("name,value", PAST)
-def test_judge_just_past_each_limit(name, value):
-    measured = all_good()
-    measured[name] = value
-    assert names(register_check.judge(measured, VDD)) == [name]
-
-
-@pytest.mark.parametrize("name,value", INSIDE)
-def test_judge_just_inside_each_limit(name, value):
-    measured = all_good()
-    measured[name] = value
-    assert register_check.judge(measured, VDD) == []
-
-
-def test_judge_lists_failures_in_probe_order():
-    measured = all_good()
-    measured.update(supply_current_d1=BOUND * 2, q0_low=VDD, q0_held=0.0, q0_set=0.0)
-    assert names(register_check.judge(measured, VDD)) == ["q0_set", "q0_held", "q0_low", "supply_current_d1"]
-
-
-def test_every_failure_has_a_headline():
-    judged = {name for name, limit in register_check.LIMITS.items() if limit}
-    assert set(register_check.HEADLINES) == judged
-    assert register_check.HEADLINES["supply_current_d0"] == "hold0 fights the feedback with KI low and D0 high"
-
-
-# the command line
-
-def test_command_passes_and_prints_figures(tmp_path, capsys):
-    assert register_check.main([str(PRELAYOUT), "--work", str(tmp_path / "work")]) == 0
-    printed = capsys.readouterr().out.splitlines()
-    assert len(printed) == 1 and printed[0].startswith("ncl_dregs_1 slow_1p08V_125C: pass (q0_set 1.08 V, q0_held 1.08 V")
-    assert "supply_current_d1 " in printed[0]
-    assert (tmp_path / "work/ncl_dregs_1/slow_1p08V_125C/rail1/register.log").is_file()
-
-
-# what cannot run fails
-
-def test_missing_netlist_fails(tmp_path, capsys):
-    with pytest.raises(spice.SpiceError, match="no netlist"):
-        run_check(tmp_path / "none.spice", tmp_path)
-    assert register_check.main([str(tmp_path / "none.spice"), "--work", str(tmp_path / "work")]) == 1
-    assert "ncl_dregs_1 slow_1p08V_125C: cannot run: no netlist" in capsys.readouterr().out
-
-
-@pytest.mark.parametrize("text,message", [
-    (".subckt ncl_dregs_2 Q0 Q1 D0 D1 KI SLEEP VDD VSS\n.ends\n", "no subckt ncl_dregs_1"),
-    (".subckt ncl_dregs_1 Q0 Q1 D0 D1 SLEEP VDD VSS\n.ends\n", "no port KI"),
-    (".subckt ncl_dregs_1 Q0 Q1 D0 D1 KI SLEEP VDD VSS\n.ends\n" * 2, "more than one subckt"),
-    ("+ Q0 Q1\n", "continuation line"),
-])
-def test_garbled_netlist_fails(tmp_path, text, message):
-    netlist = tmp_path / "garbled.spice"
-    netlist.write_text(text)
-    with pytest.raises(spice.SpiceError, match=message):
-        run_check(netlist, tmp_path)
-
-
-def test_netlist_without_node_n0_fails(tmp_path):
-    netlist = tmp_path / "renamed.spice"
-    netlist.write_text(PRELAYOUT.read_text().replace(" N0 ", " M0 "))
-    with pytest.raises(spice.SpiceError, match="no such vector"):
-        run_check(netlist, tmp_path)
-
-
-GOOD = "q0_set = 1.2\nq0_held = 1.2\nq1_low = 0\nn0_held = 0\nsupply_current_d0 = -1e-9\n"
-
-
-@pytest.mark.parametrize("output,message", [
-    (GOOD.replace("supply_current_d0 = -1e-9\n", ""), "missing from the run: supply_current_d0"),
-    (GOOD.replace("q0_held = 1.2", "q0_held = failed"), "missing from the run: q0_held"),
-    (GOOD + "q1_low = 0\n", "printed twice"),
-])
-def test_missing_or_garbled_measure_fails(tmp_path, monkeypatch, output, message):
-    monkeypatch.setattr(spice, "run", lambda *arguments, **options: output)
-    with pytest.raises(spice.SpiceError, match=message):
-        run_check(PRELAYOUT, tmp_path)
-
-
-def test_unknown_corner_fails(tmp_path):
-    with pytest.raises(spice.SpiceError, match="unknown corner"):
-        run_check(PRELAYOUT, tmp_path, "nokit_corner")
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_combine_takes_the_worst_run(order):
+    keys = [(0, "ki_first"), (0, "d_first"), (1, "ki_first"), (1, "d_first")]
+    values = [
+        {"held": 1.2, "other": 0.0, "supply": -5e-9},
+        {"held": 0.6, "other": 0.12, "supply": -1e-9},
+        {"held": 0.3, "other": 0.0, "supply": -40e-9},
+        {"held": 0.9, "other": 0.06, "supply": -2e-9},
+    ]
+    results = {keys[index]: values[index] for index in order}
+    assert register_check.combine(results, 1.2) == pytest.approx(
+        {"q_held_ki_first_pct": 25.0, "q_held_d_first_pct": 50.0, "q_other_pct": 10.0, "supply_na": 40.0})

@@ -3,25 +3,83 @@ import sys
 
 import pytest
 
-from conftest import apply_patch, built
+from conftest import apply_patch, levels, locked_rows, outside, printed_figures
 from ncl import reset_check, spice
 
 VDD = 1.2
+ROWS = locked_rows("reset_th22r")
+PORTS = ["X", "A", "B", "RESET_B", "VDD", "VSS"]
 
 
-def all_good():
-    return {name: (VDD if high else 0.0) for name, _, _, high in reset_check.PROBES}
+def stand_in(folder, x_offset=((0, 0),), n_offset=((0, 0),)):
+    """A stand-in for ncl_th22r_1: X is A with RESET_B, N is its complement, each with an offset from the test."""
+    path = folder / "stand_in.spice"
+    path.write_text(
+        "* stand-in for ncl_th22r_1, written by tests/test_reset.py\n"
+        ".subckt ncl_th22r_1 X A B RESET_B VDD VSS\n"
+        "bx x vss v = v(a) * v(reset_b) / v(vdd) + v(xoffset)\n"
+        "bn n vss v = v(vdd) - v(a) * v(reset_b) / v(vdd) + v(noffset)\n"
+        f"vxoffset xoffset vss {levels(x_offset)}\n"
+        f"vnoffset noffset vss {levels(n_offset)}\n"
+        ".ends\n"
+    )
+    return path
 
 
-def test_extracted_cell_resets_and_releases(tmp_path):
-    netlist = built("build/extracted/ncl_th22r_1.spice")
-    for corner in ("typ_1p20V_25C", "slow_1p08V_125C"):
-        measured, failures = reset_check.check(netlist, "ncl_th22r_1", corner, tmp_path / corner)
-        assert failures == [], failures
-        assert measured["n_reset_with_data"] > 0.9 * spice.corner(corner).vdd
+def measure(netlist, tmp_path, cell="ncl_th22r_1", corner="typ_1p20V_25C"):
+    return reset_check.measure(netlist, cell, spice.corner(corner), tmp_path / "run")
 
 
-def test_swapped_reset_devices_fail(project_copy, tmp_path):
+# the deck
+
+def test_deck_raises_data_under_reset_and_releases_it(tmp_path):
+    text = reset_check.deck(stand_in(tmp_path), "ncl_th22r_1", spice.corner("typ_1p20V_25C"), PORTS).splitlines()
+    assert "xdut x a b reset_b vdd vss ncl_th22r_1" in text
+    assert "va a 0 pwl(0 0 2n 0 2.05n 1.2 5n 1.2 5.05n 1.2 9n 1.2 9.05n 1.2)" in text
+    assert "vreset_b reset_b 0 pwl(0 0 2n 0 2.05n 0 5n 0 5.05n 1.2 9n 1.2 9.05n 0)" in text
+    assert "cx x 0 5f" in text and "tran 10p 13n" in text
+    assert "meas tran x_reset_0 max v(x) from=4n to=5n" in text and "meas tran x_reset_1 max v(x) from=11n to=13n" in text
+    assert "meas tran n_reset_1 min v(xdut.n) from=11n to=13n" in text
+    assert "meas tran x_released_0 min v(x) from=7n to=9n" in text
+
+
+# what it prints
+
+def test_prints_exactly_the_figures_of_its_rows(tmp_path, capsys):
+    assert reset_check.main(["ncl_th22r_1", "--netlist", str(stand_in(tmp_path)), "--work", str(tmp_path / "work")]) == 0
+    figures = printed_figures(capsys.readouterr().out)
+    assert set(figures) == set(ROWS)
+    assert not any(outside(ROWS[name], value) for name, value in figures.items())
+    assert figures["x_reset_pct"] == pytest.approx(0.0, abs=0.01)
+    assert figures["n_reset_pct"] == pytest.approx(100.0, abs=0.01)
+    assert figures["x_released_pct"] == pytest.approx(100.0, abs=0.01)
+
+
+# windows and the worst of two, in both orders
+
+@pytest.mark.parametrize("first,second", [(0.3, 0.06), (0.06, 0.3)])
+def test_highest_x_of_the_two_reset_windows(tmp_path, first, second):
+    offset = [(0, 0), (4.5, first), (4.7, 0), (12, second), (12.2, 0)]
+    figures = measure(stand_in(tmp_path, x_offset=offset), tmp_path)
+    assert figures["x_reset_pct"] == pytest.approx(25.0, abs=0.1)
+
+
+@pytest.mark.parametrize("first,second", [(-0.6, -0.06), (-0.06, -0.6)])
+def test_lowest_n_of_the_two_reset_windows(tmp_path, first, second):
+    offset = [(0, 0), (4.5, first), (4.7, 0), (12, second), (12.2, 0)]
+    figures = measure(stand_in(tmp_path, n_offset=offset), tmp_path)
+    assert figures["n_reset_pct"] == pytest.approx(50.0, abs=0.1)
+
+
+@pytest.mark.parametrize("at,seen", [(3.8, False), (4.2, True), (10.8, False), (11.2, True)])
+def test_x_is_judged_from_the_settle_time(tmp_path, at, seen):
+    figures = measure(stand_in(tmp_path, x_offset=[(0, 0), (at - 0.1, 0.6), (at, 0)]), tmp_path)
+    assert (figures["x_reset_pct"] > 25) == seen
+
+
+# the reset devices swapped in a rebuilt cell
+
+def test_swapped_reset_devices_print_a_failing_x(project_copy, tmp_path):
     apply_patch(project_copy, "tests/faults/th22r_reset_swapped.patch")
     run = lambda *command: subprocess.run(command, cwd=project_copy, capture_output=True, text=True)
     made = run(sys.executable, "-m", "ncl.generate", "--out", "build", "ncl_th22r_1")
@@ -29,46 +87,6 @@ def test_swapped_reset_devices_fail(project_copy, tmp_path):
     (project_copy / "spice" / "ncl_th22r_1.spice").write_text((project_copy / "build/spice/ncl_th22r_1.spice").read_text())
     extracted = run("signoff", "extract", "signoff/ncl_core.toml", "ncl_th22r_1")
     assert extracted.returncode == 0, extracted.stdout + extracted.stderr
-    _, failures = reset_check.check(project_copy / "build/extracted/ncl_th22r_1.spice", "ncl_th22r_1", "typ_1p20V_25C", tmp_path / "run")
-    assert any(failure.startswith("x_reset_with_data") for failure in failures), failures
-
-
-def test_judge_passes_clean_levels():
-    assert reset_check.judge(all_good(), VDD) == []
-
-
-@pytest.mark.parametrize("name,value", [("x_reset_with_data", 0.1 * VDD + 0.001), ("n_reset_with_data", 0.9 * VDD - 0.001)])
-def test_judge_just_past_each_limit(name, value):
-    measured = all_good()
-    measured[name] = value
-    assert [failure.split(" ")[0] for failure in reset_check.judge(measured, VDD)] == [name]
-
-
-@pytest.mark.parametrize("name,value", [("x_reset_with_data", 0.1 * VDD - 0.001), ("n_reset_with_data", 0.9 * VDD + 0.001)])
-def test_judge_just_inside_each_limit(name, value):
-    measured = all_good()
-    measured[name] = value
-    assert reset_check.judge(measured, VDD) == []
-
-
-def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(spice.SpiceError, match="no extracted netlist"):
-        reset_check.check(tmp_path / "none.spice", "ncl_th22r_1", "typ_1p20V_25C", tmp_path / "run")
-
-
-def test_missing_figure_fails():
-    text = "x_reset_with_data = 0.0\n"
-    with pytest.raises(spice.SpiceError, match="missing"):
-        spice.figures(text, ["x_reset_with_data", "n_reset_with_data"])
-
-
-def test_garbled_figure_fails():
-    with pytest.raises(spice.SpiceError, match="printed twice"):
-        spice.figures("a = 1\na = 2\n", ["a"])
-    with pytest.raises(spice.SpiceError, match="missing"):
-        spice.figures("a = failed\n", ["a"])
-
-
-def test_unknown_corner_fails():
-    with pytest.raises(spice.SpiceError, match="unknown corner"):
-        spice.corner("nokit_corner")
+    figures = measure(project_copy / "build/extracted/ncl_th22r_1.spice", tmp_path)
+    assert outside(ROWS["x_reset_pct"], figures["x_reset_pct"])
+    assert outside(ROWS["n_reset_pct"], figures["n_reset_pct"])

@@ -43,17 +43,30 @@ signoff/pending; the list is empty.
 
 The register bit is driven with the legal dual-rail orders (D0 or D1, never
 both, with KI), and Q0 and Q1 must hold through a partial NULL, fall only on
-SLEEP and never be high together. `python3 -m ncl.register_check` holds each
-rail at slow with KI low and its data input still high, where a missing
-output-gated PMOS would let hold0 fight the feedback.
+SLEEP and never be high together.
 
-The switch level cannot see the internal node of a sleep cell float behind its
-output header, so `python3 -m ncl.sleep_check ncl_th23s_1` raises SLEEP with
-DATA at the inputs in ngspice at slow_1p08V_125C and requires the output low,
-the internal node high and the supply current bounded. The leakage study
-(doc/leakage.rst, `make leakage`) sets the devices that stand in for the
-high-Vt devices of the MTNCL gates and measures each sleep cell asleep and
-awake beside its static gate.
+Three ngspice benches run inside `signoff run` on the extracted cells, at both
+corners, and print the figures that the spec rows of
+signoff/ncl_core.limits.toml judge. None of them holds a limit.
+
+| bench | command | cell | sequence |
+|---|---|---|---|
+| reset_th22r | `python3 -m ncl.reset_check` | ncl_th22r_1 | A and B rise while RESET_B is low, RESET_B rises, then falls with the cell holding DATA |
+| sleep_th23s | `python3 -m ncl.sleep_check` | ncl_th23s_1 | A and B rise, SLEEP rises with them still high, SLEEP falls |
+| sleep_dregs | `python3 -m ncl.sleep_check` | ncl_dregs_1 | as above with KI and D0, then with KI and D1 |
+| hold_dregs | `python3 -m ncl.register_check` | ncl_dregs_1 | each rail set by Dr and KI, then KI falls first, or Dr falls first |
+
+The sleep bench is there because the switch level cannot see the internal node
+of a sleep cell float behind its output header. The hold bench covers the case
+where a missing output-gated PMOS would let hold0 fight the feedback NMOS.
+Outside signoff, each command runs at one corner of its own on
+build/extracted/CELL.spice (`python3 -m ncl.sleep_check ncl_th23s_1 --corner
+slow_1p08V_125C`), and `signoff sim signoff/ncl_core.toml sleep_th23s` runs a
+bench as signoff does.
+
+The leakage study (doc/leakage.rst, `make leakage`) sets the devices that
+stand in for the high-Vt devices of the MTNCL gates and measures each sleep
+cell asleep and awake beside its static gate.
 
 ## Set-up
 
@@ -80,7 +93,10 @@ Run every test and the sign-off, as CI does:
 
 CI installs the Python packages into `.venv` first (.ci/run) and then runs
 `make check`, which prints the wall and CPU time of each stage and the list of
-open items.
+open items. Stage 1 builds the first five cells and the sampler_core block,
+runs `signoff run signoff/ncl_core.toml` and ends with the tests, among them
+every arrival order of the hysteresis testbench. A later stage runs only once
+stage 1 has passed.
 
 ## PCell library
 
