@@ -10,10 +10,11 @@ Measured run
 ------------
 
 The figures below come from ``bash .ci/run`` with an empty HOME on a fresh
-clone of commit 6681bf1 on this 8-core machine (the characteriser ran with
-``--jobs 8``), while two single-thread ngspice runs of the adder stand-in
-shared the machine. The stages took 20.1 minutes of wall time and 59.2 CPU
-minutes:
+clone of commit 401dded on this 8-core machine (the characteriser ran with
+``--jobs 8``). Other work shared the machine for the whole run, a pytest run
+and drawings in KLayout among it, so the wall times are long and the CPU
+times somewhat high. The stages took 37.3 minutes of wall time and
+108.1 CPU minutes:
 
 .. list-table::
    :header-rows: 1
@@ -27,25 +28,28 @@ minutes:
        library, ``signoff extract`` of them and of sg13g2_and2_1 and
        sg13g2_or2_1, characterisation of the seven at two corners, Liberty
        tables, Verilog delays, datasheets
-     - 7.0
-     - 24.5
+     - 10.9
+     - 39.8
    * - 1-block
      - sampler_core, 70 instances, through OpenROAD-flow-scripts
-     - 4.2
-     - 19.1
+     - 7.7
+     - 36.1
    * - 1-signoff
-     - ``signoff run signoff/ncl_core.toml`` with its five planted faults
-     - 3.1
-     - 9.7
-   * - 4-tests
+     - ``signoff run signoff/ncl_core.toml`` with its four benches at two
+       corners and its six planted faults
+     - 4.7
+     - 18.2
+   * - 1-tests
      - pytest, with the hysteresis testbench, the leakage study at typical,
-       the R3 and R2 benches and the five cells placed in KLayout through
-       the library
-     - 5.8
-     - 5.9
+       the benches on stand-ins and hand-edited schematics, the planted
+       faults' patches and the five cells placed in KLayout through the
+       library
+     - 13.8
+     - 14.0
 
-The run of commit 520466e, with the characteriser of before this section's
-change, took 38.3 minutes and 181 CPU minutes, 150.9 of them in 1-library.
+The run of commit 6681bf1, on a machine shared with two ngspice runs, took
+20.1 minutes and 59.2 CPU minutes: 24.5 in 1-library, 19.1 in 1-block, 9.7 in
+1-signoff and 5.9 in the tests.
 
 Generation
 ~~~~~~~~~~
@@ -68,52 +72,57 @@ project. The fault builds' CPU times are from their build logs in that run.
      - 4.32
      - 1
      - 11
-     - 0.6
+     - 2.0
    * - ncl_th23_1
      - 5.76
      - 1
      - 32
-     - 4.1
+     - 7.7
    * - ncl_th34w2_1
      - 7.68
      - 13
      - 261
-     - 63.5
+     - 112.0
    * - ncl_th23s_1
      - 6.72
      - 9
      - 165
-     - 16.6
+     - 29.9
    * - ncl_dregs_1
      - 13.44
      - 5
      - 137
-     - 33.9
+     - 65.6
    * - fault th23_no_hold1_feedback (ncl_th23_1)
      - 5.76
      - 1
      - 32
-     - 5.1
+     - 6.5
    * - fault th34w2_weight_swap (ncl_th34w2_1)
      - 8.16
      - 21
      - 588
-     - 131.4
+     - 191.1
    * - fault th34w2_weight_swap_hysteresis (ncl_th34w2_1)
      - 8.16
      - 21
      - 588
-     - 137.0
+     - 185.0
    * - fault th23s_no_keeper (ncl_th23s_1)
      - 6.72
      - 9
      - 165
-     - 18.9
+     - 37.2
    * - fault dregs_hold_gate_shorted (ncl_dregs_1)
      - 13.44
      - 5
      - 137
-     - 41.7
+     - 70.7
+   * - fault dregs_no_keeper (ncl_dregs_1)
+     - 13.44
+     - 5
+     - 137
+     - 69.4
 
 The weight-swapped ncl_th34w2_1 routes after 588 of its 700 rounds. Its
 rounds are a count and do not change from run to run, but a change to the
@@ -122,16 +131,57 @@ router can move it past the budget.
 Characterisation
 ~~~~~~~~~~~~~~~~
 
-The seven cells at two corners took 1330.7 CPU s in this run (from the
-characteriser's own lines in the log), against 1515.8 in the committed run
-of the next section.
+The seven cells at two corners took 2134.7 CPU s in this run (from the
+characteriser's own lines in the log), against 1330.7 in the run of 6681bf1
+and 1515.8 in the committed run of the next section. The difference is the
+load that shared the machine, since the decks are the same.
 
 Routed block
 ~~~~~~~~~~~~
 
-sampler_core took 19.1 CPU minutes for 70 instances, against 16.2 in the
-run of 520466e. The sampler places each cell at seven track offsets in two
-orientations, so every instance is unique and gets its own analysis.
+sampler_core took 36.1 CPU minutes for 70 instances in this run, against 19.1
+in the run of 6681bf1 and 16.2 in the run of 520466e. The sampler places each
+cell at seven track offsets in two orientations, so every instance is unique
+and gets its own analysis.
+
+Benches
+~~~~~~~
+
+signoff runs each of the project's benches once per corner on the extracted
+cell. The CPU times below come from running the commands of that run's spec
+folder again, one after the other, with ``/usr/bin/time``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - cell
+     - ngspice runs per corner
+     - typ_1p20V_25C, CPU s
+     - slow_1p08V_125C, CPU s
+   * - reset_th22r
+     - ncl_th22r_1
+     - 1
+     - 1.6
+     - 1.1
+   * - sleep_th23s
+     - ncl_th23s_1
+     - 1
+     - 3.0
+     - 3.3
+   * - sleep_dregs
+     - ncl_dregs_1
+     - 2
+     - 7.2
+     - 11.8
+   * - hold_dregs
+     - ncl_dregs_1
+     - 4
+     - 6.4
+     - 7.5
+
+The four benches take 41.9 CPU s at both corners, less than one CPU minute
+of the sign-off stage.
 
 Characterisation before and after
 ---------------------------------
@@ -419,17 +469,19 @@ Projection for the twelve cells
        stand-in's 59.6 and 51.5 CPU minutes; the idle bench and the fast
        corner not counted
    * - tests
-     - 6
-     - 5.9 measured in the run above, about 3 of it for the five cells
-       placed in KLayout through the library
+     - 14
+     - 14.0 measured in the run above on a shared machine (5.9 in the run
+       of 6681bf1), about 3 of it for the five cells placed in KLayout
+       through the library and about 4 for the planted faults' patches,
+       which draw their cells again
    * - total
-     - about 305
+     - about 313
      -
 
-The projection is about 305 CPU minutes, 200 over the budget of 105 and
-2.9 times it. Characterisation is now 54 of it, against about 245 in the
+The projection is about 313 CPU minutes, 208 over the budget of 105 and
+3.0 times it. Characterisation is now 54 of it, against about 245 in the
 projection of 2ac123a. The largest parts are the adder's sum bench, where a
 transient of the adder's size costs about an hour of CPU at each corner
 whatever its step bound, the routed blocks and the sign-off. Without the
-adder benches the projection is about 193, 1.8 times the budget. The miss is
+adder benches the projection is about 201, 1.9 times the budget. The miss is
 an open item in signoff/pending.
