@@ -814,14 +814,15 @@ class Characteriser:
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ncl.characterise")
-    parser.add_argument("--cell", required=True)
-    parser.add_argument("--corner", required=True, choices=sorted(spice.CORNERS))
-    parser.add_argument("--netlist", required=True)
-    parser.add_argument("--out", required=True)
-    parser.add_argument("--work", default="build/characterise")
-    parser.add_argument("--cells", default="cells.toml")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser = argparse.ArgumentParser(prog="python3 -m ncl.characterise",
+                                     description="Characterise one cell at one corner in ngspice and write its record.")
+    parser.add_argument("--cell", required=True, help="cell, an entry of the file or a kit cell")
+    parser.add_argument("--corner", required=True, choices=sorted(spice.CORNERS), help="corner of the runs")
+    parser.add_argument("--netlist", required=True, help="netlist to simulate, the one that signoff extract writes")
+    parser.add_argument("--out", required=True, help="record to write, CELL.CORNER.json")
+    parser.add_argument("--work", default="build/characterise", help="folder for the decks and logs (default: build/characterise)")
+    parser.add_argument("--cells", default="cells.toml", help="file of entries (default: cells.toml)")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once (default: the CPU count)")
     args = parser.parse_args(argv)
     try:
         cell = behaviour(args.cell, args.cells)

@@ -291,9 +291,10 @@ def compare(measured, characterised):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ncl.crosscheck")
-    parser.add_argument("--characterised", required=True)
-    parser.add_argument("--work", required=True)
+    parser = argparse.ArgumentParser(prog="python3 -m ncl.crosscheck",
+                                     description="Compare the characterised figures with hand-written decks and hand sums.")
+    parser.add_argument("--characterised", required=True, help="folder of CELL.CORNER.json files from ncl.characterise")
+    parser.add_argument("--work", required=True, help="run folder of the hand-written decks")
     args = parser.parse_args(argv)
     try:
         characterised = load_all(args.characterised)

@@ -109,8 +109,7 @@ def null_leakage(run, pins, asleep=None):
 
 def static_counterpart(entry, cells_path="cells.toml"):
     """The static gate of the same threshold and weights, with no reset and no inversion."""
-    known, _ = entries.load(cells_path)
-    for other in known:
+    for other in entries.load(cells_path):
         if (other.variant == "static" and other.kind == entry.kind and not other.has_reset and not other.inverted
                 and (other.m, other.n, other.weights, other.drive) == (entry.m, entry.n, entry.weights, entry.drive)):
             return other
@@ -475,24 +474,21 @@ def build(cell, folder, lef_dir="lef", cells_path="cells.toml"):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ncl.datasheet", description="write doc/cells/CELL.rst")
-    parser.add_argument("--characterised", required=True, help="folder of CELL.CORNER.json files")
-    parser.add_argument("--out", required=True)
-    parser.add_argument("--cells", default="cells.toml")
-    parser.add_argument("--lef", default="lef")
-    parser.add_argument("names", nargs="*", metavar="CELL", help="cells to write (default: every cell in cells.toml)")
+    parser = argparse.ArgumentParser(prog="python3 -m ncl.datasheet", description="Write the datasheet CELL.rst of each cell.")
+    parser.add_argument("--characterised", required=True, help="folder of CELL.CORNER.json files from ncl.characterise")
+    parser.add_argument("--out", required=True, help="folder for the datasheets")
+    parser.add_argument("--cells", default="cells.toml", help="file of entries (default: cells.toml)")
+    parser.add_argument("--lef", default="lef", help="folder of CELL.lef, which gives each cell's size (default: lef)")
+    parser.add_argument("names", nargs="*", metavar="CELL", help="cells to write (default: every entry of the file)")
     args = parser.parse_args(argv)
 
     try:
-        known, errors = entries.load(args.cells)
-    except (entries.EntryError, OSError) as error:
-        print(f"datasheet: {error}", file=sys.stderr)
-        return 1
-    for error in errors:
-        print(f"datasheet: {error}", file=sys.stderr)
+        known = entries.load(args.cells)
+    except entries.EntryError as error:
+        return entries.refused("python3 -m ncl.datasheet", error)
     names = args.names or [entry.name for entry in known]
 
-    failed = bool(errors)
+    failed = False
     for name in names:
         try:
             text = build(name, args.characterised, args.lef, args.cells)

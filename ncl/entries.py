@@ -1,4 +1,5 @@
 import re
+import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,6 +10,7 @@ RESETS = ("none", "null")
 INPUT_NAMES = ("A", "B", "C", "D")
 MAX_INPUTS = 4
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+TOML_PLACE = re.compile(r"\(at line (?P<line>\d+), column (?P<column>\d+)\)")
 
 # the register bit: two rails, each a TH22 of its data input and KI
 DREG_RAILS = (("D0", "Q0"), ("D1", "Q1"))
@@ -28,10 +30,26 @@ FIELDS = {
 
 
 class EntryError(ValueError):
+    """A bad entry, or with no entry named, a file that holds no entries to check."""
+
     def __init__(self, entry, field_name, message, source="cells.toml"):
         self.entry = entry
         self.field = field_name
-        super().__init__(f"{source}: entry '{entry}', field '{field_name}': {message}")
+        self.source = source
+        if entry is None:
+            super().__init__(f"{source}: {message}")
+        else:
+            super().__init__(f"{source}: entry '{entry}', field '{field_name}': {message}")
+
+
+class BadEntries(EntryError):
+    """Every bad entry of one file, a line each."""
+
+    def __init__(self, errors):
+        self.errors = list(errors)
+        self.entry = self.field = None
+        self.source = self.errors[0].source
+        ValueError.__init__(self, "\n".join(str(error) for error in self.errors))
 
 
 @dataclass(frozen=True)
@@ -86,9 +104,11 @@ class Entry:
         return list(self.outputs) + self.pins + ["VDD", "VSS"]
 
 
-def check_entry(raw, position, source="cells.toml"):
-    """An entry from a table of cells.toml or from the parameters of a PCell, which names itself as source."""
-    label = raw.get("name") if isinstance(raw.get("name"), str) else f"#{position + 1}"
+def check_entry(raw, position, source="cells.toml", label=None):
+    """An entry from a table of cells.toml or from the parameters of a PCell, which names itself as source and
+    may label the entry by its parameters."""
+    if label is None:
+        label = raw.get("name") if isinstance(raw.get("name"), str) else f"#{position + 1}"
     for key, kind in FIELDS.items():
         if key not in raw:
             raise EntryError(label, key, "missing", source)
@@ -161,43 +181,64 @@ def parse(text, source="cells.toml"):
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
-        raise EntryError(source, "(file)", f"not valid TOML: {error}") from None
+        reason = str(error)
+        place = TOML_PLACE.search(reason)
+        if place:
+            reason = reason[: place.start()].rstrip()
+            source = f"{source}, line {place['line']}, column {place['column']}"
+        raise EntryError(None, None, f"not valid TOML: {reason}", source) from None
     cells = data.get("cell")
     if not isinstance(cells, list) or not cells:
-        raise EntryError(source, "cell", "no [[cell]] entries")
+        raise EntryError(None, None, "no [[cell]] entries", source)
     extra = sorted(set(data) - {"cell"})
     if extra:
-        raise EntryError(source, extra[0], "unknown top-level table")
+        raise EntryError(None, None, f"unknown top-level table '{extra[0]}'", source)
     return cells
 
 
-def load(path="cells.toml"):
-    """Every valid entry, and an EntryError for each bad one."""
-    raws = parse(Path(path).read_text(), str(path))
+def read(path="cells.toml"):
+    """Every good entry of a file, and an EntryError for each bad one."""
+    source = str(path)
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise EntryError(None, None, f"cannot be read ({error.strerror or error})", source) from None
     entries, errors, seen = [], [], set()
-    for position, raw in enumerate(raws):
+    for position, raw in enumerate(parse(text, source)):
         if not isinstance(raw, dict):
-            errors.append(EntryError(f"#{position + 1}", "(entry)", "not a table"))
+            errors.append(EntryError(f"#{position + 1}", "(entry)", "not a table", source))
             continue
         try:
-            entry = check_entry(raw, position)
+            entry = check_entry(raw, position, source)
         except EntryError as error:
             errors.append(error)
             continue
         if entry.name in seen:
-            errors.append(EntryError(entry.name, "name", "appears twice"))
+            errors.append(EntryError(entry.name, "name", "appears twice", source))
             continue
         seen.add(entry.name)
         entries.append(entry)
     return entries, errors
 
 
+def load(path="cells.toml"):
+    """Every entry of a file. One bad entry refuses the file, with every bad entry listed, so a tool writes nothing."""
+    entries, errors = read(path)
+    if errors:
+        raise BadEntries(errors)
+    return entries
+
+
+def refused(tool, error):
+    """Print why a tool wrote nothing, a line for each bad entry, and give the exit status of every such refusal."""
+    for line in str(error).splitlines():
+        print(line, file=sys.stderr)
+    print(f"{tool}: nothing written", file=sys.stderr)
+    return 1
+
+
 def load_one(name, path="cells.toml"):
-    entries, errors = load(path)
-    for error in errors:
-        if error.entry == name:
-            raise error
-    for entry in entries:
+    for entry in load(path):
         if entry.name == name:
             return entry
-    raise EntryError(name, "name", f"no such entry in {path}")
+    raise EntryError(None, None, f"no entry named '{name}'", str(path))

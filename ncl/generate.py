@@ -13,6 +13,8 @@ import klayout.db as db
 from . import entries as cell_entries
 from . import lef, pcell, schematic
 
+COMMAND = "python3 -m ncl.generate"
+
 
 def build_one(entry, out):
     started = time.process_time()
@@ -38,33 +40,34 @@ def build_one(entry, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ncl.generate")
-    parser.add_argument("--cells", default="cells.toml")
-    parser.add_argument("--out", default="build")
-    parser.add_argument("--check", action="store_true", help="only validate cells.toml")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
-    parser.add_argument("names", nargs="*")
+    parser = argparse.ArgumentParser(
+        prog=COMMAND, description="Draw each entry through its PCell and write its GDS, schematic, LEF and layout record.")
+    parser.add_argument("names", nargs="*", metavar="CELL", help="cells to draw (default: every entry of the file)")
+    parser.add_argument("--cells", default="cells.toml", help="file of entries (default: cells.toml)")
+    parser.add_argument("--out", default="build", help="folder for gds/, spice/, lef/ and layout/ (default: build)")
+    parser.add_argument("--check", action="store_true", help="check the entries and draw nothing")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="cells drawn at once (default: the CPU count)")
     args = parser.parse_args(argv)
 
+    # a kind with no PCell is refused with the bad entries, before anything is drawn
     try:
-        found, errors = cell_entries.load(args.cells)
+        found = cell_entries.load(args.cells)
+        undrawable = []
+        for entry in found:
+            try:
+                pcell.parameters_of(entry)
+            except pcell.PCellError as error:
+                undrawable.append(cell_entries.EntryError(entry.name, "kind", str(error).split(": ", 1)[1], args.cells))
+        if undrawable:
+            raise cell_entries.BadEntries(undrawable)
+        unknown = sorted(set(args.names) - {entry.name for entry in found})
+        if unknown:
+            raise cell_entries.EntryError(None, None, f"no entry named {', '.join(unknown)}", args.cells)
     except cell_entries.EntryError as error:
-        print(error, file=sys.stderr)
-        return 2
-    except OSError as error:
-        print(f"{args.cells}: {error}", file=sys.stderr)
-        return 2
-    if errors:
-        for error in errors:
-            print(error, file=sys.stderr)
-        return 2
+        return cell_entries.refused(COMMAND, error)
     if args.check:
         return 0
     chosen = [entry for entry in found if not args.names or entry.name in args.names]
-    unknown = set(args.names) - {entry.name for entry in found}
-    if unknown:
-        print(f"{args.cells}: no entry named {', '.join(sorted(unknown))}", file=sys.stderr)
-        return 2
 
     out = Path(args.out)
     failed = 0
@@ -79,7 +82,8 @@ def main(argv=None):
                 )
             except Exception as error:
                 failed += 1
-                print(f"{name}: {error}", file=sys.stderr)
+                message = str(error)
+                print(message if message.startswith(f"{name}: ") else f"{name}: {message}", file=sys.stderr)
     return 1 if failed else 0
 
 

@@ -580,11 +580,11 @@ def main(argv=None):
         formatter_class=argparse.RawDescriptionHelpFormatter,
     )
     parser.add_argument("cells", nargs="*", metavar="CELL", help="cells to check; all of [library] cells by default")
-    parser.add_argument("--config", default="signoff/ncl_core.toml")
-    parser.add_argument("--entries", default="cells.toml")
-    parser.add_argument("--extracted", default="build/extracted")
-    parser.add_argument("--cases", default="tests/cases/hysteresis")
-    parser.add_argument("--out", default="build/hysteresis")
+    parser.add_argument("--config", default="signoff/ncl_core.toml", help="signoff configuration whose [library] cells are checked")
+    parser.add_argument("--entries", default="cells.toml", help="file of entries (default: cells.toml)")
+    parser.add_argument("--extracted", default="build/extracted", help="folder of the extracted CELL.spice (default: build/extracted)")
+    parser.add_argument("--cases", default="tests/cases/hysteresis", help="folder of the arrival orders and misses.txt")
+    parser.add_argument("--out", default="build/hysteresis", help="folder for each cell's model, bench and report (default: build/hysteresis)")
     args = parser.parse_args(argv)
 
     try:

@@ -713,11 +713,11 @@ def as_json(result):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ncl.leakage")
-    parser.add_argument("--out", default="build/leakage")
-    parser.add_argument("--extracted", default=str(EXTRACTED))
-    parser.add_argument("--cells", default=str(CELLS))
-    parser.add_argument("--deck", default=str(DEVICE_DECK))
+    parser = argparse.ArgumentParser(prog="python3 -m ncl.leakage", description="Run the leakage study of doc/leakage.rst.")
+    parser.add_argument("--out", default="build/leakage", help="folder for the runs, report.txt and the figures (default: build/leakage)")
+    parser.add_argument("--extracted", default=str(EXTRACTED), help="folder of the extracted CELL.spice (default: build/extracted)")
+    parser.add_argument("--cells", default=str(CELLS), help="file of entries (default: cells.toml)")
+    parser.add_argument("--deck", default=str(DEVICE_DECK), help="device bench (default: benches/leakage_devices.sp)")
     parser.add_argument("--corner", action="append", help="a corner to run; both study corners by default")
     args = parser.parse_args(argv)
     try:

@@ -10,6 +10,7 @@ from . import entries as cells
 from . import function, records
 
 GENERATOR = "ncl.liberty"
+COMMAND = "python3 -m ncl.liberty"
 LIBRARY = "ncl_sg13g2"
 
 CORNERS = {
@@ -510,22 +511,21 @@ def library_text(entry_list, corner, areas, kit=None, data=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ncl.liberty", description="write lib/ncl_sg13g2_CORNER.lib")
-    parser.add_argument("--cells", default="cells.toml")
-    parser.add_argument("--lef", default="lef")
-    parser.add_argument("--corner", required=True, choices=sorted(CORNERS))
-    parser.add_argument("--out", required=True)
-    parser.add_argument("--kit-lib", help="the kit's Liberty file of the corner (default: from PDK_ROOT)")
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Write the Liberty file of one corner for every entry.")
+    parser.add_argument("--cells", default="cells.toml", help="file of entries (default: cells.toml)")
+    parser.add_argument("--lef", default="lef", help="folder of CELL.lef, which gives each cell's area (default: lef)")
+    parser.add_argument("--corner", required=True, choices=sorted(CORNERS), help="corner of the library")
+    parser.add_argument("--out", required=True, help="Liberty file to write")
+    parser.add_argument("--kit-lib", help="the kit's Liberty file of the corner, whose header is taken (default: from PDK_ROOT)")
     parser.add_argument("--characterised", metavar="FOLDER",
                         help="folder of CELL.CORNER.json from ncl.characterise (default: no timing or power)")
     args = parser.parse_args(argv)
 
     try:
-        entry_list, errors = cells.load(args.cells)
-    except (cells.EntryError, OSError) as error:
-        print(f"liberty: {error}", file=sys.stderr)
-        return 1
-    areas, data, templates = {}, {}, Templates()
+        entry_list = cells.load(args.cells)
+    except cells.EntryError as error:
+        return cells.refused(COMMAND, error)
+    errors, areas, data, templates = [], {}, {}, Templates()
     for entry in entry_list:
         try:
             function.require_model(entry)
@@ -537,16 +537,12 @@ def main(argv=None):
             errors.append(error)
     data["templates"] = templates.groups
     if errors:
-        for error in errors:
-            print(f"liberty: {error}", file=sys.stderr)
-        print(f"liberty: {args.out} not written", file=sys.stderr)
-        return 1
+        return cells.refused(COMMAND, "\n".join(str(error) for error in errors))
 
     try:
         text = library_text(entry_list, args.corner, areas, kit_header(args.corner, args.kit_lib), data)
     except LibertyError as error:
-        print(f"liberty: {error}", file=sys.stderr)
-        return 1
+        return cells.refused(COMMAND, error)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)

@@ -112,25 +112,20 @@ def case_text(entry, source):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=COMMAND)
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Write the arrival orders of the hysteresis testbench, a file per cell.")
     parser.add_argument("cells", nargs="*", metavar="CELL", help="cells to write; every thmn and dreg entry by default")
-    parser.add_argument("--entries", default="cells.toml")
-    parser.add_argument("--out", default="tests/cases/hysteresis")
+    parser.add_argument("--entries", default="cells.toml", help="file of entries (default: cells.toml)")
+    parser.add_argument("--out", default="tests/cases/hysteresis", help="folder for CELL.txt (default: tests/cases/hysteresis)")
     args = parser.parse_args(argv)
 
     try:
-        loaded, errors = entries.load(args.entries)
+        loaded = entries.load(args.entries)
+        named = {entry.name: entry for entry in loaded}
+        unknown = [cell for cell in args.cells if cell not in named]
+        if unknown:
+            raise entries.EntryError(None, None, f"no entry named {', '.join(unknown)}", args.entries)
     except entries.EntryError as error:
-        print(error)
-        return 1
-    for error in errors:
-        print(error)
-    named = {entry.name: entry for entry in loaded}
-    unknown = [cell for cell in args.cells if cell not in named]
-    for cell in unknown:
-        print(f"{cell}: no such entry in {args.entries}")
-    if errors or unknown:
-        return 1
+        return entries.refused(COMMAND, error)
 
     chosen = [named[cell] for cell in args.cells] or [entry for entry in loaded if entry.kind in ("thmn", "dreg")]
     Path(args.out).mkdir(parents=True, exist_ok=True)

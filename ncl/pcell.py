@@ -1,17 +1,21 @@
 """The generator as the KLayout PCell library ncl_sg13g2, for the build and for the layout editor."""
 
+import dataclasses
 import tomllib
 
 import klayout.db as db
 
-from . import entries
-from .layout.cell import generate, to_klayout
+from . import entries, networks
+from .layout.cell import LayoutError, generate, to_klayout
 
 LIBRARY = "ncl_sg13g2"
 PCELLS = {"thmn": "THmn", "dreg": "DREG"}
 VARIANT_SUFFIXES = {"static": "", "smtncl": "s", "smtncl1": "s1"}
 GATE_PARAMETERS = ("m", "n", "weights", "drive", "variant", "reset", "inverted", "entry_name")
 REGISTER_PARAMETERS = ("drive", "entry_name")
+
+# the name an unnamed entry is checked under, before the library's own name is derived from it
+PLACEHOLDER = "ncl_unnamed"
 
 # each entry's drawing, or the error that stopped it, kept for the life of the process,
 # so that the build writes the schematic of the very circuit whose shapes the PCell drew
@@ -20,6 +24,10 @@ drawings = {}
 
 class PCellError(RuntimeError):
     pass
+
+
+# what the layout editor shows for a parameter set that is refused or that cannot be drawn
+REFUSED = (entries.EntryError, PCellError, networks.NetworkError, LayoutError)
 
 
 def weights_of(value, n):
@@ -55,15 +63,24 @@ def derived_name(kind, m, n, weights, variant, reset, inverted, drive):
     return f"ncl_th{m}{n}{heavy}{reset_suffix}{inverted_suffix}{VARIANT_SUFFIXES.get(variant, '')}_{drive}"
 
 
+def described(kind, parameters):
+    """A parameter set in words, which labels an unnamed entry in a message (m=0, n=4, weights=2,1,1,1, ...)."""
+    known = REGISTER_PARAMETERS if kind == "dreg" else GATE_PARAMETERS
+    return ", ".join(f"{name}={parameters[name]}" for name in known if name in parameters and name != "entry_name")
+
+
 def entry_of(kind, parameters):
-    """The entry of a PCell's parameters, through the check of cells.toml."""
+    """The entry of a PCell's parameters, through the check of cells.toml. An unnamed entry takes the library's
+    name only once it has passed, so that a message never names a cell that illegal values made up."""
     if kind not in PCELLS:
         raise PCellError(f"{LIBRARY} has no PCell for kind '{kind}'")
+    source = f"{LIBRARY}.{PCELLS[kind]}"
+    named = parameters.get("entry_name") or ""
+    label = named or described(kind, parameters)
     known = REGISTER_PARAMETERS if kind == "dreg" else GATE_PARAMETERS
     unknown = sorted(set(parameters) - set(known))
     if unknown:
-        raise entries.EntryError(parameters.get("entry_name") or PCELLS[kind], unknown[0],
-                                 f"unknown parameter (known: {', '.join(known)})", f"{LIBRARY}.{PCELLS[kind]}")
+        raise entries.EntryError(label, unknown[0], f"unknown parameter (known: {', '.join(known)})", source)
     if kind == "dreg":
         raw = dict(m=2, n=2, weights=[1, 1], variant="smtncl1", reset="none", inverted=False)
     else:
@@ -73,9 +90,12 @@ def entry_of(kind, parameters):
     raw["kind"] = kind
     if "drive" in parameters:
         raw["drive"] = parameters["drive"]
-    fields = [raw.get(key) for key in ("m", "n", "weights", "variant", "reset", "inverted", "drive")]
-    raw["name"] = parameters.get("entry_name") or derived_name(kind, *fields)
-    return entries.check_entry(raw, 0, source=f"{LIBRARY}.{PCELLS[kind]}")
+    raw["name"] = named or PLACEHOLDER
+    entry = entries.check_entry(raw, 0, source, label)
+    if named:
+        return entry
+    fields = (entry.m, entry.n, list(entry.weights), entry.variant, entry.reset, entry.inverted, entry.drive)
+    return dataclasses.replace(entry, name=derived_name(kind, *fields))
 
 
 def parameters_of(entry):
@@ -128,7 +148,13 @@ class Declaration(db.PCellDeclarationHelper):
             return f"{PCELLS[self.kind]}: {error}"
 
     def produce_impl(self):
-        copy_drawing(draw(entry_of(self.kind, self.values())), self.layout, self.cell)
+        # the message alone goes on the error layer, where KLayout would add the traceback and the paths
+        try:
+            drawn = draw(entry_of(self.kind, self.values()))
+        except REFUSED as error:
+            self.cell.shapes(self.layout.error_layer()).insert(db.Text(str(error), db.Trans()))
+            return
+        copy_drawing(drawn, self.layout, self.cell)
 
 
 class Gate(Declaration):

@@ -32,9 +32,9 @@ def text(entry, source):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__)
-    parser.add_argument("cell")
-    parser.add_argument("--cells", default="cells.toml")
-    parser.add_argument("--out", required=True)
+    parser.add_argument("cell", help="cell to write")
+    parser.add_argument("--cells", default="cells.toml", help="file of entries (default: cells.toml)")
+    parser.add_argument("--out", required=True, help="schematic to write")
     args = parser.parse_args(argv)
     try:
         entry = entries.load_one(args.cell, args.cells)

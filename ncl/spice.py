@@ -119,7 +119,7 @@ def over_windows(measured, name, count, pick):
 def bench_main(argv, prog, description, work, measure):
     """The command line of a bench: measure(netlist, cell, corner, folder) gives the figures that it prints."""
     parser = argparse.ArgumentParser(prog=prog, description=description)
-    parser.add_argument("cell")
+    parser.add_argument("cell", help="cell to run, the subckt of the netlist")
     add_bench_options(parser, work)
     args = parser.parse_args(argv)
     try:

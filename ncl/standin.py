@@ -477,13 +477,13 @@ def measure(corner_name, step, folder, out, library_folder="lib", pairs=PAIRS):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ncl.standin", description=__doc__)
-    parser.add_argument("--corner", required=True, choices=sorted(spice.CORNERS))
+    parser.add_argument("--corner", required=True, choices=sorted(spice.CORNERS), help="corner of the run")
     parser.add_argument("--step", default="capped", choices=STEPS,
                         help="capped: tran 5p STOP 0 5p; unset: tran 5p STOP; free: the same without ngspice's cap at TSTEP")
-    parser.add_argument("--out", default="build/standin")
-    parser.add_argument("--netlists", default="build/extracted")
-    parser.add_argument("--lib", default="lib")
-    parser.add_argument("--pairs", type=int, default=PAIRS)
+    parser.add_argument("--out", default="build/standin", help="run folder (default: build/standin)")
+    parser.add_argument("--netlists", default="build/extracted", help="folder of the extracted CELL.spice (default: build/extracted)")
+    parser.add_argument("--lib", default="lib", help="folder of the Liberty files that give the pair time (default: lib)")
+    parser.add_argument("--pairs", type=int, default=PAIRS, help=f"operand pairs to run for (default: {PAIRS})")
     parser.add_argument("--bill", action="store_true", help="print the adder's cells and the pair time, and run nothing")
     args = parser.parse_args(argv)
     label = f"standin {args.corner} {args.step}"

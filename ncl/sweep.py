@@ -137,10 +137,11 @@ def table(rows, jobs, wall_s, out=OUT):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ncl.sweep")
-    parser.add_argument("--out", default=OUT)
-    parser.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1))
-    parser.add_argument("gates", nargs="*", default=list(GATES))
+    parser = argparse.ArgumentParser(prog="python3 -m ncl.sweep",
+                                     description="Draw threshold gates through the THmn PCell and write the sweep table.")
+    parser.add_argument("--out", default=OUT, help=f"table to write (default: {OUT})")
+    parser.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1), help="gates drawn at once (default: 4 or the CPU count)")
+    parser.add_argument("gates", nargs="*", default=list(GATES), metavar="GATE", help="gates to draw, such as TH24 (default: the whole set)")
     args = parser.parse_args(argv)
     try:
         for gate in args.gates:

@@ -7,6 +7,7 @@ from . import entries as cells
 from . import function, liberty
 
 GENERATOR = "ncl.verilog"
+COMMAND = "python3 -m ncl.verilog"
 
 # one grid point of the typical tables gives every specify delay
 SPECIFY_SLEW_NS = 0.0966
@@ -205,46 +206,46 @@ def read_liberty(path):
 
 
 def write(entry_list, out, liberty_path=None):
+    """Every model, or none: one cell that cannot be modelled stops them all, with every such cell listed."""
     library = read_liberty(liberty_path) if liberty_path else None
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    written, errors = [], []
+    texts, errors = {}, []
     for entry in entry_list:
         try:
             function.require_model(entry)
             if library is None:
-                text = model(entry)
+                texts[entry.name] = model(entry)
             else:
                 specify = specify_lines(library, entry, liberty_path)
-                text = model(entry, specify, Path(liberty_path).name)
+                texts[entry.name] = model(entry, specify, Path(liberty_path).name)
         except (function.FunctionError, VerilogError) as error:
             errors.append(error)
-            continue
-        path = out / f"{entry.name}.v"
+    if errors:
+        raise VerilogError("\n".join(str(error) for error in errors))
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, text in texts.items():
+        path = out / f"{name}.v"
         path.write_text(text)
         written.append(path)
-    return written, errors
+    return written
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ncl.verilog", description="write verilog/CELL.v for every entry")
-    parser.add_argument("--cells", default="cells.toml")
-    parser.add_argument("--out", default="verilog")
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Write the behavioural model CELL.v of every entry.")
+    parser.add_argument("--cells", default="cells.toml", help="file of entries (default: cells.toml)")
+    parser.add_argument("--out", default="verilog", help="folder for the models (default: verilog)")
     parser.add_argument("--liberty", metavar="FILE",
                         help="typical-corner Liberty file whose tables give the specify delays (default: none)")
     args = parser.parse_args(argv)
 
     try:
-        entry_list, errors = cells.load(args.cells)
-        written, failed = write(entry_list, args.out, args.liberty)
+        written = write(cells.load(args.cells), args.out, args.liberty)
     except (cells.EntryError, VerilogError, OSError) as error:
-        print(f"verilog: {error}", file=sys.stderr)
-        return 1
+        return cells.refused(COMMAND, error)
     for path in written:
         print(f"wrote {path}")
-    for error in errors + failed:
-        print(f"verilog: {error}", file=sys.stderr)
-    return 1 if errors or failed else 0
+    return 0
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from ncl.entries import EntryError, check_entry, load, parse
+from ncl.entries import BadEntries, EntryError, check_entry, load, load_one, parse, read
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "entries"
@@ -62,7 +62,7 @@ def assert_names(error, entry, field):
 
 
 def single_error(case):
-    entries, errors = load(CASES / case)
+    entries, errors = read(CASES / case)
     assert len(errors) == 1, [str(error) for error in errors]
     return entries, errors[0]
 
@@ -73,9 +73,13 @@ def single_error(case):
 def test_bad_entry(case, entry, field):
     entries, error = single_error(case)
     assert_names(error, entry, field)
+    assert str(error).startswith(f"{CASES / case}: entry '{entry}'")
 
-    # the good entry in the same file still loads
+    # the good entry beside it is read, but the file as a whole is refused
     assert [good.name for good in entries] == ["ncl_test_1"]
+    with pytest.raises(BadEntries) as refused:
+        load(CASES / case)
+    assert str(refused.value) == str(error)
 
 
 @pytest.mark.parametrize("field", REQUIRED)
@@ -116,30 +120,50 @@ def test_bad_register_says_why(case, words):
     assert str(error).endswith(words)
 
 
-def test_garbled_file():
+def test_garbled_file_is_named_with_its_line():
     path = CASES / "garbled.toml"
     with pytest.raises(EntryError) as caught:
         load(path)
-    assert_names(caught.value, str(path), "(file)")
+    assert caught.value.entry is None
+    assert str(caught.value) == f"{path}, line 3, column 7: not valid TOML: Expected ']]' at the end of an array declaration"
 
-    with pytest.raises(EntryError) as caught:
+    with pytest.raises(EntryError, match=r"^cells\.toml, line 3, column 7: not valid TOML: "):
         parse(path.read_text())
-    assert_names(caught.value, "cells.toml", "(file)")
 
 
 def test_no_cell_table():
     path = CASES / "no_cell.toml"
     with pytest.raises(EntryError) as caught:
         load(path)
-    assert_names(caught.value, str(path), "cell")
+    assert str(caught.value) == f"{path}: no [[cell]] entries"
+
+
+def test_missing_file_is_named():
+    with pytest.raises(EntryError, match=r"^nokit\.toml: cannot be read \(No such file or directory\)$"):
+        load("nokit.toml")
+
+
+def test_every_bad_entry_is_listed(tmp_path):
+    path = tmp_path / "two_bad.toml"
+    path.write_text((CASES / "m_zero.toml").read_text() + (CASES / "drive_zero.toml").read_text().replace("ncl_test_2", "ncl_test_3")
+                    .replace("ncl_test_1", "ncl_test_4"))
+    with pytest.raises(BadEntries) as refused:
+        load(path)
+    lines = str(refused.value).splitlines()
+    assert lines == [f"{path}: entry 'ncl_test_2', field 'm': threshold 0 is below 1",
+                     f"{path}: entry 'ncl_test_3', field 'drive': drive 0 is below 1"]
+
+
+def test_a_missing_entry_is_refused_with_the_file():
+    with pytest.raises(EntryError, match=r"cases/entries/m_one\.toml: no entry named 'ncl_nokit_1'$"):
+        load_one("ncl_nokit_1", CASES / "m_one.toml")
 
 
 # good entries, each just inside a limit
 
 @pytest.mark.parametrize("case, expected", GOOD)
 def test_good_entry(case, expected):
-    entries, errors = load(CASES / case)
-    assert errors == []
+    entries = load(CASES / case)
     assert [entry.name for entry in entries] == ["ncl_test_1"]
     for attribute, value in expected.items():
         assert getattr(entries[0], attribute) == value
@@ -162,7 +186,8 @@ def test_cli_rejects_bad_file(case, tmp_path):
 
     result = generate("--cells", str(CASES / case), "--out", str(out))
 
-    assert result.returncode == 2, result.stderr
+    assert result.returncode == 1, result.stderr
+    assert result.stderr.splitlines()[-1] == "python3 -m ncl.generate: nothing written"
     assert f"'{error.entry}'" in result.stderr
     assert f"'{error.field}'" in result.stderr
     assert str(error) in result.stderr

@@ -55,9 +55,7 @@ HAND_MADE = [
 
 
 def library():
-    loaded, errors = entries.load(ROOT / "cells.toml")
-    assert errors == [], errors
-    return {entry.name: entry for entry in loaded}
+    return {entry.name: entry for entry in entries.load(ROOT / "cells.toml")}
 
 
 def run(entry, netlist, tmp_path):

@@ -27,9 +27,7 @@ def toml_entry(name, **changes):
 
 
 def cells():
-    found, errors = entries.load(ROOT / "cells.toml")
-    assert not errors
-    return found
+    return entries.load(ROOT / "cells.toml")
 
 
 def instance(kind, parameters):
@@ -149,7 +147,7 @@ ILLEGAL = [
 def test_illegal_set_is_refused_with_the_entry_message(changes, raw, field, message):
     with pytest.raises(entries.EntryError) as refused:
         pcell.entry_of("thmn", gate(**changes))
-    assert str(refused.value) == f"ncl_sg13g2.THmn: entry '{raw['name']}', field '{field}': {message}"
+    assert str(refused.value) == f"ncl_sg13g2.THmn: entry '{pcell.described('thmn', gate(**changes))}', field '{field}': {message}"
     with pytest.raises(entries.EntryError) as checked:
         entries.check_entry(raw, 0)
     assert str(checked.value) == f"cells.toml: entry '{raw['name']}', field '{field}': {message}"
@@ -160,14 +158,29 @@ def test_library_draws_nothing_for_an_illegal_set(changes, raw, field, message):
     layout, variant = instance("thmn", gate(**changes))
     assert draws_nothing(layout, variant)
     (text,) = pcell.refusals(layout, variant)
-    assert text.startswith(f"EntryError: ncl_sg13g2.THmn: entry '{raw['name']}', field '{field}': {message}")
+    assert text == f"ncl_sg13g2.THmn: entry '{pcell.described('thmn', gate(**changes))}', field '{field}': {message}"
 
 
 def test_register_bit_below_drive_one_is_refused():
-    with pytest.raises(entries.EntryError, match=r"^ncl_sg13g2\.DREG: entry 'ncl_dregs_0', field 'drive': drive 0 is below 1$"):
+    with pytest.raises(entries.EntryError, match=r"^ncl_sg13g2\.DREG: entry 'drive=0', field 'drive': drive 0 is below 1$"):
         pcell.entry_of("dreg", {"drive": 0, "entry_name": ""})
     layout, variant = instance("dreg", {"drive": 0, "entry_name": ""})
-    assert draws_nothing(layout, variant) and len(pcell.refusals(layout, variant)) == 1
+    assert draws_nothing(layout, variant)
+    assert pcell.refusals(layout, variant) == ["ncl_sg13g2.DREG: entry 'drive=0', field 'drive': drive 0 is below 1"]
+
+
+def test_refusal_names_the_parameters_not_a_made_up_cell():
+    parameters = gate(m=0, n=4, weights="2,1,1,1")
+    layout, variant = instance("thmn", parameters)
+    (text,) = pcell.refusals(layout, variant)
+    assert text == ("ncl_sg13g2.THmn: entry 'm=0, n=4, weights=2,1,1,1, drive=1, variant=static, reset=none, inverted=False', "
+                    "field 'm': threshold 0 is below 1")
+    assert "ncl_th04" not in text and "\n" not in text and "/" not in text
+
+
+def test_named_refusal_keeps_the_name():
+    layout, variant = instance("thmn", gate(m=0, entry_name="my_gate"))
+    assert pcell.refusals(layout, variant) == ["ncl_sg13g2.THmn: entry 'my_gate', field 'm': threshold 0 is below 1"]
 
 
 GARBLED = [
@@ -250,7 +263,7 @@ def test_legal_set_the_generator_cannot_draw_is_reported():
     layout, variant = instance("thmn", pcell.parameters_of(entry))
     assert draws_nothing(layout, variant)
     (text,) = pcell.refusals(layout, variant)
-    assert "inverted outputs have no generator yet" in text
+    assert text == "ncl_th22i_1: inverted outputs have no generator yet"
     with pytest.raises(NetworkError, match="inverted outputs have no generator yet"):
         pcell.instantiate(entry)
 
@@ -286,9 +299,7 @@ def test_build_writes_one_drawing(tmp_path):
 EDITOR = """
 import pya
 from ncl import entries, pcell
-found, errors = entries.load(cells)
-assert not errors, errors
-for entry in found:
+for entry in entries.load(cells):
     layout = pya.Layout()
     variant = layout.create_cell(pcell.PCELLS[entry.kind], "ncl_sg13g2", pcell.parameters_of(entry))
     refused = pcell.refusals(layout, variant)

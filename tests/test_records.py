@@ -130,7 +130,7 @@ def test_garbled_record_fails(content, message, tmp_path):
 def test_cell_without_an_entry_fails(tmp_path):
     record = dict(good(), cell="ncl_nokit_1")
     fails(written(tmp_path, record, cell="ncl_nokit_1"), "cannot check it against the function path of ncl_nokit_1: "
-          "cells.toml: entry 'ncl_nokit_1', field 'name': no such entry", cell="ncl_nokit_1")
+          f"{CELLS}: no entry named 'ncl_nokit_1'", cell="ncl_nokit_1")
 
 
 def test_unknown_corner_fails(tmp_path):

@@ -64,7 +64,7 @@ def test_prelayout_has_one_hold_gate_per_rail():
 
 @pytest.mark.parametrize("arguments,message", [
     (("--cells", ROOT / "tests/cases/function/none.toml", CELL), "No such file"),
-    (("--cells", CELLS, "nokit_dregs_1"), "no such entry"),
+    (("--cells", CELLS, "nokit_dregs_1"), "no entry named 'nokit_dregs_1'"),
     (("--cells", ROOT / "tests/cases/entries/garbled.toml", CELL), "not valid TOML"),
 ])
 def test_prelayout_command_refuses_what_it_cannot_write(arguments, message, tmp_path):

@@ -29,7 +29,7 @@ def test_document_matches_the_kit():
     assert table == dict(template.read().rows())
 
 
-@pytest.mark.parametrize("entry", entries.load(ROOT / "cells.toml")[0], ids=lambda entry: entry.name)
+@pytest.mark.parametrize("entry", entries.load(ROOT / "cells.toml"), ids=lambda entry: entry.name)
 def test_drawn_frame_matches_the_kit(entry):
     kit = template.read()
     region = drawn(entry.name)

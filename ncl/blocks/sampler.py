@@ -334,14 +334,15 @@ def write_if_changed(path, text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=f"python3 -m {GENERATOR}")
+    parser = argparse.ArgumentParser(prog=f"python3 -m {GENERATOR}",
+                                     description="Write the netlist, placement script and flow settings of a sampler block.")
     parser.add_argument("--config", required=True, help="signoff configuration, e.g. signoff/ncl_core.toml")
-    parser.add_argument("--cells", default="cells.toml")
+    parser.add_argument("--cells", default="cells.toml", help="file of entries (default: cells.toml)")
     parser.add_argument("--name", required=True, help="module name, e.g. sampler_core")
     parser.add_argument("--out", required=True, help="folder for NAME.v, NAME.place.tcl and NAME.mk")
     parser.add_argument("--copies", type=int, default=TRACK_OFFSETS, help="instances of each cell in each orientation")
     parser.add_argument("--gap-sites", type=int, default=4, help="least sites between copies")
-    parser.add_argument("--margin-sites", type=int, default=4)
+    parser.add_argument("--margin-sites", type=int, default=4, help="sites left free at each end of a row")
     args = parser.parse_args(argv)
 
     root = Path.cwd()

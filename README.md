@@ -70,24 +70,41 @@ cell asleep and awake beside its static gate.
 
 ## Set-up
 
-The project needs the tools of this machine's image on PATH: `signoff`,
-KLayout, Magic, Netgen, ngspice, Icarus Verilog, Yosys, OpenSTA and
-OpenROAD-flow-scripts (`$FLOW_HOME`), with the kit in `$PDK_ROOT/ihp-sg13g2`.
-`signoff` is the project's sign-off: a run is signed off only when its last
-line is `SIGNOFF PASS`. The generator runs on `python3`, which needs the
-packages of requirements.txt (klayout and numpy; pytest for the tests). Another
-interpreter is chosen with `make PYTHON=...`.
-
 Build the library:
 
     make
 
-`make` builds the views, extracts the cells with `signoff extract`, and
+`make` draws the cells, extracts them with `signoff extract`, and
 characterises them with ngspice for the Liberty files, the Verilog delays and
 the datasheets. `make hysteresis` runs the switch-level testbench on the
 extracted cells.
 
-Run every test and the sign-off, as CI does:
+The generator runs on `python3`, which needs the packages of requirements.txt
+(klayout and numpy, and pytest for the tests). Where `python3` lacks them,
+install them into a virtual environment and give make its interpreter:
+
+    python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
+    make PYTHON=.venv/bin/python
+
+The other tools must be on PATH, with the kit in `$PDK_ROOT/ihp-sg13g2` and
+OpenROAD-flow-scripts in `$FLOW_HOME`. The library was built and signed off
+with these versions:
+
+| tool | version | used for |
+|---|---|---|
+| Python | 3.11, with klayout 0.30.12 and numpy | generator, characteriser, benches, tests |
+| KLayout | 0.30.8 | PCell library in the editor; the kit's DRC deck, through signoff |
+| signoff | 1.6c | `signoff extract` from the extract step of `make` on, and the sign-off |
+| Magic | 8.3.629 | extraction and LVS, through signoff |
+| Netgen | 1.5.321 | LVS, through signoff |
+| ngspice | 45 | characterisation, benches, leakage study |
+| Icarus Verilog | 13.0 | hysteresis testbench |
+| Yosys | 0.69 | Liberty check, through signoff |
+| OpenSTA | 3.1.0 | Liberty check, through signoff |
+| OpenROAD and OpenROAD-flow-scripts | 26Q2 | routed blocks (`make block`) |
+
+`signoff` is the project's sign-off, and a run is signed off only when its last
+line is `SIGNOFF PASS`. Run every test and the sign-off, as CI does:
 
     make check
 
@@ -97,6 +114,62 @@ open items. Stage 1 builds the first five cells and the sampler_core block,
 runs `signoff run signoff/ncl_core.toml` and ends with the tests, among them
 every arrival order of the hysteresis testbench. A later stage runs only once
 stage 1 has passed.
+
+## Using the cells in a block
+
+The cells sit on the kit's CoreSite (0.48 um by 3.78 um) and carry their own
+substrate and well taps, so they need no tap cells. A block takes these views:
+
+| view | file | note |
+|---|---|---|
+| abstract | lef/CELL.lef | read after the kit's technology LEF, sg13g2_tech.lef |
+| timing and power | lib/ncl_sg13g2_typ_1p20V_25C.lib, lib/ncl_sg13g2_slow_1p08V_125C.lib | the state of a cell is a statetable |
+| model | verilog/CELL.v | behavioural, with specify delays from the typical Liberty |
+| layout | build/gds/CELL.gds | written by `make`, never committed |
+| schematic | spice/CELL.spice | for the LVS of a block |
+
+In OpenROAD-flow-scripts on the platform ihp-sg13g2, the views are added as in
+flow/sampler_core/config.mk. The platform builds its Liberty lists from its
+corner lists and ignores ADDITIONAL_LIBS, so each Liberty file must go on the
+corner list as well:
+
+    export ADDITIONAL_LEFS = $(wildcard $(NCL_HOME)/lef/*.lef)
+    export ADDITIONAL_LIBS = $(NCL_HOME)/lib/ncl_sg13g2_typ_1p20V_25C.lib
+    export ADDITIONAL_TYP_LIBS = $(ADDITIONAL_LIBS)
+    export ADDITIONAL_SLOW_LIBS = $(NCL_HOME)/lib/ncl_sg13g2_slow_1p08V_125C.lib
+    export ADDITIONAL_GDS = $(wildcard $(NCL_HOME)/build/gds/*.gds)
+
+Yosys must read the Liberty files with `read_liberty -lib`. A plain
+`read_liberty` stops on the statetables ("Missing function on output IQ of
+cell ncl_th22r_1"). OpenSTA reads both files and times paths through the
+cells, but it propagates no switching activity through a statetable output.
+The internal and switching power of a threshold gate or register bit is
+therefore zero unless the activity is set on its outputs, as in
+`set_power_activity -pins u0/X -activity 0.1`.
+
+## Cell entries
+
+Each `[[cell]]` table of cells.toml describes one cell, and every field must
+be given:
+
+| field | type | values |
+|---|---|---|
+| name | string | the cell's name: a letter, then letters, digits or _ (ncl_th34w2_1) |
+| kind | string | thmn, a threshold gate drawn by the PCell THmn; dreg, the register bit drawn by DREG; mutex, which has no PCell or model yet |
+| m | integer | threshold, 1 to the weight sum; 2 for dreg |
+| n | integer | inputs, 1 to 4, named A to D; 2 for dreg |
+| weights | array of integers | one weight of at least 1 per input, first input first ([2, 1, 1, 1]); [1, 1] for dreg |
+| variant | string | static, smtncl or smtncl1; smtncl1 for dreg |
+| reset | string | none, or null for a RESET_B input that forces NULL (static only) |
+| inverted | boolean | true for an inverted output Y, which the generator does not draw yet; false for dreg |
+| drive | integer | 1 or more; drive 2 doubles the output inverter's fingers |
+
+The tools that read the file (the generator, the Verilog, Liberty, datasheet
+and arrival-order writers) check every entry first. A file with a bad entry,
+or with an entry that a tool cannot build, such as one of kind mutex, makes
+each of them write nothing and exit with 1. Every bad entry is listed on a line
+of its own that names the file, the entry and the field, and a file that is no
+valid TOML is named with the line and column of the fault.
 
 ## PCell library
 
@@ -125,14 +198,13 @@ No drive-2 cell is in the library yet.
 
 The parameters pass the same check as an entry of `cells.toml`. A set that
 the check refuses, or that the generator cannot draw, gives an empty cell that
-carries the message as a text on KLayout's error layer. A drawing takes from
-about one CPU second (ncl_th22r_1) to about 90 (ncl_th34w2_1 in `make views`),
-and the editor waits for it.
+carries the message alone as a text on KLayout's error layer. An unnamed set
+is named in it by its parameters (m=0, n=4, weights=2,1,1,1, ...).
 
-To use the library in the KLayout editor, start KLayout with PDK_ROOT set and
-the registering script, from any folder:
+To use the library in the KLayout editor, start KLayout with PDK_ROOT set, the
+kit's layer properties and the registering script, from any folder:
 
-    klayout -e -rm /path/to/ncl_sg13g2/klayout/ncl_sg13g2.py
+    klayout -e -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rm /path/to/ncl_sg13g2/klayout/ncl_sg13g2.py
 
 or link that script into `~/.klayout/pymacros/`, where it runs at every
 start. The script puts the repository on KLayout's Python path and registers
@@ -140,8 +212,16 @@ the library. KLayout 0.30.8 on this machine embeds Python 3.13 with tomllib
 and numpy, which the generator needs. THmn and DREG are then found under the
 library ncl_sg13g2 when an instance is placed. Both ways were run in batch
 mode (`klayout -b -rm ...` in tests/test_pcell.py, and the link with
-`klayout -zz`), but not in the editor's window, as this machine has no
-display.
+`klayout -zz`).
+
+The editor waits while a cell is drawn, with no progress shown. ncl_th22r_1
+takes about one CPU second, and ncl_th34w2_1 took 99 CPU s in `make views`.
+A legal set whose networks need more Metal1 tracks than a row holds routes in
+none of its tries, and the editor then waits until the router's budget of 700
+rounds is spent before the message appears. Of the gates in the last sweep,
+TH24 took 356 CPU s that way. doc/pcell_sweep.rst lists the gates that draw;
+every four-input gate outside that list is likely to keep the editor busy for
+several minutes until the placer for four-input gates is built.
 
 `python3 -m ncl.sweep` draws every static threshold gate of the NCL gate set
 with up to four inputs through THmn and writes doc/pcell_sweep.rst. It runs
