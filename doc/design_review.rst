@@ -12,7 +12,9 @@ wiring, and H1 onwards those of the hysteresis testbench, the planted faults
 and the generator changes that came with ncl_th34w2_1. Findings S1 onwards are
 those of the review of ncl_th23s_1, the first sleep cell, and of the leakage
 study that chose its devices, and D1 onwards those found while the register
-bit ncl_dregs_1 was prepared on its pre-layout schematic.
+bit ncl_dregs_1 was prepared on its pre-layout schematic. Findings C1 onwards
+are those of the cheaper characteriser, P1 onwards those of the PCell library,
+and V1 onwards those of the release cells and the staged sign-off.
 
 Plan
 ----
@@ -836,3 +838,90 @@ It found the following.
      - low
      - The entry check refuses reset for smtncl and smtncl1 gates.
      - ``tests/test_entries.py``, ``tests/test_pcell.py``
+
+Release cells and the staged sign-off
+-------------------------------------
+
+A reviewer who had no part in it tried to break the design of ncl_th33_1,
+ncl_th44_1 and ncl_th22ri_1, the staged CI and the split of the sign-off into
+ncl_core and ncl_sg13g2. ncl_th22ri_1 takes its output Y from the stored node
+N of the static TH22 with reset, and a small inverter makes the internal X
+that gates the feedback devices. A buffered Y (N, an inverter to X, a second
+inverter to Y, 16 devices) drew only at 7.68 um after 1036 router rounds in a
+trial of this work, against 4.32 um at the first try for the cell as built.
+The reviewer simulated the extracted cell at both corners with its own
+ngspice decks, drove its reset bench and the switch-level testbench with 18
+hand-edited faults, and ran scratch signoff configurations. Every hysteresis
+order, partial NULL and reset in each state gave the right rail levels at
+1, 50 and 300 fF with 18.6 ps and 2.5 ns input slews, and it found no way for
+a stale committed view or a broken first-five cell to pass both stages.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The locked corners of ncl_core and ncl_sg13g2 name the same Liberty
+       files, which hold all eight cells, and signoff fails a configuration
+       whose Liberty holds cells it does not list. A pending row keeps
+       ncl_core open for good, so ``--release`` fails on it. Written with
+       'tool:' the row would also stop failing once nothing is under it.
+     - medium
+     - None that the lock allows: ncl_core must hold only the first five
+       cells, because CI signs them off before any other cell is drawn. The
+       row ncl_core:liberty:*/listed stays on signoff/pending without
+       'tool:', so a stale row fails, and says what would end it (Liberty
+       files of ncl_core's own, or ncl_core listing every cell).
+     - the row on signoff/pending; ncl_sg13g2's liberty, arcs and logic
+       checks on all eight cells
+   * - V2
+     - A short RESET_B pulse is lost. At slow, with A high and B low and the
+       cell holding DATA, ncl_th22ri_1 needs a 3 to 4 ns low pulse into
+       300 fF (0.4 to 0.8 ns at 50 fF), and ncl_th22r_1 0.8 to 1.5 ns. The
+       Liberty gives RESET_B no minimum pulse width, so neither STA nor
+       signoff arcs can flag a short pulse.
+     - low
+     - None yet. The characteriser does not measure a minimum pulse width.
+     - the row plan:characterise:reset_pulse on signoff/pending
+   * - V3
+     - The reset bench alone passes ncl_th22ri_1 with its feedback inverter
+       fed from another node, its feedback gated by Y, a hold device removed
+       or shorted, or hold1 bypassing the RESET_B foot: each keeps Y high in
+       reset and low after the release.
+     - low
+     - None needed in the bench, which judges reset alone. The switch-level
+       testbench catches every one of these faults.
+     - the stage 2 test of the hysteresis testbench on ncl_th22ri_1 (14
+       orders, 0 misses)
+   * - V4
+     - The prototype drew ncl_th22ri_2 as a copy of ncl_th22ri_1 and ignored
+       the drive.
+     - low
+     - The generator refuses an inverted output of drive above 1, because
+       the output is the node N itself.
+     - ``tests/test_pcell.py``
+   * - V5
+     - At slow with 1 fF on Y and an 18.6 ps input edge, B falling with A
+       low and Y held high dips Y to 0.89 VDD through the input's gate
+       coupling. It did not occur at 50 or 300 fF, nor with a 2.5 ns slew.
+     - low
+     - None. The dip is on a nearly unloaded output and recovers; a
+       buffered Y would hide it at the cost of the area above.
+     - not covered
+   * - V6
+     - Y is the drive of its networks: at slow into 300 fF it falls in
+       3.58 ns and rises in 3.70 ns, against 1.12 and 1.32 ns for
+       sg13g2_inv_1, and its output slew passes the 2.5 ns max_transition
+       above about 175 fF. Into a stage's SLEEP net of about 50 fF it takes
+       0.68 to 0.69 ns, against 0.40 ns for ncl_th22r_1.
+     - low
+     - None. The Liberty keeps the kit's max_capacitance of 0.3 pF, as
+       sg13g2_nand3_1 does, whose fall passes 2.5 ns too, so STA reports the
+       slew where a block loads Y that much. The datasheet gives the drive.
+     - the Liberty tables of ncl_th22ri_1, checked by signoff arcs at both
+       corners

@@ -97,6 +97,9 @@ def behaviour(name, cells_path="cells.toml"):
         start["SLEEP"] = 1
     outputs = tuple(entry.outputs)
     nodes, exclusive = ("N",), ()
+    if entry.inverted:
+        # an inverted output is the stored node itself, so setting the output sets the state
+        nodes = ()
     if entry.kind == "dreg":
         # the generator names rail r's internal node N<r>, and a rail pair is never high together
         nodes = tuple(f"N{bit}" for bit in range(len(outputs)))

@@ -27,6 +27,8 @@ WIDTHS = {
     ("n", "sleep_pull_down"): 0.36,
     ("p", "header"): 1.12,
     ("p", "hold_gate"): 0.42,
+    ("n", "feedback_inverter"): 0.36,
+    ("p", "feedback_inverter"): 0.42,
 }
 
 # the leakage study's choice for SMTNCL (doc/leakage.rst): a header PMOS above the
@@ -159,8 +161,10 @@ def require_built(entry, variants):
         raise NetworkError(f"{entry.name}: variant '{entry.variant}' has no generator yet")
     if entry.kind != "thmn":
         raise NetworkError(f"{entry.name}: kind '{entry.kind}' has no generator yet")
-    if entry.inverted:
-        raise NetworkError(f"{entry.name}: inverted outputs have no generator yet")
+    if entry.inverted and entry.variant != "static":
+        raise NetworkError(f"{entry.name}: inverted outputs of variant '{entry.variant}' have no generator yet")
+    if entry.inverted and entry.drive > 1:
+        raise NetworkError(f"{entry.name}: an inverted output is the node N itself, so drive {entry.drive} has no generator yet")
 
 
 def output_fingers(entry, node="N"):
@@ -185,7 +189,9 @@ def static_networks(entry):
     hold0 = dual(set_tree, "hold0")
     reset = series(*(Leaf(gate, "reset") for gate in entry.inputs))
     hold1 = parallel(*(Leaf(gate, "hold1") for gate in entry.inputs))
-    output = entry.output
+
+    # an inverted output is the node N itself, and X stays inside to gate the feedback
+    node, output = (entry.output, "X") if entry.inverted else ("N", entry.output)
     feedback_n = Leaf(output, "feedback")
     feedback_p = Leaf(output, "feedback")
     keep_low = parallel(set_tree, series(hold1, feedback_n))
@@ -195,6 +201,9 @@ def static_networks(entry):
         pull_up = parallel(pull_up, Leaf("RESET_B", "reset_b"))
     else:
         pull_down = keep_low
+    if entry.inverted:
+        inverter = Leaf(node, "feedback_inverter")
+        return Networks(entry, [(node, pull_down, pull_up), (output, inverter, inverter)])
     fingers = output_fingers(entry)
     stages = [
         ("N", pull_down, pull_up),

@@ -1,6 +1,7 @@
 """Reset bench of a static cell with RESET_B (design review R1): DATA arrives while RESET_B is low, RESET_B
 rises into it, and RESET_B falls again while the cell holds DATA. Prints the lowest and highest levels, in
-percent of the supply, for signoff's reset rows."""
+percent of the supply, for signoff's reset rows: of X and N for a cell with output X, of Y for an inverting
+cell, whose NULL is Y high."""
 
 import sys
 
@@ -18,19 +19,33 @@ SETTLE_NS = 2.0
 RESET_WINDOWS = ((2 + SETTLE_NS, 5), (9 + SETTLE_NS, END_NS))
 RELEASED_WINDOWS = ((5 + SETTLE_NS, 9),)
 
-REQUIRED_PORTS = ("X", "A", "B", "RESET_B", "VDD", "VSS")
+REQUIRED_PORTS = ("A", "B", "RESET_B", "VDD", "VSS")
 
-# (measure, ngspice measure, node, windows)
-MEASURES = (
-    ("x_reset", "max", "v(x)", RESET_WINDOWS),
-    ("n_reset", "min", "v(xdut.n)", RESET_WINDOWS),
-    ("x_released", "min", "v(x)", RELEASED_WINDOWS),
-)
-FIGURES = ("x_reset_pct", "n_reset_pct", "x_released_pct")
+# (measure, ngspice measure, node, windows), by output
+MEASURES = {
+    "x": (
+        ("x_reset", "max", "v(x)", RESET_WINDOWS),
+        ("n_reset", "min", "v(xdut.n)", RESET_WINDOWS),
+        ("x_released", "min", "v(x)", RELEASED_WINDOWS),
+    ),
+    "y": (
+        ("y_reset", "min", "v(y)", RESET_WINDOWS),
+        ("y_released", "max", "v(y)", RELEASED_WINDOWS),
+    ),
+}
+
+
+def output_of(ports):
+    """x or y, the cell's one output."""
+    found = [port.lower() for port in ports if port.lower() in MEASURES]
+    if len(found) != 1:
+        raise spice.SpiceError(f"ports {' '.join(ports)} hold {'no' if not found else 'more than one'} output X or Y")
+    return found[0]
 
 
 def deck(netlist, cell, corner, ports):
     vdd = corner.vdd
+    output = output_of(ports)
     waves = {
         "a": [(time, data) for time, data, _ in SEQUENCE],
         "b": [(time, data) for time, data, _ in SEQUENCE],
@@ -41,12 +56,12 @@ def deck(netlist, cell, corner, ports):
         name = port.lower()
         if name in waves:
             lines.append(f"v{name} {name} 0 {spice.steps(waves[name], vdd, EDGE_NS)}")
-        elif name == "x":
-            lines.append("cx x 0 5f")
+        elif name == output:
+            lines.append(f"c{name} {name} 0 5f")
         elif name not in ("vdd", "vss"):
             lines.append(f"v{name} {name} 0 0")
     lines += [".control", f"tran 10p {END_NS:g}n"]
-    for name, measure, node, windows in MEASURES:
+    for name, measure, node, windows in MEASURES[output]:
         lines += spice.window_measures(name, measure, node, windows)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -55,12 +70,13 @@ def deck(netlist, cell, corner, ports):
 def measure(netlist, cell, corner, folder):
     """The bench's figures, in percent of the supply."""
     ports = spice.subckt_ports(netlist, cell, REQUIRED_PORTS)
-    output = spice.run(deck(netlist, cell, corner, ports), folder, "reset")
-    names = [f"{name}_{index}" for name, _, _, windows in MEASURES for index in range(len(windows))]
-    measured = spice.figures(output, names)
+    measures = MEASURES[output_of(ports)]
+    printed = spice.run(deck(netlist, cell, corner, ports), folder, "reset")
+    names = [f"{name}_{index}" for name, _, _, windows in measures for index in range(len(windows))]
+    measured = spice.figures(printed, names)
     figures = {}
-    for (name, kind, _, windows), figure in zip(MEASURES, FIGURES):
-        figures[figure] = 100 * spice.over_windows(measured, name, len(windows), max if kind == "max" else min) / corner.vdd
+    for name, kind, _, windows in measures:
+        figures[f"{name}_pct"] = 100 * spice.over_windows(measured, name, len(windows), max if kind == "max" else min) / corner.vdd
     return figures
 
 

@@ -67,3 +67,18 @@ def levels(points):
     for (_, before), (time, value) in zip(points, points[1:]):
         pieces.append(f"{time:g}n {before:g} {time + 0.01:g}n {value:g}")
     return f"pwl({' '.join(pieces)})"
+
+
+def library_cells(config):
+    """The [library] cells of a signoff configuration."""
+    return tomllib.loads((ROOT / config).read_text())["library"]["cells"]
+
+
+CORE_CELLS = library_cells("signoff/ncl_core.toml")
+RELEASE_CELLS = [cell for cell in library_cells("signoff/ncl_sg13g2.toml") if cell not in CORE_CELLS]
+
+
+def by_stage(values, name=lambda value: value):
+    """Test parameters by cell; those of a cell outside the first five are marked release, for CI stage 2."""
+    return [pytest.param(value, marks=() if name(value) in CORE_CELLS else pytest.mark.release, id=name(value))
+            for value in values]

@@ -60,11 +60,12 @@ def test_a_kind_that_is_not_built_stops_every_cell(tool, tmp_path):
 
 def test_generate_names_a_cell_once_when_it_cannot_be_drawn(tmp_path):
     cells = tmp_path / "cells.toml"
-    cells.write_text((CASES / "m_one.toml").read_text().replace("inverted = false", "inverted = true"))
+    cells.write_text((CASES / "m_one.toml").read_text().replace("inverted = false", "inverted = true")
+                     .replace('variant = "static"', 'variant = "smtncl"'))
     result = subprocess.run([sys.executable, "-m", "ncl.generate", "--cells", str(cells), "--out", str(tmp_path / "out")],
                             cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert result.returncode == 1
-    assert result.stderr.splitlines() == ["ncl_test_1: inverted outputs have no generator yet"]
+    assert result.stderr.splitlines() == ["ncl_test_1: inverted outputs of variant 'smtncl' have no generator yet"]
 
 
 @pytest.mark.parametrize("tool", sorted(TOOLS) + ["ncl.characterise", "ncl.hysteresis", "ncl.prelayout", "ncl.leakage", "ncl.sweep",

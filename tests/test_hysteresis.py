@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT, built
+from conftest import CORE_CELLS, RELEASE_CELLS, ROOT, built, by_stage
 from ncl import entries, function, hysteresis, orders, switchlevel
 from ncl.entries import Entry
 
@@ -19,6 +19,8 @@ HOLD1_CUT_LINE = "ncl_th23_1: first miss on a falling step with an input still h
 SPICE_ORDERS = {
     "ncl_th23_1": ("+A", "+B", "+C", "-A", "-B", "-C"),
     "ncl_th34w2_1": ("+B", "+C", "+A", "-A", "-B", "-C"),
+    "ncl_th33_1": ("+C", "+A", "+B", "-B", "-A", "-C"),
+    "ncl_th22ri_1": ("+B", "+A", "-A", "-B"),
 }
 SPICE_CORNER = "slow_1p08V_125C"
 
@@ -553,9 +555,9 @@ def test_ngspice_agrees_with_switch_level_on_the_sleep_cell(steps, tmp_path):
 
 # the library on its extracted netlists
 
-def test_library_cells_have_no_unlisted_misses():
-    listed = hysteresis.read_listed(CASES / "misses.txt")
-    cells = hysteresis.library_cells(ROOT / "signoff" / "ncl_core.toml", ROOT)
+@pytest.mark.parametrize("cells", [CORE_CELLS, pytest.param(RELEASE_CELLS, marks=pytest.mark.release)], ids=["core", "release"])
+def test_library_cells_have_no_unlisted_misses(cells):
+    listed = {miss for miss in hysteresis.read_listed(CASES / "misses.txt") if miss[0] in cells}
     found = set()
     for cell in cells:
         netlist = built(f"build/extracted/{cell}.spice")
@@ -566,14 +568,20 @@ def test_library_cells_have_no_unlisted_misses():
     assert listed - found == set(), "listed misses that no longer miss, or of cells not run"
 
 
-@pytest.mark.parametrize("cell", sorted(SPICE_ORDERS))
+def test_listed_misses_name_library_cells():
+    listed = hysteresis.read_listed(CASES / "misses.txt")
+    assert {miss[0] for miss in listed} <= set(CORE_CELLS + RELEASE_CELLS)
+
+
+@pytest.mark.parametrize("cell", by_stage(sorted(SPICE_ORDERS)))
 def test_ngspice_agrees_with_switch_level(cell, tmp_path):
     netlist = built(f"build/extracted/{cell}.spice")
     entry = library()[cell]
     steps = SPICE_ORDERS[cell]
     order = next(order for order in hysteresis.read_cases(CASES / f"{cell}.txt", entry) if order.steps == steps)
     expected = hysteresis.expected_outputs(entry, steps)
-    assert any(hysteresis.step_kind(entry, steps, index) == hysteresis.FALLING_HELD and expected[index] == "1"
+    held = "0" if entry.inverted else "1"
+    assert any(hysteresis.step_kind(entry, steps, index) == hysteresis.FALLING_HELD and expected[index] == held
                for index in range(1, len(steps) + 1))
 
     model = switchlevel.read(netlist, cell)

@@ -89,3 +89,35 @@ def test_grouped_placement_keeps_each_rail_in_its_own_columns():
     # each group numbers its own internal nodes, so no two groups share one by accident
     internal = {node for device in n_option[1] + p_option[1] for node in device[2:4] if node[:2] in ("nn", "pn")}
     assert {int(name[2:]) // place.NODES_PER_GROUP for name in internal} == {0, 1, 2}
+
+
+# the inverting TH22 with reset: its output is the stored node, and X inside gates the feedback
+
+def inverting():
+    return entries.load_one("ncl_th22ri_1", Path(__file__).resolve().parents[1] / "cells.toml")
+
+
+@pytest.mark.release
+def test_inverted_output_is_the_stored_node():
+    devices = [device for polarity in ("n", "p") for device in flattened(inverting(), polarity)]
+    assert not any("N" in device[1:4] for device in devices)
+    inverter = [device for device in devices if device[4] == "feedback_inverter"]
+    assert sorted((polarity, gate, top, bottom) for polarity, gate, top, bottom, _ in inverter) == [
+        ("n", "Y", "X", "VSS"), ("p", "Y", "X", "VDD")]
+    assert sorted(device[1] for device in devices if device[4] == "feedback") == ["X", "X"]
+    assert Counter(device[4] for device in devices) == {"set": 2, "reset": 2, "hold0": 2, "hold1": 2, "feedback": 2,
+                                                        "reset_b": 2, "feedback_inverter": 2}
+    pulled = {(device[0], device[4]) for device in devices if "Y" in device[2:4]}
+    assert {("n", "set"), ("p", "reset"), ("p", "reset_b")} <= pulled
+    assert not {role for _, role in pulled} & {"feedback_inverter", "inverter"}
+
+
+@pytest.mark.release
+@pytest.mark.parametrize("changes,message", [
+    (dict(drive=2), "drive 2 has no generator yet"),
+    (dict(variant="smtncl", reset="none"), "inverted outputs of variant 'smtncl' have no generator yet"),
+])
+def test_inverted_outputs_the_generator_cannot_draw(changes, message):
+    entry = entries.Entry(**{**inverting().__dict__, **changes})
+    with pytest.raises(networks.NetworkError, match=message):
+        networks.build(entry)

@@ -5,7 +5,7 @@ import time
 import klayout.db as db
 import pytest
 
-from conftest import ROOT, built
+from conftest import CORE_CELLS, RELEASE_CELLS, ROOT, built
 from ncl import entries, pcell, schematic, sweep
 from ncl.generate import build_one
 from ncl.layout import cell, route
@@ -258,13 +258,16 @@ def test_entry_made_around_the_check_is_refused():
         pcell.instantiate(forged)
 
 
-def test_legal_set_the_generator_cannot_draw_is_reported():
-    entry = pcell.entry_of("thmn", gate(m=2, n=2, weights="", inverted=True))
+@pytest.mark.parametrize("changes,message", [
+    (dict(variant="smtncl", inverted=True), "ncl_th22is_1: inverted outputs of variant 'smtncl' have no generator yet"),
+    (dict(inverted=True, drive=2), "ncl_th22i_2: an inverted output is the node N itself, so drive 2 has no generator yet"),
+])
+def test_legal_set_the_generator_cannot_draw_is_reported(changes, message):
+    entry = pcell.entry_of("thmn", gate(m=2, n=2, weights="", **changes))
     layout, variant = instance("thmn", pcell.parameters_of(entry))
     assert draws_nothing(layout, variant)
-    (text,) = pcell.refusals(layout, variant)
-    assert text == "ncl_th22i_1: inverted outputs have no generator yet"
-    with pytest.raises(NetworkError, match="inverted outputs have no generator yet"):
+    assert pcell.refusals(layout, variant) == [message]
+    with pytest.raises(NetworkError, match=message.split(": ", 1)[1]):
         pcell.instantiate(entry)
 
 
@@ -293,13 +296,15 @@ def test_build_writes_one_drawing(tmp_path):
 
 
 # the editor: KLayout's own Python registers the library through klayout/ncl_sg13g2.py and
-# places every cell of cells.toml by library and PCell name; about 170 CPU s, most of it
-# the routing of ncl_th34w2_1 and ncl_dregs_1
+# places cells of cells.toml by library and PCell name; about 170 CPU s for the first five,
+# most of it the routing of ncl_th34w2_1 and ncl_dregs_1
 
 EDITOR = """
 import pya
 from ncl import entries, pcell
 for entry in entries.load(cells):
+    if entry.name not in names.split(","):
+        continue
     layout = pya.Layout()
     variant = layout.create_cell(pcell.PCELLS[entry.kind], "ncl_sg13g2", pcell.parameters_of(entry))
     refused = pcell.refusals(layout, variant)
@@ -313,8 +318,9 @@ for entry in entries.load(cells):
 """
 
 
-def test_every_cell_of_cells_toml_places_in_the_editor(tmp_path):
-    references = {entry.name: built(f"build/gds/{entry.name}.gds") for entry in cells()}
+@pytest.mark.parametrize("names", [CORE_CELLS, pytest.param(RELEASE_CELLS, marks=pytest.mark.release)], ids=["core", "release"])
+def test_cells_place_in_the_editor(names, tmp_path):
+    references = {name: built(f"build/gds/{name}.gds") for name in names}
     klayout = shutil.which("klayout")
     assert klayout, "no klayout on PATH"
     script = tmp_path / "place.py"
@@ -322,7 +328,7 @@ def test_every_cell_of_cells_toml_places_in_the_editor(tmp_path):
     started = time.time()
     done = subprocess.run(
         [klayout, "-b", "-rm", str(ROOT / "klayout" / "ncl_sg13g2.py"), "-rd", f"cells={ROOT / 'cells.toml'}",
-         "-rd", f"out={tmp_path}", "-r", str(script)],
+         "-rd", f"names={','.join(names)}", "-rd", f"out={tmp_path}", "-r", str(script)],
         cwd=tmp_path, capture_output=True, text=True, timeout=1800,
     )
     assert done.returncode == 0, done.stdout + done.stderr

@@ -2,24 +2,59 @@ import re
 
 import pytest
 
-from conftest import ROOT, built
+from conftest import CORE_CELLS, RELEASE_CELLS, ROOT, built
 from ncl.blocks import sampler
 
 TRACK_PITCH = 0.42
 
 
-def test_routed_block_meets_every_track_offset():
-    log = built("build/blocks/sampler_core/logs/2_1_floorplan.log").read_text()
+def placements(block):
+    """Each instance's cell, orientation and Metal2 track residue, from the block's floorplan log."""
+    log = built(f"build/blocks/{block}/logs/2_1_floorplan.log").read_text()
     placed = re.findall(r"^sampler: (\w+)_(r0|mx)_\d+ (\w+) at ([\d.]+) ([\d.]+)$", log, re.M)
     assert placed, "no placement lines in the floorplan log"
     residues = {}
     for cell, _, orientation, x, _ in placed:
         residue = round(float(x) % TRACK_PITCH, 3) % TRACK_PITCH
-        residues.setdefault((cell, orientation), set()).add(round(residue, 3))
-    config = sampler.read_config(ROOT / "signoff/ncl_core.toml", ROOT)
-    for cell in config["library"]["cells"]:
+        residues.setdefault((cell, orientation), []).append(round(residue, 3))
+    return residues
+
+
+def test_routed_block_meets_every_track_offset():
+    residues = placements("sampler_core")
+    for cell in CORE_CELLS:
         for orientation in ("R0", "MX"):
-            assert len(residues.get((cell, orientation), ())) == sampler.TRACK_OFFSETS, (cell, orientation)
+            assert len(set(residues.get((cell, orientation), ()))) == sampler.TRACK_OFFSETS, (cell, orientation)
+
+
+@pytest.mark.release
+def test_full_block_holds_the_release_at_every_offset_and_the_first_five_once():
+    residues = placements("sampler_full")
+    for orientation in ("R0", "MX"):
+        for cell in RELEASE_CELLS:
+            assert len(set(residues.get((cell, orientation), ()))) == sampler.TRACK_OFFSETS, (cell, orientation)
+        for cell in CORE_CELLS:
+            assert len(residues.get((cell, orientation), ())) == 1, (cell, orientation)
+    assert {cell for cell, _ in residues} == set(CORE_CELLS + RELEASE_CELLS)
+
+
+def test_cells_placed_once_follow_the_copies_as_a_group_of_their_own():
+    cells = [("ncl_a_1", ["A"], ["X"]), ("ncl_b_1", ["A"], ["X"]), ("ncl_c_1", ["A"], ["X"])]
+    chosen = sampler.instances(cells, 3, once={"ncl_b_1"})
+    for orientation in ("r0", "mx"):
+        mine = [item for item in chosen if item[0].split("_")[-2] == orientation]
+        assert [name for name, *_ in mine] == [f"ncl_{cell}_1_{orientation}_{copy}" for copy in range(3) for cell in "ac"] + [
+            f"ncl_b_1_{orientation}_0"]
+        assert [item[3] for item in mine] == [0, 0, 1, 1, 2, 2, 3]
+
+
+def test_once_must_leave_a_cell_at_every_offset(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    out = tmp_path / "out"
+    assert sampler.main(["--config", "signoff/ncl_core.toml", "--once", "signoff/ncl_core.toml", "--name", "sampler_test",
+                         "--out", str(out)]) == 2
+    assert "holds every cell of signoff/ncl_core.toml" in capsys.readouterr().err
+    assert not out.exists()
 
 
 @pytest.mark.parametrize("group,least,expected", [(21, 4, 8), (21, 8, 8), (21, 9, 15), (6, 0, 2), (7, 0, 1)])

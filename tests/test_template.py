@@ -4,7 +4,7 @@ import shutil
 import klayout.db as db
 import pytest
 
-from conftest import ROOT, built
+from conftest import ROOT, built, by_stage
 from ncl import entries, template
 
 KIT = template.kit_root()
@@ -29,7 +29,7 @@ def test_document_matches_the_kit():
     assert table == dict(template.read().rows())
 
 
-@pytest.mark.parametrize("entry", entries.load(ROOT / "cells.toml"), ids=lambda entry: entry.name)
+@pytest.mark.parametrize("entry", by_stage(entries.load(ROOT / "cells.toml"), lambda entry: entry.name))
 def test_drawn_frame_matches_the_kit(entry):
     kit = template.read()
     region = drawn(entry.name)

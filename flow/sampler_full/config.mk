@@ -1,0 +1,2 @@
+export DESIGN_NAME = sampler_full
+include $(dir $(lastword $(MAKEFILE_LIST)))../sampler.mk

@@ -23,9 +23,20 @@ every cell beside sg13g2_and2_1 and sg13g2_or2_1 characterised the same way.
 | ncl_th34w2_1 | TH34w2, A has weight 2 | static | A B C D | X | built |
 | ncl_th23s_1 | TH23 | SMTNCL, sleep | A B C SLEEP | X | built |
 | ncl_dregs_1 | dual-rail register bit, two SMTNCL1 TH22 rails with shared sleep devices | SMTNCL1, sleep | D0 D1 KI SLEEP | Q0 Q1 | built |
+| ncl_th33_1 | TH33 | static | A B C | X | built |
+| ncl_th44_1 | TH44 | static | A B C D | X | built |
+| ncl_th22ri_1 | TH22, inverting, reset to NULL (Y high) | static, output is the stored node | A B RESET_B | Y | built |
 
 The other cells of the first release are listed in `signoff/pending` with the
-reason each is open.
+reason each is open. signoff/ncl_core.toml signs off the first five cells and
+the block sampler_core, signoff/ncl_sg13g2.toml every built cell and the block
+sampler_full.
+
+The output Y of ncl_th22ri_1 is the stored node N of the static TH22 itself,
+driven by the set, reset and hold networks, and a small inverter makes the
+internal X that gates the feedback devices. A buffered Y (a second inverter
+after X) drew only at 7.68 um, against 4.32 um for this cell, so the cell has
+the drive of its networks (datasheet doc/cells/ncl_th22ri_1.rst).
 
 Besides `signoff`, every cell is held to the hysteresis rule by a switch-level
 testbench. `python3 -m ncl.hysteresis` turns each extracted netlist into an
@@ -76,8 +87,8 @@ Build the library:
 
 `make` draws the cells, extracts them with `signoff extract`, and
 characterises them with ngspice for the Liberty files, the Verilog delays and
-the datasheets. `make hysteresis` runs the switch-level testbench on the
-extracted cells.
+the datasheets. `make block` and `make block-full` route the sampler blocks,
+and `make hysteresis` runs the switch-level testbench on the extracted cells.
 
 The generator runs on `python3`, which needs the packages of requirements.txt
 (klayout and numpy, and pytest for the tests). Where `python3` lacks them,
@@ -110,10 +121,12 @@ line is `SIGNOFF PASS`. Run every test and the sign-off, as CI does:
 
 CI installs the Python packages into `.venv` first (.ci/run) and then runs
 `make check`, which prints the wall and CPU time of each stage and the list of
-open items. Stage 1 builds the first five cells and the sampler_core block,
-runs `signoff run signoff/ncl_core.toml` and ends with the tests, among them
-every arrival order of the hysteresis testbench. A later stage runs only once
-stage 1 has passed.
+open items. Each stage runs only once the one before it has passed:
+
+| stage | builds | signs off | tests |
+|---|---|---|---|
+| 1 | the first five cells and the two kit cells they are compared with (`make core`), and sampler_core (`make block`) | `signoff run signoff/ncl_core.toml` | `pytest -m "not release"`, with every arrival order of the first five |
+| 2 | the other cells, the Liberty files, Verilog models and datasheets of all (`make`), and sampler_full (`make block-full`) | `signoff run signoff/ncl_sg13g2.toml` | `pytest -m release`, with every arrival order of the other cells |
 
 ## Using the cells in a block
 
@@ -161,7 +174,7 @@ be given:
 | weights | array of integers | one weight of at least 1 per input, first input first ([2, 1, 1, 1]); [1, 1] for dreg |
 | variant | string | static, smtncl or smtncl1; smtncl1 for dreg |
 | reset | string | none, or null for a RESET_B input that forces NULL (static only) |
-| inverted | boolean | true for an inverted output Y, which the generator does not draw yet; false for dreg |
+| inverted | boolean | true for an inverted output Y, static gates of drive 1 only; false for dreg |
 | drive | integer | 1 or more; drive 2 doubles the output inverter's fingers |
 
 The tools that read the file (the generator, the Verilog, Liberty, datasheet
