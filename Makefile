@@ -103,7 +103,7 @@ signoff-release: all block-full
 	signoff run signoff/ncl_sg13g2.toml
 
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto tests
 
 check:
 	bash .ci/stages

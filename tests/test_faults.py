@@ -188,7 +188,7 @@ def test_hold_gate_is_shorted_after_routing(project_copy):
 
 
 def test_hold_gate_fault_leaves_other_cells_alone(project_copy):
-    other_cell_unchanged(project_copy, "tests/faults/dregs_hold_gate_shorted_drawn.patch", "ncl_th23s_1")
+    other_cell_unchanged(project_copy, "tests/faults/dregs_hold_gate_shorted_drawn.patch", "ncl_th22r_1")
 
 
 def test_register_keeper_of_rail_1_is_deleted_as_an_open(project_copy):
@@ -210,4 +210,4 @@ def test_register_keeper_of_rail_1_is_deleted_as_an_open(project_copy):
 
 
 def test_register_keeper_fault_leaves_other_cells_alone(project_copy):
-    other_cell_unchanged(project_copy, "tests/faults/dregs_no_keeper.patch", "ncl_th23s_1")
+    other_cell_unchanged(project_copy, "tests/faults/dregs_no_keeper.patch", "ncl_th22r_1")

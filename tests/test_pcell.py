@@ -5,7 +5,7 @@ import time
 import klayout.db as db
 import pytest
 
-from conftest import CORE_CELLS, RELEASE_CELLS, ROOT, built
+from conftest import CORE_CELLS, RELEASE_CELLS, ROOT, built, by_stage
 from ncl import entries, pcell, schematic, sweep
 from ncl.generate import build_one
 from ncl.layout import cell, route
@@ -296,8 +296,8 @@ def test_build_writes_one_drawing(tmp_path):
 
 
 # the editor: KLayout's own Python registers the library through klayout/ncl_sg13g2.py and
-# places cells of cells.toml by library and PCell name; about 170 CPU s for the first five,
-# most of it the routing of ncl_th34w2_1 and ncl_dregs_1
+# places a cell of cells.toml by library and PCell name, one KLayout run per cell; ncl_th34w2_1
+# and ncl_dregs_1 take the longest
 
 EDITOR = """
 import pya
@@ -318,8 +318,9 @@ for entry in entries.load(cells):
 """
 
 
-@pytest.mark.parametrize("names", [CORE_CELLS, pytest.param(RELEASE_CELLS, marks=pytest.mark.release)], ids=["core", "release"])
-def test_cells_place_in_the_editor(names, tmp_path):
+@pytest.mark.parametrize("name", by_stage(CORE_CELLS + RELEASE_CELLS))
+def test_cell_places_in_the_editor(name, tmp_path):
+    names = [name]
     references = {name: built(f"build/gds/{name}.gds") for name in names}
     klayout = shutil.which("klayout")
     assert klayout, "no klayout on PATH"

@@ -91,7 +91,7 @@ the datasheets. `make block` and `make block-full` route the sampler blocks,
 and `make hysteresis` runs the switch-level testbench on the extracted cells.
 
 The generator runs on `python3`, which needs the packages of requirements.txt
-(klayout and numpy, and pytest for the tests). Where `python3` lacks them,
+(klayout and numpy, and pytest with pytest-xdist for the tests). Where `python3` lacks them,
 install them into a virtual environment and give make its interpreter:
 
     python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
