@@ -10,11 +10,11 @@ Measured run
 ------------
 
 The figures below come from ``bash .ci/run`` with an empty HOME on a fresh
-clone of commit 401dded on this 8-core machine (the characteriser ran with
-``--jobs 8``). Other work shared the machine for the whole run, a pytest run
-and drawings in KLayout among it, so the wall times are long and the CPU
-times somewhat high. The stages took 37.3 minutes of wall time and
-108.1 CPU minutes:
+clone of commit 5dc238e on this 8-core machine (the characteriser ran with
+``--jobs 8`` and pytest with ``-n auto``). Trial runs of the generator on one
+or two cores shared the machine for the whole run, so the CPU times are
+somewhat high. The stages took 40.2 minutes of wall time and 148.5 CPU
+minutes:
 
 .. list-table::
    :header-rows: 1
@@ -24,32 +24,51 @@ times somewhat high. The stages took 37.3 minutes of wall time and
      - wall, min
      - CPU, min
    * - 1-library
-     - ``make``: layouts and views of five cells drawn through the PCell
-       library, ``signoff extract`` of them and of sg13g2_and2_1 and
-       sg13g2_or2_1, characterisation of the seven at two corners, Liberty
-       tables, Verilog delays, datasheets
-     - 10.9
-     - 39.8
+     - ``make core``: layouts and views of the first five cells drawn
+       through the PCell library, ``signoff extract`` of them and of
+       sg13g2_and2_1 and sg13g2_or2_1, characterisation of the seven at two
+       corners
+     - 14.8
+     - 50.2
    * - 1-block
      - sampler_core, 70 instances, through OpenROAD-flow-scripts
-     - 7.7
-     - 36.1
+     - 7.4
+     - 35.5
    * - 1-signoff
      - ``signoff run signoff/ncl_core.toml`` with its four benches at two
        corners and its six planted faults
-     - 4.7
-     - 18.2
+     - 5.5
+     - 19.3
    * - 1-tests
-     - pytest, with the hysteresis testbench, the leakage study at typical,
-       the benches on stand-ins and hand-edited schematics, the planted
-       faults' patches and the five cells placed in KLayout through the
-       library
-     - 13.8
-     - 14.0
+     - pytest on the first five cells, with the hysteresis testbench, the
+       leakage study at typical, the benches on stand-ins and hand-edited
+       schematics, the planted faults' patches and each cell placed in
+       KLayout through the library
+     - 3.4
+     - 12.3
+   * - 2-library
+     - ``make``: layouts and views of ncl_th33_1, ncl_th44_1 and
+       ncl_th22ri_1, their extraction and characterisation, the Liberty
+       files, Verilog models and datasheets of all eight cells
+     - 3.7
+     - 12.1
+   * - 2-block
+     - sampler_full, 52 instances, through OpenROAD-flow-scripts
+     - 2.7
+     - 10.6
+   * - 2-signoff
+     - ``signoff run signoff/ncl_sg13g2.toml`` on all eight cells with the
+       reset bench of ncl_th22ri_1, no planted faults
+     - 0.9
+     - 6.3
+   * - 2-tests
+     - pytest on the three release cells
+     - 1.3
+     - 2.2
 
-The run of commit 6681bf1, on a machine shared with two ngspice runs, took
-20.1 minutes and 59.2 CPU minutes: 24.5 in 1-library, 19.1 in 1-block, 9.7 in
-1-signoff and 5.9 in the tests.
+The run of commit 350b13b, before pytest ran on every core, took 50.7
+minutes, 14.5 of them in 1-tests. The run of commit 401dded, with stage 1
+alone, took 37.3 minutes and 108.1 CPU minutes.
 
 Generation
 ~~~~~~~~~~
@@ -72,57 +91,72 @@ project. The fault builds' CPU times are from their build logs in that run.
      - 4.32
      - 1
      - 11
-     - 2.0
+     - 2.1
    * - ncl_th23_1
      - 5.76
      - 1
      - 32
-     - 7.7
+     - 9.6
    * - ncl_th34w2_1
      - 7.68
      - 13
      - 261
-     - 112.0
+     - 149.6
    * - ncl_th23s_1
      - 6.72
      - 9
      - 165
-     - 29.9
+     - 40.1
    * - ncl_dregs_1
      - 13.44
      - 5
      - 137
-     - 65.6
+     - 81.5
+   * - ncl_th33_1
+     - 5.28
+     - 9
+     - 231
+     - 24.1
+   * - ncl_th44_1
+     - 5.76
+     - 10
+     - 274
+     - 37.3
+   * - ncl_th22ri_1
+     - 4.32
+     - 1
+     - 17
+     - 7.0
    * - fault th23_no_hold1_feedback (ncl_th23_1)
      - 5.76
      - 1
      - 32
-     - 6.5
+     - 9.4
    * - fault th34w2_weight_swap (ncl_th34w2_1)
      - 8.16
      - 21
      - 588
-     - 191.1
+     - 232.1
    * - fault th34w2_weight_swap_hysteresis (ncl_th34w2_1)
      - 8.16
      - 21
      - 588
-     - 185.0
+     - 231.7
    * - fault th23s_no_keeper (ncl_th23s_1)
      - 6.72
      - 9
      - 165
-     - 37.2
+     - 37.5
    * - fault dregs_hold_gate_shorted (ncl_dregs_1)
      - 13.44
      - 5
      - 137
-     - 70.7
+     - 78.9
    * - fault dregs_no_keeper (ncl_dregs_1)
      - 13.44
      - 5
      - 137
-     - 69.4
+     - 68.1
 
 The weight-swapped ncl_th34w2_1 routes after 588 of its 700 rounds. Its
 rounds are a count and do not change from run to run, but a change to the
@@ -131,18 +165,18 @@ router can move it past the budget.
 Characterisation
 ~~~~~~~~~~~~~~~~
 
-The seven cells at two corners took 2134.7 CPU s in this run (from the
-characteriser's own lines in the log), against 1330.7 in the run of 6681bf1
-and 1515.8 in the committed run of the next section. The difference is the
-load that shared the machine, since the decks are the same.
+The seven cells of stage 1 at two corners took 2580.1 CPU s in this run, and
+the three of stage 2 641.9 (from the characteriser's own lines in the log),
+against 1515.8 for the seven in the committed run of the next section. The
+decks are the same, so the difference is the load that shared the machine.
 
 Routed block
 ~~~~~~~~~~~~
 
-sampler_core took 36.1 CPU minutes for 70 instances in this run, against 19.1
-in the run of 6681bf1 and 16.2 in the run of 520466e. The sampler places each
-cell at seven track offsets in two orientations, so every instance is unique
-and gets its own analysis.
+sampler_core took 35.5 CPU minutes for 70 instances in this run, against 19.1
+in the run of 6681bf1, and sampler_full 10.6 for 52. The sampler places each
+cell at seven track offsets in two orientations (sampler_full places the first
+five once in each), so every instance is unique and gets its own analysis.
 
 Benches
 ~~~~~~~
@@ -451,15 +485,18 @@ Projection for the twelve cells
        or five inputs, at up to 150 s each
    * - sampler_core and sampler_full
      - 55
-     - 16.2 measured for sampler_core's 70 instances in the run of 520466e;
-       sampler_full places each of twelve cells 14 times, 2.4 times as many
+     - 35.5 measured for sampler_core's 70 instances and 10.6 for
+       sampler_full's 52 in the run above, on a shared machine (16.2 for
+       sampler_core in the run of 520466e); sampler_full will hold 108
+       instances once its seven release cells are built
    * - adder builds, fill and density deck
      - 20
      - not measured yet
    * - sign-off of ncl_core and ncl_sg13g2 with their planted faults
      - 35
-     - 10.2 measured for ncl_core with five faults in the run of 520466e;
-       ncl_sg13g2 at 2.4 times that
+     - 19.3 measured for ncl_core with six faults and 6.3 for ncl_sg13g2
+       with eight cells and none in the run above (10.2 for ncl_core in the
+       run of 520466e)
    * - sign-off of the adder, without its benches
      - 10
      - DRC and LVS of two blocks, not measured yet
@@ -470,10 +507,10 @@ Projection for the twelve cells
        corner not counted
    * - tests
      - 14
-     - 14.0 measured in the run above on a shared machine (5.9 in the run
-       of 6681bf1), about 3 of it for the five cells placed in KLayout
-       through the library and about 4 for the planted faults' patches,
-       which draw their cells again
+     - 14.5 measured in the run above (1-tests and 2-tests) on a shared
+       machine, 5.9 in the run of 6681bf1; the placement of each cell in
+       KLayout and the planted faults' patches, which draw their cells
+       again, are most of it
    * - total
      - about 313
      -
