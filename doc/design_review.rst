@@ -801,9 +801,11 @@ It found the following.
        one variant for parameter values that compare equal.
      - low (a script or editor session that mixes the two; the build passes
        integers and fails loudly on a refusal)
-     - None yet: KLayout's variant cache is keyed by value before the
-       PCell sees the parameters.
-     - not covered
+     - KLayout's variant cache is keyed by value before the PCell sees the
+       parameters, so the PCell takes a whole float of m, n or drive as the
+       integer it equals. Both orders then draw the same cell; 2.5 is still
+       refused.
+     - ``tests/test_pcell.py``, with each order in a fresh process
    * - P2
      - With an empty cell name, weights 12,1 and 1,2 (TH22) both gave the
        name ncl_th22w12_1 for two different gates.

@@ -242,6 +242,25 @@ def smtncl_networks(entry, header=None):
     return Networks(entry, stages)
 
 
+def smtncl1_networks(entry):
+    """SMTNCL1: SMTNCL with a feedback NMOS gated by X beside set, above the gating stack, and a PMOS gated by X
+    in series with hold0 on its VDD side, so X holds through a partial NULL until sleep (design review R2)."""
+    require_built(entry, ("smtncl1",))
+    if entry.has_reset:
+        raise NetworkError(f"{entry.name}: an SMTNCL1 gate has no reset input")
+    set_tree = set_network(entry)
+    hold0 = dual(set_tree, "hold0")
+    output = entry.output
+    pull_down = series(parallel(set_tree, Leaf(output, "feedback")), stack("SLEEP_B", "gating"), fixed=True)
+    pull_up = parallel(series(hold0, Leaf(output, "hold_gate"), fixed=True), stack("SLEEP_B", "keeper"))
+    stages = [
+        ("SLEEP_B", Leaf("SLEEP", "sleep_inverter"), stack("SLEEP", "sleep_inverter")),
+        ("N", pull_down, pull_up),
+        sleep_output(entry, "N", output),
+    ]
+    return Networks(entry, stages)
+
+
 FOOT = "FOOT"
 
 
@@ -274,6 +293,8 @@ def build(entry):
         return register_networks(entry)
     if entry.variant == "smtncl":
         return smtncl_networks(entry)
+    if entry.variant == "smtncl1":
+        return smtncl1_networks(entry)
     return static_networks(entry)
 
 

@@ -13,6 +13,7 @@ PCELLS = {"thmn": "THmn", "dreg": "DREG"}
 VARIANT_SUFFIXES = {"static": "", "smtncl": "s", "smtncl1": "s1"}
 GATE_PARAMETERS = ("m", "n", "weights", "drive", "variant", "reset", "inverted", "entry_name")
 REGISTER_PARAMETERS = ("drive", "entry_name")
+INTEGER_PARAMETERS = ("m", "n", "drive")
 
 # the name an unnamed entry is checked under, before the library's own name is derived from it
 PLACEHOLDER = "ncl_unnamed"
@@ -69,12 +70,20 @@ def described(kind, parameters):
     return ", ".join(f"{name}={parameters[name]}" for name in known if name in parameters and name != "entry_name")
 
 
+def whole_numbers(parameters):
+    """Integer parameters given as whole floats (2.0) taken as the integers they equal. KLayout keeps one
+    variant for values that compare equal, so m = 2 and m = 2.0 must draw the same cell whichever comes first."""
+    return {name: int(value) if name in INTEGER_PARAMETERS and isinstance(value, float) and value.is_integer() else value
+            for name, value in parameters.items()}
+
+
 def entry_of(kind, parameters):
     """The entry of a PCell's parameters, through the check of cells.toml. An unnamed entry takes the library's
     name only once it has passed, so that a message never names a cell that illegal values made up."""
     if kind not in PCELLS:
         raise PCellError(f"{LIBRARY} has no PCell for kind '{kind}'")
     source = f"{LIBRARY}.{PCELLS[kind]}"
+    parameters = whole_numbers(parameters)
     named = parameters.get("entry_name") or ""
     label = named or described(kind, parameters)
     known = REGISTER_PARAMETERS if kind == "dreg" else GATE_PARAMETERS

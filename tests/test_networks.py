@@ -121,3 +121,39 @@ def test_inverted_outputs_the_generator_cannot_draw(changes, message):
     entry = entries.Entry(**{**inverting().__dict__, **changes})
     with pytest.raises(networks.NetworkError, match=message):
         networks.build(entry)
+
+
+# an SMTNCL1 threshold gate: SMTNCL with the two devices of the register's rails
+
+def smtncl1(m=2, n=3):
+    return entries.check_entry(dict(name=f"ncl_th{m}{n}s1_1", kind="thmn", m=m, n=n, weights=[1] * n, variant="smtncl1",
+                                    reset="none", inverted=False, drive=1), 0)
+
+
+def test_smtncl1_devices_by_role():
+    devices = [device for polarity in ("n", "p") for device in flattened(smtncl1(), polarity)]
+    assert Counter(device[4] for device in devices) == {"set": 5, "hold0": 5, "feedback": 1, "hold_gate": 1, "gating": 2,
+                                                        "keeper": 2, "sleep_inverter": 3, "inverter": 2, "header": 1,
+                                                        "sleep_pull_down": 1}
+
+
+def test_smtncl1_feedback_sits_beside_set_above_the_gating_stack():
+    nmos = flattened(smtncl1(), "n")
+    (feedback,) = [device for device in nmos if device[4] == "feedback"]
+    assert feedback[1:3] == ("X", "N")
+    foot = feedback[3]
+    assert [device[4] for device in nmos if device[2] == foot] == ["gating"]
+    assert any(device[4] == "set" and device[3] == foot for device in nmos)
+
+
+def test_smtncl1_hold_gate_sits_between_hold0_and_vdd():
+    pmos = flattened(smtncl1(), "p")
+    (gate,) = [device for device in pmos if device[4] == "hold_gate"]
+    assert gate[1] == "X" and gate[3] == "VDD"
+    assert {device[4] for device in pmos if gate[2] in device[2:4] and device is not gate} == {"hold0"}
+
+
+def test_smtncl1_refuses_reset():
+    entry = entries.Entry(**{**smtncl1().__dict__, "reset": "null"})
+    with pytest.raises(networks.NetworkError, match="an SMTNCL1 gate has no reset input"):
+        networks.build(entry)

@@ -1,5 +1,6 @@
 import shutil
 import subprocess
+import sys
 import time
 
 import klayout.db as db
@@ -449,3 +450,35 @@ def test_fill_one_nm_out_of_its_shape_is_not_covered():
 ])
 def test_notch_box_grows_out_to_the_grid(rect, snapped):
     assert route.on_grid(Rect(*rect)) == Rect(*snapped)
+
+
+# KLayout keeps one variant for parameter values that compare equal (design review P1)
+
+VARIANTS = """
+import sys
+import klayout.db as db
+from ncl import pcell
+pcell.register()
+layout = db.Layout()
+for m in ({first}, {second}):
+    variant = layout.create_cell("THmn", "ncl_sg13g2", dict(m=m, n=2, weights="", drive=1, variant="static", reset="none",
+                                                          inverted=False, entry_name=""))
+    area = sum(polygon.area() for index in layout.layer_indexes() if index != layout.error_layer()
+               for polygon in variant.each_shape(index))
+    print(repr(m), pcell.refusals(layout, variant), area)
+"""
+
+
+@pytest.mark.parametrize("first,second", [("2", "2.0"), ("2.0", "2")])
+def test_whole_float_draws_the_cell_of_its_integer_in_either_order(first, second):
+    done = subprocess.run([sys.executable, "-c", VARIANTS.format(first=first, second=second)], cwd=ROOT, capture_output=True,
+                          text=True, timeout=300)
+    assert done.returncode == 0, done.stderr
+    lines = [line.split(" ", 1) for line in done.stdout.splitlines()]
+    assert [value for value, _ in lines] == [first, second]
+    assert lines[0][1] == lines[1][1] and lines[0][1].startswith("[] ") and not lines[0][1].endswith(" 0")
+
+
+def test_a_float_that_is_no_whole_number_is_refused():
+    with pytest.raises(entries.EntryError, match="field 'm': must be an integer, not 2.5"):
+        pcell.entry_of("thmn", gate(m=2.5, n=2))
