@@ -14,7 +14,8 @@ those of the review of ncl_th23s_1, the first sleep cell, and of the leakage
 study that chose its devices, and D1 onwards those found while the register
 bit ncl_dregs_1 was prepared on its pre-layout schematic. Findings C1 onwards
 are those of the cheaper characteriser, P1 onwards those of the PCell library,
-and V1 onwards those of the release cells and the staged sign-off.
+V1 onwards those of the release cells and the staged sign-off, and X1 onwards
+those found while the MUTEX was built.
 
 Plan
 ----
@@ -927,3 +928,72 @@ a stale committed view or a broken first-five cell to pass both stages.
        slew where a block loads Y that much. The datasheet gives the drive.
      - the Liberty tables of ncl_th22ri_1, checked by signoff arcs at both
        corners
+
+MUTEX
+-----
+
+ncl_mutex_1 follows the plan: a cross-coupled NAND latch and a filter whose
+grant stages take their PMOS source from the other latch node. It was drawn,
+characterised and run on its race bench before this section was written, and
+the engineers who built it found the following. No reviewer who had no part in
+it has tried to break it yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - In the switch-level model both latch nodes start at x and stay there:
+       with the other node x, each node's path to VSS through the filter
+       PMOS and the other grant's NMOS looks open, so every order of the
+       testbench missed from power-up on.
+     - medium
+     - The testbench holds both latch nodes high for the first 2 units and
+       then releases them. With both requests low that is the only state of
+       the circuit, and a broken cell still misses after the release.
+     - ``tests/test_mutex.py``: 9 orders with 0 misses on the extracted
+       cell, and misses on a copy whose G1 filter takes its source from N1
+   * - X2
+     - The first drawing favoured R1. The generator had chosen the series
+       order freely, with R1 at the output end of N1's stack and R2 at the
+       rail end of N2's, and at typical R2 had to rise 12 ps before R1 to
+       win (10 ps was not enough).
+     - low (mutual exclusion and every grant hold; only the arrival order
+       that decides a near tie moves)
+     - Both requests are now fixed at the output end of their stacks. The
+       schematic is balanced (the race bench on it grants the earlier
+       request in both orders). The drawn cell still favours R2, because
+       N1 carries about 2.0 fF of wiring against 1.3 fF on N2: R1 must lead
+       by 4 ps at typical and 6 ps at slow, from a sweep of the request
+       offset in 1 ps steps on the extracted netlist (deck not committed).
+       The fixed order costs one site (4.32 to 4.80 um). The generator
+       places and routes without symmetry, so the wiring stays unequal.
+     - not covered by CI; the README gives the offsets
+   * - X3
+     - The race bench does not catch the cell without its filter. With the
+       requests 1 ps apart the losing grant peaks at 4.46 % of VDD with R1
+       first and 1.35 % with R2 first at typical (0.61 % and 0.54 % with
+       the filter), under the row's 10 %. An operating point of the
+       unfiltered copy with both requests high puts both latch nodes at
+       0.609 V and both grants at 45 % of VDD, so the filter matters deep
+       in metastability, but a 1 ps offset leaves that point within about
+       200 ps.
+     - medium
+     - None within the locked rows, whose 1 ps offset is the
+       specification's. The [[fault]] mutex_no_filter stays, and its miss is
+       on signoff/pending with the figures at both corners.
+     - the row ncl_sg13g2:faults:mutex_no_filter on signoff/pending
+   * - X4
+     - Both requests high with neither grant high is no state the circuit
+       holds, yet the function path must give every vector a next state for
+       the characteriser, which changes one request at a time.
+     - low
+     - The function path settles that tie to G1 for the characteriser
+       only. The Liberty statetable gives X X for it, the Verilog model
+       gives x, and signoff's vectors for the cell leave the tie unjudged.
+     - ``tests/test_mutex.py``; signoff logic on ncl_mutex_1

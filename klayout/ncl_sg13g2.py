@@ -1,4 +1,4 @@
-# $description: ncl_sg13g2 PCell library (THmn, DREG)
+# $description: ncl_sg13g2 PCell library (THmn, DREG, MUTEX)
 # $autorun
 import sys
 from pathlib import Path

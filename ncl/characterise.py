@@ -104,6 +104,10 @@ def behaviour(name, cells_path="cells.toml"):
         # the generator names rail r's internal node N<r>, and a rail pair is never high together
         nodes = tuple(f"N{bit}" for bit in range(len(outputs)))
         exclusive = (tuple(data for data, _ in entries.DREG_RAILS), outputs)
+    if entry.kind == "mutex":
+        # latch node N<r> is low while grant r is high, and the grants are never high together
+        nodes = tuple(f"N{bit + 1}" for bit in range(len(outputs)))
+        exclusive = (outputs,)
     return Behaviour(
         name,
         tuple(entry.pins),
@@ -113,7 +117,7 @@ def behaviour(name, cells_path="cells.toml"):
         lambda vector, state: function.next_state(entry, vector, state),
         lambda state: function.outputs(entry, state),
         start,
-        tuple(range(2 ** len(outputs))),
+        function.states(entry),
         nodes,
         exclusive,
     )

@@ -235,6 +235,22 @@ def register_sentence(entry):
             f"input and are never high together.")
 
 
+def mutex_sentence(entry):
+    (first, second), (grant_1, grant_2) = entry.pins, entry.outputs
+    return (f"{entry.name} is a two-way mutual exclusion element. {grant_1} rises with {first} and {grant_2} with "
+            f"{second}, never both: a request that arrives while the other grant is high waits, and takes its grant "
+            f"once the other request falls. A filter holds both grants low while the cross-coupled latch inside is "
+            f"still resolving, so requests that arrive together are granted to one side, either of the two.")
+
+
+def mutex_pin_rows(entry):
+    rows = [[request, "input", f"request for {grant}, active high"] for request, grant in zip(entry.pins, entry.outputs)]
+    rows += [[grant, "output", f"grant of {request}"] for request, grant in zip(entry.pins, entry.outputs)]
+    rows.append(["VDD", "supply", "power"])
+    rows.append(["VSS", "supply", "ground"])
+    return rows
+
+
 def register_pin_rows(entry):
     rows = [[data, "input", f"data, rail {rail}"] for rail, (data, _) in enumerate(entries.DREG_RAILS)]
     rows.append([entries.DREG_ACKNOWLEDGE, "input", "acknowledge, sets either rail with its data input"])
@@ -343,7 +359,10 @@ def page(entry, area, lef_path, runs, cells_path="cells.toml"):
     for kit in KIT_CELLS:
         pin_orders[kit] = data_pins(kit, cells_path)
 
-    lines = page_head(entry, area, lef_path, cells_path, function_sentence(entry), pin_rows(entry))
+    if entry.kind == "mutex":
+        lines = page_head(entry, area, lef_path, cells_path, mutex_sentence(entry), mutex_pin_rows(entry))
+    else:
+        lines = page_head(entry, area, lef_path, cells_path, function_sentence(entry), pin_rows(entry))
     lines += heading(f"Against {REFERENCE}", "-")
     lines += [
         f"Each figure is the ratio of {cell} to {REFERENCE} ({KIT_BEHAVIOUR[REFERENCE]}) at the same corner, "
@@ -360,7 +379,8 @@ def page(entry, area, lef_path, runs, cells_path="cells.toml"):
         ratios = headline(ours, reference, pins, reference_pins)
         rows.append([corner] + ratio_cells(ratios, ("delay_rise", "delay_fall", "capacitance", "leakage")))
         used += [ours, reference]
-    lines += list_table(["corner", f"delay, {entry.output} rise", f"delay, {entry.output} fall",
+    outputs = " or ".join(entry.outputs)
+    lines += list_table(["corner", f"delay, {outputs} rise", f"delay, {outputs} fall",
                          "input capacitance", "mean leakage"], rows)
     lines += run_notes(used)
 
@@ -460,7 +480,7 @@ def register_page(entry, area, lef_path, runs, cells_path="cells.toml"):
 
 def build(cell, folder, lef_dir="lef", cells_path="cells.toml"):
     entry = entries.load_one(cell, cells_path)
-    if entry.kind != "dreg":
+    if entry.kind == "thmn":
         function.require_threshold(entry)
     area = lef_area(cell, lef_dir)
     runs = {}

@@ -16,6 +16,9 @@ TOML_PLACE = re.compile(r"\(at line (?P<line>\d+), column (?P<column>\d+)\)")
 DREG_RAILS = (("D0", "Q0"), ("D1", "Q1"))
 DREG_ACKNOWLEDGE = "KI"
 
+# the MUTEX: each request has its grant
+MUTEX_PAIRS = (("R1", "G1"), ("R2", "G2"))
+
 FIELDS = {
     "name": str,
     "kind": str,
@@ -68,12 +71,16 @@ class Entry:
     def inputs(self):
         if self.kind == "dreg":
             return tuple(data for data, _ in DREG_RAILS) + (DREG_ACKNOWLEDGE,)
+        if self.kind == "mutex":
+            return tuple(request for request, _ in MUTEX_PAIRS)
         return INPUT_NAMES[: self.n]
 
     @property
     def outputs(self):
         if self.kind == "dreg":
             return tuple(output for _, output in DREG_RAILS)
+        if self.kind == "mutex":
+            return tuple(grant for _, grant in MUTEX_PAIRS)
         return ("Y" if self.inverted else "X",)
 
     @property
@@ -149,6 +156,8 @@ def check_entry(raw, position, source="cells.toml", label=None):
         raise EntryError(label, "drive", f"drive {raw['drive']} is below 1", source)
     if raw["kind"] == "dreg":
         check_register(label, raw, source)
+    if raw["kind"] == "mutex":
+        check_mutex(label, raw, source)
     if raw["reset"] == "null" and raw["variant"] in ("smtncl", "smtncl1"):
         raise EntryError(label, "reset", f"a {raw['variant']} gate has no reset input", source)
     return Entry(
@@ -175,6 +184,14 @@ def check_register(label, raw, source):
         raise EntryError(label, "reset", "a dreg cell has no reset", source)
     if raw["inverted"]:
         raise EntryError(label, "inverted", "a dreg cell has no inverted output", source)
+
+
+def check_mutex(label, raw, source):
+    """A MUTEX has two requests and their grants, and none of the threshold gate's options."""
+    for key, wanted in (("m", 1), ("n", 2), ("weights", [1, 1]), ("variant", "static"), ("reset", "none"), ("inverted", False)):
+        if raw[key] != wanted:
+            raise EntryError(label, key, "a mutex cell takes m = 1, n = 2, weights = [1, 1], variant static, reset none "
+                                         f"and inverted false, not {key} = {raw[key]!r}", source)
 
 
 def parse(text, source="cells.toml"):

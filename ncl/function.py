@@ -1,10 +1,10 @@
 import dataclasses
 import itertools
 
-from .entries import DREG_ACKNOWLEDGE, DREG_RAILS
+from .entries import DREG_ACKNOWLEDGE, DREG_RAILS, MUTEX_PAIRS
 
 NODE = "IQ"
-MODELLED = ("thmn", "dreg")
+MODELLED = ("thmn", "dreg", "mutex")
 STRUCTURES = {
     "static": "static",
     "smtncl": "SMTNCL",
@@ -40,10 +40,15 @@ def nodes(entry):
     require_model(entry)
     if entry.kind == "dreg":
         return tuple(f"{NODE}{number}" for number in range(len(DREG_RAILS)))
+    if entry.kind == "mutex":
+        return tuple(f"{NODE}{number + 1}" for number in range(len(MUTEX_PAIRS)))
     return (NODE,)
 
 
 def states(entry):
+    """Every state; a MUTEX never holds both grants."""
+    if entry.kind == "mutex":
+        return (0,) + tuple(1 << bit for bit in range(len(MUTEX_PAIRS)))
     return tuple(range(2 ** len(nodes(entry))))
 
 
@@ -70,6 +75,9 @@ def gate_name(entry):
 
 def describe(entry):
     require_model(entry)
+    if entry.kind == "mutex":
+        return ("two-way mutual exclusion element: a grant follows its request while the other grant is low, and a "
+                "request that meets the other grant waits for it to fall")
     if entry.kind == "dreg":
         rails = " and ".join(f"{data} with {DREG_ACKNOWLEDGE} sets {output}" for data, output in DREG_RAILS)
         gate = f"{STRUCTURES[entry.variant]} {gate_name(rail_gate(entry))}"
@@ -86,7 +94,7 @@ def describe(entry):
 
 def is_stateful(entry):
     require_model(entry)
-    return entry.kind == "dreg" or entry.variant != "smtncl"
+    return entry.kind in ("dreg", "mutex") or entry.variant != "smtncl"
 
 
 def set_terms(entry):
@@ -140,6 +148,8 @@ def next_state(entry, inputs, state):
     state = check_state(entry, state)
     if entry.kind == "dreg":
         return _register_next(entry, values, state)
+    if entry.kind == "mutex":
+        return mutex_next(values, state)
 
     if entry.has_reset and not values["RESET_B"]:
         return 0
@@ -154,6 +164,18 @@ def next_state(entry, inputs, state):
     if entry.variant == "static" and not any(values[pin] for pin in entry.inputs):
         return 0
     return int(state)
+
+
+def mutex_next(values, state):
+    # a grant falls with its request, then a waiting request takes the free grant; the characteriser changes
+    # one request at a time, and only so that every vector has a next state does a tie from idle go to G1
+    for bit, (request, _) in enumerate(MUTEX_PAIRS):
+        if not values[request]:
+            state &= ~(1 << bit)
+    for bit, (request, _) in enumerate(MUTEX_PAIRS):
+        if values[request] and not state:
+            state |= 1 << bit
+    return state
 
 
 def _register_next(entry, values, state):
@@ -174,9 +196,9 @@ def output(entry, state):
 def outputs(entry, state):
     """Every output pin's level in a state."""
     require_model(entry)
-    if entry.kind == "dreg":
+    if entry.kind in ("dreg", "mutex"):
         state = check_state(entry, state)
-        return {output: (state >> bit) & 1 for bit, (_, output) in enumerate(DREG_RAILS)}
+        return {output: (state >> bit) & 1 for bit, output in enumerate(entry.outputs)}
     return {entry.output: output(entry, state)}
 
 
@@ -231,8 +253,23 @@ def _node_symbol(entry, inputs, bit):
     raise FunctionError(entry.name, f"{nodes(entry)[bit]} inverts at {inputs}")
 
 
+def mutex_statetable(entry):
+    """The MUTEX's rows: a grant follows its request while the other is free, both hold while both are requested,
+    and a tie from idle is X, since the circuit grants either side."""
+    return [
+        (("L", "L"), ("-", "-"), ("L", "L")),
+        (("H", "L"), ("-", "-"), ("H", "L")),
+        (("L", "H"), ("-", "-"), ("L", "H")),
+        (("H", "H"), ("L", "L"), ("X", "X")),
+        (("H", "H"), ("H", "L"), ("N", "N")),
+        (("H", "H"), ("L", "H"), ("N", "N")),
+    ]
+
+
 def statetable(entry):
     """Rows (input symbols, current symbols, next symbols) over entry.pins and nodes(entry), in Liberty's L H - N."""
+    if entry.kind == "mutex":
+        return mutex_statetable(entry)
     names = nodes(entry)
     cubes = {}
     for vector in itertools.product((0, 1), repeat=len(entry.pins)):
@@ -253,8 +290,8 @@ def state_function(entry):
 
 def state_functions(entry):
     """Each output pin's state_function."""
-    if entry.kind == "dreg":
-        return dict(zip((output for _, output in DREG_RAILS), nodes(entry)))
+    if entry.kind in ("dreg", "mutex"):
+        return dict(zip(entry.outputs, nodes(entry)))
     return {entry.output: state_function(entry)}
 
 

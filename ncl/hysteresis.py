@@ -27,10 +27,12 @@ from pathlib import Path
 
 from . import entries, function, spice, switchlevel
 from .blocks import sampler
-from .entries import DREG_ACKNOWLEDGE, DREG_RAILS
+from .entries import DREG_ACKNOWLEDGE, DREG_RAILS, MUTEX_PAIRS
 
 STEP_TIME = 50
 QUIET = 25
+# the MUTEX latch nodes are held high for this long at power-up, well inside the first quiet window
+POWER_UP_TIME = 2
 VVP_GUARD_SECONDS = 600
 REPORT_LINES = 10
 
@@ -128,6 +130,12 @@ def register_next(entry, values, state):
     return after
 
 
+def mutex_next(entry, values, state):
+    """Bit r holds grant r, as in the function path. The orders change one request at a time, so a tie never
+    comes up."""
+    return function.mutex_next(values, state)
+
+
 RULES = {"static": static_next, "smtncl": smtncl_next}
 PLAIN_RULE = static_next
 
@@ -135,6 +143,8 @@ PLAIN_RULE = static_next
 def rule(entry):
     if entry.kind == "dreg":
         return register_next
+    if entry.kind == "mutex":
+        return mutex_next
     if entry.kind != "thmn":
         raise HysteresisError(f"{entry.name}: kind {entry.kind} has no hysteresis rule")
     if entry.variant not in RULES:
@@ -171,7 +181,7 @@ def walk(entry, steps, next_state=None):
 
 def output_text(entry, state):
     """The outputs of a state as the bench prints them, in entry.outputs order."""
-    if entry.kind == "dreg":
+    if entry.kind in ("dreg", "mutex"):
         return "".join(str((state >> bit) & 1) for bit in range(len(entry.outputs)))
     return str(state ^ int(entry.inverted))
 
@@ -277,6 +287,20 @@ def final_time(orders):
     return (max(len(order.steps) for order in orders) + 2) * STEP_TIME
 
 
+def power_up(entry, model, prefix):
+    """A MUTEX's latch nodes set high at power-up and released. With both nodes x each node's path to VSS
+    through the filter looks open, so the model never leaves x, while the circuit with both requests low has
+    the one state with both nodes high."""
+    if entry.kind != "mutex":
+        return []
+    latch = [net for net in model.nets if net.lower() in {f"n{bit + 1}" for bit in range(len(MUTEX_PAIRS))}]
+    if len(latch) != len(MUTEX_PAIRS):
+        raise HysteresisError(f"{entry.name}: latch nodes N1 and N2 are not both in the netlist")
+    nodes = [f"{prefix}.{switchlevel.escaped(net)}" for net in latch]
+    return ["  initial begin", *(f"    force {node} = 1'b1;" for node in nodes), f"    #{POWER_UP_TIME}",
+            *(f"    release {node};" for node in nodes), "  end"]
+
+
 def bench(entry, model, orders):
     """One instance per order, all run side by side, so no order starts from the state another one left."""
     spelling = {port.lower(): port for port in model.signals}
@@ -297,6 +321,9 @@ def bench(entry, model, orders):
             f"  wire {', '.join(f'{net[pin]} = {drive[pin]}' for pin in entry.pins)};",
             f"  wire {outputs};",
             f"  {model.cell} {prefix} ({connections});",
+        ]
+        lines += power_up(entry, model, prefix)
+        lines += [
             "  initial begin",
             f"    #{STEP_TIME} {sample.format(step=0)}",
         ]
@@ -429,6 +456,9 @@ def check_coverage(entry, orders, cases):
     if entry.kind == "dreg":
         check_register_coverage(entry, orders, cases)
         return
+    if entry.kind == "mutex":
+        check_mutex_coverage(entry, orders, cases)
+        return
     if not entry.has_sleep:
         return
     if not any(sleeps(order) for order in orders):
@@ -445,6 +475,18 @@ def check_register_coverage(entry, orders, cases):
         raise HysteresisError(f"{cases}: no order of {entry.name} lets an input fall while awake")
     if not any("+SLEEP" in order.steps for order in orders):
         raise HysteresisError(f"{cases}: no order of {entry.name} asserts SLEEP after power-up")
+
+
+def check_mutex_coverage(entry, orders, cases):
+    """A MUTEX needs orders in which each request waits for the other grant and then takes it."""
+    for bit, (request, _) in enumerate(MUTEX_PAIRS):
+        waited = False
+        for order in orders:
+            states = [state for _, state in walk(entry, order.steps)]
+            if any(before == 1 << (1 - bit) and after == 1 << bit for before, after in zip(states, states[1:])):
+                waited = True
+        if not waited:
+            raise HysteresisError(f"{cases}: no order of {entry.name} has {request} wait for the other grant")
 
 
 def run_cell(entry, netlist, cases, folder):

@@ -3,7 +3,7 @@
 import itertools
 from dataclasses import dataclass, field
 
-from .entries import DREG_ACKNOWLEDGE, DREG_RAILS, Entry
+from .entries import DREG_ACKNOWLEDGE, DREG_RAILS, MUTEX_PAIRS, Entry
 
 LENGTH = 0.13
 
@@ -29,6 +29,10 @@ WIDTHS = {
     ("p", "hold_gate"): 0.42,
     ("n", "feedback_inverter"): 0.36,
     ("p", "feedback_inverter"): 0.42,
+    ("n", "latch"): 0.74,
+    ("p", "latch"): 1.12,
+    ("n", "filter"): 0.74,
+    ("p", "filter"): 1.12,
 }
 
 # the leakage study's choice for SMTNCL (doc/leakage.rst): a header PMOS above the
@@ -288,7 +292,25 @@ def register_networks(entry):
     return Networks(entry, stages + outputs, groups)
 
 
+def mutex_networks(entry):
+    """A cross-coupled NAND latch, N1 low granting G1, and the metastability filter: each grant's inverter takes
+    its PMOS source from the other latch node, so a grant rises only once the two nodes are a threshold apart."""
+    if entry.kind != "mutex" or entry.drive != 1:
+        raise NetworkError(f"{entry.name}: a MUTEX has drive 1 only")
+    nodes = [f"N{index + 1}" for index in range(len(MUTEX_PAIRS))]
+    stages = []
+    for index, (request, _) in enumerate(MUTEX_PAIRS):
+        other = nodes[1 - index]
+        stages.append((nodes[index], series(Leaf(request, "latch"), Leaf(other, "latch"), fixed=True),
+                       parallel(Leaf(request, "latch"), Leaf(other, "latch"))))
+    for index, (_, grant) in enumerate(MUTEX_PAIRS):
+        stages.append((grant, Leaf(nodes[index], "filter"), Leaf(nodes[index], "filter"), {"p": nodes[1 - index]}))
+    return Networks(entry, stages)
+
+
 def build(entry):
+    if entry.kind == "mutex":
+        return mutex_networks(entry)
     if entry.kind == "dreg":
         return register_networks(entry)
     if entry.variant == "smtncl":

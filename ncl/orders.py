@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from . import entries
-from .entries import DREG_ACKNOWLEDGE, DREG_RAILS
+from .entries import DREG_ACKNOWLEDGE, DREG_RAILS, MUTEX_PAIRS
 from .hysteresis import RULES, HysteresisError, walk
 
 COMMAND = "python3 -m ncl.orders"
@@ -74,9 +74,21 @@ def register_orders(entry):
     return listed
 
 
+def mutex_orders(entry):
+    """Every set of requests rising in every order and falling in every order, and each request handing its grant
+    to a waiting request and asking again while that one holds it."""
+    listed = list(ordinary(entry))
+    requests = [request for request, _ in MUTEX_PAIRS]
+    for first, second in (requests, requests[::-1]):
+        listed.append((f"+{first}", f"+{second}", f"-{first}", f"+{first}", f"-{second}", f"-{first}"))
+    return listed
+
+
 def orders(entry):
     if entry.kind == "dreg":
         return register_orders(entry)
+    if entry.kind == "mutex":
+        return mutex_orders(entry)
     if entry.kind != "thmn":
         raise HysteresisError(f"{entry.name}: kind {entry.kind} has no input orders")
     if entry.has_sleep and entry.variant not in RULES:
@@ -90,6 +102,8 @@ def orders(entry):
 
 
 def start_line(entry):
+    if entry.kind == "mutex":
+        return "# each order starts at power-up with both requests low;"
     if entry.kind == "dreg":
         return f"# each order starts at power-up with {', '.join(entry.inputs[:-1])} and {entry.inputs[-1]} low and SLEEP high;"
     if not entry.has_sleep:
@@ -113,7 +127,7 @@ def case_text(entry, source):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="Write the arrival orders of the hysteresis testbench, a file per cell.")
-    parser.add_argument("cells", nargs="*", metavar="CELL", help="cells to write; every thmn and dreg entry by default")
+    parser.add_argument("cells", nargs="*", metavar="CELL", help="cells to write; every entry by default")
     parser.add_argument("--entries", default="cells.toml", help="file of entries (default: cells.toml)")
     parser.add_argument("--out", default="tests/cases/hysteresis", help="folder for CELL.txt (default: tests/cases/hysteresis)")
     args = parser.parse_args(argv)
@@ -127,7 +141,7 @@ def main(argv=None):
     except entries.EntryError as error:
         return entries.refused(COMMAND, error)
 
-    chosen = [named[cell] for cell in args.cells] or [entry for entry in loaded if entry.kind in ("thmn", "dreg")]
+    chosen = [named[cell] for cell in args.cells] or loaded
     Path(args.out).mkdir(parents=True, exist_ok=True)
     for entry in chosen:
         try:

@@ -9,10 +9,15 @@ from . import entries, networks
 from .layout.cell import LayoutError, generate, to_klayout
 
 LIBRARY = "ncl_sg13g2"
-PCELLS = {"thmn": "THmn", "dreg": "DREG"}
+PCELLS = {"thmn": "THmn", "dreg": "DREG", "mutex": "MUTEX"}
 VARIANT_SUFFIXES = {"static": "", "smtncl": "s", "smtncl1": "s1"}
 GATE_PARAMETERS = ("m", "n", "weights", "drive", "variant", "reset", "inverted", "entry_name")
 REGISTER_PARAMETERS = ("drive", "entry_name")
+# the parameters of the PCells whose kind fixes the rest of the entry
+FIXED_KINDS = {
+    "dreg": dict(m=2, n=2, weights=[1, 1], variant="smtncl1", reset="none", inverted=False),
+    "mutex": dict(m=1, n=2, weights=[1, 1], variant="static", reset="none", inverted=False),
+}
 INTEGER_PARAMETERS = ("m", "n", "drive")
 
 # the name an unnamed entry is checked under, before the library's own name is derived from it
@@ -50,6 +55,8 @@ def derived_name(kind, m, n, weights, variant, reset, inverted, drive):
     """The library's name for a parameter set (ncl_th34w2_1). Weights that are not first-heaviest are all spelt out."""
     if kind == "dreg":
         return f"ncl_dregs_{drive}"
+    if kind == "mutex":
+        return f"ncl_mutex_{drive}"
     heavy = ""
     if isinstance(weights, (list, tuple)) and all(isinstance(weight, int) for weight in weights):
         ordered = list(weights) == sorted(weights, reverse=True) and min(weights, default=1) >= 1
@@ -66,7 +73,7 @@ def derived_name(kind, m, n, weights, variant, reset, inverted, drive):
 
 def described(kind, parameters):
     """A parameter set in words, which labels an unnamed entry in a message (m=0, n=4, weights=2,1,1,1, ...)."""
-    known = REGISTER_PARAMETERS if kind == "dreg" else GATE_PARAMETERS
+    known = REGISTER_PARAMETERS if kind in FIXED_KINDS else GATE_PARAMETERS
     return ", ".join(f"{name}={parameters[name]}" for name in known if name in parameters and name != "entry_name")
 
 
@@ -86,12 +93,12 @@ def entry_of(kind, parameters):
     parameters = whole_numbers(parameters)
     named = parameters.get("entry_name") or ""
     label = named or described(kind, parameters)
-    known = REGISTER_PARAMETERS if kind == "dreg" else GATE_PARAMETERS
+    known = REGISTER_PARAMETERS if kind in FIXED_KINDS else GATE_PARAMETERS
     unknown = sorted(set(parameters) - set(known))
     if unknown:
         raise entries.EntryError(label, unknown[0], f"unknown parameter (known: {', '.join(known)})", source)
-    if kind == "dreg":
-        raw = dict(m=2, n=2, weights=[1, 1], variant="smtncl1", reset="none", inverted=False)
+    if kind in FIXED_KINDS:
+        raw = dict(FIXED_KINDS[kind])
     else:
         raw = {key: parameters[key] for key in ("m", "n", "variant", "reset", "inverted") if key in parameters}
         if "weights" in parameters:
@@ -110,7 +117,7 @@ def entry_of(kind, parameters):
 def parameters_of(entry):
     if entry.kind not in PCELLS:
         raise PCellError(f"{entry.name}: {LIBRARY} has no PCell for kind '{entry.kind}'")
-    if entry.kind == "dreg":
+    if entry.kind in FIXED_KINDS:
         return {"drive": entry.drive, "entry_name": entry.name}
     return {
         "m": entry.m,
@@ -193,11 +200,16 @@ class Register(Declaration):
         self.param("entry_name", self.TypeString, "Cell name (empty: derived)", default="")
 
 
+class Mutex(Register):
+    kind = "mutex"
+
+
 class Library(db.Library):
     def __init__(self):
         self.description = "NULL Convention Logic cells for SG13G2"
         self.layout().register_pcell(PCELLS["thmn"], Gate())
         self.layout().register_pcell(PCELLS["dreg"], Register())
+        self.layout().register_pcell(PCELLS["mutex"], Mutex())
         self.register(LIBRARY)
 
 

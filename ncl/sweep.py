@@ -1,4 +1,4 @@
-"""Every static threshold gate of the NCL gate set up to four inputs, drawn through the THmn PCell."""
+"""Every threshold gate of the NCL gate set up to four inputs, static and SMTNCL1, drawn through the THmn PCell."""
 
 import argparse
 import os
@@ -11,12 +11,13 @@ from pathlib import Path
 from . import pcell
 from .layout import cell
 
-# the static gates of the NCL gate set with at most four inputs, weights first-heaviest
-GATES = (
+# the gates of the NCL gate set with at most four inputs, weights first-heaviest; the suffix s1 marks SMTNCL1
+STATIC_GATES = (
     "TH12", "TH22", "TH13", "TH23", "TH33", "TH23w2", "TH33w2", "TH14", "TH24", "TH34", "TH44", "TH24w2",
     "TH34w2", "TH44w2", "TH34w3", "TH44w3", "TH24w22", "TH34w22", "TH44w22", "TH54w22", "TH34w32", "TH54w32",
     "TH44w322", "TH54w322",
 )
+GATES = STATIC_GATES + tuple(f"{gate}s1" for gate in STATIC_GATES)
 COMMAND = "python3 -m ncl.sweep"
 OUT = "doc/pcell_sweep.rst"
 STOPPED = re.compile(r"no placement routed after (\d+) tries and (\d+) router rounds \(budget (\d+)\)")
@@ -29,10 +30,10 @@ class SweepError(ValueError):
 
 
 def gate_parameters(gate):
-    """THmn parameters of a gate name: TH54w322 is m = 5 over weights 3, 2, 2, 1."""
-    found = re.fullmatch(r"TH(\d)(\d)(?:w(\d+))?", gate)
+    """THmn parameters of a gate name: TH54w322 is m = 5 over weights 3, 2, 2, 1, and TH54w322s1 its SMTNCL1 gate."""
+    found = re.fullmatch(r"TH(\d)(\d)(?:w(\d+))?(s1)?", gate)
     if not found:
-        raise SweepError(f"'{gate}' is not a gate name of the form THmn or THmnwW")
+        raise SweepError(f"'{gate}' is not a gate name of the form THmn or THmnwW, with s1 for SMTNCL1")
     m, n = int(found[1]), int(found[2])
     heavy = [int(digit) for digit in found[3] or ""]
     if len(heavy) > n or any(weight < 2 for weight in heavy):
@@ -43,7 +44,7 @@ def gate_parameters(gate):
         "n": n,
         "weights": ",".join(str(weight) for weight in weights),
         "drive": 1,
-        "variant": "static",
+        "variant": "smtncl1" if found[4] else "static",
         "reset": "none",
         "inverted": False,
         "entry_name": "",
@@ -102,8 +103,9 @@ def table(rows, jobs, wall_s, out=OUT):
         "THmn PCell sweep",
         "================",
         "",
-        "Every static threshold gate of the NCL gate set with up to four inputs was drawn through the THmn PCell of",
-        "the ncl_sg13g2 library at drive 1, without reset and not inverted, with the weights first-heaviest.",
+        "Every threshold gate of the NCL gate set with up to four inputs was drawn through the THmn PCell of the",
+        "ncl_sg13g2 library at drive 1, without reset and not inverted, with the weights first-heaviest, once as",
+        "a static gate and once as an SMTNCL1 gate (suffix s1).",
         f"{routed} of {len(rows)} gates routed.",
         "",
         f"A try is one placement at one width. The generator tries its first {PLACEMENTS} placements at the narrowest",

@@ -59,6 +59,34 @@ def _register_block(entry):
     return lines
 
 
+def _mutex_block(entry):
+    (first, second), (grant_1, grant_2) = entry.pins, entry.outputs
+    return [
+        "\treg IQ1, IQ2;",
+        "",
+        "\t// a grant falls with its request and passes to a waiting request; both requests",
+        "\t// rising together from idle may grant either side, so that tie is x",
+        "\talways @* begin",
+        f"\t\tif (!{first})",
+        "\t\t\tIQ1 = 1'b0;",
+        f"\t\tif (!{second})",
+        "\t\t\tIQ2 = 1'b0;",
+        f"\t\tif ({first} & {second} & !IQ1 & !IQ2) begin",
+        "\t\t\tIQ1 = 1'bx;",
+        "\t\t\tIQ2 = 1'bx;",
+        "\t\tend else begin",
+        f"\t\t\tif ({first} & !IQ2)",
+        "\t\t\t\tIQ1 = 1'b1;",
+        f"\t\t\tif ({second} & !IQ1)",
+        "\t\t\t\tIQ2 = 1'b1;",
+        "\t\tend",
+        "\tend",
+        "",
+        f"\tbuf ({grant_1}, IQ1);",
+        f"\tbuf ({grant_2}, IQ2);",
+    ]
+
+
 def _function_block(entry):
     factors = []
     if entry.has_reset:
@@ -92,6 +120,8 @@ def model(entry, specify=None, source=None):
     ]
     if entry.kind == "dreg":
         lines += _register_block(entry)
+    elif entry.kind == "mutex":
+        lines += _mutex_block(entry)
     elif function.is_stateful(entry):
         lines += _state_block(entry)
     else:

@@ -8,7 +8,7 @@ from conftest import ROOT
 CASES = ROOT / "tests/cases/entries"
 TWO_BAD = CASES / "two_bad.toml"
 GARBLED = CASES / "garbled.toml"
-MUTEX = ROOT / "tests/cases/function/cells_with_mutex.toml"
+MUTEX = ROOT / "tests/cases/function/bad_mutex.toml"
 
 # each command that reads a file of entries, with what it needs besides: OUT is its output folder
 TOOLS = {
@@ -52,10 +52,10 @@ def test_missing_file_is_named(tool, tmp_path):
     assert lines == [f"{tmp_path / 'nokit.toml'}: cannot be read (No such file or directory)"]
 
 
-@pytest.mark.parametrize("tool", ["ncl.generate", "ncl.verilog", "ncl.liberty"])
-def test_a_kind_that_is_not_built_stops_every_cell(tool, tmp_path):
+@pytest.mark.parametrize("tool", sorted(TOOLS))
+def test_a_bad_mutex_entry_stops_every_cell(tool, tmp_path):
     lines = refused(run(tool, MUTEX, tmp_path / "out"), tool, tmp_path / "out")
-    assert len(lines) == 1 and "ncl_mutex_1" in lines[0] and "'mutex'" in lines[0]
+    assert lines == [f"{MUTEX}: entry 'ncl_mutex_1', field 'm': a mutex cell takes m = 1, n = 2, weights = [1, 1], variant static, reset none and inverted false, not m = 2"]
 
 
 def test_generate_names_a_cell_once_when_it_cannot_be_drawn(tmp_path):

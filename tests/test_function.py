@@ -1,3 +1,4 @@
+import dataclasses
 import itertools
 import re
 
@@ -205,15 +206,15 @@ def test_state_function():
     assert function.state_function(make("ncl_th22ri_1", 2, [1, 1], reset="null", inverted=True)) == "!IQ"
 
 
-def test_kind_not_built_names_the_entry():
-    entry = make("ncl_mutex_1", 2, [1, 1], kind="mutex")
+def test_kind_without_a_model_names_the_entry():
+    entry = dataclasses.replace(make("ncl_nokit_1", 2, [1, 1]), kind="nokit")
     for call in (lambda: function.next_state(entry, {"A": 0, "B": 0}, 0),
                  lambda: function.output(entry, 0),
                  lambda: function.outputs(entry, 0),
                  lambda: function.is_stateful(entry),
                  lambda: function.describe(entry),
                  lambda: function.statetable(entry)):
-        with pytest.raises(function.FunctionError, match="ncl_mutex_1: kind 'mutex' has no function model yet"):
+        with pytest.raises(function.FunctionError, match="ncl_nokit_1: kind 'nokit' has no function model yet"):
             call()
 
 

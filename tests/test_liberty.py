@@ -166,10 +166,10 @@ def test_garbled_lef_fails_and_writes_nothing(tmp_path):
     assert not out.exists()
 
 
-def test_kind_not_built_fails(tmp_path):
-    result, out = write_library(tmp_path, CORNERS[0], cells=CASES / "cells_with_mutex.toml")
+def test_bad_mutex_entry_fails(tmp_path):
+    result, out = write_library(tmp_path, CORNERS[0], cells=CASES / "bad_mutex.toml")
     assert result.returncode == 1
-    assert "ncl_mutex_1: kind 'mutex' has no function model yet" in result.stderr
+    assert "entry 'ncl_mutex_1', field 'm': a mutex cell takes m = 1, n = 2, weights = [1, 1], variant static, reset none and inverted false, not m = 2" in result.stderr
     assert not out.exists()
 
 

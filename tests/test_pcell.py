@@ -97,7 +97,7 @@ def test_library_is_registered_once():
     assert pcell.register() is first
     library = db.Library.library_by_name("ncl_sg13g2")
     assert library is not None
-    assert sorted(library.layout().pcell_names()) == ["DREG", "THmn"]
+    assert sorted(library.layout().pcell_names()) == ["DREG", "MUTEX", "THmn"]
 
 
 def test_gate_parameters():
@@ -246,11 +246,11 @@ def test_missing_parameter_is_refused(field):
 
 
 def test_kind_without_a_pcell_is_refused():
-    with pytest.raises(pcell.PCellError, match="no PCell for kind 'mutex'"):
-        pcell.entry_of("mutex", LEGAL)
-    mutex = entries.check_entry(toml_entry("ncl_mutex_1", kind="mutex", n=2, weights=[1, 1]), 0)
-    with pytest.raises(pcell.PCellError, match="no PCell for kind 'mutex'"):
-        pcell.parameters_of(mutex)
+    with pytest.raises(pcell.PCellError, match="no PCell for kind 'nokit'"):
+        pcell.entry_of("nokit", LEGAL)
+    forged = entries.Entry("ncl_nokit_1", "nokit", 2, 3, (1, 1, 1), "static", "none", False, 1)
+    with pytest.raises(pcell.PCellError, match="no PCell for kind 'nokit'"):
+        pcell.parameters_of(forged)
 
 
 def test_entry_made_around_the_check_is_refused():
@@ -345,14 +345,16 @@ def test_cell_places_in_the_editor(name, tmp_path):
 
 # sweep
 
-@pytest.mark.parametrize("name,m,n,weights", [("TH12", 1, 2, "1,1"), ("TH54w322", 5, 4, "3,2,2,1"), ("TH24w22", 2, 4, "2,2,1,1"), ("TH33w2", 3, 3, "2,1,1")])
-def test_gate_names(name, m, n, weights):
+@pytest.mark.parametrize("name,m,n,weights,variant", [("TH12", 1, 2, "1,1", "static"), ("TH54w322", 5, 4, "3,2,2,1", "static"),
+                                                      ("TH24w22", 2, 4, "2,2,1,1", "static"), ("TH33w2", 3, 3, "2,1,1", "static"),
+                                                      ("TH23s1", 2, 3, "1,1,1", "smtncl1"), ("TH54w322s1", 5, 4, "3,2,2,1", "smtncl1")])
+def test_gate_names(name, m, n, weights, variant):
     parameters = sweep.gate_parameters(name)
-    assert (parameters["m"], parameters["n"], parameters["weights"]) == (m, n, weights)
+    assert (parameters["m"], parameters["n"], parameters["weights"], parameters["variant"]) == (m, n, weights, variant)
     assert pcell.entry_of("thmn", parameters).name == f"ncl_{name.lower()}_1"
 
 
-@pytest.mark.parametrize("name", ["TH5", "th23", "TH23w", "TH23w2222", "TH23w21", "TH23x2", ""])
+@pytest.mark.parametrize("name", ["TH5", "th23", "TH23w", "TH23w2222", "TH23w21", "TH23x2", "TH23s", "TH23s2", "TH23S1", ""])
 def test_garbled_gate_name_is_refused(name):
     with pytest.raises(sweep.SweepError):
         sweep.gate_parameters(name)
@@ -360,7 +362,7 @@ def test_garbled_gate_name_is_refused(name):
 
 def test_every_gate_of_the_set_is_legal():
     names = [pcell.entry_of("thmn", sweep.gate_parameters(name)).name for name in sweep.GATES]
-    assert len(set(names)) == len(sweep.GATES) == 24
+    assert len(set(names)) == len(sweep.GATES) == 48
 
 
 def test_sweep_row_of_a_gate_that_routes():

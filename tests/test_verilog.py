@@ -185,12 +185,12 @@ def test_cli_writes_every_entry(tmp_path):
     assert sorted(path.stem for path in out.glob("*.v")) == sorted(names)
 
 
-def test_cli_fails_on_a_kind_not_built(tmp_path):
+def test_cli_fails_on_a_bad_mutex_entry(tmp_path):
     out = tmp_path / "verilog"
-    result = subprocess.run([sys.executable, "-m", "ncl.verilog", "--cells", str(CASES / "cells_with_mutex.toml"),
+    result = subprocess.run([sys.executable, "-m", "ncl.verilog", "--cells", str(CASES / "bad_mutex.toml"),
                              "--out", str(out)], cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode == 1
-    assert "ncl_mutex_1: kind 'mutex' has no function model yet" in result.stderr
+    assert "entry 'ncl_mutex_1', field 'm': a mutex cell takes m = 1, n = 2, weights = [1, 1], variant static, reset none and inverted false, not m = 2" in result.stderr
     assert list(out.glob("*.v")) == []
 
 

@@ -1,4 +1,4 @@
-# a thmn entry next to a kind that has no function model yet
+# a thmn entry next to a mutex entry with a threshold that a MUTEX does not take
 
 [[cell]]
 name = "ncl_th23_1"

@@ -26,6 +26,7 @@ every cell beside sg13g2_and2_1 and sg13g2_or2_1 characterised the same way.
 | ncl_th33_1 | TH33 | static | A B C | X | built |
 | ncl_th44_1 | TH44 | static | A B C D | X | built |
 | ncl_th22ri_1 | TH22, inverting, reset to NULL (Y high) | static, output is the stored node | A B RESET_B | Y | built |
+| ncl_mutex_1 | two-way MUTEX with a metastability filter | NAND latch and filter | R1 R2 | G1 G2 | built |
 
 The other cells of the first release are listed in `signoff/pending` with the
 reason each is open. signoff/ncl_core.toml signs off the first five cells and
@@ -37,6 +38,22 @@ driven by the set, reset and hold networks, and a small inverter makes the
 internal X that gates the feedback devices. A buffered Y (a second inverter
 after X) drew only at 7.68 um, against 4.32 um for this cell, so the cell has
 the drive of its networks (datasheet doc/cells/ncl_th22ri_1.rst).
+
+ncl_mutex_1 is a cross-coupled NAND latch whose node N1 low grants G1 and N2
+low grants G2. Each grant's inverter takes its PMOS source from the other latch
+node, so a grant rises only once the two nodes are a threshold apart, and both
+grants stay low while the latch resolves. A request that meets the other grant
+waits and takes its grant when the other request falls. Requests that rise
+together may be granted to either side: the Verilog model gives x there, and
+signoff's vectors for the cell leave that step unjudged. Both requests sit at
+the output end of their NAND's NMOS stack, so the schematic is balanced, but
+the drawn cell is not: N1 carries about 2.0 fF of wiring against 1.3 fF on N2,
+and R1 must rise 4 ps before R2 to win at typical and 6 ps at slow. These
+offsets come from a sweep of the race bench's edges in 1 ps steps on the
+extracted netlist, run while the cell was designed and not part of CI.
+The race bench (benches/mutex_race.sp) runs in `signoff run
+signoff/ncl_sg13g2.toml` with the requests 1 ps apart in both orders, at both
+corners and over 30 mismatch samples.
 
 Besides `signoff`, every cell is held to the hysteresis rule by a switch-level
 testbench. `python3 -m ncl.hysteresis` turns each extracted netlist into an
@@ -168,27 +185,27 @@ be given:
 | field | type | values |
 |---|---|---|
 | name | string | the cell's name: a letter, then letters, digits or _ (ncl_th34w2_1) |
-| kind | string | thmn, a threshold gate drawn by the PCell THmn; dreg, the register bit drawn by DREG; mutex, which has no PCell or model yet |
-| m | integer | threshold, 1 to the weight sum; 2 for dreg |
-| n | integer | inputs, 1 to 4, named A to D; 2 for dreg |
-| weights | array of integers | one weight of at least 1 per input, first input first ([2, 1, 1, 1]); [1, 1] for dreg |
-| variant | string | static, smtncl or smtncl1; smtncl1 for dreg |
-| reset | string | none, or null for a RESET_B input that forces NULL (static only) |
-| inverted | boolean | true for an inverted output Y, static gates of drive 1 only; false for dreg |
+| kind | string | thmn, a threshold gate drawn by the PCell THmn; dreg, the register bit drawn by DREG; mutex, the MUTEX drawn by MUTEX |
+| m | integer | threshold, 1 to the weight sum; 2 for dreg, 1 for mutex |
+| n | integer | inputs, 1 to 4, named A to D; 2 for dreg and mutex |
+| weights | array of integers | one weight of at least 1 per input, first input first ([2, 1, 1, 1]); [1, 1] for dreg and mutex |
+| variant | string | static, smtncl or smtncl1; smtncl1 for dreg, static for mutex |
+| reset | string | none, or null for a RESET_B input that forces NULL (static only); none for dreg and mutex |
+| inverted | boolean | true for an inverted output Y, static gates of drive 1 only; false for dreg and mutex |
 | drive | integer | 1 or more; drive 2 doubles the output inverter's fingers |
 
 The tools that read the file (the generator, the Verilog, Liberty, datasheet
 and arrival-order writers) check every entry first. A file with a bad entry,
-or with an entry that a tool cannot build, such as one of kind mutex, makes
-each of them write nothing and exit with 1. Every bad entry is listed on a line
-of its own that names the file, the entry and the field, and a file that is no
-valid TOML is named with the line and column of the fault.
+or with an entry that a tool cannot build, makes each of them write nothing
+and exit with 1. Every bad entry is listed on a line of its own that names the
+file, the entry and the field, and a file that is no valid TOML is named with
+the line and column of the fault.
 
 ## PCell library
 
 The generator is also the KLayout PCell library ncl_sg13g2 (ncl/pcell.py).
-Its PCell THmn draws a threshold gate from its parameters, and DREG draws the
-register bit. The build places every entry of `cells.toml` through its PCell,
+Its PCell THmn draws a threshold gate from its parameters, DREG draws the
+register bit and MUTEX the MUTEX. The build places every entry of `cells.toml` through its PCell,
 flattens it into a cell named after the entry, and writes the GDS, the LEF
 and the schematic from that one drawing.
 
@@ -197,11 +214,11 @@ and the schematic from that one drawing.
 | m | THmn | threshold, 1 to the weight sum |
 | n | THmn | inputs, 1 to 4 |
 | weights | THmn | comma-separated integers of at least 1, first input first (2,1,1,1), or empty for all 1 |
-| drive | THmn, DREG | output inverter fingers, 1 or more |
+| drive | THmn, DREG, MUTEX | output inverter fingers, 1 or more; 1 for MUTEX |
 | variant | THmn | static, smtncl or smtncl1 |
 | reset | THmn | none, or null for RESET_B |
 | inverted | THmn | inverted output Y |
-| entry_name | THmn, DREG | cell name, or empty for the library's name (ncl_th34w2_1) |
+| entry_name | THmn, DREG, MUTEX | cell name, or empty for the library's name (ncl_th34w2_1) |
 
 Drive 2 doubles the output inverter's fingers. A cell of a drive above 1 tries
 widths up to four sites further for each drive step, within a budget of 2000
@@ -222,7 +239,7 @@ kit's layer properties and the registering script, from any folder:
 or link that script into `~/.klayout/pymacros/`, where it runs at every
 start. The script puts the repository on KLayout's Python path and registers
 the library. KLayout 0.30.8 on this machine embeds Python 3.13 with tomllib
-and numpy, which the generator needs. THmn and DREG are then found under the
+and numpy, which the generator needs. THmn, DREG and MUTEX are then found under the
 library ncl_sg13g2 when an instance is placed. Both ways were run in batch
 mode (`klayout -b -rm ...` in tests/test_pcell.py, and the link with
 `klayout -zz`).
