@@ -10,11 +10,11 @@ Measured run
 ------------
 
 The figures below come from ``bash .ci/run`` with an empty HOME on a fresh
-clone of commit 5dc238e on this 8-core machine (the characteriser ran with
-``--jobs 8`` and pytest with ``-n auto``). Trial runs of the generator on one
-or two cores shared the machine for the whole run, so the CPU times are
-somewhat high. The stages took 40.2 minutes of wall time and 148.5 CPU
-minutes:
+clone of commit d226da3 on this 8-core machine (the characteriser ran with
+``--jobs 8`` and pytest with ``-n auto``). The PCell sweep on three workers
+and up to three ngspice runs of the MUTEX review shared the machine for the
+whole run, so the wall and CPU times are high. The stages took 52.9 minutes of
+wall time (53.3 for the whole of ``.ci/run``) and 159.3 CPU minutes:
 
 .. list-table::
    :header-rows: 1
@@ -28,45 +28,48 @@ minutes:
        through the PCell library, ``signoff extract`` of them and of
        sg13g2_and2_1 and sg13g2_or2_1, characterisation of the seven at two
        corners
-     - 14.8
-     - 50.2
+     - 16.2
+     - 49.5
    * - 1-block
      - sampler_core, 70 instances, through OpenROAD-flow-scripts
-     - 7.4
-     - 35.5
+     - 9.9
+     - 33.3
    * - 1-signoff
      - ``signoff run signoff/ncl_core.toml`` with its four benches at two
        corners and its six planted faults
-     - 5.5
-     - 19.3
+     - 6.3
+     - 19.7
    * - 1-tests
      - pytest on the first five cells, with the hysteresis testbench, the
        leakage study at typical, the benches on stand-ins and hand-edited
        schematics, the planted faults' patches and each cell placed in
        KLayout through the library
-     - 3.4
-     - 12.3
+     - 6.0
+     - 13.6
    * - 2-library
-     - ``make``: layouts and views of ncl_th33_1, ncl_th44_1 and
-       ncl_th22ri_1, their extraction and characterisation, the Liberty
-       files, Verilog models and datasheets of all eight cells
-     - 3.7
-     - 12.1
+     - ``make``: layouts and views of ncl_th33_1, ncl_th44_1, ncl_th22ri_1
+       and ncl_mutex_1, their extraction and characterisation, the Liberty
+       files, Verilog models and datasheets of all nine cells
+     - 4.7
+     - 13.3
    * - 2-block
-     - sampler_full, 52 instances, through OpenROAD-flow-scripts
-     - 2.7
-     - 10.6
+     - sampler_full, 66 instances, through OpenROAD-flow-scripts
+     - 4.8
+     - 13.8
    * - 2-signoff
-     - ``signoff run signoff/ncl_sg13g2.toml`` on all eight cells with the
-       reset bench of ncl_th22ri_1, no planted faults
-     - 0.9
-     - 6.3
+     - ``signoff run signoff/ncl_sg13g2.toml`` on all nine cells with the
+       reset bench of ncl_th22ri_1, the MUTEX race bench over 30 mismatch
+       samples and the planted fault mutex_no_filter
+     - 3.0
+     - 12.6
    * - 2-tests
-     - pytest on the three release cells
-     - 1.3
-     - 2.2
+     - pytest on the four release cells
+     - 2.0
+     - 3.5
 
-The run of commit 350b13b, before pytest ran on every core, took 50.7
+The run of commit 5dc238e, without the MUTEX and with trial runs of the
+generator on one or two cores beside it, took 40.2 minutes and 148.5 CPU
+minutes. The run of commit 350b13b, before pytest ran on every core, took 50.7
 minutes, 14.5 of them in 1-tests. The run of commit 401dded, with stage 1
 alone, took 37.3 minutes and 108.1 CPU minutes.
 
@@ -91,72 +94,82 @@ project. The fault builds' CPU times are from their build logs in that run.
      - 4.32
      - 1
      - 11
-     - 2.1
+     - 2.0
    * - ncl_th23_1
      - 5.76
      - 1
      - 32
-     - 9.6
+     - 9.0
    * - ncl_th34w2_1
      - 7.68
      - 13
      - 261
-     - 149.6
+     - 148.8
    * - ncl_th23s_1
      - 6.72
      - 9
      - 165
-     - 40.1
+     - 40.7
    * - ncl_dregs_1
      - 13.44
      - 5
      - 137
-     - 81.5
+     - 84.7
    * - ncl_th33_1
      - 5.28
      - 9
      - 231
-     - 24.1
+     - 22.7
    * - ncl_th44_1
      - 5.76
      - 10
      - 274
-     - 37.3
+     - 35.2
    * - ncl_th22ri_1
      - 4.32
      - 1
      - 17
-     - 7.0
+     - 6.6
+   * - ncl_mutex_1
+     - 4.80
+     - 9
+     - 228
+     - 19.9
    * - fault th23_no_hold1_feedback (ncl_th23_1)
      - 5.76
      - 1
      - 32
-     - 9.4
+     - 8.9
    * - fault th34w2_weight_swap (ncl_th34w2_1)
      - 8.16
      - 21
      - 588
-     - 232.1
+     - 214.1
    * - fault th34w2_weight_swap_hysteresis (ncl_th34w2_1)
      - 8.16
      - 21
      - 588
-     - 231.7
+     - 210.5
    * - fault th23s_no_keeper (ncl_th23s_1)
      - 6.72
      - 9
      - 165
-     - 37.5
+     - 37.8
    * - fault dregs_hold_gate_shorted (ncl_dregs_1)
      - 13.44
      - 5
      - 137
-     - 78.9
+     - 81.6
    * - fault dregs_no_keeper (ncl_dregs_1)
      - 13.44
      - 5
      - 137
-     - 68.1
+     - 83.6
+   * - fault mutex_no_filter (ncl_mutex_1)
+     - 4.32
+     - 7
+     - 186
+     - 22.1
 
 The weight-swapped ncl_th34w2_1 routes after 588 of its 700 rounds. Its
 rounds are a count and do not change from run to run, but a change to the
@@ -165,16 +178,17 @@ router can move it past the budget.
 Characterisation
 ~~~~~~~~~~~~~~~~
 
-The seven cells of stage 1 at two corners took 2580.1 CPU s in this run, and
-the three of stage 2 641.9 (from the characteriser's own lines in the log),
+The seven cells of stage 1 at two corners took 2651.7 CPU s in this run, and
+the four of stage 2 698.2, 104.2 of them for ncl_mutex_1 (from the
+characteriser's own lines in the log),
 against 1515.8 for the seven in the committed run of the next section. The
 decks are the same, so the difference is the load that shared the machine.
 
 Routed block
 ~~~~~~~~~~~~
 
-sampler_core took 35.5 CPU minutes for 70 instances in this run, against 19.1
-in the run of 6681bf1, and sampler_full 10.6 for 52. The sampler places each
+sampler_core took 33.3 CPU minutes for 70 instances in this run, against 19.1
+in the run of 6681bf1, and sampler_full 13.8 for 66. The sampler places each
 cell at seven track offsets in two orientations (sampler_full places the first
 five once in each), so every instance is unique and gets its own analysis.
 
@@ -213,9 +227,22 @@ folder again, one after the other, with ``/usr/bin/time``:
      - 4
      - 6.4
      - 7.5
+   * - reset_th22ri
+     - ncl_th22ri_1
+     - 1
+     - 0.9
+     - 1.0
+   * - mutex_race
+     - ncl_mutex_1
+     - 1, and 30 mismatch samples at typical
+     - 6.4, and 6.6 and 6.8 for the first two samples
+     - 7.2
 
-The four benches take 41.9 CPU s at both corners, less than one CPU minute
-of the sign-off stage.
+The four benches of ncl_core take 41.9 CPU s at both corners, less than one
+CPU minute of the sign-off stage. In ncl_sg13g2 the race bench's 30 mismatch
+samples, at about 6.7 CPU s each, are about 3.4 of the 12.6 CPU minutes of
+2-signoff (the core benches' figures are from the run of 401dded, those of
+ncl_sg13g2 from the run of d226da3).
 
 Characterisation before and after
 ---------------------------------
@@ -485,8 +512,8 @@ Projection for the twelve cells
        or five inputs, at up to 150 s each
    * - sampler_core and sampler_full
      - 55
-     - 35.5 measured for sampler_core's 70 instances and 10.6 for
-       sampler_full's 52 in the run above, on a shared machine (16.2 for
+     - 33.3 measured for sampler_core's 70 instances and 13.8 for
+       sampler_full's 66 in the run above, on a shared machine (16.2 for
        sampler_core in the run of 520466e); sampler_full will hold 108
        instances once its seven release cells are built
    * - adder builds, fill and density deck
@@ -494,9 +521,9 @@ Projection for the twelve cells
      - not measured yet
    * - sign-off of ncl_core and ncl_sg13g2 with their planted faults
      - 35
-     - 19.3 measured for ncl_core with six faults and 6.3 for ncl_sg13g2
-       with eight cells and none in the run above (10.2 for ncl_core in the
-       run of 520466e)
+     - 19.7 measured for ncl_core with six faults and 12.6 for ncl_sg13g2
+       with nine cells and one fault in the run above (10.2 for ncl_core in
+       the run of 520466e)
    * - sign-off of the adder, without its benches
      - 10
      - DRC and LVS of two blocks, not measured yet
@@ -506,19 +533,19 @@ Projection for the twelve cells
        stand-in's 59.6 and 51.5 CPU minutes; the idle bench and the fast
        corner not counted
    * - tests
-     - 14
-     - 14.5 measured in the run above (1-tests and 2-tests) on a shared
+     - 17
+     - 17.1 measured in the run above (1-tests and 2-tests) on a shared
        machine, 5.9 in the run of 6681bf1; the placement of each cell in
        KLayout and the planted faults' patches, which draw their cells
        again, are most of it
    * - total
-     - about 313
+     - about 315
      -
 
-The projection is about 313 CPU minutes, 208 over the budget of 105 and
+The projection is about 315 CPU minutes, 210 over the budget of 105 and
 3.0 times it. Characterisation is now 54 of it, against about 245 in the
 projection of 2ac123a. The largest parts are the adder's sum bench, where a
 transient of the adder's size costs about an hour of CPU at each corner
 whatever its step bound, the routed blocks and the sign-off. Without the
-adder benches the projection is about 201, 1.9 times the budget. The miss is
+adder benches the projection is about 204, 1.9 times the budget. The miss is
 an open item in signoff/pending.

@@ -935,8 +935,13 @@ MUTEX
 ncl_mutex_1 follows the plan: a cross-coupled NAND latch and a filter whose
 grant stages take their PMOS source from the other latch node. It was drawn,
 characterised and run on its race bench before this section was written, and
-the engineers who built it found the following. No reviewer who had no part in
-it has tried to break it yet.
+the engineers who built it found X1 to X4. A reviewer who had no part in it then
+tried to break the cell as drawn with both requests at the output end of their
+stacks, with the race bench, its own decks on the extracted netlist and the
+Verilog model, and found X5 to X8. The grants never overlapped in any of its
+cases: handovers in both directions, withdrawn and repeated requests, grant
+loads from 5 to 300 fF, edges of 20 ps to 2.5 ns and power-up with both
+requests high.
 
 .. list-table::
    :header-rows: 1
@@ -997,3 +1002,43 @@ it has tried to break it yet.
        only. The Liberty statetable gives X X for it, the Verilog model
        gives x, and signoff's vectors for the cell leave the tie unjudged.
      - ``tests/test_mutex.py``; signoff logic on ncl_mutex_1
+   * - X5
+     - The grant delay passes its 1000 ps row in a mismatch sample at slow.
+       ``signoff sim signoff/ncl_sg13g2.toml mutex_race --corner
+       slow_1p08V_125C --samples 120 --seed 9`` gave 1009.8 ps with R1
+       first in sample 90115, from 272 to 1010 ps over the 120 samples
+       (737 ps at most over 60 samples of seed 5, 525 ps over signoff's
+       30).
+     - medium
+     - None. The locked rows judge the delay at the nominal corners and
+       only the grant count over mismatch samples. A sample whose own bias
+       lands within a fraction of a picosecond of the bench's 1 ps offset
+       is near the balance point, where the resolution time of any latch
+       grows without bound.
+     - the reviewer's run above; not covered by CI
+   * - X6
+     - With R2 5.287 ps after R1 at slow (nominal), the grant came 1097.8 ps
+       after the later request, with one grant and a loser peak of 0.81 %.
+       The balance point is R1 leading by 3.27 ps at typical and 5.29 ps at
+       slow, so the bench's races sit 2.3 to 4.3 ps away from it.
+     - low
+     - None, for the reason of X5. The bench's offsets are the
+       specification's.
+     - the reviewer's deck; not covered by CI
+   * - X7
+     - The offset that R1 needs to win grows with the edges: 8 ps at typical
+       and 11 ps at slow with 500 ps edges, 20 ps at slow with 2.5 ns edges,
+       where the README gave only the bench's 4 and 6 ps.
+     - low
+     - The README gives the offsets for each edge.
+     - README; not covered by CI
+   * - X8
+     - A request withdrawn while the latch resolves leaves a runt: with R1
+       3.3 ps ahead and falling at 1.4 ns, G1 rose to 48 % of VDD for 81 ps
+       at typical before G2 was granted. A 40 ps drop of R2 while G2 is held
+       dips G2 to 29 % at typical (54 % for 60 ps at slow), and G2 stays
+       granted.
+     - low (a broken handshake)
+     - The datasheet and the README say that a request must stay high until
+       its grant rises and while it is held.
+     - the datasheet of ncl_mutex_1

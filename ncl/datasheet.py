@@ -240,7 +240,10 @@ def mutex_sentence(entry):
     return (f"{entry.name} is a two-way mutual exclusion element. {grant_1} rises with {first} and {grant_2} with "
             f"{second}, never both: a request that arrives while the other grant is high waits, and takes its grant "
             f"once the other request falls. A filter holds both grants low while the cross-coupled latch inside is "
-            f"still resolving, so requests that arrive together are granted to one side, either of the two.")
+            f"still resolving, so requests that arrive together are granted to one side, either of the two. A "
+            f"request must stay high until its grant has risen and for as long as the grant is held: a request that "
+            f"falls while the latch resolves, or drops for a few tens of picoseconds, can leave a runt pulse on a "
+            f"grant.")
 
 
 def mutex_pin_rows(entry):

@@ -48,9 +48,15 @@ together may be granted to either side: the Verilog model gives x there, and
 signoff's vectors for the cell leave that step unjudged. Both requests sit at
 the output end of their NAND's NMOS stack, so the schematic is balanced, but
 the drawn cell is not: N1 carries about 2.0 fF of wiring against 1.3 fF on N2,
-and R1 must rise 4 ps before R2 to win at typical and 6 ps at slow. These
-offsets come from a sweep of the race bench's edges in 1 ps steps on the
-extracted netlist, run while the cell was designed and not part of CI.
+and R1 must rise 4 ps before R2 to win at typical and 6 ps at slow with the
+race bench's 20 ps edges. Slower edges widen the offset: 8 ps at typical and
+11 ps at slow with 500 ps edges, and 20 ps at slow with 2.5 ns edges. These
+offsets come from sweeps of the request offset in 1 ps steps on the extracted
+netlist, run while the cell was designed and reviewed, and not part of CI.
+A request must stay high until its grant has risen and while the grant is
+held: one that falls while the latch resolves, or drops for a few tens of
+picoseconds, can leave a runt pulse on a grant (design review X8). Near the
+balance point the grant delay has no bound, as in every MUTEX.
 The race bench (benches/mutex_race.sp) runs in `signoff run
 signoff/ncl_sg13g2.toml` with the requests 1 ps apart in both orders, at both
 corners and over 30 mismatch samples.
