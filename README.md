@@ -255,16 +255,19 @@ takes about one CPU second, and ncl_th34w2_1 took 99 CPU s in `make views`.
 A legal set whose networks need more Metal1 tracks than a row holds routes in
 none of its tries, and the editor then waits until the router's budget of 700
 rounds is spent before the message appears. Of the gates in the last sweep,
-TH24 took 356 CPU s that way. doc/pcell_sweep.rst lists the gates that draw;
-every four-input gate outside that list is likely to keep the editor busy for
-several minutes until the placer for four-input gates is built.
+TH24 took 623 CPU s that way on a loaded machine. doc/pcell_sweep.rst lists
+the gates that draw. Every four-input static gate outside that list and every
+SMTNCL1 gate is likely to keep the editor busy for several minutes until the
+placer of the next generator work is built.
 
-`python3 -m ncl.sweep` draws every static threshold gate of the NCL gate set
-with up to four inputs through THmn and writes doc/pcell_sweep.rst. It runs
-outside CI, in about 10 minutes with four workers. In its last run 13 of the
-24 gates routed. The 11 that stop are all four-input gates (TH24, TH34,
-TH24w2, TH44w2, TH34w22, TH44w22, TH54w22, TH34w32, TH54w32, TH44w322 and
-TH54w322), so not every legal parameter set draws yet.
+`python3 -m ncl.sweep` draws every threshold gate of the NCL gate set with up
+to four inputs through THmn, once static and once as SMTNCL1, and writes
+doc/pcell_sweep.rst. It runs outside CI, in about 80 minutes with three
+workers. In its last run 13 of the 48 gates routed, all of them static. The
+static gates that stop are all four-input gates (TH24, TH34, TH24w2, TH44w2,
+TH34w22, TH44w22, TH54w22, TH34w32, TH54w32, TH44w322 and TH54w322), and none
+of the 24 SMTNCL1 gates routed within the budget, so not every legal
+parameter set draws yet.
 
 ## Layout
 
