@@ -10,11 +10,10 @@ Measured run
 ------------
 
 The figures below come from ``bash .ci/run`` with an empty HOME on a fresh
-clone of commit d226da3 on this 8-core machine (the characteriser ran with
-``--jobs 8`` and pytest with ``-n auto``). The PCell sweep on three workers
-and up to three ngspice runs of the MUTEX review shared the machine for the
-whole run, so the wall and CPU times are high. The stages took 52.9 minutes of
-wall time (53.3 for the whole of ``.ci/run``) and 159.3 CPU minutes:
+clone of commit 36d50cd on this 8-core machine (the characteriser ran with
+``--jobs 8`` and pytest with ``-n auto``). Trial runs of the generator on two
+cores shared the machine during most of stage 1. The stages took 44.8 minutes
+of wall time (45.1 for the whole of ``.ci/run``) and 156.7 CPU minutes:
 
 .. list-table::
    :header-rows: 1
@@ -28,46 +27,48 @@ wall time (53.3 for the whole of ``.ci/run``) and 159.3 CPU minutes:
        through the PCell library, ``signoff extract`` of them and of
        sg13g2_and2_1 and sg13g2_or2_1, characterisation of the seven at two
        corners
-     - 16.2
-     - 49.5
+     - 13.6
+     - 48.2
    * - 1-block
      - sampler_core, 70 instances, through OpenROAD-flow-scripts
-     - 9.9
-     - 33.3
+     - 7.2
+     - 31.6
    * - 1-signoff
      - ``signoff run signoff/ncl_core.toml`` with its four benches at two
        corners and its six planted faults
-     - 6.3
-     - 19.7
+     - 5.4
+     - 18.7
    * - 1-tests
      - pytest on the first five cells, with the hysteresis testbench, the
        leakage study at typical, the benches on stand-ins and hand-edited
        schematics, the planted faults' patches and each cell placed in
        KLayout through the library
-     - 6.0
-     - 13.6
+     - 5.9
+     - 13.5
    * - 2-library
      - ``make``: layouts and views of ncl_th33_1, ncl_th44_1, ncl_th22ri_1
        and ncl_mutex_1, their extraction and characterisation, the Liberty
        files, Verilog models and datasheets of all nine cells
-     - 4.7
-     - 13.3
+     - 4.9
+     - 16.3
    * - 2-block
      - sampler_full, 66 instances, through OpenROAD-flow-scripts
-     - 4.8
-     - 13.8
+     - 3.3
+     - 12.2
    * - 2-signoff
      - ``signoff run signoff/ncl_sg13g2.toml`` on all nine cells with the
        reset bench of ncl_th22ri_1, the MUTEX race bench over 30 mismatch
        samples and the planted fault mutex_no_filter
-     - 3.0
-     - 12.6
+     - 2.5
+     - 12.5
    * - 2-tests
      - pytest on the four release cells
      - 2.0
-     - 3.5
+     - 3.7
 
-The run of commit 5dc238e, without the MUTEX and with trial runs of the
+The run of commit d226da3, with the PCell sweep on three workers and the
+MUTEX review's ngspice runs beside it, took 52.9 minutes and 159.3 CPU
+minutes. The run of commit 5dc238e, without the MUTEX and with trial runs of the
 generator on one or two cores beside it, took 40.2 minutes and 148.5 CPU
 minutes. The run of commit 350b13b, before pytest ran on every core, took 50.7
 minutes, 14.5 of them in 1-tests. The run of commit 401dded, with stage 1
@@ -104,72 +105,72 @@ project. The fault builds' CPU times are from their build logs in that run.
      - 7.68
      - 13
      - 261
-     - 148.8
+     - 139.2
    * - ncl_th23s_1
      - 6.72
      - 9
      - 165
-     - 40.7
+     - 41.1
    * - ncl_dregs_1
      - 13.44
      - 5
      - 137
-     - 84.7
+     - 84.3
    * - ncl_th33_1
      - 5.28
      - 9
      - 231
-     - 22.7
+     - 30.3
    * - ncl_th44_1
      - 5.76
      - 10
      - 274
-     - 35.2
+     - 47.9
    * - ncl_th22ri_1
      - 4.32
      - 1
      - 17
-     - 6.6
+     - 9.3
    * - ncl_mutex_1
      - 4.80
      - 9
      - 228
-     - 19.9
+     - 26.1
    * - fault th23_no_hold1_feedback (ncl_th23_1)
      - 5.76
      - 1
      - 32
-     - 8.9
+     - 8.5
    * - fault th34w2_weight_swap (ncl_th34w2_1)
      - 8.16
      - 21
      - 588
-     - 214.1
+     - 236.3
    * - fault th34w2_weight_swap_hysteresis (ncl_th34w2_1)
      - 8.16
      - 21
      - 588
-     - 210.5
+     - 236.1
    * - fault th23s_no_keeper (ncl_th23s_1)
      - 6.72
      - 9
      - 165
-     - 37.8
+     - 34.1
    * - fault dregs_hold_gate_shorted (ncl_dregs_1)
      - 13.44
      - 5
      - 137
-     - 81.6
+     - 77.9
    * - fault dregs_no_keeper (ncl_dregs_1)
      - 13.44
      - 5
      - 137
-     - 83.6
+     - 72.0
    * - fault mutex_no_filter (ncl_mutex_1)
      - 4.32
      - 7
      - 186
-     - 22.1
+     - 23.4
 
 The weight-swapped ncl_th34w2_1 routes after 588 of its 700 rounds. Its
 rounds are a count and do not change from run to run, but a change to the
@@ -178,8 +179,8 @@ router can move it past the budget.
 Characterisation
 ~~~~~~~~~~~~~~~~
 
-The seven cells of stage 1 at two corners took 2651.7 CPU s in this run, and
-the four of stage 2 698.2, 104.2 of them for ncl_mutex_1 (from the
+The seven cells of stage 1 at two corners took 2583.7 CPU s in this run, and
+the four of stage 2 845.0, 142.6 of them for ncl_mutex_1 (from the
 characteriser's own lines in the log),
 against 1515.8 for the seven in the committed run of the next section. The
 decks are the same, so the difference is the load that shared the machine.
@@ -187,8 +188,8 @@ decks are the same, so the difference is the load that shared the machine.
 Routed block
 ~~~~~~~~~~~~
 
-sampler_core took 33.3 CPU minutes for 70 instances in this run, against 19.1
-in the run of 6681bf1, and sampler_full 13.8 for 66. The sampler places each
+sampler_core took 31.6 CPU minutes for 70 instances in this run, against 19.1
+in the run of 6681bf1, and sampler_full 12.2 for 66. The sampler places each
 cell at seven track offsets in two orientations (sampler_full places the first
 five once in each), so every instance is unique and gets its own analysis.
 
@@ -240,7 +241,7 @@ folder again, one after the other, with ``/usr/bin/time``:
 
 The four benches of ncl_core take 41.9 CPU s at both corners, less than one
 CPU minute of the sign-off stage. In ncl_sg13g2 the race bench's 30 mismatch
-samples, at about 6.7 CPU s each, are about 3.4 of the 12.6 CPU minutes of
+samples, at about 6.7 CPU s each, are about 3.4 of the 12.5 CPU minutes of
 2-signoff (the core benches' figures are from the run of 401dded, those of
 ncl_sg13g2 from the run of d226da3).
 
@@ -512,7 +513,7 @@ Projection for the twelve cells
        or five inputs, at up to 150 s each
    * - sampler_core and sampler_full
      - 55
-     - 33.3 measured for sampler_core's 70 instances and 13.8 for
+     - 31.6 measured for sampler_core's 70 instances and 12.2 for
        sampler_full's 66 in the run above, on a shared machine (16.2 for
        sampler_core in the run of 520466e); sampler_full will hold 108
        instances once its seven release cells are built
@@ -521,7 +522,7 @@ Projection for the twelve cells
      - not measured yet
    * - sign-off of ncl_core and ncl_sg13g2 with their planted faults
      - 35
-     - 19.7 measured for ncl_core with six faults and 12.6 for ncl_sg13g2
+     - 18.7 measured for ncl_core with six faults and 12.5 for ncl_sg13g2
        with nine cells and one fault in the run above (10.2 for ncl_core in
        the run of 520466e)
    * - sign-off of the adder, without its benches
@@ -534,7 +535,7 @@ Projection for the twelve cells
        corner not counted
    * - tests
      - 17
-     - 17.1 measured in the run above (1-tests and 2-tests) on a shared
+     - 17.2 measured in the run above (1-tests and 2-tests) on a shared
        machine, 5.9 in the run of 6681bf1; the placement of each cell in
        KLayout and the planted faults' patches, which draw their cells
        again, are most of it
