@@ -16,8 +16,9 @@ TOML_PLACE = re.compile(r"\(at line (?P<line>\d+), column (?P<column>\d+)\)")
 DREG_RAILS = (("D0", "Q0"), ("D1", "Q1"))
 DREG_ACKNOWLEDGE = "KI"
 
-# the MUTEX: each request has its grant
+# the MUTEX: each request has its grant, and none of the threshold gate's options
 MUTEX_PAIRS = (("R1", "G1"), ("R2", "G2"))
+MUTEX_FIELDS = dict(m=1, n=2, weights=[1, 1], variant="static", reset="none", inverted=False)
 
 FIELDS = {
     "name": str,
@@ -188,7 +189,7 @@ def check_register(label, raw, source):
 
 def check_mutex(label, raw, source):
     """A MUTEX has two requests and their grants, and none of the threshold gate's options."""
-    for key, wanted in (("m", 1), ("n", 2), ("weights", [1, 1]), ("variant", "static"), ("reset", "none"), ("inverted", False)):
+    for key, wanted in MUTEX_FIELDS.items():
         if raw[key] != wanted:
             raise EntryError(label, key, "a mutex cell takes m = 1, n = 2, weights = [1, 1], variant static, reset none "
                                          f"and inverted false, not {key} = {raw[key]!r}", source)

@@ -16,7 +16,7 @@ REGISTER_PARAMETERS = ("drive", "entry_name")
 # the parameters of the PCells whose kind fixes the rest of the entry
 FIXED_KINDS = {
     "dreg": dict(m=2, n=2, weights=[1, 1], variant="smtncl1", reset="none", inverted=False),
-    "mutex": dict(m=1, n=2, weights=[1, 1], variant="static", reset="none", inverted=False),
+    "mutex": entries.MUTEX_FIELDS,
 }
 INTEGER_PARAMETERS = ("m", "n", "drive")
 

@@ -52,7 +52,8 @@ and R1 must rise 4 ps before R2 to win at typical and 6 ps at slow with the
 race bench's 20 ps edges. Slower edges widen the offset: 8 ps at typical and
 11 ps at slow with 500 ps edges, and 20 ps at slow with 2.5 ns edges. These
 offsets come from sweeps of the request offset in 1 ps steps on the extracted
-netlist, run while the cell was designed and reviewed, and not part of CI.
+netlist, run by hand for the design and for design review X7, and not part of
+CI.
 A request must stay high until its grant has risen and while the grant is
 held: one that falls while the latch resolves, or drops for a few tens of
 picoseconds, can leave a runt pulse on a grant (design review X8). Near the
