@@ -2,7 +2,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 CORE_CELLS := ncl_th22r_1 ncl_th23_1 ncl_th34w2_1 ncl_th23s_1 ncl_dregs_1
-RELEASE_CELLS := ncl_th33_1 ncl_th44_1 ncl_th22ri_1 ncl_mutex_1
+RELEASE_CELLS := ncl_th33_1 ncl_th44_1 ncl_th24_1 ncl_th22ri_1 ncl_mutex_1
 KIT_CELLS := sg13g2_and2_1 sg13g2_or2_1
 VIEWS := spice lef verilog lib
 

@@ -51,6 +51,7 @@ class CellLayout:
     route_rounds: int = 0
     route_tries: int = 0
     rounds_spent: int = 0
+    metal2_wiring: bool = False
 
     def by_layer(self, layer):
         return [shape for shape in self.shapes if shape.layer == layer]
@@ -83,8 +84,9 @@ def spread(columns, room):
 
 
 class Builder:
-    def __init__(self, entry, placement, extra_sites=0):
+    def __init__(self, entry, placement, extra_sites=0, metal2_wiring=False):
         self.entry = entry
+        self.metal2_wiring = metal2_wiring
         last, self.n_option, self.p_option, columns = placement
         self.template = kit_template.read()
         needed = last * PITCH + place.EDGE_NM
@@ -245,11 +247,13 @@ class Builder:
             terminals=self.terminals,
             pins=pins,
             rounds=rounds,
+            metal2_wiring=self.metal2_wiring,
         )
         self.router = route.Router(problem)
         result = self.router.route()
         shapes = self.shapes + result.shapes
-        return CellLayout(self.entry.name, self.width, self.circuit, shapes, list(self.entry.ports), result.rounds)
+        return CellLayout(self.entry.name, self.width, self.circuit, shapes, list(self.entry.ports), result.rounds,
+                          metal2_wiring=self.metal2_wiring)
 
 
 # a 4-input cell needs about 260 router rounds over 13 tries; the budget stops a
@@ -280,31 +284,61 @@ def spare_sites(entry, max_extra_sites):
 def generate(entry, max_placements=8, max_extra_sites=6, round_budget=None):
     if round_budget is None:
         round_budget = budget_of(entry)
-    placements = place.candidates(entry, site_nm())
-    spent, tries, widths, errors = 0, 0, set(), []
-    for extra in spare_sites(entry, max_extra_sites):
-        for placement in placements[:max_placements]:
-            if spent >= round_budget:
-                break
-            builder = None
-            tries += 1
-            try:
-                builder = Builder(entry, placement, extra)
-                widths.add(builder.width)
-                drawn = builder.build(rounds=min(route.Problem.rounds, round_budget - spent))
-            except (route.RouteError, LayoutError) as error:
-                errors.append(str(error))
-                router = getattr(builder, "router", None)
-                spent += router.rounds_run if router else 0
-                continue
-            drawn.route_tries = tries
-            drawn.rounds_spent = spent + drawn.route_rounds
-            return drawn
-    reached = f"{min(widths) / NM:g} to {max(widths) / NM:g} um" if widths else "no width"
+    tally = Tally()
+    drawn = tally.run(entry, place.candidates(entry, site_nm()), spare_sites(entry, max_extra_sites),
+                      max_placements, round_budget, False)
+    if drawn is None and tally.short_of_tracks and not networks.build(entry).groups:
+        # every placement at the narrowest width was given up as hopeless, and widening adds
+        # no tracks, so the dual networks are walked together and Metal2 wires as well
+        drawn = tally.run(entry, place.paired(entry, site_nm()), spare_sites(entry, max_extra_sites),
+                          max_placements, tally.spent + PAIRED_ROUND_BUDGET, True)
+    if drawn is not None:
+        return drawn
+    reached = f"{min(tally.widths) / NM:g} to {max(tally.widths) / NM:g} um" if tally.widths else "no width"
     raise LayoutError(
-        f"{entry.name}: no placement routed after {tries} tries and {spent} router rounds "
-        f"(budget {round_budget}), widths {reached}; last errors: {errors[-3:]}"
+        f"{entry.name}: no placement routed after {tally.tries} tries and {tally.spent} router rounds "
+        f"(budget {tally.budget}), widths {reached}; last errors: {tally.errors[-3:]}"
     )
+
+
+# the paired placements of a cell short of tracks get a budget of their own
+PAIRED_ROUND_BUDGET = 700
+
+
+class Tally:
+    """Tries, router rounds and widths over the placements of one cell."""
+
+    def __init__(self):
+        self.spent, self.tries, self.budget = 0, 0, 0
+        self.widths, self.errors = set(), []
+        self.short_of_tracks = False
+
+    def run(self, entry, placements, extras, max_placements, round_budget, metal2_wiring):
+        self.budget = round_budget
+        for number, extra in enumerate(extras):
+            given_up = 0
+            for placement in placements[:max_placements]:
+                if self.spent >= round_budget:
+                    break
+                builder = None
+                self.tries += 1
+                try:
+                    builder = Builder(entry, placement, extra, metal2_wiring)
+                    self.widths.add(builder.width)
+                    drawn = builder.build(rounds=min(route.Problem.rounds, round_budget - self.spent))
+                except (route.RouteError, LayoutError) as error:
+                    self.errors.append(str(error))
+                    router = getattr(builder, "router", None)
+                    self.spent += router.rounds_run if router else 0
+                    given_up += bool(router and router.gave_up)
+                    continue
+                drawn.route_tries = self.tries
+                drawn.rounds_spent = self.spent + drawn.route_rounds
+                return drawn
+            if number == 0 and given_up == len(placements[:max_placements]) and not metal2_wiring:
+                self.short_of_tracks = True
+                return None
+        return None
 
 
 def to_klayout(cell_layout):

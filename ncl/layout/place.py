@@ -23,8 +23,8 @@ class PlaceError(RuntimeError):
     pass
 
 
-def realise(entry, nets_by_stage, polarity, first_node=1):
-    """Every flattening of one polarity's trees, as lists of device tuples."""
+def realise(entry, nets_by_stage, polarity, first_node=1, limit=5000):
+    """Every flattening of one polarity's trees, as lists of device tuples, up to a count."""
     per_stage = []
     for output, pull_down, pull_up, *bottoms in nets_by_stage:
         tree = pull_down if polarity == "n" else pull_up
@@ -32,9 +32,9 @@ def realise(entry, nets_by_stage, polarity, first_node=1):
             continue
         # a stage may end on a shared node (a register's foot) instead of the rail
         bottom = (bottoms[0] if bottoms else {}).get(polarity, RAILS[polarity])
-        per_stage.append([(output, bottom, variant) for variant in networks.orderings(tree)])
+        per_stage.append([(output, bottom, variant) for variant in networks.orderings(tree, limit)])
     variants = []
-    for combination in itertools.product(*per_stage):
+    for combination in itertools.islice(itertools.product(*per_stage), limit):
         counter = itertools.count(first_node)
 
         def namer(kind):
@@ -285,12 +285,18 @@ def candidates(entry, site_nm, limit_pairs=200):
     return placements_of(entry, built.stages, site_nm, limit_pairs)
 
 
+# the Euler trails of every flattening are searched, so their count is held to what the
+# widest landed network needs (864 for the hold0 network of ncl_th34w2_1); TH24's 5000
+# took 278 CPU s
+TRAIL_FLATTENINGS = 1000
+
+
 def placements_of(entry, stages, site_nm, limit_pairs, first_node=1, shared=()):
     keep = {"N", "VDD", "VSS"} | set(entry.outputs) | set(entry.pins) | {stage[0] for stage in stages} | set(shared)
     options = {}
     for polarity in ("n", "p"):
         found = []
-        for devices in realise(entry, stages, polarity, first_node):
+        for devices in realise(entry, stages, polarity, first_node, TRAIL_FLATTENINGS):
             free = free_nodes(devices, keep)
             for cost, segments in trails(devices, free, lambda device: device_width(entry, device)):
                 found.append((cost, devices, segments, free))
@@ -389,3 +395,175 @@ def grouped(entry, built, site_nm, limit_pairs):
         return (sites, density(columns, n_option, p_option), last)
 
     return sorted(placements, key=rank)[:limit_pairs]
+
+
+# a cell short of Metal1 tracks is placed the way a complex CMOS gate is laid out: each
+# pair of dual networks along one path through both rows, an NMOS and a PMOS of one
+# signal under one poly column
+PAIRED_VARIANTS = 30
+PAIRED_STEPS = 3000
+PAIRED_KEEP = 40
+# extra grid units charged, while ordering the search, for a column with one gate only
+LONE = 8
+
+
+def odd_nodes(devices):
+    return sum(1 for count in net_degrees(devices).values() if count % 2)
+
+
+class Strip:
+    """One polarity's devices, walked gate by gate along its diffusion."""
+
+    def __init__(self, entry, devices, free):
+        self.devices = devices
+        self.free = free
+        self.widths = [device_width(entry, device) for device in devices]
+        self.gates = [device[1] for device in devices]
+        self.incident = {}
+        for index, (_, _, top, bottom, _) in enumerate(devices):
+            self.incident.setdefault(top, []).append(index)
+            self.incident.setdefault(bottom, []).append(index)
+        self.by_gate = {}
+        for index, gate in enumerate(self.gates):
+            self.by_gate.setdefault(gate, []).append(index)
+
+    def other(self, device, node):
+        top, bottom = self.devices[device][2:4]
+        return bottom if top == node else top
+
+    def gap(self, node, left, right):
+        if node not in self.free:
+            return CONTACTED
+        return STEPPED if self.widths[left] != self.widths[right] else UNCONTACTED
+
+    def steps(self, gate, end, last, used):
+        """Ways to place the next device of this gate: (device, entry node, exit node, gap, new segment)."""
+        found = []
+        if end is not None:
+            for device in self.incident[end]:
+                if device not in used and self.gates[device] == gate:
+                    found.append((device, end, self.other(device, end), self.gap(end, last, device), False))
+        seen = set()
+        for device in self.by_gate.get(gate, []):
+            if device in used:
+                continue
+            for start in self.devices[device][2:4]:
+                key = (self.devices[device][1:], start)
+                if key in seen:
+                    continue
+                seen.add(key)
+                found.append((device, start, self.other(device, start), BREAK if end is not None else 0, True))
+        return found
+
+
+def walk(n_strip, p_strip, limit=PAIRED_STEPS, keep=PAIRED_KEEP):
+    """Narrowest column orders over both strips, sharing a column wherever the signals agree.
+
+    A depth-first search by count of steps, widest first pruned once a complete order is
+    known; each result is (last x, lone columns, n segments, p segments, columns).
+    """
+    total_n, total_p = len(n_strip.devices), len(p_strip.devices)
+    if not total_n and not total_p:
+        raise PlaceError("no devices to place in either row")
+    results = []
+    best = None
+    count = 0
+    start = FIRST_GATE - BREAK
+    used_n, used_p, segments_n, segments_p, columns = set(), set(), [], [], []
+
+    def apply(move, used, segments):
+        device, entry, exit_node, _, fresh = move
+        used.add(device)
+        if fresh:
+            segments.append([entry, device, exit_node])
+        else:
+            segments[-1] += [device, exit_node]
+
+    def undo(move, used, segments):
+        used.discard(move[0])
+        if move[4]:
+            segments.pop()
+        else:
+            del segments[-1][-2:]
+
+    def search(end_n, last_n, x_n, end_p, last_p, x_p, lone):
+        nonlocal best, count
+        count += 1
+        if count > limit:
+            return
+        left_n, left_p = total_n - len(used_n), total_p - len(used_p)
+        bound = max(x_n, x_p, FIRST_GATE) + UNCONTACTED * (max(left_n, left_p) - 1)
+        if best is not None and bound > best + CONTACTED:
+            return
+        if not left_n and not left_p:
+            last = max(x_n, x_p)
+            best = last if best is None else min(best, last)
+            results.append((last, lone, [list(s) for s in segments_n], [list(s) for s in segments_p], list(columns)))
+            return
+        x_last = columns[-1][0] if columns else start
+        gates = {n_strip.gates[d] for d in range(total_n) if d not in used_n}
+        gates |= {p_strip.gates[d] for d in range(total_p) if d not in used_p}
+        options = []
+        for gate in sorted(gates):
+            moves_n = n_strip.steps(gate, end_n, last_n, used_n) if left_n else []
+            moves_p = p_strip.steps(gate, end_p, last_p, used_p) if left_p else []
+            after_n = [max(FIRST_GATE, x_n + move[3] if end_n is not None else FIRST_GATE, x_last + 1) for move in moves_n]
+            after_p = [max(FIRST_GATE, x_p + move[3] if end_p is not None else FIRST_GATE, x_last + 1) for move in moves_p]
+            for move_n, at_n in zip(moves_n, after_n):
+                for move_p, at_p in zip(moves_p, after_p):
+                    options.append((max(at_n, at_p), False, move_n, move_p))
+            options += [(at + LONE, True, move, None) for move, at in zip(moves_n, after_n)]
+            options += [(at + LONE, True, None, move) for move, at in zip(moves_p, after_p)]
+        options.sort(key=lambda option: option[:2])
+        for score, alone, move_n, move_p in options:
+            x = score - LONE if alone else score
+            if move_n:
+                apply(move_n, used_n, segments_n)
+            if move_p:
+                apply(move_p, used_p, segments_p)
+            columns.append((x, move_n[0] if move_n else None, move_p[0] if move_p else None))
+            search(move_n[2] if move_n else end_n, move_n[0] if move_n else last_n, x if move_n else x_n,
+                   move_p[2] if move_p else end_p, move_p[0] if move_p else last_p, x if move_p else x_p,
+                   lone + alone)
+            columns.pop()
+            if move_n:
+                undo(move_n, used_n, segments_n)
+            if move_p:
+                undo(move_p, used_p, segments_p)
+            if count > limit:
+                return
+
+    search(None, None, start, None, None, start, 0)
+    results.sort(key=lambda result: (result[0], result[1]))
+    return results[:keep]
+
+
+def paired(entry, site_nm, limit_pairs=200):
+    """Placements of both rows walked together, narrowest first, then with the fewest nets over any point."""
+    stages = networks.build(entry).stages
+    keep = {"N", "VDD", "VSS"} | set(entry.outputs) | set(entry.pins) | {stage[0] for stage in stages}
+    flattenings = {polarity: sorted(realise(entry, stages, polarity), key=odd_nodes)[:PAIRED_VARIANTS] for polarity in ("n", "p")}
+    found = []
+    for n_devices in flattenings["n"]:
+        n_strip = Strip(entry, n_devices, free_nodes(n_devices, keep))
+        for p_devices in flattenings["p"]:
+            p_strip = Strip(entry, p_devices, free_nodes(p_devices, keep))
+            for last, _, n_segments, p_segments, columns in walk(n_strip, p_strip):
+                found.append((last, (0, n_devices, n_segments, n_strip.free), (0, p_devices, p_segments, p_strip.free), columns))
+
+    def rank(placement):
+        last, n_option, p_option, columns = placement
+        sites = -(-(last * PITCH + EDGE_NM) // site_nm)
+        return (sites, density(columns, n_option, p_option), last, len(columns))
+
+    found.sort(key=rank)
+    placements, seen = [], set()
+    for last, n_option, p_option, columns in found:
+        key = tuple((x, n_option[1][n][1:4] if n is not None else None, p_option[1][p][1:4] if p is not None else None) for x, n, p in columns)
+        if key in seen:
+            continue
+        seen.add(key)
+        placements.append((last, n_option, p_option, columns))
+        if len(placements) >= limit_pairs:
+            break
+    return placements

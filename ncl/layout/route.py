@@ -54,6 +54,9 @@ VIAS = (
     Via("cont", "gatpoly", "metal1", 80, 180, (150, 130), 6.0),
     Via("via1", "metal1", "metal2", 95, 220, (145, 145), 12.0),
 )
+# a cell short of Metal1 tracks wires on Metal2 as well, both ways, still dearer than Metal1
+METAL2_WIRING = Layer("metal2", 100, 210, 105, 2.0, 144000, across=2.0)
+VIA1_WIRING = Via("via1", "metal1", "metal2", 95, 220, (145, 145), 6.0)
 POLY_TO_ACTIV = 70
 GRID = 5
 HISTORY_COST = 1.0
@@ -87,6 +90,7 @@ class Problem:
     pins: list                  # nets that need Metal1 for a pin
     layers: tuple = ("gatpoly", "metal1", "metal2")
     rounds: int = 60
+    metal2_wiring: bool = False
 
 
 @dataclass
@@ -209,8 +213,12 @@ class Router:
     def __init__(self, problem):
         self.problem = problem
         self.grid = Grid(problem)
-        self.layers = [LAYERS[name] for name in problem.layers]
-        self.vias = [via for via in VIAS if via.lower in problem.layers and via.upper in problem.layers]
+        layers, vias = dict(LAYERS), VIAS
+        if problem.metal2_wiring:
+            layers["metal2"] = METAL2_WIRING
+            vias = tuple(VIA1_WIRING if via.name == "via1" else via for via in VIAS)
+        self.layers = [layers[name] for name in problem.layers]
+        self.vias = [via for via in vias if via.lower in problem.layers and via.upper in problem.layers]
         shape = self.grid.shape
         self.static = {}
         for layer in self.layers:
@@ -257,6 +265,7 @@ class Router:
         self.wires = {}
         self.paths = {}
         self.rounds_run = 0
+        self.gave_up = False
         self.pieces = {}
         for net, terminals in problem.terminals.items():
             pieces = []
@@ -316,6 +325,7 @@ class Router:
                 if since >= STALL_ROUNDS:
                     break
             if hopeless(round_number, fewest):
+                self.gave_up = True
                 break
             for layer, a, b in contested:
                 if layer in self.history:
