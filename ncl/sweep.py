@@ -21,7 +21,7 @@ GATES = STATIC_GATES + tuple(f"{gate}s1" for gate in STATIC_GATES)
 COMMAND = "python3 -m ncl.sweep"
 OUT = "doc/pcell_sweep.rst"
 STOPPED = re.compile(r"no placement routed after (\d+) tries and (\d+) router rounds \(budget (\d+)\)")
-FIELDS = ("gate", "cell", "routed", "width_um", "area_um2", "tries", "rounds", "cpu_s", "stop", "message")
+FIELDS = ("gate", "cell", "routed", "width_um", "area_um2", "tries", "rounds", "metal2", "cpu_s", "stop", "message")
 PLACEMENTS, EXTRA_SITES, _ = cell.generate.__defaults__
 
 
@@ -53,7 +53,8 @@ def gate_parameters(gate):
 
 def sweep_one(gate):
     started = time.process_time()
-    row = dict(gate=gate, cell="", routed=False, width_um=None, area_um2=None, tries=None, rounds=None, stop="", message="")
+    row = dict(gate=gate, cell="", routed=False, width_um=None, area_um2=None, tries=None, rounds=None, metal2=None, stop="",
+               message="")
     try:
         entry = pcell.entry_of("thmn", gate_parameters(gate))
         row["cell"] = entry.name
@@ -72,6 +73,7 @@ def sweep_one(gate):
             area_um2=round(drawn.area_um2(), 4),
             tries=drawn.route_tries,
             rounds=drawn.rounds_spent,
+            metal2=drawn.metal2_wiring,
         )
     row["cpu_s"] = round(time.process_time() - started, 1)
     return row
@@ -93,6 +95,8 @@ def table(rows, jobs, wall_s, out=OUT):
             raise SweepError(f"row {row.get('gate', '?')} has no {', '.join(missing)}")
         if row["routed"] not in (True, False) or row["routed"] == bool(row["stop"]) or bool(row["stop"]) != bool(row["message"]):
             raise SweepError(f"row {row['gate']}: routed is {row['routed']!r} with stop {row['stop']!r} and message {row['message']!r}")
+        if row["metal2"] not in ((True, False) if row["routed"] else (None,)):
+            raise SweepError(f"row {row['gate']}: routed is {row['routed']!r} with Metal2 wiring {row['metal2']!r}")
     routed = sum(1 for row in rows if row["routed"])
     cpu_s = sum(row["cpu_s"] for row in rows)
     gates = [row["gate"] for row in rows]
@@ -114,6 +118,12 @@ def table(rows, jobs, wall_s, out=OUT):
         f"spent the round budget of {cell.ROUND_BUDGET} router rounds (round budget) or when every try has failed",
         "within it (every try). The message is the generator's own.",
         "",
+        "A gate whose every try at the narrowest width is given up as hopeless is short of Metal1 tracks, and",
+        "widening it adds none. Its NMOS and PMOS networks are then walked together, an NMOS and a PMOS of one",
+        "input under one poly column, and Metal2 wires in both directions beside Metal1, with a budget of its own",
+        f"of {cell.PAIRED_ROUND_BUDGET} rounds; the tries and rounds count both passes, and the Metal2 column",
+        "says which pass drew the gate.",
+        "",
         f"The run took {wall_s:.0f} s of wall time and {cpu_s:.0f} CPU s with {jobs} workers on a machine of",
         f"{os.cpu_count()} cores. The CPU time of one gate varies with the load of the machine.",
         "",
@@ -127,6 +137,7 @@ def table(rows, jobs, wall_s, out=OUT):
         "     - area, um2",
         "     - tries",
         "     - rounds",
+        "     - Metal2 wiring",
         "     - CPU, s",
         "     - stop",
         "     - message",
