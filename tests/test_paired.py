@@ -129,3 +129,19 @@ def test_metal2_is_a_jumper_unless_a_cell_is_short_of_tracks():
     # Metal1 stays the cheapest way in either case
     assert wiring.layers[1].step < wiring.layers[2].step
 
+
+
+# flattenings searched for Euler trails
+
+def flattenings(name, polarity, limit):
+    entry = entries.load_one(name, ROOT / "cells.toml")
+    return place.realise(entry, networks.build(entry).stages, polarity, limit=limit)
+
+
+def test_widest_landed_network_is_searched_whole():
+    assert len(flattenings("ncl_th34w2_1", "p", place.TRAIL_FLATTENINGS)) == 864 < place.TRAIL_FLATTENINGS
+
+
+def test_flattenings_stop_at_their_count():
+    assert len(flattenings("ncl_th24_1", "p", place.TRAIL_FLATTENINGS)) == place.TRAIL_FLATTENINGS
+    assert len(flattenings("ncl_th34w2_1", "p", 863)) == 863

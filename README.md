@@ -25,6 +25,7 @@ every cell beside sg13g2_and2_1 and sg13g2_or2_1 characterised the same way.
 | ncl_dregs_1 | dual-rail register bit, two SMTNCL1 TH22 rails with shared sleep devices | SMTNCL1, sleep | D0 D1 KI SLEEP | Q0 Q1 | built |
 | ncl_th33_1 | TH33 | static | A B C | X | built |
 | ncl_th44_1 | TH44 | static | A B C D | X | built |
+| ncl_th24_1 | TH24 | static, networks walked together, Metal2 wiring | A B C D | X | built |
 | ncl_th22ri_1 | TH22, inverting, reset to NULL (Y high) | static, output is the stored node | A B RESET_B | Y | built |
 | ncl_mutex_1 | two-way MUTEX with a metastability filter | NAND latch and filter | R1 R2 | G1 G2 | built |
 
