@@ -44,17 +44,17 @@ $(STAMP)/extract-release: $(STAMP)/views-release signoff/ncl_sg13g2.toml $(wildc
 	signoff extract signoff/ncl_sg13g2.toml $(RELEASE_CELLS)
 	touch $@
 
-# one cell and corner at a time, each spreading its ngspice runs over JOBS workers
+# two cell corners at a time, each spreading its ngspice runs over half the JOBS workers;
+# one corner alone leaves about half the cores idle while its last runs finish
+AT_ONCE := 2
 $(STAMP)/characterise-core: CHARACTERISED := $(CORE_CELLS) $(KIT_CELLS)
 $(STAMP)/characterise-release: CHARACTERISED := $(RELEASE_CELLS)
 $(STAMP)/characterise-%: $(STAMP)/extract-%
 	mkdir -p build/characterise
-	for cell in $(CHARACTERISED); do \
-		for corner in $(CORNERS); do \
-			$(PYTHON) -m ncl.characterise --cell $$cell --corner $$corner --netlist build/extracted/$$cell.spice \
-				--out build/characterise/$$cell.$$corner.json --jobs $(JOBS) || exit 1; \
-		done; \
-	done
+	for cell in $(CHARACTERISED); do for corner in $(CORNERS); do echo $$cell $$corner; done; done | \
+		xargs -n 2 -P $(AT_ONCE) sh -c '$(PYTHON) -m ncl.characterise --cell $$0 --corner $$1 \
+			--netlist build/extracted/$$0.spice --out build/characterise/$$0.$$1.json \
+			--jobs $$(( ($(JOBS) + $(AT_ONCE) - 1) / $(AT_ONCE) ))'
 	touch $@
 
 # Liberty with the characterised tables, then Verilog with delays from the typical Liberty

@@ -1042,3 +1042,68 @@ requests high.
      - The datasheet and the README say that a request must stay high until
        its grant rises and while it is held.
      - the datasheet of ncl_mutex_1
+
+Paired placement and Metal2 wiring
+----------------------------------
+
+The first placer orders each diffusion row along paths through its own
+network and then aligns the two rows, so an NMOS and a PMOS of one input
+share a poly column only where the two orders happen to agree. Static TH24
+placed that way shares 5 of its 25 columns, each of its four inputs spans
+the cell, and every one of its 56 tries was given up after 10 rounds in the
+sweep of 36d50cd. The generator now has a second pass. It walks both
+networks together, gate column by gate column, taking at each step an NMOS
+and a PMOS of one signal that continue their diffusion paths, and the router
+wires on Metal2 in both directions beside Metal1. A cell takes the second
+pass only when every try at its narrowest width is given up as hopeless,
+which none of the landed cells does, so they are drawn exactly as before.
+The engineers who built the pass found Y1 to Y3 while it was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Y1
+     - Walked together, TH24 shares all but two of its columns at 8.64 to
+       10.56 um, but on GatPoly and Metal1 with upright jumpers none of 24
+       such tries routed in up to 150 rounds each, with ABANDON off (11 to
+       380 contested points left), nor 36 more with two other seeds, a
+       slower growth of the sharing cost (with and without a halved history
+       cost), a doubled history cost or a halved bend cost. The plan's two diffusion strips per polarity do not fit the
+       rows: a 0.64 um set NMOS above a 0.36 um hold NMOS with the 0.21 um
+       diffusion space needs 1.21 um, and the NMOS row holds 0.775 um
+       between the pSD limits.
+     - high
+     - In the second pass Metal2 costs 2 per grid step in both directions
+       and Via1 6, against 1 for Metal1. Two of the orders above then
+       routed in 9 and 27 rounds, and ncl_th24_1 is drawn at 9.12 um
+       (34.47 um²) at try 17 after 322 rounds, with 6.9 um² of Metal2 and
+       21 Via1 against 4.2 um² and 15 on ncl_th34w2_1. The pin bars keep
+       their Metal2 clearance in both passes.
+     - signoff drc, lvs, lef and routed on ncl_th24_1 in sampler_full;
+       ``tests/test_paired.py``
+   * - Y2
+     - The Euler-trail search of the first pass took 278 CPU s on TH24,
+       whose hold0 network has 5000 flattenings, before its first try.
+     - medium
+     - The first pass searches at most 1000 flattenings of a network, more
+       than the 864 of the widest landed one (the hold0 network of
+       ncl_th34w2_1), and ncl_th24_1 is drawn in 262 CPU s in all.
+     - ``tests/test_paired.py``, at the cap and one below it
+   * - Y3
+     - Drawn by the second pass alone, every landed cell grows:
+       ncl_th22r_1, ncl_th23_1, ncl_th34w2_1 and ncl_th23s_1 come out at
+       4.80, 6.24, 8.16 and 8.16 um, against 4.32, 5.76, 7.68 and 6.72 um.
+       A walk that pairs every column pays the contacted pitch where the
+       first pass shares a free node in one row only.
+     - medium
+     - None. The first pass stays first, and the ncl_th22r_1 area goal
+       stays on signoff/pending with the figure of the second pass.
+     - ``make`` with the second pass rebuilt the nine landed cells with
+       views equal to the committed ones; the widths of the second pass come from a run
+       of ``cell.Tally`` on its placements outside CI

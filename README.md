@@ -14,6 +14,17 @@ that `signoff extract` writes, at typ_1p20V_25C and slow_1p08V_125C, for the
 Liberty tables, the Verilog delays and the datasheets in doc/cells, which set
 every cell beside sg13g2_and2_1 and sg13g2_or2_1 characterised the same way.
 
+The placer orders each diffusion row along paths through its own network and
+aligns the two rows, and the router wires on GatPoly and Metal1 with short
+upright Metal2 jumpers. A cell whose every placement at the narrowest width is
+given up as hopeless is short of Metal1 tracks, which widening does not add.
+Its NMOS and PMOS networks are then walked together, so that an NMOS and a
+PMOS of one input share a poly column wherever the networks allow, and Metal2
+wires in both directions beside Metal1. ncl_th24_1 is the only cell of the
+library drawn that way, and its LEF declares the Metal2 as OBS. The other
+cells never meet that rule and are drawn as before (doc/design_review.rst,
+paired placement).
+
 ## Cells
 
 | cell | gate | structure | inputs | output | state |
