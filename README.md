@@ -264,23 +264,18 @@ mode (`klayout -b -rm ...` in tests/test_pcell.py, and the link with
 `klayout -zz`).
 
 The editor waits while a cell is drawn, with no progress shown. ncl_th22r_1
-takes about one CPU second, and ncl_th34w2_1 took 99 CPU s in `make views`.
-A legal set whose networks need more Metal1 tracks than a row holds routes in
-none of its tries, and the editor then waits until the router's budget of 700
-rounds is spent before the message appears. Of the gates in the last sweep,
-TH24 took 623 CPU s that way on a loaded machine. doc/pcell_sweep.rst lists
-the gates that draw. Every four-input static gate outside that list and every
-SMTNCL1 gate is likely to keep the editor busy for several minutes until the
-placer of the next generator work is built.
+takes about one CPU second, ncl_th34w2_1 took 99 CPU s in `make views` and
+ncl_th24_1 262 CPU s over both passes. A legal set that routes
+on neither pass keeps the editor busy until both budgets are spent, which
+took 150 to 560 CPU s per gate in the last sweep, before the message appears.
 
 `python3 -m ncl.sweep` draws every threshold gate of the NCL gate set with up
 to four inputs through THmn, once static and once as SMTNCL1, and writes
-doc/pcell_sweep.rst. It runs outside CI, in about 80 minutes with three
-workers. In its last run 13 of the 48 gates routed, all of them static. The
-static gates that stop are all four-input gates (TH24, TH34, TH24w2, TH44w2,
-TH34w22, TH44w22, TH54w22, TH34w32, TH54w32, TH44w322 and TH54w322), and none
-of the 24 SMTNCL1 gates routed within the budget, so not every legal
-parameter set draws yet.
+doc/pcell_sweep.rst. It runs outside CI, in about 65 minutes with three
+workers. In its last run 26 of the 48 gates routed, 18 static and 8 SMTNCL1,
+13 of them on the second pass. TH34, TH24w2, TH44w2, TH44w22, TH34w32 and
+TH44w322 stop among the static gates, and 16 of the SMTNCL1 gates stop, so not
+every legal parameter set draws yet.
 
 ## Layout
 
