@@ -213,12 +213,8 @@ class Router:
     def __init__(self, problem):
         self.problem = problem
         self.grid = Grid(problem)
-        layers, vias = dict(LAYERS), VIAS
-        if problem.metal2_wiring:
-            layers["metal2"] = METAL2_WIRING
-            vias = tuple(VIA1_WIRING if via.name == "via1" else via for via in VIAS)
-        self.layers = [layers[name] for name in problem.layers]
-        self.vias = [via for via in vias if via.lower in problem.layers and via.upper in problem.layers]
+        self.layers = [LAYERS[name] for name in problem.layers]
+        self.vias = [via for via in VIAS if via.lower in problem.layers and via.upper in problem.layers]
         shape = self.grid.shape
         self.static = {}
         for layer in self.layers:
@@ -240,23 +236,14 @@ class Router:
                 if found is not None:
                     (a0, a1, b0, b1), mask = found
                     self.static[key][a0:a1, b0:b1] |= mask
-        self.steps, self.layer_of = [], []
-        limit_a, limit_b = shape
-        for position, layer in enumerate(self.layers):
-            sideways = layer.across or layer.step
-            for a in range(limit_a):
-                for b in range(limit_b):
-                    moves = []
-                    if a + 1 < limit_a:
-                        moves.append((limit_b, sideways))
-                    if a > 0:
-                        moves.append((-limit_b, sideways))
-                    if b + 1 < limit_b:
-                        moves.append((1, layer.step))
-                    if b > 0:
-                        moves.append((-1, layer.step))
-                    self.steps.append(tuple(moves))
-                    self.layer_of.append(position)
+        self.steps, self.layer_of = self.step_table(self.layers)
+        # a cell short of tracks wires its inner nets on Metal2 both ways; the pin nets keep
+        # Metal2 to short upright jumpers, so the block router finds their pins clear
+        self.wiring = None
+        if problem.metal2_wiring:
+            layers = [METAL2_WIRING if layer.name == "metal2" else layer for layer in self.layers]
+            vias = [VIA1_WIRING if via.name == "via1" else via for via in self.vias]
+            self.wiring = (self.step_table(layers)[0], vias)
         self.fixed = Blockage(self.grid)
         for item in problem.shapes:
             self.fixed.change(item, 1)
@@ -275,6 +262,27 @@ class Router:
                     raise RouteError(f"net {net}: terminal {rect} on {layer} has no grid point")
                 pieces.append(points)
             self.pieces[net] = pieces
+
+    def step_table(self, layers):
+        """Moves from each node with their costs, and the layer of each node."""
+        steps, layer_of = [], []
+        limit_a, limit_b = self.grid.shape
+        for position, layer in enumerate(layers):
+            sideways = layer.across or layer.step
+            for a in range(limit_a):
+                for b in range(limit_b):
+                    moves = []
+                    if a + 1 < limit_a:
+                        moves.append((limit_b, sideways))
+                    if a > 0:
+                        moves.append((-limit_b, sideways))
+                    if b + 1 < limit_b:
+                        moves.append((1, layer.step))
+                    if b > 0:
+                        moves.append((-1, layer.step))
+                    steps.append(tuple(moves))
+                    layer_of.append(position)
+        return steps, layer_of
 
     def hard(self, net):
         """Points that no path of this net may use."""
@@ -378,7 +386,7 @@ class Router:
     def route_net(self, net, sharing):
         hard = self.hard(net)
         soft = self.soft(net)
-        costs = self.costs(hard, soft, sharing)
+        costs = self.costs(hard, soft, sharing, net)
         pieces = self.pieces[net]
         tree = set(pieces[0])
         remaining = [piece for piece in pieces[1:] if not piece & tree]
@@ -419,8 +427,11 @@ class Router:
         for shape in shapes:
             self.routed.change(shape, 1)
 
-    def costs(self, hard, soft, sharing):
+    def costs(self, hard, soft, sharing, net):
         """Flat lists of what a search pays at each node, shared by the searches of one net."""
+        steps, via_costs = self.steps, self.vias
+        if self.wiring and net not in self.problem.pins:
+            steps, via_costs = self.wiring
         blocked, scale, added = [], [], []
         for layer in self.layers:
             blocked += hard[layer.name].ravel().tolist()
@@ -428,10 +439,10 @@ class Router:
             added += (HISTORY_COST * self.history[layer.name].ravel()).tolist()
         names = [layer.name for layer in self.layers]
         vias = []
-        for via in self.vias:
+        for via in via_costs:
             if via.lower in names and via.upper in names:
                 vias.append((names.index(via.lower), names.index(via.upper), hard[via.name].ravel().tolist(), (via.cost * (1.0 + sharing * soft[via.name].ravel())).tolist()))
-        return blocked, scale, added, vias
+        return blocked, scale, added, vias, steps
 
     def search(self, sources, targets, costs, extra=None):
         """Cheapest path from the tree to a target, paying extra[target] on arrival."""
@@ -440,7 +451,7 @@ class Router:
         plane = limit_a * limit_b
         names = [layer.name for layer in self.layers]
         index = {name: position for position, name in enumerate(names)}
-        blocked, scale, added, vias = costs
+        blocked, scale, added, vias, steps = costs
         least = min(layer.step for layer in self.layers)
 
         def number(node):
@@ -460,7 +471,7 @@ class Router:
         to_b = [low_b - b if b < low_b else b - high_b if b > high_b else 0 for b in range(limit_b)]
 
         estimate = [least * (x + y) for x in to_a for y in to_b]
-        steps, layer_of = self.steps, self.layer_of
+        layer_of = self.layer_of
 
         infinity = float("inf")
         best = [infinity] * len(free)
