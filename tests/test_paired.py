@@ -117,18 +117,29 @@ def test_paired_tries_never_turn_to_another_layer(monkeypatch):
 # Metal2 as a wiring layer
 
 def router(metal2_wiring):
-    problem = route.Problem(width=2400, rows=(6, 38), shapes=[], terminals={}, pins=[], metal2_wiring=metal2_wiring)
+    problem = route.Problem(width=2400, rows=(6, 38), shapes=[], terminals={}, pins=["A"], metal2_wiring=metal2_wiring)
     return route.Router(problem)
 
 
-def test_metal2_is_a_jumper_unless_a_cell_is_short_of_tracks():
-    jumper, wiring = router(False), router(True)
-    assert [layer.name for layer in jumper.layers] == [layer.name for layer in wiring.layers] == ["gatpoly", "metal1", "metal2"]
-    assert jumper.layers[2].across == 12.0 and wiring.layers[2].across == wiring.layers[2].step == 2.0
-    assert [via.cost for via in jumper.vias] == [6.0, 12.0] and [via.cost for via in wiring.vias] == [6.0, 6.0]
-    # Metal1 stays the cheapest way in either case
-    assert wiring.layers[1].step < wiring.layers[2].step
+def costs_of(router_, net):
+    """Sideways Metal2 step and Via1 cost that a search of this net pays on free ground."""
+    _, _, _, vias, steps = router_.costs(router_.hard(net), router_.soft(net), 1.0, net)
+    plane = router_.grid.shape[0] * router_.grid.shape[1]
+    node = 2 * plane + router_.grid.shape[1] + 5
+    sideways = [cost for delta, cost in steps[node] if abs(delta) == router_.grid.shape[1]]
+    via1 = [costs[0] for lower, upper, _, costs in vias if (lower, upper) == (1, 2)]
+    return sideways[0], via1[0]
 
+
+def test_metal2_is_a_jumper_unless_a_cell_is_short_of_tracks():
+    assert costs_of(router(False), "N") == costs_of(router(False), "A") == (12.0, 12.0)
+    assert costs_of(router(True), "N") == (2.0, 6.0)
+    # Metal1 stays the cheapest way in either case
+    assert route.LAYERS["metal1"].step < route.METAL2_WIRING.step
+
+
+def test_pin_nets_keep_metal2_to_jumpers():
+    assert costs_of(router(True), "A") == (12.0, 12.0)
 
 
 # flattenings searched for Euler trails
