@@ -10,10 +10,11 @@ Measured run
 ------------
 
 The figures below come from ``bash .ci/run`` with an empty HOME on a fresh
-clone of commit 36d50cd on this 8-core machine (the characteriser ran with
-``--jobs 8`` and pytest with ``-n auto``). Trial runs of the generator on two
-cores shared the machine during most of stage 1. The stages took 44.8 minutes
-of wall time (45.1 for the whole of ``.ci/run``) and 156.7 CPU minutes:
+clone of commit faebb56 on this 8-core machine (the characteriser ran two
+cell corners at a time with ``--jobs 4`` each, and pytest with ``-n auto``).
+A review of the generator ran up to three processes beside it. The stages
+took 31.5 minutes of wall time (31.7 for the whole of ``.ci/run``) and 118.6
+CPU minutes:
 
 .. list-table::
    :header-rows: 1
@@ -27,52 +28,54 @@ of wall time (45.1 for the whole of ``.ci/run``) and 156.7 CPU minutes:
        through the PCell library, ``signoff extract`` of them and of
        sg13g2_and2_1 and sg13g2_or2_1, characterisation of the seven at two
        corners
-     - 13.6
-     - 48.2
+     - 6.0
+     - 28.9
    * - 1-block
      - sampler_core, 70 instances, through OpenROAD-flow-scripts
-     - 7.2
-     - 31.6
+     - 5.2
+     - 22.4
    * - 1-signoff
      - ``signoff run signoff/ncl_core.toml`` with its four benches at two
        corners and its six planted faults
-     - 5.4
-     - 18.7
+     - 4.4
+     - 16.1
    * - 1-tests
      - pytest on the first five cells, with the hysteresis testbench, the
        leakage study at typical, the benches on stand-ins and hand-edited
        schematics, the planted faults' patches and each cell placed in
        KLayout through the library
-     - 5.9
-     - 13.5
+     - 3.6
+     - 8.9
    * - 2-library
-     - ``make``: layouts and views of ncl_th33_1, ncl_th44_1, ncl_th22ri_1
-       and ncl_mutex_1, their extraction and characterisation, the Liberty
-       files, Verilog models and datasheets of all nine cells
-     - 4.9
-     - 16.3
+     - ``make``: layouts and views of ncl_th33_1, ncl_th44_1, ncl_th24_1,
+       ncl_th22ri_1 and ncl_mutex_1, their extraction and characterisation,
+       the Liberty files, Verilog models and datasheets of all ten cells
+     - 4.7
+     - 15.3
    * - 2-block
-     - sampler_full, 66 instances, through OpenROAD-flow-scripts
-     - 3.3
-     - 12.2
+     - sampler_full, 80 instances, through OpenROAD-flow-scripts
+     - 3.1
+     - 14.4
    * - 2-signoff
-     - ``signoff run signoff/ncl_sg13g2.toml`` on all nine cells with the
+     - ``signoff run signoff/ncl_sg13g2.toml`` on all ten cells with the
        reset bench of ncl_th22ri_1, the MUTEX race bench over 30 mismatch
        samples and the planted fault mutex_no_filter
-     - 2.5
-     - 12.5
+     - 1.5
+     - 7.9
    * - 2-tests
-     - pytest on the four release cells
-     - 2.0
-     - 3.7
+     - pytest on the five release cells
+     - 3.0
+     - 4.7
 
-The run of commit d226da3, with the PCell sweep on three workers and the
-MUTEX review's ngspice runs beside it, took 52.9 minutes and 159.3 CPU
-minutes. The run of commit 5dc238e, without the MUTEX and with trial runs of the
-generator on one or two cores beside it, took 40.2 minutes and 148.5 CPU
-minutes. The run of commit 350b13b, before pytest ran on every core, took 50.7
-minutes, 14.5 of them in 1-tests. The run of commit 401dded, with stage 1
-alone, took 37.3 minutes and 108.1 CPU minutes.
+The run of commit ee01d55, with one characterisation at a time on all eight
+cores and ``make`` running beside it, took 52.3 minutes. The run of 36d50cd
+took 45.1 minutes and 156.7 CPU minutes, and the run of 992efad, with nothing
+else on the machine, 51.5 minutes and 171.7 CPU minutes. The CPU time of one
+piece of work varies by up to a factor of two with the load of the machine
+(ncl_th34w2_1 took 83.0 CPU s to draw in the run of faebb56 and 150.8 in a
+``make`` on a loaded machine), so runs are compared by stage, not by total.
+After the run of faebb56, ncl_th24_1 was drawn again with its pin nets kept
+off the Metal2 wiring (design review Y4).
 
 Generation
 ~~~~~~~~~~
@@ -80,8 +83,12 @@ Generation
 The generator stops a cell after 700 router rounds over all its tries (2000
 for the register bit and for a drive above 1), so a cell that cannot route
 ends in a few minutes with the tries, the rounds and the widths it reached.
-The planted faults rebuild the cell they break in signoff's copy of the
-project. The fault builds' CPU times are from their build logs in that run.
+A cell whose every try at the narrowest width is given up as hopeless gets a
+second pass with 700 rounds of its own. ncl_th24_1 is the only cell drawn on
+the second pass, and after the fix of design review Y4 it routes at 10.08 um
+at try 29 after 665 rounds (295 CPU s on a loaded machine, outside CI). The
+planted faults rebuild the cell they break in signoff's copy of the project.
+The fault builds' CPU times are from their build logs in that run.
 
 .. list-table::
    :header-rows: 1
@@ -95,103 +102,110 @@ project. The fault builds' CPU times are from their build logs in that run.
      - 4.32
      - 1
      - 11
-     - 2.0
+     - 1.1
    * - ncl_th23_1
      - 5.76
      - 1
      - 32
-     - 9.0
+     - 5.5
    * - ncl_th34w2_1
      - 7.68
      - 13
      - 261
-     - 139.2
+     - 83.0
    * - ncl_th23s_1
      - 6.72
      - 9
      - 165
-     - 41.1
+     - 24.3
    * - ncl_dregs_1
      - 13.44
      - 5
      - 137
-     - 84.3
+     - 49.9
    * - ncl_th33_1
      - 5.28
      - 9
      - 231
-     - 30.3
+     - 16.7
    * - ncl_th44_1
      - 5.76
      - 10
      - 274
-     - 47.9
+     - 26.7
+   * - ncl_th24_1, before the fix of design review Y4
+     - 9.12
+     - 17
+     - 322
+     - 151.5
    * - ncl_th22ri_1
      - 4.32
      - 1
      - 17
-     - 9.3
+     - 4.2
    * - ncl_mutex_1
      - 4.80
      - 9
      - 228
-     - 26.1
+     - 14.1
    * - fault th23_no_hold1_feedback (ncl_th23_1)
      - 5.76
      - 1
      - 32
-     - 8.5
+     - 5.4
    * - fault th34w2_weight_swap (ncl_th34w2_1)
      - 8.16
      - 21
      - 588
-     - 236.3
+     - 188.7
    * - fault th34w2_weight_swap_hysteresis (ncl_th34w2_1)
      - 8.16
      - 21
      - 588
-     - 236.1
+     - 196.0
    * - fault th23s_no_keeper (ncl_th23s_1)
      - 6.72
      - 9
      - 165
-     - 34.1
+     - 41.6
    * - fault dregs_hold_gate_shorted (ncl_dregs_1)
      - 13.44
      - 5
      - 137
-     - 77.9
+     - 72.2
    * - fault dregs_no_keeper (ncl_dregs_1)
      - 13.44
      - 5
      - 137
-     - 72.0
+     - 66.9
    * - fault mutex_no_filter (ncl_mutex_1)
      - 4.32
      - 7
      - 186
-     - 23.4
+     - 12.9
 
-The weight-swapped ncl_th34w2_1 routes after 588 of its 700 rounds. Its
-rounds are a count and do not change from run to run, but a change to the
-router can move it past the budget.
+The weight-swapped ncl_th34w2_1 routes after 588 of its 700 rounds, and
+ncl_th24_1 after 585 of the 700 of its second pass. Their rounds are a count
+and do not change from run to run, but a change to the router can move them
+past the budget.
 
 Characterisation
 ~~~~~~~~~~~~~~~~
 
-The seven cells of stage 1 at two corners took 2583.7 CPU s in this run, and
-the four of stage 2 845.0, 142.6 of them for ncl_mutex_1 (from the
-characteriser's own lines in the log),
-against 1515.8 for the seven in the committed run of the next section. The
-decks are the same, so the difference is the load that shared the machine.
+The seven cells of stage 1 at two corners took 1550.0 CPU s in this run, and
+the five of stage 2 688.3, 200.1 of them for ncl_th24_1 and 81.1 for
+ncl_mutex_1 (from the characteriser's own lines in the log), against 2583.7
+and 845.0 for the same work less ncl_th24_1 in the run of 36d50cd, when
+other work shared the machine. The decks are the same.
 
 Routed block
 ~~~~~~~~~~~~
 
-sampler_core took 31.6 CPU minutes for 70 instances in this run, against 19.1
-in the run of 6681bf1, and sampler_full 12.2 for 66. The sampler places each
-cell at seven track offsets in two orientations (sampler_full places the first
-five once in each), so every instance is unique and gets its own analysis.
+sampler_core took 22.4 CPU minutes for 70 instances in this run, and
+sampler_full 14.4 for 80, against 31.6 and 12.2 for 66 in the run of 36d50cd.
+The sampler places each cell at seven track offsets in two orientations
+(sampler_full places the first five once in each), so every instance is
+unique and gets its own analysis.
 
 Benches
 ~~~~~~~

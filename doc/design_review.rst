@@ -14,8 +14,9 @@ those of the review of ncl_th23s_1, the first sleep cell, and of the leakage
 study that chose its devices, and D1 onwards those found while the register
 bit ncl_dregs_1 was prepared on its pre-layout schematic. Findings C1 onwards
 are those of the cheaper characteriser, P1 onwards those of the PCell library,
-V1 onwards those of the release cells and the staged sign-off, and X1 onwards
-those found while the MUTEX was built.
+V1 onwards those of the release cells and the staged sign-off, X1 onwards
+those found while the MUTEX was built, and Y1 onwards those of the paired
+placement and Metal2 wiring.
 
 Plan
 ----
@@ -1054,10 +1055,19 @@ the cell, and every one of its 56 tries was given up after 10 rounds in the
 sweep of 36d50cd. The generator now has a second pass. It walks both
 networks together, gate column by gate column, taking at each step an NMOS
 and a PMOS of one signal that continue their diffusion paths, and the router
-wires on Metal2 in both directions beside Metal1. A cell takes the second
-pass only when every try at its narrowest width is given up as hopeless,
-which none of the landed cells does, so they are drawn exactly as before.
-The engineers who built the pass found Y1 to Y3 while it was written.
+wires the nets inside the cell on Metal2 in both directions beside Metal1.
+A cell takes the second pass only when every try at its narrowest width is
+given up as hopeless, which none of the landed cells does, so they are drawn
+exactly as before. The engineers who built the pass found Y1 to Y3 while it
+was written. A reviewer who had no part in it then tried to break it and
+found Y4 to Y6. The reviewer's other checks found no failure: every device
+held exactly once in the columns and the segments of up to 200 paired
+placements of each of 27 gates, the kit's DRC decks on ncl_th24_1 and on
+three rows of it abutted with other cells in R0, MY and MX, netgen LVS of a
+Magic extraction against the schematic, a switch-level run of the TH24 rule,
+byte-identical GDS and LEF under two hash seeds, and the nine landed cells
+and the weight-swapped ncl_th34w2_1 with their widths, tries and rounds as
+before.
 
 .. list-table::
    :header-rows: 1
@@ -1074,17 +1084,17 @@ The engineers who built the pass found Y1 to Y3 while it was written.
        such tries routed in up to 150 rounds each, with ABANDON off (11 to
        380 contested points left), nor 36 more with two other seeds, a
        slower growth of the sharing cost (with and without a halved history
-       cost), a doubled history cost or a halved bend cost. The plan's two diffusion strips per polarity do not fit the
-       rows: a 0.64 um set NMOS above a 0.36 um hold NMOS with the 0.21 um
-       diffusion space needs 1.21 um, and the NMOS row holds 0.775 um
-       between the pSD limits.
+       cost), a doubled history cost or a halved bend cost. The plan's two
+       diffusion strips per polarity do not fit the rows: a 0.64 um set
+       NMOS above a 0.36 um hold NMOS with the 0.21 um diffusion space needs
+       1.21 um, and the NMOS row holds 0.775 um between the pSD limits.
      - high
      - In the second pass Metal2 costs 2 per grid step in both directions
        and Via1 6, against 1 for Metal1. Two of the orders above then
-       routed in 9 and 27 rounds, and ncl_th24_1 is drawn at 9.12 um
-       (34.47 um²) at try 17 after 322 rounds, with 6.9 um² of Metal2 and
-       21 Via1 against 4.2 um² and 15 on ncl_th34w2_1. The pin bars keep
-       their Metal2 clearance in both passes.
+       routed in 9 and 27 rounds with every net wired that way. With the
+       fix of Y4, ncl_th24_1 is drawn
+       at 10.08 um (38.10 um²) at try 29 after 665 rounds, with 6.2 um² of
+       Metal2 and 20 Via1 against 4.2 um² and 15 on ncl_th34w2_1.
      - signoff drc, lvs, lef and routed on ncl_th24_1 in sampler_full;
        ``tests/test_paired.py``
    * - Y2
@@ -1093,7 +1103,9 @@ The engineers who built the pass found Y1 to Y3 while it was written.
      - medium
      - The first pass searches at most 1000 flattenings of a network, more
        than the 864 of the widest landed one (the hold0 network of
-       ncl_th34w2_1), and ncl_th24_1 is drawn in 262 CPU s in all.
+       ncl_th34w2_1). ncl_th24_1 was drawn in 262 CPU s in all on a loaded
+       machine before the fix of Y4 (151.5 in the CI run of faebb56), and
+       in 295 after it, also on a loaded machine.
      - ``tests/test_paired.py``, at the cap and one below it
    * - Y3
      - Drawn by the second pass alone, every landed cell grows:
@@ -1107,3 +1119,37 @@ The engineers who built the pass found Y1 to Y3 while it was written.
      - ``make`` with the second pass rebuilt the nine landed cells with
        views equal to the committed ones; the widths of the second pass come from a run
        of ``cell.Tally`` on its placements outside CI
+   * - Y4
+     - In an OpenROAD run of 14 instances of ncl_th24_1 at all seven Metal2
+       track offsets in R0 and MX (place_pins, global_route and
+       detailed_route on the kit's technology LEF, no power grid), 10
+       Metal2 spacing errors were left after 64 iterations, all at pins A
+       and C: steps of 0.04 um in the edge of C's Metal2, and a 0.225 um
+       gap between A's horizontal Metal2 and C's. ncl_th34w2_1 in the same
+       run ended with none at iteration 3. sampler_full had routed clean.
+     - high
+     - Only the nets inside the cell wire on Metal2 in both directions, and
+       the pin nets keep Metal2 to upright jumpers at the cost of the first
+       pass. ncl_th24_1 grows from 9.12 to 10.08 um and needs 665 of its
+       780 rounds. The same run on the new LEF ended with no error at
+       iteration 2.
+     - ``tests/test_paired.py`` (the costs of a pin net and of an inner
+       net); signoff routed on sampler_full. The OpenROAD run was made by
+       hand and is not part of CI.
+   * - Y5
+     - The cap of 1000 flattenings changes a sweep gate: TH14, with 2880
+       PMOS flattenings, routes at 5.76 um at try 8 after 259 rounds,
+       against try 4 after 98 with all of them.
+     - low
+     - None. The width is the same, and doc/pcell_sweep.rst comes from a
+       run with the cap.
+     - doc/pcell_sweep.rst
+   * - Y6
+     - The rule does not count a try that stops by stalling: the first
+       three tries of TH24w2 end at round 14 with 233 to 325 contested
+       points, but the stall exit comes before the give-up, so the gate
+       never takes the second pass and stops at the first pass's budget.
+     - low
+     - None. Forced onto the second pass, TH24w2 does not route either
+       (40 tries, 802 rounds). TH24w2 stays in plan:pcell:gate_set.
+     - the reviewer's run; not covered by CI

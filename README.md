@@ -19,9 +19,11 @@ aligns the two rows, and the router wires on GatPoly and Metal1 with short
 upright Metal2 jumpers. A cell whose every placement at the narrowest width is
 given up as hopeless is short of Metal1 tracks, which widening does not add.
 Its NMOS and PMOS networks are then walked together, so that an NMOS and a
-PMOS of one input share a poly column wherever the networks allow, and Metal2
-wires in both directions beside Metal1. ncl_th24_1 is the only cell of the
-library drawn that way, and its LEF declares the Metal2 as OBS. The other
+PMOS of one input share a poly column wherever the networks allow, and the
+nets inside the cell wire on Metal2 in both directions beside Metal1. The pin
+nets keep Metal2 to upright jumpers, so that the block router finds their pins
+clear. ncl_th24_1 is the only cell of the library drawn that way, and its LEF
+declares its inner Metal2 as OBS. The other
 cells never meet that rule and are drawn as before (doc/design_review.rst,
 paired placement).
 
@@ -265,7 +267,7 @@ mode (`klayout -b -rm ...` in tests/test_pcell.py, and the link with
 
 The editor waits while a cell is drawn, with no progress shown. ncl_th22r_1
 takes about one CPU second, ncl_th34w2_1 took 99 CPU s in `make views` and
-ncl_th24_1 262 CPU s over both passes. A legal set that routes
+ncl_th24_1 295 CPU s over both passes on a loaded machine. A legal set that routes
 on neither pass keeps the editor busy until both budgets are spent, which
 took 150 to 560 CPU s per gate in the last sweep, before the message appears.
 
