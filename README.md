@@ -269,15 +269,15 @@ The editor waits while a cell is drawn, with no progress shown. ncl_th22r_1
 takes about one CPU second, ncl_th34w2_1 took 99 CPU s in `make views` and
 ncl_th24_1 295 CPU s over both passes on a loaded machine. A legal set that routes
 on neither pass keeps the editor busy until both budgets are spent, which
-took 150 to 560 CPU s per gate in the last sweep, before the message appears.
+took 130 to 530 CPU s per gate in the last sweep, before the message appears.
 
 `python3 -m ncl.sweep` draws every threshold gate of the NCL gate set with up
 to four inputs through THmn, once static and once as SMTNCL1, and writes
-doc/pcell_sweep.rst. It runs outside CI, in about 65 minutes with three
-workers. In its last run 26 of the 48 gates routed, 18 static and 8 SMTNCL1,
-13 of them on the second pass. TH34, TH24w2, TH44w2, TH44w22, TH34w32 and
-TH44w322 stop among the static gates, and 16 of the SMTNCL1 gates stop, so not
-every legal parameter set draws yet.
+doc/pcell_sweep.rst. It runs outside CI, in about 45 minutes with four
+workers. In its last run 23 of the 48 gates routed, 16 static and 7 SMTNCL1,
+10 of them on the second pass. TH34, TH24w2, TH44w2, TH44w22, TH54w22,
+TH34w32, TH44w322 and TH54w322 stop among the static gates, and 17 of the
+SMTNCL1 gates stop, so not every legal parameter set draws yet.
 
 ## Layout
 
