@@ -107,6 +107,13 @@ def test_a_cell_is_short_of_tracks_only_when_every_narrowest_try_is_given_up(mon
     assert tally.tries == (8 if short else 24)
 
 
+def test_no_placement_is_not_short_of_tracks(monkeypatch):
+    monkeypatch.setattr(cell, "Builder", FakeBuilder([]))
+    tally = cell.Tally()
+    assert tally.run(ENTRY, [], range(3), 8, 700, False) is None
+    assert not tally.short_of_tracks and tally.tries == 0
+
+
 def test_paired_tries_never_turn_to_another_layer(monkeypatch):
     monkeypatch.setattr(cell, "Builder", FakeBuilder([True] * 100))
     tally = cell.Tally()

@@ -335,7 +335,7 @@ class Tally:
                 drawn.route_tries = self.tries
                 drawn.rounds_spent = self.spent + drawn.route_rounds
                 return drawn
-            if number == 0 and given_up == len(placements[:max_placements]) and not metal2_wiring:
+            if number == 0 and 0 < given_up == len(placements[:max_placements]) and not metal2_wiring:
                 self.short_of_tracks = True
                 return None
         return None

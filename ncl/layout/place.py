@@ -292,7 +292,7 @@ TRAIL_FLATTENINGS = 1000
 
 
 def placements_of(entry, stages, site_nm, limit_pairs, first_node=1, shared=()):
-    keep = {"N", "VDD", "VSS"} | set(entry.outputs) | set(entry.pins) | {stage[0] for stage in stages} | set(shared)
+    keep = kept(entry, stages, shared)
     options = {}
     for polarity in ("n", "p"):
         found = []
@@ -328,6 +328,12 @@ def placements_of(entry, stages, site_nm, limit_pairs, first_node=1, shared=()):
     for n_option, p_option in itertools.product(options["n"][:30], options["p"][:30]):
         columns, last = align(entry, n_option[1], n_option[2], p_option[1], p_option[2], n_option[3], p_option[3])
         scored.append((last, len(columns), n_option, p_option, columns))
+    return best(scored, site_nm, limit_pairs)
+
+
+def best(scored, site_nm, limit_pairs):
+    """Distinct placements, fewest sites first, then with the fewest nets over any point."""
+
     def rank(item):
         last, count, n_option, p_option, columns = item
         sites = -(-(last * PITCH + EDGE_NM) // site_nm)
@@ -344,6 +350,11 @@ def placements_of(entry, stages, site_nm, limit_pairs, first_node=1, shared=()):
         if len(placements) >= limit_pairs:
             break
     return placements
+
+
+def kept(entry, stages, shared=()):
+    """Nodes that keep a contact even between two devices: rails, outputs, pins and stage outputs."""
+    return {"N", "VDD", "VSS"} | set(entry.outputs) | set(entry.pins) | {stage[0] for stage in stages} | set(shared)
 
 
 # a cell whose networks come in groups (the rails of a register bit) is placed group by
@@ -541,7 +552,7 @@ def walk(n_strip, p_strip, limit=PAIRED_STEPS, keep=PAIRED_KEEP):
 def paired(entry, site_nm, limit_pairs=200):
     """Placements of both rows walked together, narrowest first, then with the fewest nets over any point."""
     stages = networks.build(entry).stages
-    keep = {"N", "VDD", "VSS"} | set(entry.outputs) | set(entry.pins) | {stage[0] for stage in stages}
+    keep = kept(entry, stages)
     flattenings = {polarity: sorted(realise(entry, stages, polarity), key=odd_nodes)[:PAIRED_VARIANTS] for polarity in ("n", "p")}
     found = []
     for n_devices in flattenings["n"]:
@@ -549,21 +560,5 @@ def paired(entry, site_nm, limit_pairs=200):
         for p_devices in flattenings["p"]:
             p_strip = Strip(entry, p_devices, free_nodes(p_devices, keep))
             for last, _, n_segments, p_segments, columns in walk(n_strip, p_strip):
-                found.append((last, (0, n_devices, n_segments, n_strip.free), (0, p_devices, p_segments, p_strip.free), columns))
-
-    def rank(placement):
-        last, n_option, p_option, columns = placement
-        sites = -(-(last * PITCH + EDGE_NM) // site_nm)
-        return (sites, density(columns, n_option, p_option), last, len(columns))
-
-    found.sort(key=rank)
-    placements, seen = [], set()
-    for last, n_option, p_option, columns in found:
-        key = tuple((x, n_option[1][n][1:4] if n is not None else None, p_option[1][p][1:4] if p is not None else None) for x, n, p in columns)
-        if key in seen:
-            continue
-        seen.add(key)
-        placements.append((last, n_option, p_option, columns))
-        if len(placements) >= limit_pairs:
-            break
-    return placements
+                found.append((last, len(columns), (0, n_devices, n_segments, n_strip.free), (0, p_devices, p_segments, p_strip.free), columns))
+    return best(found, site_nm, limit_pairs)
