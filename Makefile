@@ -87,11 +87,12 @@ leakage: $(STAMP)/extract-core
 	$(PYTHON) -m ncl.leakage --out build/leakage
 
 # one cell rebuilt after a change to the generator, with its committed schematic and
-# LEF taken over, so that it extracts as update-views would leave it (the faults' builds)
+# LEF taken over, so that it extracts as update-views would leave it (the faults' builds);
+# with NCL_BUILD_CACHE set (.ci/stages sets it), faults that patch the cell alike draw it once
 CONFIG ?= signoff/ncl_core.toml
 cell-views:
 	test -n "$(CELL)"
-	$(PYTHON) -m ncl.generate --cells cells.toml --out build $(CELL)
+	$(PYTHON) -m ncl.generate --cells cells.toml --out build $(if $(NCL_BUILD_CACHE),--cache $(NCL_BUILD_CACHE)) $(CELL)
 	cp build/spice/$(CELL).spice spice/
 	cp build/lef/$(CELL).lef lef/
 	signoff extract $(CONFIG) $(CELL)

@@ -183,7 +183,7 @@ MACRO ncl_dregs_1
     END
   END VSS
   OBS
-      LAYER Metal1 ;
+      LAYER Metal1 DESIGNRULEWIDTH 0.29 ;
         RECT 12.01 0.45 12.3 0.675 ;
         RECT 1.62 0.515 3.575 0.675 ;
         RECT 3.575 0.515 3.735 0.62 ;
@@ -281,7 +281,7 @@ MACRO ncl_dregs_1
         RECT 6.755 3.1 7.015 3.36 ;
         RECT 5.465 3.15 6.755 3.31 ;
         RECT 5.465 3.31 5.755 3.375 ;
-      LAYER Metal2 ;
+      LAYER Metal2 DESIGNRULEWIDTH 0.29 ;
         RECT 12.01 0.45 12.3 0.74 ;
         RECT 11.63 0.495 11.67 2.225 ;
         RECT 11.67 0.495 12.01 0.74 ;

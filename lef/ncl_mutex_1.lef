@@ -77,7 +77,7 @@ MACRO ncl_mutex_1
     END
   END VSS
   OBS
-      LAYER Metal1 ;
+      LAYER Metal1 DESIGNRULEWIDTH 0.29 ;
         RECT 2.15 0.45 2.44 0.74 ;
         RECT 1.28 0.515 2.15 0.675 ;
         RECT 1.28 0.675 1.44 0.96 ;
@@ -109,7 +109,7 @@ MACRO ncl_mutex_1
         RECT 3.15 2.305 3.31 2.425 ;
         RECT 4.34 2.305 4.5 2.425 ;
         RECT 0.855 2.355 1.015 2.425 ;
-      LAYER Metal2 ;
+      LAYER Metal2 DESIGNRULEWIDTH 0.29 ;
         RECT 2.15 0.45 2.44 0.695 ;
         RECT 2.44 0.495 3.245 0.695 ;
         RECT 2.15 0.695 2.44 0.74 ;

@@ -92,7 +92,7 @@ MACRO ncl_th22r_1
     END
   END VSS
   OBS
-      LAYER Metal1 ;
+      LAYER Metal1 DESIGNRULEWIDTH 0.296 ;
         RECT 3.255 0.705 3.32 0.995 ;
         RECT 3.32 0.705 3.405 1.1 ;
         RECT 3.405 0.705 3.545 0.94 ;
@@ -125,7 +125,7 @@ MACRO ncl_th22r_1
         RECT 3.745 2.3 3.905 2.8 ;
         RECT 1.28 2.375 1.44 2.425 ;
         RECT 2.895 2.64 3.745 2.8 ;
-      LAYER Metal2 ;
+      LAYER Metal2 DESIGNRULEWIDTH 0.29 ;
         RECT 3.255 0.705 3.545 0.875 ;
         RECT 1.685 0.75 3.255 0.875 ;
         RECT 1.64 0.875 3.255 0.95 ;

@@ -107,7 +107,7 @@ MACRO ncl_th22ri_1
     END
   END VSS
   OBS
-      LAYER Metal1 ;
+      LAYER Metal1 DESIGNRULEWIDTH 0.29 ;
         RECT 0.28 0.45 0.57 0.515 ;
         RECT 1.13 0.45 1.42 0.515 ;
         RECT 2.675 0.465 2.935 0.725 ;
@@ -141,7 +141,7 @@ MACRO ncl_th22ri_1
         RECT 3.745 2.3 3.905 2.8 ;
         RECT 2.98 2.46 3.14 2.64 ;
         RECT 2.98 2.64 3.745 2.8 ;
-      LAYER Metal2 ;
+      LAYER Metal2 DESIGNRULEWIDTH 0.29 ;
         RECT 0.28 0.45 0.57 0.495 ;
         RECT 1.13 0.45 1.42 0.74 ;
         RECT 0.28 0.495 1.13 0.695 ;

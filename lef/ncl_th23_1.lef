@@ -100,7 +100,7 @@ MACRO ncl_th23_1
     END
   END VSS
   OBS
-      LAYER Metal1 ;
+      LAYER Metal1 DESIGNRULEWIDTH 0.296 ;
         RECT 4.36 0.45 4.65 0.675 ;
         RECT 4.65 0.515 5.19 0.675 ;
         RECT 5.19 0.515 5.35 1.1 ;
@@ -148,7 +148,7 @@ MACRO ncl_th23_1
         RECT 4.425 2.64 4.65 2.95 ;
         RECT 4.65 2.64 5.275 2.8 ;
         RECT 4.36 2.66 4.425 2.95 ;
-      LAYER Metal2 ;
+      LAYER Metal2 DESIGNRULEWIDTH 0.29 ;
         RECT 4.36 0.45 4.65 0.74 ;
         RECT 1.685 0.495 4.36 0.695 ;
         RECT 1.685 0.695 1.885 0.96 ;

@@ -111,7 +111,7 @@ MACRO ncl_th23s_1
     END
   END VSS
   OBS
-      LAYER Metal1 ;
+      LAYER Metal1 DESIGNRULEWIDTH 0.29 ;
         RECT 3.765 0.45 4.055 0.515 ;
         RECT 4.615 0.45 4.905 0.74 ;
         RECT 3.575 0.515 4.055 0.74 ;
@@ -155,7 +155,7 @@ MACRO ncl_th23s_1
         RECT 0.77 2.305 0.93 2.425 ;
         RECT 3.27 2.675 3.735 2.885 ;
         RECT 3.27 2.885 3.53 2.935 ;
-      LAYER Metal2 ;
+      LAYER Metal2 DESIGNRULEWIDTH 0.29 ;
         RECT 3.765 0.45 4.055 0.495 ;
         RECT 4.615 0.45 4.905 0.74 ;
         RECT 3.765 0.495 4.615 0.695 ;

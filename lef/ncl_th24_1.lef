@@ -144,7 +144,7 @@ MACRO ncl_th24_1
     END
   END VSS
   OBS
-      LAYER Metal1 ;
+      LAYER Metal1 DESIGNRULEWIDTH 0.296 ;
         RECT 8.37 0.465 8.42 0.725 ;
         RECT 8.42 0.465 8.63 0.76 ;
         RECT 3.065 0.6 4 0.76 ;
@@ -204,7 +204,7 @@ MACRO ncl_th24_1
         RECT 7.485 2.46 7.645 2.8 ;
         RECT 4.36 2.49 4.6 2.78 ;
         RECT 5.955 2.64 7.485 2.8 ;
-      LAYER Metal2 ;
+      LAYER Metal2 DESIGNRULEWIDTH 0.29 ;
         RECT 6.53 0.41 7.975 0.61 ;
         RECT 7.975 0.41 8.175 0.875 ;
         RECT 6.53 0.61 6.73 0.96 ;

@@ -95,7 +95,7 @@ MACRO ncl_th33_1
     END
   END VSS
   OBS
-      LAYER Metal1 ;
+      LAYER Metal1 DESIGNRULEWIDTH 0.26 ;
         RECT 2.725 0.6 3.575 0.76 ;
         RECT 3.575 0.6 3.735 0.94 ;
         RECT 2.725 0.76 2.885 1.1 ;

@@ -137,7 +137,7 @@ MACRO ncl_th34w2_1
     END
   END VSS
   OBS
-      LAYER Metal1 ;
+      LAYER Metal1 DESIGNRULEWIDTH 0.296 ;
         RECT 1.45 0.6 2.3 0.76 ;
         RECT 2.3 0.6 2.46 1.1 ;
         RECT 5.87 0.6 7.145 0.705 ;
@@ -191,7 +191,7 @@ MACRO ncl_th34w2_1
         RECT 5.65 2.675 5.91 2.935 ;
         RECT 4.12 2.725 5.65 2.885 ;
         RECT 4.12 2.885 4.38 2.935 ;
-      LAYER Metal2 ;
+      LAYER Metal2 DESIGNRULEWIDTH 0.29 ;
         RECT 5.805 0.705 6.095 0.875 ;
         RECT 3.81 0.75 5.805 0.875 ;
         RECT 3.765 0.875 5.805 0.95 ;

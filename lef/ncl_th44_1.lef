@@ -117,7 +117,7 @@ MACRO ncl_th44_1
     END
   END VSS
   OBS
-      LAYER Metal1 ;
+      LAYER Metal1 DESIGNRULEWIDTH 0.33 ;
         RECT 1.98 0.45 2.27 0.74 ;
         RECT 2.27 0.515 2.375 0.74 ;
         RECT 2.215 0.74 2.375 0.94 ;
@@ -153,7 +153,7 @@ MACRO ncl_th44_1
         RECT 1.28 2.165 1.44 2.64 ;
         RECT 2.215 2.205 2.375 2.8 ;
         RECT 1.28 2.64 2.215 2.8 ;
-      LAYER Metal2 ;
+      LAYER Metal2 DESIGNRULEWIDTH 0.29 ;
         RECT 1.98 0.45 2.27 0.74 ;
         RECT 2.025 0.74 2.225 1.205 ;
         RECT 3.255 0.875 3.545 0.92 ;

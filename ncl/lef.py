@@ -22,6 +22,29 @@ def rectangles(region):
     return sorted(boxes, key=lambda box: (box.bottom, box.left, box.top, box.right))
 
 
+def widest(region):
+    """Width of the widest part of a region, at most 1 dbu over: the region shrunk by half that width is empty."""
+    merged = region.merged()
+    if merged.is_empty():
+        raise LefError("no shape to take a width from")
+    low, high = 0, max(max(box.width(), box.height()) for box in (polygon.bbox() for polygon in merged.each()))
+    # the largest shrink that leaves something, by bisection
+    while low < high:
+        middle = (low + high + 1) // 2
+        if merged.sized(-middle).is_empty():
+            high = middle - 1
+        else:
+            low = middle
+    return 2 * low + 2
+
+
+def obstruction_layer(name, region):
+    """An OBS layer of routing metal with the design-rule width of its widest shape. OpenROAD then takes each
+    rectangle on its own instead of merging all of a cell's obstructions into one net for every check, which made
+    pin access about 2.5 times dearer (doc/budget.rst), and spaces to it as to metal of that width."""
+    return [f"      LAYER {name} DESIGNRULEWIDTH {micron(widest(region))} ;"] + [rect_line(box) for box in rectangles(region)]
+
+
 def micron(value):
     return f"{value / 1000:.3f}".rstrip("0").rstrip(".")
 
@@ -105,12 +128,10 @@ def write(layout, entry, circuit):
             lines.append(f"      LAYER {layer} ;")
             lines += [rect_line(box) for box in rectangles(found)]
         lines += ["    END", f"  END {port}"]
-    lines += ["  OBS", "      LAYER Metal1 ;"]
-    lines += [rect_line(box) for box in rectangles(metal1 - pins["Metal1"])]
-    obstruction = metal2 - pins["Metal2"]
-    if not obstruction.is_empty():
-        lines.append("      LAYER Metal2 ;")
-        lines += [rect_line(box) for box in rectangles(obstruction)]
+    lines.append("  OBS")
+    for name, obstruction in (("Metal1", metal1 - pins["Metal1"]), ("Metal2", metal2 - pins["Metal2"])):
+        if not obstruction.is_empty():
+            lines += obstruction_layer(name, obstruction)
 
     # the cell's own vias, so that the block's router keeps its vias clear of them on a pin's jumper
     if not via1.is_empty():

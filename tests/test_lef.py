@@ -77,3 +77,31 @@ def test_the_cell_vias_are_obstructions():
     _, obstruction = sections(lef.write(drawn(), ENTRY, Circuit(ENTRY.name, ENTRY.ports)))
     vias = obstruction.split("LAYER Via1 ;", 1)[1]
     assert "RECT 0.3 1.1 0.4 1.2 ;" in vias and "RECT 1.6 1.1 1.7 1.2 ;" in vias
+
+
+def test_obstructions_carry_the_width_of_their_widest_shape():
+    # obstructions: an unconnected 0.3 um pad on Metal1 and a 0.2 um wire on Metal2
+    layout = drawn(extra=(("metal1", (2000, 1500, 2300, 1800)), ("metal2", (900, 2500, 1900, 2700))))
+    _, obstruction = sections(lef.write(layout, ENTRY, Circuit(ENTRY.name, ENTRY.ports)))
+    assert "LAYER Metal1 DESIGNRULEWIDTH 0.3 ;" in obstruction
+    assert "LAYER Metal2 DESIGNRULEWIDTH 0.2 ;" in obstruction
+
+
+@pytest.mark.parametrize("boxes, width", [
+    ([(0, 0, 290, 1000)], 290),                       # even width: exact
+    ([(0, 0, 285, 1000)], 286),                       # odd width: 1 dbu over
+    ([(0, 0, 200, 1000), (1000, 0, 1300, 1000)], 300),  # the wider of two, narrow one first
+    ([(1000, 0, 1300, 1000), (0, 0, 200, 1000)], 300),  # and wide one first
+    ([(0, 0, 160, 2000), (0, 0, 2000, 160)], 160),    # an L of 0.16 um arms is 0.16 wide
+    ([(0, 0, 150, 1000), (150, 0, 300, 1000)], 300),  # abutting pieces merge
+])
+def test_widest(boxes, width):
+    region = db.Region()
+    for corners in boxes:
+        region.insert(db.Box(*corners))
+    assert lef.widest(region) == width
+
+
+def test_widest_of_nothing_fails():
+    with pytest.raises(lef.LefError, match="no shape"):
+        lef.widest(db.Region())

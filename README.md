@@ -190,6 +190,19 @@ corner list as well:
     export ADDITIONAL_SLOW_LIBS = $(NCL_HOME)/lib/ncl_sg13g2_slow_1p08V_125C.lib
     export ADDITIONAL_GDS = $(wildcard $(NCL_HOME)/build/gds/*.gds)
 
+Pin access costs more on these cells than on kit cells of as many pins,
+because they hold two to three times the devices and wire some nets on Metal2
+(doc/budget.rst gives both per pattern). The flow runs pin access in global
+route and again in detailed route. The second run can be left out, as in
+flow/sampler.mk, because global route keeps the access points in its
+database:
+
+    export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+
+Each obstruction layer of a LEF carries the DESIGNRULEWIDTH of its widest
+shape. The router then spaces to it as it would to the drawn metal, and its
+pin access takes each rectangle alone, which costs less than half as much.
+
 Yosys must read the Liberty files with `read_liberty -lib`. A plain
 `read_liberty` stops on the statetables ("Missing function on output IQ of
 cell ncl_th22r_1"). OpenSTA reads both files and times paths through the
