@@ -1153,3 +1153,75 @@ before.
      - None. Forced onto the second pass, TH24w2 does not route either
        (40 tries, 802 rounds). TH24w2 stays in plan:pcell:gate_set.
      - the reviewer's run; not covered by CI
+
+Pin access
+----------
+
+Finding Z2 of the plan's fourth review round is that the budget left out pin
+access, about 28 CPU s per unique instance pattern and flow, which put stage
+2 alone at about 107 CPU minutes. The flow now runs pin access once, in
+global route, and detailed route takes the access points kept in the
+database. Each obstruction layer of a LEF carries the DESIGNRULEWIDTH of its
+widest shape, which cuts the analysis by 2.5 times with the same access
+points (doc/budget.rst, Pin access). A reviewer who had no part in the change
+then tried to break it and found A1 and A2. Its other checks found no
+failure: OpenROAD reads the widths as written, ``ncl.lef.widest`` was within
+0 and 1 dbu of a brute-force largest square on 300 random shapes, the routed
+sampler_core keeps the kit's Metal1 and Metal2 spacings including the wide
+ones, KLayout, Magic and signoff read the same shapes with and without the
+widths, and sampler_core routed from the same database with and without
+``-no_pin_access`` gives the same 39349 um of wire, 1259 vias and no
+violation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Z2
+     - sampler_core spent 977 CPU s on pin access in global route and 986
+       in detailed route for its 70 patterns, and sampler_full 648 and 599
+       for its 80, in the CI run of 8906c5e. A pattern of ncl_th22r_1 cost
+       8.1 CPU s against 0.36 for sg13g2_a21oi_1 in the same places.
+     - high
+     - Pin access runs once per flow, and the obstructions carry their
+       design-rule width. sampler_core now spends 374 to 389 CPU s on it
+       and sampler_full 273. A pattern still costs 3 to 20 times a kit
+       cell's of as many pins, because the cells hold two to three times the
+       devices and the check of each access point grows with the instance's
+       shapes. The miss stays on signoff/pending.
+     - ``.ci/stages`` prints the pin access of both flows; doc/budget.rst
+       from ``python3 -m ncl.blocks.pin_access``
+   * - A1
+     - Detailed route with ``-no_pin_access`` stops when an instance was
+       added after global route's pin access. Six antenna diodes placed on
+       D0 and D1 of the dregs instances in 5_1_grt.odb, then
+       ``global_route`` and ``detailed_route -no_pin_access``, gave
+       DRT-0218 (guide not connected) on the first diode's net. Diodes
+       from the repair after detailed route gave 948 DRT-0215 and 253
+       DRT-0218. Without the option both cases routed with no violation.
+       The samplers cannot reach this today, since their signal nets are
+       marked do-not-touch and the flow adds no instance after global route.
+     - medium
+     - flow/detail_route_access.tcl, set as PRE_DETAIL_ROUTE_TCL, wraps
+       ``detailed_route`` and drops ``-no_pin_access`` from any call while
+       a signal pin has no access point. The reviewer's first case then
+       ran pin access again and routed with no violation.
+     - tests/test_detail_route_access.py; the reviewer's case, run once by
+       hand outside CI
+   * - A2
+     - With DESIGNRULEWIDTH each obstruction rectangle is a net of its own,
+       so the parallel run length of a wide-metal spacing is taken per
+       rectangle. ncl_th44_1's widest Metal1 obstruction is 0.33 um, above
+       the 0.30 um where Metal1's 0.22 um spacing starts. Read from the
+       OpenROAD source, not run.
+     - low
+     - None. The kit's technology LEF leaves USEMINSPACING OBS on, so
+       before the change OpenROAD spaced obstructions as minimum width and
+       never used the wide spacing at all, and Metal1 is not a routing
+       layer of the platform. The widths are now at least as large as before.
+     - none

@@ -47,9 +47,11 @@ export POST_FLOORPLAN_TCL = $(SAMPLER_BUILD)/$(DESIGN_NAME).place.tcl
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 
 # pin access once per flow: global route runs it and keeps the access points in
-# its database, and detailed route takes them from there (-no_pin_access);
-# the other arguments are those the flow's detail_route.tcl builds by default
+# its database, and detailed route takes them from there (-no_pin_access) unless
+# an instance without any has been added since (detail_route_access.tcl); the
+# other arguments are those the flow's detail_route.tcl builds by default
 export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+export PRE_DETAIL_ROUTE_TCL = $(SAMPLER_FLOW)/detail_route_access.tcl
 
 # no logic between a cell and its block pins
 export DONT_BUFFER_PORTS = 1

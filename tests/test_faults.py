@@ -1,5 +1,6 @@
 import itertools
 import json
+import os
 import subprocess
 import sys
 
@@ -17,6 +18,12 @@ built = networks.build(entry)
 rows = {polarity: place.realise(entry, built.stages, polarity)[0] for polarity in "np"}
 print(json.dumps(rows))
 """
+
+
+def generate(cell):
+    """The command that draws a patched cell, through the run's build cache where .ci/stages sets one."""
+    cache = os.environ.get("NCL_BUILD_CACHE")
+    return [sys.executable, "-m", "ncl.generate", "--out", "build"] + (["--cache", cache] if cache else []) + [cell]
 
 
 def devices(folder, cell):
@@ -58,7 +65,7 @@ def layer(path, number):
 def rebuilt(project_copy, patch, cell):
     """The cell rebuilt with a patch applied, and the schematic devices that the patch took out."""
     apply_patch(project_copy, patch)
-    made = subprocess.run([sys.executable, "-m", "ncl.generate", "--out", "build", cell], cwd=project_copy, capture_output=True, text=True)
+    made = subprocess.run(generate(cell), cwd=project_copy, capture_output=True, text=True)
     assert made.returncode == 0, made.stderr
     before = schematic_devices(ROOT / f"spice/{cell}.spice")
     after = schematic_devices(project_copy / f"build/spice/{cell}.spice")
@@ -79,7 +86,7 @@ def cut_channels(project_copy, cell):
 
 def other_cell_unchanged(project_copy, patch, cell):
     apply_patch(project_copy, patch)
-    made = subprocess.run([sys.executable, "-m", "ncl.generate", "--out", "build", cell], cwd=project_copy, capture_output=True, text=True)
+    made = subprocess.run(generate(cell), cwd=project_copy, capture_output=True, text=True)
     assert made.returncode == 0, made.stderr
     assert (project_copy / f"build/gds/{cell}.gds").read_bytes() == built(f"build/gds/{cell}.gds").read_bytes()
 
@@ -164,7 +171,7 @@ def test_keeper_fault_leaves_other_cells_alone(project_copy):
 
 def test_hold_gate_is_shorted_after_routing(project_copy):
     apply_patch(project_copy, "tests/faults/dregs_hold_gate_shorted_drawn.patch")
-    made = subprocess.run([sys.executable, "-m", "ncl.generate", "--out", "build", "ncl_dregs_1"], cwd=project_copy, capture_output=True, text=True)
+    made = subprocess.run(generate("ncl_dregs_1"), cwd=project_copy, capture_output=True, text=True)
     assert made.returncode == 0, made.stderr
 
     # each output-gated PMOS keeps its place with both ends on VDD, and hold0 now meets VDD

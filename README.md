@@ -193,11 +193,15 @@ corner list as well:
 Pin access costs more on these cells than on kit cells of as many pins,
 because they hold two to three times the devices and wire some nets on Metal2
 (doc/budget.rst gives both per pattern). The flow runs pin access in global
-route and again in detailed route. The second run can be left out, as in
-flow/sampler.mk, because global route keeps the access points in its
-database:
+route and again in detailed route. The second run can be left out, because
+global route keeps the access points in its database, but an instance added
+after global route (an antenna diode, for example) has none, and detailed
+route then stops with DRT-0218. flow/sampler.mk therefore sets the option
+together with flow/detail_route_access.tcl, which drops it while any signal
+pin lacks an access point:
 
     export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+    export PRE_DETAIL_ROUTE_TCL = $(NCL_HOME)/flow/detail_route_access.tcl
 
 Each obstruction layer of a LEF carries the DESIGNRULEWIDTH of its widest
 shape. The router then spaces to it as it would to the drawn metal, and its
