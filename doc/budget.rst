@@ -6,76 +6,105 @@ has about 105 CPU minutes: ngspice runs, routes and sign-off share the cores.
 ``.ci/stages`` prints the wall and CPU time of every stage, and the CPU time is
 what a two-core machine has to fit.
 
-Measured run
-------------
+Measured runs
+-------------
 
-The figures below come from ``bash .ci/run`` with an empty HOME on a fresh
-clone of commit faebb56 on this 8-core machine (the characteriser ran two
-cell corners at a time with ``--jobs 4`` each, and pytest with ``-n auto``).
-A review of the generator ran up to three processes beside it. The stages
-took 31.5 minutes of wall time (31.7 for the whole of ``.ci/run``) and 118.6
-CPU minutes:
+The figures below come from ``bash .ci/run`` with an empty HOME on fresh
+clones on this 8-core machine. The 8-core run is of commit bd9d119, beside a
+design review that used up to two cores and a pytest run of the planted
+faults on three. It took 41.4 minutes for the whole of ``.ci/run``. The
+2-core run is of commit 76ecc22, under ``taskset -c 0,1`` with nothing else
+on those cores, and took 63.9 minutes. 76ecc22 differs from bd9d119 by
+the hook of design review A1 and by the fault tests' use of the build cache.
+The characteriser runs two cell corners at a time, each with half of the
+cores, and pytest runs with ``-n auto``.
 
 .. list-table::
    :header-rows: 1
 
    * - stage
      - work
-     - wall, min
-     - CPU, min
+     - 8 cores, wall, min
+     - 8 cores, CPU, min
+     - 2 cores, wall, min
+     - 2 cores, CPU, min
    * - 1-library
      - ``make core``: layouts and views of the first five cells drawn
        through the PCell library, ``signoff extract`` of them and of
-       sg13g2_and2_1 and sg13g2_or2_1, characterisation of the seven at two
-       corners
-     - 6.0
-     - 28.9
+       sg13g2_and2_1 and sg13g2_or2_1, characterisation of the seven at
+       two corners
+     - 8.3
+     - 38.7
+     - 19.7
+     - 37.5
    * - 1-block
      - sampler_core, 70 instances, through OpenROAD-flow-scripts
-     - 5.2
-     - 22.4
+     - 2.9
+     - 9.6
+     - 6.7
+     - 11.2
    * - 1-signoff
      - ``signoff run signoff/ncl_core.toml`` with its four benches at two
        corners and its six planted faults
-     - 4.4
-     - 16.1
+     - 5.1
+     - 13.3
+     - 7.8
+     - 12.1
    * - 1-tests
      - pytest on the first five cells, with the hysteresis testbench, the
        leakage study at typical, the benches on stand-ins and hand-edited
        schematics, the planted faults' patches and each cell placed in
        KLayout through the library
-     - 3.6
-     - 8.9
+     - 5.9
+     - 12.9
+     - 4.1
+     - 7.6
    * - 2-library
      - ``make``: layouts and views of ncl_th33_1, ncl_th44_1, ncl_th24_1,
-       ncl_th22ri_1 and ncl_mutex_1, their extraction and characterisation,
-       the Liberty files, Verilog models and datasheets of all ten cells
-     - 4.7
-     - 15.3
+       ncl_th22ri_1 and ncl_mutex_1, their extraction and
+       characterisation, the Liberty files, Verilog models and datasheets
+       of all ten cells
+     - 8.4
+     - 23.7
+     - 11.1
+     - 18.3
    * - 2-block
      - sampler_full, 80 instances, through OpenROAD-flow-scripts
-     - 3.1
-     - 14.4
+     - 2.4
+     - 8.5
+     - 3.6
+     - 6.2
    * - 2-signoff
      - ``signoff run signoff/ncl_sg13g2.toml`` on all ten cells with the
        reset bench of ncl_th22ri_1, the MUTEX race bench over 30 mismatch
        samples and the planted fault mutex_no_filter
-     - 1.5
-     - 7.9
+     - 1.9
+     - 10.4
+     - 4.1
+     - 7.7
    * - 2-tests
      - pytest on the five release cells
-     - 3.0
-     - 4.7
+     - 6.0
+     - 8.2
+     - 6.3
+     - 7.6
+   * - total
+     -
+     - 40.9
+     - 125.3
+     - 63.4
+     - 108.2
 
-The run of commit ee01d55, with one characterisation at a time on all eight
-cores and ``make`` running beside it, took 52.3 minutes. The run of 36d50cd
-took 45.1 minutes and 156.7 CPU minutes, and the run of 992efad, with nothing
-else on the machine, 51.5 minutes and 171.7 CPU minutes. The CPU time of one
-piece of work varies by up to a factor of two with the load of the machine
-(ncl_th34w2_1 took 83.0 CPU s to draw in the run of faebb56 and 150.8 in a
-``make`` on a loaded machine), so runs are compared by stage, not by total.
-After the run of faebb56, ncl_th24_1 was drawn again with its pin nets kept
-off the Metal2 wiring (design review Y4).
+On two cores the stages keep 1.7 of the cores busy on average, so running
+the work of one stage beside another's could win back at most about 15 % of
+that run. The stages still run one after the other. On eight cores they keep
+3.1 busy, and there the sampler flow could run beside the characterisation
+of its own stage, which it does not need.
+The CPU time of one piece of work varies by up to a factor of two with the
+load of the machine (ncl_th22r_1's characterisation at typical took 38.2
+CPU s alone and 51.0 in the 8-core run), so runs are compared by stage, not
+by total. The run of faebb56, with nothing but a review beside it, took 31.7
+minutes and 118.6 CPU minutes, when each flow ran pin access twice.
 
 Generation
 ~~~~~~~~~~
@@ -84,11 +113,12 @@ The generator stops a cell after 700 router rounds over all its tries (2000
 for the register bit and for a drive above 1), so a cell that cannot route
 ends in a few minutes with the tries, the rounds and the widths it reached.
 A cell whose every try at the narrowest width is given up as hopeless gets a
-second pass with 700 rounds of its own. ncl_th24_1 is the only cell drawn on
-the second pass, and after the fix of design review Y4 it routes at 10.08 um
-at try 29 after 665 rounds (295 CPU s on a loaded machine, outside CI). The
-planted faults rebuild the cell they break in signoff's copy of the project.
-The fault builds' CPU times are from their build logs in that run.
+second pass with 700 rounds of its own, and ncl_th24_1 is the only cell drawn
+on it. The planted faults rebuild the cell they break in signoff's copy of
+the project, through a build cache keyed on a digest of cells.toml and the
+package's sources (``make cell-views`` with NCL_BUILD_CACHE, which
+``.ci/stages`` sets), so the two faults that patch ncl_th34w2_1 alike draw
+it once. The CPU times are from the 8-core run's build logs.
 
 .. list-table::
    :header-rows: 1
@@ -102,87 +132,87 @@ The fault builds' CPU times are from their build logs in that run.
      - 4.32
      - 1
      - 11
-     - 1.1
+     - 1.3
    * - ncl_th23_1
      - 5.76
      - 1
      - 32
-     - 5.5
+     - 7.2
    * - ncl_th34w2_1
      - 7.68
      - 13
      - 261
-     - 83.0
+     - 103.0
    * - ncl_th23s_1
      - 6.72
      - 9
      - 165
-     - 24.3
+     - 30.0
    * - ncl_dregs_1
      - 13.44
      - 5
      - 137
-     - 49.9
+     - 63.4
    * - ncl_th33_1
      - 5.28
      - 9
      - 231
-     - 16.7
+     - 21.5
    * - ncl_th44_1
      - 5.76
      - 10
      - 274
-     - 26.7
-   * - ncl_th24_1, before the fix of design review Y4
-     - 9.12
-     - 17
-     - 322
-     - 151.5
+     - 33.6
+   * - ncl_th24_1, on the second pass
+     - 10.08
+     - 29
+     - 665
+     - 308.5
    * - ncl_th22ri_1
      - 4.32
      - 1
      - 17
-     - 4.2
+     - 6.0
    * - ncl_mutex_1
      - 4.80
      - 9
      - 228
-     - 14.1
+     - 17.7
    * - fault th23_no_hold1_feedback (ncl_th23_1)
      - 5.76
      - 1
      - 32
-     - 5.4
+     - 7.6
    * - fault th34w2_weight_swap (ncl_th34w2_1)
      - 8.16
      - 21
      - 588
-     - 188.7
+     - 210.1
    * - fault th34w2_weight_swap_hysteresis (ncl_th34w2_1)
      - 8.16
      - 21
      - 588
-     - 196.0
+     - none, copied from the build cache
    * - fault th23s_no_keeper (ncl_th23s_1)
      - 6.72
      - 9
      - 165
-     - 41.6
+     - 33.4
    * - fault dregs_hold_gate_shorted (ncl_dregs_1)
      - 13.44
      - 5
      - 137
-     - 72.2
+     - 65.7
    * - fault dregs_no_keeper (ncl_dregs_1)
      - 13.44
      - 5
      - 137
-     - 66.9
+     - 69.9
    * - fault mutex_no_filter (ncl_mutex_1)
      - 4.32
      - 7
      - 186
-     - 12.9
+     - 13.7
 
 The weight-swapped ncl_th34w2_1 routes after 588 of its 700 rounds, and
 ncl_th24_1 after 585 of the 700 of its second pass. Their rounds are a count
@@ -192,20 +222,19 @@ past the budget.
 Characterisation
 ~~~~~~~~~~~~~~~~
 
-The seven cells of stage 1 at two corners took 1550.0 CPU s in this run, and
-the five of stage 2 688.3, 200.1 of them for ncl_th24_1 and 81.1 for
-ncl_mutex_1 (from the characteriser's own lines in the log), against 2583.7
-and 845.0 for the same work less ncl_th24_1 in the run of 36d50cd, when
-other work shared the machine. The decks are the same.
+The seven cells of stage 1 at two corners took 2086.3 CPU s in the 8-core
+run, 1170.0 of them for ncl_dregs_1, and the five of stage 2 1015.8 (from the
+characteriser's own lines in the log), against 1550.0 and 688.3 in the run
+of faebb56 with the same decks on a less loaded machine.
 
 Routed block
 ~~~~~~~~~~~~
 
-sampler_core took 22.4 CPU minutes for 70 instances in this run, and
-sampler_full 14.4 for 80, against 31.6 and 12.2 for 66 in the run of 36d50cd.
-The sampler places each cell at seven track offsets in two orientations
+sampler_core took 9.6 CPU minutes for 70 instances in the 8-core run, and
+sampler_full 8.5 for 80, against 22.4 and 14.4 in the run of faebb56. The
+sampler places each cell at seven track offsets in two orientations
 (sampler_full places the first five once in each), so every instance is
-unique and gets its own analysis.
+unique and gets its own pin access (see Pin access).
 
 Benches
 ~~~~~~~
@@ -258,6 +287,164 @@ CPU minute of the sign-off stage. In ncl_sg13g2 the race bench's 30 mismatch
 samples, at about 6.7 CPU s each, are about 3.4 of the 12.5 CPU minutes of
 2-signoff (the core benches' figures are from the run of 401dded, those of
 ncl_sg13g2 from the run of d226da3).
+
+Pin access
+----------
+
+OpenROAD analyses pin access once for each unique instance pattern, which is
+a master in one orientation at one offset to the routing tracks. The
+samplers place each cell at all seven Metal2 track offsets in both row
+orientations, so sampler_core has 70 patterns and sampler_full 80. Until
+commit 8906c5e the flow ran the analysis twice, in global route and again in
+detailed route, and it was most of each block's CPU time. Two changes of
+bd9d119 cut it:
+
+- detailed route takes the access points that global route keeps in its
+  database (``-no_pin_access`` in flow/sampler.mk), so the analysis runs
+  once;
+- each obstruction layer of a LEF carries the DESIGNRULEWIDTH of its widest
+  shape (0.26 to 0.296 um on Metal1 and 0.29 um on Metal2, all below the
+  0.30 and 0.39 um where the kit's wider spacings start). OpenROAD then
+  takes each obstruction rectangle as a net of its own. Without it, all of
+  an instance's obstructions form one net, and for each corner of that net's
+  polygons the design rule checker extracts all of the net's polygons on the
+  layer again (``FlexGCWorker::Impl::initNet_pins_polygonCorners_helper``
+  held 61 % of the samples in ``perf`` on ncl_th22r_1), so the cost grows
+  with the square of the obstruction's size. The access points found are
+  the same (8744 on sampler_core before and after).
+
+``.ci/stages`` prints the pin access of each flow step after each block
+stage. The table gives the CPU seconds of OpenROAD's own lines, from a run of
+``make block`` and ``make block-full`` on this machine for bd9d119, and from
+the same run of ``make block`` on the LEFs of 8906c5e. The sampler_full
+figures of 8906c5e are those of its CI run. In the two runs of the stage
+table, pin access took 374 and 321 CPU s in global route on eight cores and
+445 and 233 on two, and none in detailed route.
+
+.. list-table::
+   :header-rows: 1
+
+   * - flow
+     - global route, 8906c5e
+     - detailed route, 8906c5e
+     - whole flow, 8906c5e
+     - global route, bd9d119
+     - detailed route, bd9d119
+     - whole flow, bd9d119
+   * - sampler_core
+     - 971
+     - 986
+     - 2238
+     - 389
+     - none
+     - 590
+   * - sampler_full
+     - 648
+     - 599
+     - 1356
+     - 273
+     - none
+     - 455
+
+Beside kit cells
+~~~~~~~~~~~~~~~~
+
+``python3 -m ncl.blocks.pin_access`` prunes the placed sampler_core
+(4_cts.odb) to the instances of one cell, or puts a kit cell of as many
+signal pins in the place and orientation of each, and runs ``pin_access`` on
+one thread (flow/pin_access.tcl). The kit cells are sg13g2_a21oi_1,
+sg13g2_nand3_1, sg13g2_a22oi_1, sg13g2_nand4_1 and sg13g2_a221oi_1. Each row
+is 14 patterns. The column of 8906c5e is the same analysis on one thread, on
+the block written out as DEF and read again with the LEFs of 8906c5e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - devices
+     - signal pins
+     - CPU s per pattern, 8906c5e
+     - CPU s per pattern, bd9d119
+     - kit cell
+     - devices
+     - CPU s per pattern
+   * - ncl_th22r_1
+     - 14
+     - 4
+     - 8.1
+     - 3.7
+     - sg13g2_a21oi_1
+     - 6
+     - 0.36
+   * - ncl_th23_1
+     - 20
+     - 4
+     - 15.9
+     - 5.7
+     - sg13g2_nand3_1
+     - 6
+     - 0.29
+   * - ncl_th34w2_1
+     - 26
+     - 5
+     - 20.9
+     - 7.6
+     - sg13g2_a22oi_1
+     - 8
+     - 0.50
+   * - ncl_th23s_1
+     - 21
+     - 5
+     - 4.7
+     - 1.9
+     - sg13g2_nand4_1
+     - 8
+     - 0.64
+   * - ncl_dregs_1
+     - 29
+     - 6
+     - 16.7
+     - 6.7
+     - sg13g2_a221oi_1
+     - 10
+     - 1.57
+
+A pattern of these cells still costs 3 to 20 times as much as one of a kit
+cell with as many pins. Each access point is checked against every shape of
+the instance, and the cells hold two to three times the devices of the kit
+cells, with Metal2 jumpers inside. The candidate causes were measured on the
+14 patterns of ncl_th22r_1, on LEFs edited for the purpose (one thread,
+CPU s, the LEF of 8906c5e at 113):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change to the LEF
+     - CPU s
+   * - Metal2 taken out of the pins
+     - 110
+   * - Via1 obstructions taken out
+     - 105
+   * - obstructions as maximal rectangles (46 in place of 57)
+     - 108
+   * - Metal1 obstructions snapped outward to a 50 nm grid
+     - 97
+   * - Metal1 obstructions taken out
+     - 40
+   * - Metal2 obstructions taken out
+     - 43
+   * - all obstructions taken out
+     - 10
+   * - DESIGNRULEWIDTH on the obstruction layers (committed)
+     - 55
+
+Split pins and Metal2 in the pins cost little, and the obstructions most.
+The same 14 patterns of sg13g2_a21oi_1 take 6.6 s. Only fewer and simpler
+shapes in the drawn cells would close the rest of the gap, and the miss
+stays on signoff/pending. A lower ``-min_access_points`` (1 in place of the
+default) brought ncl_th22r_1 to 14 s, but it is a flow setting that trades
+routability in a dense block, and it would make kit cells cheaper too, so it
+was not taken.
 
 Characterisation before and after
 ---------------------------------
@@ -501,44 +688,32 @@ corner, and each run of the adder bench at typical and slow about 111.
 Projection for the twelve cells
 -------------------------------
 
+The projection starts from the two runs above, whose stages 1 and 2 took
+125.3 CPU minutes on eight cores and 108.2 on two, and adds the third stage
+that the adder brings. Pin access of each flow is taken at its new cost of
+about 5 CPU s per pattern of a library cell.
+
 .. list-table::
    :header-rows: 1
 
    * - work
      - CPU, min
      - basis
-   * - characterisation of the seven static cells and the MUTEX
-     - 18
-     - ncl_th22r_1, ncl_th23_1 and ncl_th34w2_1 measured (6.1); ncl_th33_1,
-       ncl_th44_1, ncl_th24_1, ncl_th22ri_1 and ncl_mutex_1 (twice for its
-       two outputs), 18 input pins and outputs at 40 CPU s for both corners,
-       between the 25 and 50 measured
-   * - characterisation of the four sleep cells
-     - 35
-     - ncl_th23s_1 (3.8) and ncl_dregs_1 (14.6) measured; ncl_th23s1_1 and
-       ncl_th34w2s1_1, 9 input pins, at the 110 CPU s of a pin and output of
-       ncl_dregs_1, since their rails hold state
-   * - characterisation of the two kit cells
-     - 0.7
-     - measured
-   * - layouts, views and extraction
-     - 13
-     - 2.5 measured for five cells; seven more cells, four of them with four
-       or five inputs, at up to 150 s each
-   * - sampler_core and sampler_full
-     - 55
-     - 31.6 measured for sampler_core's 70 instances and 12.2 for
-       sampler_full's 66 in the run above, on a shared machine (16.2 for
-       sampler_core in the run of 520466e); sampler_full will hold 108
-       instances once its seven release cells are built
-   * - adder builds, fill and density deck
-     - 20
-     - not measured yet
-   * - sign-off of ncl_core and ncl_sg13g2 with their planted faults
-     - 35
-     - 18.7 measured for ncl_core with six faults and 12.5 for ncl_sg13g2
-       with nine cells and one fault in the run above (10.2 for ncl_core in
-       the run of 520466e)
+   * - stages 1 and 2
+     - 108.2
+     - the 2-core run (125.3 in the 8-core run, on a loaded machine)
+   * - ncl_th23s1_1 and ncl_th34w2s1_1, layouts and views
+     - 10
+     - ncl_th24_1's 308.5 CPU s on the second pass for each
+   * - their characterisation
+     - 17
+     - 9 input pins, at the 110 CPU s of a pin and output of ncl_dregs_1 at
+       both corners, since their rails hold state
+   * - adder_mtncl and adder_static through OpenROAD-flow-scripts
+     - 22
+     - in each, about 80 patterns of six library cells at 5 CPU s of pin
+       access, the kit cells' patterns at under 1 s, and routing of about
+       250 instances at 3 CPU minutes, as sampler_core's was
    * - sign-off of the adder, without its benches
      - 10
      - DRC and LVS of two blocks, not measured yet
@@ -547,20 +722,17 @@ Projection for the twelve cells
      - the sum bench on the sleep build at typical and slow, at the
        stand-in's 59.6 and 51.5 CPU minutes; the idle bench and the fast
        corner not counted
-   * - tests
-     - 17
-     - 17.2 measured in the run above (1-tests and 2-tests) on a shared
-       machine, 5.9 in the run of 6681bf1; the placement of each cell in
-       KLayout and the planted faults' patches, which draw their cells
-       again, are most of it
+   * - stage 3 tests
+     - 5
+     - the Icarus runs of both builds and the pipeline's own tests
    * - total
-     - about 315
+     - about 285
      -
 
-The projection is about 315 CPU minutes, 210 over the budget of 105 and
-3.0 times it. Characterisation is now 54 of it, against about 245 in the
-projection of 2ac123a. The largest parts are the adder's sum bench, where a
-transient of the adder's size costs about an hour of CPU at each corner
-whatever its step bound, the routed blocks and the sign-off. Without the
-adder benches the projection is about 204, 1.9 times the budget. The miss is
-an open item in signoff/pending.
+The projection is about 285 CPU minutes, 180 over the budget of 105.
+Without the adder benches it is about 170. Stages 1 and 2 alone take 108.2
+CPU minutes against a goal of 75, so a two-core machine runs them in 63.4
+minutes, past the 60 of CI. Characterisation is the largest part of them,
+with 46.1 CPU minutes of ngspice in the 2-core run (19.7 of them for
+ncl_dregs_1), and the planted faults and the tests come next. The misses are
+open items in signoff/pending.
