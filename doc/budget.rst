@@ -103,8 +103,11 @@ of its own stage, which it does not need.
 The CPU time of one piece of work varies by up to a factor of two with the
 load of the machine (ncl_th22r_1's characterisation at typical took 38.2
 CPU s alone and 51.0 in the 8-core run), so runs are compared by stage, not
-by total. The run of faebb56, with nothing but a review beside it, took 31.7
-minutes and 118.6 CPU minutes, when each flow ran pin access twice.
+by total. A third run, of ba9ed02 (76ecc22 with this document) on eight
+cores with nothing beside it, took 34.5 minutes, with stages of 34.1 minutes
+and 116.2 CPU minutes. The run of faebb56, with nothing but a review beside
+it, took 31.7 minutes and 118.6 CPU minutes, when each flow ran pin access
+twice.
 
 Generation
 ~~~~~~~~~~
