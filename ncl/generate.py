@@ -126,8 +126,9 @@ def main(argv=None):
                 summary = future.result()
                 print(
                     f"{name}: {summary['width_um']} um wide, {summary['area_um2']} um2, {summary['devices']} devices, "
-                    f"routed at try {summary['route_tries']} after {summary['route_rounds']} router rounds, {summary['cpu_s']} CPU s"
-                    + (", copied from the build cache" if summary.get("cached") else "")
+                    f"routed at try {summary['route_tries']} after {summary['route_rounds']} router rounds, "
+                    + (f"copied from the build cache (drawn once in {summary['cpu_s']} CPU s)" if summary.get("cached")
+                       else f"{summary['cpu_s']} CPU s")
                 )
             except Exception as error:
                 failed += 1
