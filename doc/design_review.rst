@@ -939,10 +939,12 @@ characterised and run on its race bench before this section was written, and
 the engineers who built it found X1 to X4. A reviewer who had no part in it then
 tried to break the cell as drawn with both requests at the output end of their
 stacks, with the race bench, its own decks on the extracted netlist and the
-Verilog model, and found X5 to X8. The grants never overlapped in any of its
-cases: handovers in both directions, withdrawn and repeated requests, grant
-loads from 5 to 300 fF, edges of 20 ps to 2.5 ns and power-up with both
-requests high.
+Verilog model, and found X5 to X8. Its cases loaded both grants alike, and in
+none of them did the grants overlap: handovers in both directions, withdrawn
+and repeated requests, grant loads from 5 to 300 fF, edges of 20 ps to 2.5 ns
+and power-up with both requests high. With unequal loads the grants do overlap
+during a hand-over, as the README and the datasheet say. X9 was found after
+the cell had landed, on the extracted cell with unequal grant loads.
 
 .. list-table::
    :header-rows: 1
@@ -1042,6 +1044,12 @@ requests high.
      - low (a broken handshake)
      - The datasheet and the README say that a request must stay high until
        its grant rises and while it is held.
+     - the datasheet of ncl_mutex_1
+   * - X9
+     - With G1 loaded far more heavily than G2, a hand-over from G1 to G2
+       leaves both grants above VDD/2 together.
+     - low
+     - None to the circuit. The datasheet and the README state the overlap.
      - the datasheet of ncl_mutex_1
 
 Paired placement and Metal2 wiring

@@ -238,12 +238,16 @@ def register_sentence(entry):
 def mutex_sentence(entry):
     (first, second), (grant_1, grant_2) = entry.pins, entry.outputs
     return (f"{entry.name} is a two-way mutual exclusion element. {grant_1} rises with {first} and {grant_2} with "
-            f"{second}, never both: a request that arrives while the other grant is high waits, and takes its grant "
-            f"once the other request falls. A filter holds both grants low while the cross-coupled latch inside is "
-            f"still resolving, so requests that arrive together are granted to one side, either of the two. A "
-            f"request must stay high until its grant has risen and for as long as the grant is held: a request that "
-            f"falls while the latch resolves, or drops for a few tens of picoseconds, can leave a runt pulse on a "
-            f"grant.")
+            f"{second}. A request that arrives while the other grant is high waits, and its grant rises only once the "
+            f"other request has fallen. Because the falling grant and the rising one are driven by separate stages, "
+            f"each into its own load, both grants are above VDD/2 together during this hand-over whenever the "
+            f"falling grant's delay at its load exceeds the rising grant's delay at its load, as when the falling "
+            f"grant carries the heavier load. Both arcs are in the Liberty and in the tables below ({first} fall to "
+            f"{grant_1} fall against {first} fall to {grant_2} rise, and the mirror pair from {second}). A filter "
+            f"holds both grants low while the cross-coupled latch inside is still resolving, so requests that arrive "
+            f"together are granted to one side, either of the two. A request must stay high until its grant has "
+            f"risen and for as long as the grant is held: a request that falls while the latch resolves, or drops "
+            f"for a few tens of picoseconds, can leave a runt pulse on a grant.")
 
 
 def mutex_pin_rows(entry):

@@ -57,9 +57,14 @@ ncl_mutex_1 is a cross-coupled NAND latch whose node N1 low grants G1 and N2
 low grants G2. Each grant's inverter takes its PMOS source from the other latch
 node, so a grant rises only once the two nodes are a threshold apart, and both
 grants stay low while the latch resolves. A request that meets the other grant
-waits and takes its grant when the other request falls. Requests that rise
-together may be granted to either side: the Verilog model gives x there, and
-signoff's vectors for the cell leave that step unjudged. Both requests sit at
+waits and takes its grant when the other request falls. The releasing grant's
+fall and the waiting grant's rise come from separate stages, so both grants are
+above VDD/2 together during the hand-over whenever the falling grant is the
+slower of the two at its own load, as when it carries the heavier load. Both
+arcs are in the Liberty (R1 fall to G1 fall and R1 fall to G2 rise, and the
+mirror pair from R2). Requests that rise together may be granted to either
+side: the Verilog model gives x there, and signoff's vectors for the cell leave
+that step unjudged. Both requests sit at
 the output end of their NAND's NMOS stack, so the schematic is balanced, but
 the drawn cell is not: N1 carries about 2.0 fF of wiring against 1.3 fF on N2,
 and R1 must rise 4 ps before R2 to win at typical and 6 ps at slow with the
