@@ -942,9 +942,11 @@ stacks, with the race bench, its own decks on the extracted netlist and the
 Verilog model, and found X5 to X8. Its cases loaded both grants alike, and in
 none of them did the grants overlap: handovers in both directions, withdrawn
 and repeated requests, grant loads from 5 to 300 fF, edges of 20 ps to 2.5 ns
-and power-up with both requests high. With unequal loads the grants do overlap
-during a hand-over, as the README and the datasheet say. X9 was found after
-the cell had landed, on the extracted cell with unequal grant loads.
+and power-up with both requests high. With unequal loads the grants overlap
+during a hand-over whenever the releasing grant's fall at its load is slower
+than the waiting grant's rise at its own, as the README and the datasheet say.
+X9 was found after the cell had landed, on the extracted cell with unequal
+grant loads.
 
 .. list-table::
    :header-rows: 1
